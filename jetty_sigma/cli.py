@@ -1,0 +1,49 @@
+import argparse
+import shlex
+import shutil
+import sys
+from pathlib import Path
+
+from . import devices, kit, spice
+
+
+def _progress(step):
+    def show(done, total, seconds):
+        print(f"{step}: {done}/{total} runs, {seconds:.0f} s", flush=True)
+    return show
+
+
+def run_devices(args):
+    command = "jetty-sigma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    tables, reference, run = devices.build(devices.GRIDS[args.grid], args.out, args.build, args.workers,
+                                           _progress("devices"), command)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(Path(args.out) / "report.md", args.report)
+    for device, table in tables.items():
+        print(f"devices: {device}: {int(table.data['GM_FLAG'].sum())} gm and "
+              f"{int(table.data['CGG_FLAG'].sum())} Cgg points flagged of {table.data['GM_W'].size}")
+    print(f"devices: tables written to {args.out} in {run['seconds']:.0f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jetty-sigma")
+    steps = parser.add_subparsers(dest="step", required=True)
+    step = steps.add_parser("devices", help="device tables of sg13_lv_nmos and sg13_lv_pmos")
+    step.add_argument("--grid", choices=sorted(devices.GRIDS), default="full")
+    step.add_argument("--out", default="build/devices")
+    step.add_argument("--build", default="build")
+    step.add_argument("--workers", type=int)
+    step.add_argument("--report", help="copy the step's report here")
+    step.set_defaults(run=run_devices)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (kit.KitError, spice.SpiceError, devices.DeviceError) as error:
+        print(f"jetty-sigma: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,385 @@
+import json
+import math
+import os
+import shutil
+import string
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import scipy.io
+
+from . import kit, report, spice
+
+WIDTH = 5.0
+STEP = 0.025
+VOLTAGES = tuple(round(index * STEP, 6) for index in range(49))
+LENGTHS = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)
+BULK = tuple(round(index * 0.1, 6) for index in range(7))
+
+RAMP_RATE = 1e6
+RAMP_MARGIN = 0.05
+RAMP_STEP = 5e-9
+OMEGA = 2 * math.pi * 1e6
+
+FLAG_SHARE = 0.005
+FLAG_FLOOR = 1e-3
+
+QUANTITIES = ("ID_W", "GM_W", "GDS_W", "GMB_W", "CGG_W", "CGS_W", "CGD_W", "CDD_W", "VTH", "VDSAT")
+LIMITS = ("ID_VDS0_W", "GM_VDS0_W", "GMB_VDS0_W")
+THREE_WAYS = ("GM_DC_W", "GM_AC_W", "CGG_RAMP_W", "CGG_AC_W")
+
+
+@dataclass(frozen=True)
+class Grid:
+    name: str
+    lengths: tuple
+    vgs: tuple
+    vds: tuple
+    vsb: tuple
+
+    def slices(self):
+        return [(length, vsb) for length in self.lengths for vsb in self.vsb]
+
+
+FULL = Grid("full", LENGTHS, VOLTAGES, VOLTAGES, BULK)
+CI = Grid("ci", (0.13, 0.15), VOLTAGES, VOLTAGES, (0.0, 0.1))
+GRIDS = {"full": FULL, "ci": CI}
+
+
+class DeviceError(RuntimeError):
+    pass
+
+
+def polarity(device):
+    if device == "sg13_lv_nmos":
+        return 1
+    if device == "sg13_lv_pmos":
+        return -1
+    raise DeviceError(f"unknown device {device}: the kit's low-voltage devices are {', '.join(kit.DEVICES)}")
+
+
+def template(name):
+    return string.Template((Path(__file__).parent / "decks" / name).read_text())
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def _common(device, length, vsb):
+    sign = polarity(device)
+    return {
+        "device": device,
+        "length": number(length),
+        "width": number(WIDTH),
+        "vsb": number(vsb),
+        "bulk": number(-sign * vsb),
+        "library": str(kit.mos_lib()),
+        "section": kit.Corner.section,
+        "temp": number(kit.Corner.temp),
+    }
+
+
+def _tag(device, length, vsb):
+    return f"{device}_l{number(length)}_vsb{number(vsb)}"
+
+
+def dc_deck(device, length, vsb, grid):
+    sign = polarity(device)
+    fields = _common(device, length, vsb)
+    fields.update(up=number(sign * 1e-3), down=number(-sign * 1e-3),
+                  stop=number(sign * grid.vgs[-1]), step=number(sign * STEP))
+    if grid.vgs != grid.vds:
+        raise DeviceError("the dc deck sweeps VGS and VDS over one list")
+    return spice.Deck(f"dc_{_tag(device, length, vsb)}", template("device_dc.sp").substitute(fields),
+                      tables=("dc.txt",))
+
+
+def ac_deck(device, length, vsb, grid):
+    sign = polarity(device)
+    fields = _common(device, length, vsb)
+    copies = []
+    vectors = []
+    for index, vgs in enumerate(grid.vgs):
+        copies += [f"vg{index} g{index} 0 dc {number(sign * vgs)} ac 1",
+                   f"vm{index} d d{index} dc 0",
+                   f"x{index} d{index} g{index} 0 b {device} w={number(WIDTH)}u l={number(length)}u ng=1 m=1"]
+        vectors += [f"i(vm{index})", f"i(vg{index})"]
+    fields.update(copies="\n".join(copies), vectors=" ".join(vectors), points=len(grid.vds),
+                  step=number(sign * STEP))
+    return spice.Deck(f"ac_{_tag(device, length, vsb)}", template("device_ac.sp").substitute(fields),
+                      tables=("ac.txt",))
+
+
+def ramp_points(start, stop):
+    count = round(abs(stop - start) / STEP)
+    direction = 1 if stop > start else -1
+    return [(index * STEP / RAMP_RATE, start + direction * index * STEP) for index in range(count + 1)]
+
+
+def ramp_deck(device, length, vsb, grid):
+    sign = polarity(device)
+    fields = _common(device, length, vsb)
+    low, high = grid.vgs[0] - RAMP_MARGIN, grid.vgs[-1] + RAMP_MARGIN
+
+    def pwl(points):
+        return " ".join(f"{time_point:.6e} {number(sign * value)}" for time_point, value in points)
+
+    copies = []
+    vectors = []
+    for index, vds in enumerate(grid.vds):
+        copies += [f"vd{index} d{index} 0 dc {number(sign * vds)}",
+                   f"vmu{index} up u{index} dc 0",
+                   f"xu{index} d{index} u{index} 0 b {device} w={number(WIDTH)}u l={number(length)}u ng=1 m=1",
+                   f"vmd{index} down w{index} dc 0",
+                   f"xd{index} d{index} w{index} 0 b {device} w={number(WIDTH)}u l={number(length)}u ng=1 m=1"]
+        vectors += [f"i(vmu{index})", f"i(vmd{index})"]
+    fields.update(rising=pwl(ramp_points(low, high)), falling=pwl(ramp_points(high, low)),
+                  copies="\n".join(copies), vectors=" ".join(vectors),
+                  maximum_step=f"{RAMP_STEP:.3g}", stop_time=f"{(high - low) / RAMP_RATE:.6g}")
+    return spice.Deck(f"ramp_{_tag(device, length, vsb)}", template("device_ramp.sp").substitute(fields),
+                      tables=("ramp.txt",))
+
+
+def slice_decks(device, length, vsb, grid):
+    return [dc_deck(device, length, vsb, grid), ac_deck(device, length, vsb, grid),
+            ramp_deck(device, length, vsb, grid)]
+
+
+def _op(table, device, copy, name):
+    return table[f"@n.x{copy}.n{device}[{name}]"]
+
+
+def _check_axis(values, expected, what, where):
+    if values.shape != expected.shape or np.max(np.abs(values - expected)) > 1e-9:
+        raise DeviceError(f"{where}: the {what} sweep is not the grid's")
+
+
+def read_dc(result, device, grid):
+    sign = polarity(device)
+    table = result.tables["dc.txt"]
+    where = result.deck.name
+    shape = (len(grid.vds), len(grid.vgs))
+    rows = shape[0] * shape[1]
+    if len(table["v-sweep"]) != rows:
+        raise DeviceError(f"{where}: dc.txt has {len(table['v-sweep'])} rows, not {rows}")
+
+    def grid_of(column):
+        return np.asarray(column, dtype=float).reshape(shape).T
+
+    vgs = np.array(grid.vgs)
+    vds = np.array(grid.vds)
+    _check_axis(grid_of(table["v-sweep"]) * sign, np.repeat(vgs[:, None], len(vds), axis=1), "VGS", where)
+    _check_axis(grid_of(table["v(d)"]) * sign, np.repeat(vds[None, :], len(vgs), axis=0), "VDS", where)
+
+    # PSP reports ids, vth and vdss of a PMOS as magnitudes already
+    def op(copy, name):
+        return grid_of(_op(table, device, copy, name))
+
+    out = {
+        "ID_W": op(0, "ids"),
+        "GM_W": op(0, "gm"),
+        "GDS_W": op(0, "gds"),
+        "GMB_W": op(0, "gmb"),
+        "VTH": op(0, "vth"),
+        "VDSAT": op(0, "vdss"),
+        "CGG_W": op(0, "cgg") + op(0, "cgsol") + op(0, "cgdol"),
+        "CGS_W": op(0, "cgs") + op(0, "cgsol"),
+        "CGD_W": op(0, "cgd") + op(0, "cgdol"),
+        "CDD_W": op(0, "cdd") + op(0, "cgdol") + op(0, "cjd"),
+        "GM_DC_W": sign * (grid_of(table["i(vm1)"]) - grid_of(table["i(vm2)"])) / 2e-3,
+        "ID_VDS0_W": op(0, "gds")[:, 0],
+        "GM_VDS0_W": (op(1, "gds")[:, 0] - op(2, "gds")[:, 0]) / 2e-3,
+        "GMB_VDS0_W": (op(4, "gds")[:, 0] - op(3, "gds")[:, 0]) / 2e-3,
+    }
+    return {name: value / WIDTH if name.endswith("_W") else value for name, value in out.items()}
+
+
+def read_ac(result, grid):
+    table = result.tables["ac.txt"]
+    where = result.deck.name
+    if len(table["frequency"]) != len(grid.vds):
+        raise DeviceError(f"{where}: ac.txt has {len(table['frequency'])} blocks, not {len(grid.vds)}")
+    if np.max(np.abs(np.real(table["frequency"]) - 1e6)) > 1e-3:
+        raise DeviceError(f"{where}: ac.txt is not at 1 MHz")
+    drain = np.array([table[f"i(vm{index})"] for index in range(len(grid.vgs))])
+    gate = np.array([table[f"i(vg{index})"] for index in range(len(grid.vgs))])
+    return {"GM_AC_W": np.real(drain) / WIDTH, "CGG_AC_W": -np.imag(gate) / OMEGA / WIDTH}
+
+
+def read_ramp(result, device, grid):
+    sign = polarity(device)
+    table = result.tables["ramp.txt"]
+    where = result.deck.name
+    times = np.real(table["time"])
+    low, high = grid.vgs[0] - RAMP_MARGIN, grid.vgs[-1] + RAMP_MARGIN
+    vgs = np.array(grid.vgs)
+    rising = (vgs - low) / RAMP_RATE
+    falling = (high - vgs) / RAMP_RATE
+    for wanted in np.concatenate([rising, falling]):
+        if np.min(np.abs(times - wanted)) > 1e-15:
+            raise DeviceError(f"{where}: no time point at {wanted:.4g} s, where a ramp breakpoint lies")
+    cgg = np.empty((len(grid.vgs), len(grid.vds)))
+    for index in range(len(grid.vds)):
+        up = np.interp(rising, times, np.real(table[f"i(vmu{index})"]))
+        down = np.interp(falling, times, np.real(table[f"i(vmd{index})"]))
+        cgg[:, index] = sign * (up - down) / (2 * RAMP_RATE)
+    return {"CGG_RAMP_W": cgg / WIDTH}
+
+
+def flagged(methods, share=FLAG_SHARE, floor=FLAG_FLOOR):
+    """Points where any two methods differ by more than a share of the larger value plus a
+    floor of the largest value in the slice."""
+    methods = [np.asarray(values, dtype=float) for values in methods]
+    largest = max(np.max(np.abs(values)) for values in methods)
+    flags = np.zeros(methods[0].shape, dtype=bool)
+    for first in range(len(methods)):
+        for second in range(first + 1, len(methods)):
+            a, b = methods[first], methods[second]
+            bound = share * np.maximum(np.abs(a), np.abs(b)) + floor * largest
+            flags |= np.abs(a - b) > bound
+    return flags
+
+
+@dataclass
+class Table:
+    device: str
+    grid: Grid
+    data: dict
+
+    def shape(self):
+        return (len(self.grid.lengths), len(self.grid.vgs), len(self.grid.vds), len(self.grid.vsb))
+
+
+def assemble(device, grid, results):
+    shape = (len(grid.lengths), len(grid.vgs), len(grid.vds), len(grid.vsb))
+    data = {name: np.full(shape, np.nan) for name in QUANTITIES + THREE_WAYS}
+    data.update({name: np.full((shape[0], shape[1], shape[3]), np.nan) for name in LIMITS})
+    for (length, vsb), (dc, ac, ramp) in zip(grid.slices(), results):
+        i, k = grid.lengths.index(length), grid.vsb.index(vsb)
+        values = read_dc(dc, device, grid)
+        values.update(read_ac(ac, grid))
+        values.update(read_ramp(ramp, device, grid))
+        for name, value in values.items():
+            if name in LIMITS:
+                data[name][i, :, k] = value
+            else:
+                data[name][i, :, :, k] = value
+    for name, value in data.items():
+        if not np.all(np.isfinite(value)):
+            raise DeviceError(f"{device}: table {name} has points that no run filled")
+    gm_flags = np.zeros(shape, dtype=bool)
+    cgg_flags = np.zeros(shape, dtype=bool)
+    for i in range(shape[0]):
+        for k in range(shape[3]):
+            gm_flags[i, :, :, k] = flagged([data["GM_W"][i, :, :, k], data["GM_DC_W"][i, :, :, k],
+                                            data["GM_AC_W"][i, :, :, k]])
+            cgg_flags[i, :, :, k] = flagged([data["CGG_W"][i, :, :, k], data["CGG_RAMP_W"][i, :, :, k],
+                                             data["CGG_AC_W"][i, :, :, k]])
+    data["GM_FLAG"] = gm_flags
+    data["CGG_FLAG"] = cgg_flags
+    return Table(device, grid, data)
+
+
+def flag_rows(table):
+    rows = []
+    grid = table.grid
+    for quantity, methods in (("gm", ("GM_W", "GM_DC_W", "GM_AC_W")),
+                              ("Cgg", ("CGG_W", "CGG_RAMP_W", "CGG_AC_W"))):
+        for index in zip(*np.nonzero(table.data[f"{quantity.upper()}_FLAG"])):
+            i, j, m, k = index
+            rows.append((quantity, grid.lengths[i], grid.vgs[j], grid.vds[m], grid.vsb[k],
+                         *(float(table.data[name][index]) for name in methods)))
+    return rows
+
+
+def write_npz(table, path):
+    grid = table.grid
+    arrays = {name: value for name, value in table.data.items()}
+    arrays.update(L=np.array(grid.lengths), VGS=np.array(grid.vgs), VDS=np.array(grid.vds),
+                  VSB=np.array(grid.vsb), W=np.array(WIDTH),
+                  INFO=np.array(json.dumps({"device": table.device, "grid": grid.name,
+                                            "corner": kit.Corner.name, "section": kit.Corner.section,
+                                            "temp": kit.Corner.temp, "width_um": WIDTH,
+                                            "units": "per-um quantities in A, S and F per um; voltages in V; "
+                                                     "PMOS as magnitudes"})))
+    np.savez(path, **arrays)
+
+
+def write_mat(table, path):
+    grid = table.grid
+    data = table.data
+    fields = {
+        "INFO": f"jetty-sigma device table, {table.device}, {kit.Corner.name} ({kit.Corner.section}, "
+                f"{kit.Corner.temp:g} C), grid {grid.name}; PMOS stored as magnitudes",
+        "CORNER": kit.Corner.section.upper(),
+        "TEMP": kit.Corner.temp + 273.15,
+        "NFING": 1.0,
+        "L": np.array(grid.lengths),
+        "W": WIDTH,
+        "VGS": np.array(grid.vgs),
+        "VDS": np.array(grid.vds),
+        "VSB": np.array(grid.vsb),
+    }
+    for name in ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD"):
+        fields[name] = data[f"{name}_W"] * WIDTH
+    fields["VT"] = data["VTH"]
+    fields["VDSAT"] = data["VDSAT"]
+    scipy.io.savemat(path, {table.device: fields}, do_compression=True)
+
+
+def reference_deck(temp):
+    fields = _common("sg13_lv_nmos", 0.5, 0.0)
+    fields.update(temp=number(temp), current="50u", vds="0.6", vgs_start="0.3", vgs_stop="0.6")
+    return spice.Deck(f"reference_t{number(temp)}", template("device_reference.sp").substitute(fields),
+                      values=("vgs", "ids", "gm_op", "gds_op", "gmb_op", "cgg_op", "cgd_op", "cgs_op", "cdd_op", "gm_dc", "gds_dc",
+                              "gmb_dc", "gm_ac", "cgg_ac", "gds_ac", "cgd_ac", "gmb_ac", "cgs_ac", "cdd_ac"))
+
+
+def build(grid, out, build_root, workers=None, progress=None, command="jetty-sigma devices"):
+    kit.check()
+    out = Path(out)
+    started = time.monotonic()
+    runner = spice.Runner(Path(build_root), workers)
+    decks = []
+    for device in kit.DEVICES:
+        for length, vsb in grid.slices():
+            decks += slice_decks(device, length, vsb, grid)
+    decks += [reference_deck(kit.Corner.temp), reference_deck(27.0)]
+    results = runner.run(decks, progress)
+    tables = {}
+    per_device = 3 * len(grid.slices())
+    for number_, device in enumerate(kit.DEVICES):
+        chunk = results[number_ * per_device:(number_ + 1) * per_device]
+        tables[device] = assemble(device, grid, [chunk[index:index + 3] for index in range(0, per_device, 3)])
+    reference = {result.deck.name: result.values for result in results[-2:]}
+    seconds = time.monotonic() - started
+    run = {
+        "grid": grid.name,
+        "seconds": seconds,
+        "simulated": sum(1 for result in results if not result.cached),
+        "cached": sum(1 for result in results if result.cached),
+        "ngspice_seconds": sum(result.seconds for result in results),
+        "workers": runner.workers,
+        "cores": len(os.sched_getaffinity(0)),
+    }
+
+    # write the whole set into a fresh folder, then swap it in, so that a failed
+    # run leaves nothing partial in the output
+    staging = out.with_name(out.name + ".partial")
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    for device, table in tables.items():
+        write_npz(table, staging / f"{device}.npz")
+        write_mat(table, staging / f"{device}.mat")
+    (staging / "reference.json").write_text(json.dumps(reference, indent=1, sort_keys=True))
+    (staging / "run.json").write_text(json.dumps(run, indent=1, sort_keys=True))
+    (staging / "report.md").write_text(report.devices_report(tables, reference, run, command))
+    if out.exists():
+        shutil.rmtree(out)
+    os.replace(staging, out)
+    return tables, reference, run

@@ -1,0 +1,118 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import devices, kit
+
+# Table 5.2 of the Small-Signal Models chapter, SG13G2 columns: op, DC derivative, AC.
+CHAPTER_TABLE_5_2 = {
+    "gm": ("uS", 499.5, 499.5, 499.6),
+    "gds": ("uS", 18.91, 18.92, 18.92),
+    "gmb": ("uS", 63.30, 63.30, 63.31),
+    "Cgg": ("fF", 20.97, None, 20.97),
+    "Cgd": ("fF", 3.011, None, 3.011),
+}
+SCALE = {"uS": 1e6, "fF": 1e15}
+
+
+def commit():
+    root = Path(__file__).resolve().parent.parent
+    try:
+        out = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
+                             capture_output=True, text=True, timeout=30)
+    except OSError:
+        return "no git checkout"
+    return out.stdout.strip() if out.returncode == 0 else "no git checkout"
+
+
+def _cell(value, unit, digits=4):
+    return "" if value is None else f"{value * SCALE[unit]:.{digits}g}"
+
+
+def _flag_section(tables):
+    lines = ["## Three-way agreement", "",
+             "gm and Cgg are extracted at every point from the operating point, from a DC derivative "
+             "(gm over VGS ± 1 mV, Cgg from a rising and a falling 1 V/µs gate ramp) and from an AC "
+             f"analysis at 1 MHz. A point is flagged when two methods differ by more than "
+             f"{devices.FLAG_SHARE:.1%} of the larger value plus {devices.FLAG_FLOOR:g} of the largest value "
+             "of its L and VSB slice.", "",
+             "| Device | Points | Flagged gm | Flagged Cgg | Worst gm spread | Worst Cgg spread |",
+             "|---|---|---|---|---|---|"]
+    for device, table in tables.items():
+        spreads = []
+        for names in (("GM_W", "GM_DC_W", "GM_AC_W"), ("CGG_W", "CGG_RAMP_W", "CGG_AC_W")):
+            values = np.array([table.data[name] for name in names])
+            largest = np.max(np.abs(values), axis=0)
+            spread = (np.max(values, axis=0) - np.min(values, axis=0)) / np.where(largest > 0, largest, 1)
+            floor_mask = largest > devices.FLAG_FLOOR * np.max(largest, axis=(1, 2), keepdims=True)
+            spreads.append(np.max(spread[floor_mask]))
+        lines.append(f"| {device} | {table.data['GM_W'].size} | {int(table.data['GM_FLAG'].sum())} | "
+                     f"{int(table.data['CGG_FLAG'].sum())} | {spreads[0]:.3%} | {spreads[1]:.3%} |")
+    lines += ["", "The worst spread is taken over points whose largest value lies above the floor."]
+    rows = [(device,) + row for device, table in tables.items() for row in devices.flag_rows(table)]
+    lines += ["", "### Flagged points", ""]
+    if not rows:
+        lines.append("No point is flagged.")
+        return lines
+    lines += ["| Device | Quantity | L (µm) | VGS (V) | VDS (V) | VSB (V) | Operating point | DC | AC |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for device, quantity, length, vgs, vds, vsb, op, dc, ac in rows:
+        unit = "uS" if quantity == "gm" else "fF"
+        scale = SCALE[unit] / 1.0
+        lines.append(f"| {device} | {quantity}/W ({'µS' if unit == 'uS' else 'fF'}/µm) | {length:g} | {vgs:.3f} | "
+                     f"{vds:.3f} | {vsb:.1f} | {op * scale:.6g} | {dc * scale:.6g} | {ac * scale:.6g} |")
+    return lines
+
+
+def _reference_section(reference):
+    corner = reference[f"reference_t{devices.number(kit.Corner.temp)}"]
+    warm = reference["reference_t27"]
+    lines = ["## Reference device", "",
+             f"The reference device of the Small-Signal Models chapter is an sg13_lv_nmos of W/L = 5/0.5 µm at "
+             f"ID = 50 µA and VDS = 0.6 V. At {kit.Corner.temp:g} °C this bias needs VGS = "
+             f"{corner['vgs'] * 1e3:.2f} mV. The chapter's Table 5.2 is printed beside the project's values "
+             f"for comparison only. The last column is the operating point at 27 °C, ngspice's default "
+             f"temperature, where VGS = {warm['vgs'] * 1e3:.2f} mV.", "",
+             f"| Quantity | Operating point | DC derivative | AC at 1 MHz | Table 5.2 op | Table 5.2 DC | "
+             f"Table 5.2 AC | Operating point at 27 °C |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, (unit, *chapter) in CHAPTER_TABLE_5_2.items():
+        key = name.lower()
+        dc = corner.get(f"{key}_dc")
+        lines.append(f"| {name} ({'µS' if unit == 'uS' else 'fF'}) | {_cell(corner[key + '_op'], unit)} | "
+                     f"{_cell(dc, unit)} | {_cell(corner[key + '_ac'], unit)} | "
+                     + " | ".join("" if value is None else f"{value:g}" for value in chapter)
+                     + f" | {_cell(warm[key + '_op'], unit)} |")
+    for name, unit in (("Cgs", "fF"), ("Cdd", "fF")):
+        key = name.lower()
+        lines.append(f"| {name} ({unit}) | {_cell(corner[key + '_op'], unit)} |  | "
+                     f"{_cell(corner[key + '_ac'], unit)} |  |  |  | {_cell(warm[key + '_op'], unit)} |")
+    lines += ["", "Cgg, Cgs and Cgd include the overlap capacitances, and Cdd includes the gate-drain overlap and "
+                  "the drain junction. The DC derivatives step gate, drain or bulk by 1 mV either way."]
+    return lines
+
+
+def devices_report(tables, reference, run, command):
+    grid = next(iter(tables.values())).grid
+    lines = ["# Device tables", "",
+             f"This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run "
+             f"`{command}` at commit {commit()}, with {run['workers']} workers on {run['cores']} cores.", "",
+             "## Grid", "",
+             "| Axis | Points |", "|---|---|",
+             f"| L (µm) | {', '.join(f'{value:g}' for value in grid.lengths)} |",
+             f"| VGS (V) | {grid.vgs[0]:g} to {grid.vgs[-1]:g} in {devices.STEP * 1e3:g} mV steps |",
+             f"| VDS (V) | {grid.vds[0]:g} to {grid.vds[-1]:g} in {devices.STEP * 1e3:g} mV steps |",
+             f"| VSB (V) | {', '.join(f'{value:g}' for value in grid.vsb)} |", "",
+             f"Each device is simulated at {kit.Corner.name} ({kit.Corner.section}, {kit.Corner.temp:g} °C) with a "
+             f"finger width of {devices.WIDTH:g} µm. PMOS voltages are swept with their signs reversed and stored "
+             "as magnitudes.", "",
+             "## Run", "",
+             "| Item | Value |", "|---|---|",
+             f"| Decks simulated | {run['simulated']} |",
+             f"| Decks taken from the cache | {run['cached']} |",
+             f"| Wall time of the step | {run['seconds']:.0f} s |",
+             f"| ngspice time, summed over workers | {run['ngspice_seconds']:.0f} s |", ""]
+    lines += _flag_section(tables)
+    lines += [""] + _reference_section(reference)
+    return "\n".join(lines) + "\n"
