@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import scipy.io
 
-from . import kit, report, spice
+from . import kit, lookup, points, report, spice
 
 WIDTH = 5.0
 STEP = 0.025
@@ -39,13 +39,14 @@ class Grid:
     vgs: tuple
     vds: tuple
     vsb: tuple
+    unseen: int = 0
 
     def slices(self):
         return [(length, vsb) for length in self.lengths for vsb in self.vsb]
 
 
-FULL = Grid("full", LENGTHS, VOLTAGES, VOLTAGES, BULK)
-CI = Grid("ci", (0.13, 0.15), VOLTAGES, VOLTAGES, (0.0, 0.1))
+FULL = Grid("full", LENGTHS, VOLTAGES, VOLTAGES, BULK, unseen=1000)
+CI = Grid("ci", (0.13, 0.15), VOLTAGES, VOLTAGES, (0.0, 0.1), unseen=200)
 GRIDS = {"full": FULL, "ci": CI}
 
 
@@ -234,6 +235,10 @@ def flagged(methods, share=FLAG_SHARE, floor=FLAG_FLOOR):
     """Points where any two methods differ by more than a share of the larger value plus a
     floor of the largest value in the slice."""
     methods = [np.asarray(values, dtype=float) for values in methods]
+    if len(methods) < 2 or any(values.shape != methods[0].shape for values in methods):
+        raise DeviceError("the flag rule needs two or more methods of one shape")
+    if not all(np.all(np.isfinite(values)) for values in methods):
+        raise DeviceError("the flag rule was given a value that is not finite")
     largest = max(np.max(np.abs(values)) for values in methods)
     flags = np.zeros(methods[0].shape, dtype=bool)
     for first in range(len(methods)):
@@ -296,17 +301,23 @@ def flag_rows(table):
     return rows
 
 
+def arrays(table):
+    grid = table.grid
+    out = {name: value for name, value in table.data.items()}
+    out.update(L=np.array(grid.lengths), VGS=np.array(grid.vgs), VDS=np.array(grid.vds), VSB=np.array(grid.vsb))
+    return out
+
+
 def write_npz(table, path):
     grid = table.grid
-    arrays = {name: value for name, value in table.data.items()}
-    arrays.update(L=np.array(grid.lengths), VGS=np.array(grid.vgs), VDS=np.array(grid.vds),
-                  VSB=np.array(grid.vsb), W=np.array(WIDTH),
+    stored = arrays(table)
+    stored.update(W=np.array(WIDTH),
                   INFO=np.array(json.dumps({"device": table.device, "grid": grid.name,
                                             "corner": kit.Corner.name, "section": kit.Corner.section,
                                             "temp": kit.Corner.temp, "width_um": WIDTH,
                                             "units": "per-um quantities in A, S and F per um; voltages in V; "
                                                      "PMOS as magnitudes"})))
-    np.savez(path, **arrays)
+    np.savez(path, **stored)
 
 
 def write_mat(table, path):
@@ -349,13 +360,20 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
         for length, vsb in grid.slices():
             decks += slice_decks(device, length, vsb, grid)
     decks += [reference_deck(kit.Corner.temp), reference_deck(27.0)]
+    chosen = points.unseen(grid)
+    for device in kit.DEVICES:
+        decks += points.unseen_decks(device, chosen)
     results = runner.run(decks, progress)
     tables = {}
     per_device = 3 * len(grid.slices())
     for number_, device in enumerate(kit.DEVICES):
         chunk = results[number_ * per_device:(number_ + 1) * per_device]
         tables[device] = assemble(device, grid, [chunk[index:index + 3] for index in range(0, per_device, 3)])
-    reference = {result.deck.name: result.values for result in results[-2:]}
+    reference = {result.deck.name: result.values for result in results[2 * per_device:2 * per_device + 2]}
+    unseen = {}
+    for device, table in tables.items():
+        mine = [result for result in results if result.deck.name.startswith(f"unseen_{device}_")]
+        unseen[device] = points.unseen_errors(lookup.Table(arrays(table), device), device, chosen, mine)
     seconds = time.monotonic() - started
     run = {
         "grid": grid.name,
@@ -378,7 +396,8 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
         write_mat(table, staging / f"{device}.mat")
     (staging / "reference.json").write_text(json.dumps(reference, indent=1, sort_keys=True))
     (staging / "run.json").write_text(json.dumps(run, indent=1, sort_keys=True))
-    (staging / "report.md").write_text(report.devices_report(tables, reference, run, command))
+    (staging / "unseen.json").write_text(json.dumps(unseen, indent=1, sort_keys=True))
+    (staging / "report.md").write_text(report.devices_report(tables, reference, unseen, run, command))
     if out.exists():
         shutil.rmtree(out)
     os.replace(staging, out)

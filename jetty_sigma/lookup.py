@@ -1,8 +1,8 @@
 import zipfile
+import zlib
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 PRIMARY = ("ID_W", "GM_W", "GDS_W", "GMB_W", "CGG_W", "CGS_W", "CGD_W", "CDD_W", "VTH", "VDSAT")
 RATIOS = {"GM_ID": ("GM_W", "ID_W"), "GM_GDS": ("GM_W", "GDS_W"), "GMB_GM": ("GMB_W", "GM_W"),
@@ -21,6 +21,43 @@ class TableError(ValueError):
     pass
 
 
+def _slopes(x, y):
+    """Node derivatives of the monotone cubic of Fritsch and Carlson, with the end rule
+    of SciPy's PchipInterpolator, for each row of y."""
+    h = np.diff(x)
+    secant = np.diff(y, axis=-1) / h
+    if len(x) == 2:
+        return np.repeat(secant, 2, axis=-1)
+    slope = np.zeros_like(y)
+    first, second = secant[..., :-1], secant[..., 1:]
+    heavy = 2 * h[1:] + h[:-1]
+    light = h[1:] + 2 * h[:-1]
+    same = first * second > 0
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (heavy + light) / (heavy / first + light / second)
+    slope[..., 1:-1] = np.where(same, mean, 0.0)
+    for end, near, far, step, other in ((0, secant[..., 0], secant[..., 1], h[0], h[1]),
+                                        (-1, secant[..., -1], secant[..., -2], h[-1], h[-2])):
+        value = ((2 * step + other) * near - step * far) / (step + other)
+        value = np.where(np.sign(value) != np.sign(near), 0.0, value)
+        value = np.where((np.sign(near) != np.sign(far)) & (np.abs(value) > np.abs(3 * near)), 3 * near, value)
+        slope[..., end] = value
+    return slope
+
+
+def pchip(x, y, target):
+    """The monotone cubic through (x, y) at target, for each row of y."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    slope = _slopes(x, y)
+    index = int(np.clip(np.searchsorted(x, target, side="right") - 1, 0, len(x) - 2))
+    step = x[index + 1] - x[index]
+    t = (target - x[index]) / step
+    h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
+    return (h00 * y[..., index] + h10 * step * slope[..., index] + h01 * y[..., index + 1]
+            + h11 * step * slope[..., index + 1])
+
+
 class Table:
     def __init__(self, arrays, source="table"):
         self.source = source
@@ -32,9 +69,12 @@ class Table:
             self.data = {name: np.asarray(arrays[name], dtype=float) for name in PRIMARY + tuple(VANISHING.values())}
         except KeyError as missing:
             raise TableError(f"{source}: no array {missing}") from None
+        except (TypeError, ValueError) as error:
+            raise TableError(f"{source}: an array is not numeric: {error}") from None
         shape = (len(self.L), len(self.VGS), len(self.VDS), len(self.VSB))
         for axis, values in (("L", self.L), ("VGS", self.VGS), ("VDS", self.VDS), ("VSB", self.VSB)):
-            if values.ndim != 1 or len(values) < 2 or np.any(np.diff(values) <= 0):
+            if (values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values))
+                    or np.any(np.diff(values) <= 0)):
                 raise TableError(f"{source}: axis {axis} must rise through two or more points")
         if self.L[0] <= 0 or self.VDS[0] != 0:
             raise TableError(f"{source}: L must be positive and VDS must start at 0")
@@ -55,16 +95,19 @@ class Table:
         if not path.is_file():
             raise TableError(f"no device table at {path}")
         try:
-            with np.load(path, allow_pickle=False) as stored:
+            stored = np.load(path, allow_pickle=False)
+            if not isinstance(stored, np.lib.npyio.NpzFile):
+                raise ValueError("it holds a single array")
+            with stored:
                 arrays = {name: stored[name] for name in stored.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"{path} is not a readable device table: {error}") from None
         return cls(arrays, str(path))
 
-    def _cell(self, axis, value, name):
+    def _cell(self, axis, value, name, shown=None):
         values = self.axes[axis]
         if not values[0] - 1e-12 <= value <= values[-1] + 1e-12:
-            raise TableError(f"{self.source}: {name} = {value:g} lies outside the table")
+            raise TableError(f"{self.source}: {name} = {value if shown is None else shown:g} lies outside the table")
         index = int(np.clip(np.searchsorted(values, value, side="right") - 1, 0, len(values) - 2))
         share = (value - values[index]) / (values[index + 1] - values[index])
         return index, float(np.clip(share, 0.0, 1.0))
@@ -86,39 +129,39 @@ class Table:
     @staticmethod
     def _read(block, up, vgs, vds, VGS, VDS):
         surface = (1 - up) * block[:, :, 0] + up * block[:, :, 1]
-        column = np.array([PchipInterpolator(vds, row)(VDS) for row in surface])
-        return float(PchipInterpolator(vgs, column)(VGS))
+        return float(pchip(vgs, pchip(vds, surface, VDS), VGS))
 
     def primary(self, name, L, VGS, VDS, VSB):
         if name not in PRIMARY:
             raise TableError(f"{self.source}: no quantity {name}")
-        i, share = self._cell(0, np.log(L) if L > 0 else -np.inf, "L")
+        i, _ = self._cell(0, np.log(L) if L > 0 else -np.inf, "L", L)
+        lengths = np.arange(max(i - 1, 0), min(i + 3, len(self.L)))
+        axis = self.axes[0][lengths]
 
-        # Along L the two planes are read at equal overdrive VGS - VTH, because the
-        # threshold rolls off at short L and moves near-threshold values by far more
-        # than a straight blend in L follows. Near the ends of the VGS axis both shifts
-        # shrink by one factor so that the two planes stay on the table.
+        # The planes of neighbouring lengths are read at equal overdrive VGS - VTH, because
+        # the threshold rolls off at short L and moves near-threshold values by far more
+        # than a blend at equal VGS follows. Near the ends of the VGS axis all shifts
+        # shrink by one factor so that every plane stays on the table.
         if name == "VTH":
-            gates = (VGS, VGS)
+            gates = np.full(len(lengths), float(VGS))
         else:
             thresholds = []
-            for plane in (i, i + 1):
+            for plane in lengths:
                 block, up, vgs, vds, _ = self._plane("VTH", plane, VGS, VDS, VSB)
                 thresholds.append(self._read(block, up, vgs, vds, VGS, VDS))
-            target = (1 - share) * thresholds[0] + share * thresholds[1]
-            shifts = [threshold - target for threshold in thresholds]
+            shifts = np.array(thresholds) - float(pchip(axis, np.array(thresholds), np.log(L)))
             room = 1.0
             for shift in shifts:
-                if VGS + shift > self.VGS[-1]:
-                    room = min(room, (self.VGS[-1] - VGS) / shift)
-                elif VGS + shift < self.VGS[0]:
-                    room = min(room, (self.VGS[0] - VGS) / shift)
-            gates = tuple(VGS + room * shift for shift in shifts)
-        planes = [self._plane(name, plane, gate, VDS, VSB) for plane, gate in zip((i, i + 1), gates)]
+                if shift > 0 and VGS + shift > self.VGS[-1]:
+                    room = min(room, max(self.VGS[-1] - VGS, 0.0) / shift)
+                elif shift < 0 and VGS + shift < self.VGS[0]:
+                    room = min(room, min(self.VGS[0] - VGS, 0.0) / shift)
+            gates = VGS + room * shifts
+        planes = [self._plane(name, plane, gate, VDS, VSB) for plane, gate in zip(lengths, gates)]
         logarithmic = name in LOGARITHMIC and all(np.all(plane[0] > 0) for plane in planes)
         values = [self._read(np.log(block) if logarithmic else block, up, vgs, vds, gate, VDS)
                   for (block, up, vgs, vds, _), gate in zip(planes, gates)]
-        result = (1 - share) * values[0] + share * values[1]
+        result = float(pchip(axis, np.array(values), np.log(L)))
         if logarithmic:
             result = np.exp(result)
         return float(result * VDS if planes[0][4] else result)

@@ -1,6 +1,5 @@
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -22,7 +21,7 @@ class Point:
     vsb: float
 
 
-def copies(device, points, width=devices.WIDTH):
+def copies(device, points, width):
     sign = devices.polarity(device)
     lines = []
     vectors = []
@@ -38,7 +37,8 @@ def copies(device, points, width=devices.WIDTH):
     return "\n".join(lines), " ".join(vectors)
 
 
-def deck_text(device, points, width=devices.WIDTH, header=None):
+def deck_text(device, points, width=None, header=None):
+    width = devices.WIDTH if width is None else width
     if header is None:
         header = f".lib {kit.mos_lib()} {kit.Corner.section}\n.temp {devices.number(kit.Corner.temp)}"
     lines, vectors = copies(device, points, width)
@@ -111,7 +111,8 @@ def read(columns, device, count, width):
     return values
 
 
-def measure(device, points, build, width=devices.WIDTH, workers=None):
+def measure(device, points, build, width=None, workers=None):
+    width = devices.WIDTH if width is None else width
     deck = spice.Deck(f"points_{device}_{len(points)}", deck_text(device, points, width), tables=("points.txt",))
     result = spice.Runner(build, workers).run([deck])[0]
     return read(result.tables["points.txt"], device, len(points), width)
@@ -141,3 +142,59 @@ def worst(rows):
     if best is None:
         raise TableError("no error to judge")
     return best
+
+
+UNSEEN_SEED = 20261219
+UNSEEN_DECK = 100
+UNSEEN_LOW_GATE = 0.1
+
+
+def unseen(grid):
+    """Random points off the grid in every axis, the same for every run of one grid."""
+    generator = np.random.default_rng(UNSEEN_SEED)
+    chosen = []
+    while len(chosen) < grid.unseen:
+        point = Point(round(float(np.exp(generator.uniform(np.log(grid.lengths[0]), np.log(grid.lengths[-1])))), 5),
+                      round(float(generator.uniform(grid.vgs[0], grid.vgs[-1])), 5),
+                      round(float(generator.uniform(1e-3, grid.vds[-1])), 5),
+                      round(float(generator.uniform(grid.vsb[0], grid.vsb[-1])), 5))
+        if (point.length not in grid.lengths and point.vgs not in grid.vgs and point.vds not in grid.vds
+                and point.vsb not in grid.vsb):
+            chosen.append(point)
+    return chosen
+
+
+def unseen_decks(device, chosen):
+    return [spice.Deck(f"unseen_{device}_{start}", deck_text(device, chosen[start:start + UNSEEN_DECK]),
+                       tables=("points.txt",))
+            for start in range(0, len(chosen), UNSEEN_DECK)]
+
+
+def unseen_errors(table, device, chosen, results):
+    """Error statistics of the table at the unseen points, for all points and for those
+    with VGS of 0.1 V or more."""
+    measured = []
+    for result in sorted(results, key=lambda item: int(item.deck.name.rsplit("_", 1)[1])):
+        start = int(result.deck.name.rsplit("_", 1)[1])
+        count = len(chosen[start:start + UNSEEN_DECK])
+        measured += read(result.tables["points.txt"], device, count, devices.WIDTH)
+    if len(measured) != len(chosen):
+        raise TableError(f"{device}: {len(measured)} unseen points measured, not {len(chosen)}")
+    if not chosen:
+        return {}
+    rows = errors(table, chosen, measured)
+    summary = {}
+    for scope, keep in (("all", [True] * len(chosen)), ("on", [point.vgs >= UNSEEN_LOW_GATE for point in chosen])):
+        for name in CHECKED:
+            values = np.array([abs(row[name]) for row, kept in zip(rows, keep) if kept])
+            worst_index = max((index for index, kept in enumerate(keep) if kept), key=lambda index: abs(rows[index][name]))
+            summary.setdefault(scope, {})[name] = {
+                "points": int(len(values)),
+                "median": float(np.median(values)),
+                "p95": float(np.percentile(values, 95)),
+                "largest": float(values.max()),
+                "over_5_pct": int(np.sum(values > 0.05)),
+                "worst_at": [chosen[worst_index].length, chosen[worst_index].vgs, chosen[worst_index].vds,
+                             chosen[worst_index].vsb],
+            }
+    return summary

@@ -93,7 +93,32 @@ def _reference_section(reference):
     return lines
 
 
-def devices_report(tables, reference, run, command):
+NAMES = {"ID_W": "ID/W", "GM_ID": "gm/ID", "GM_GDS": "gm/gds", "CGG_W": "Cgg/W", "CGD_W": "Cgd/W", "CDD_W": "Cdd/W"}
+
+
+def _unseen_section(unseen, count):
+    lines = ["## Unseen points", ""]
+    if not count:
+        return lines + ["This grid has no unseen-point map."]
+    lines += [f"The tables are read by `jetty_sigma.lookup` at {count} random points of each device that lie off the "
+              "grid in every axis, and compared with fresh operating points of the same run. The points are drawn "
+              "with a fixed seed, log-uniform in L and uniform in the voltages. The first table holds the points "
+              "with VGS of 0.1 V or more. Below that the devices are off and gm is set by leakage, which crosses "
+              "zero in the PMOS, so the second table gives the largest errors over all points apart.", ""]
+    for scope, title in (("on", "VGS of 0.1 V or more"), ("all", "all points")):
+        lines += [f"### {title[0].upper()}{title[1:]}", "",
+                  "| Device | Quantity | Points | Median | 95th percentile | Largest | Over 5 % | Largest at L, VGS, VDS, VSB |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for device, summary in unseen.items():
+            for name, figures in summary[scope].items():
+                where = ", ".join(f"{value:g}" for value in figures["worst_at"])
+                lines.append(f"| {device} | {NAMES[name]} | {figures['points']} | {figures['median']:.3%} | "
+                             f"{figures['p95']:.3%} | {figures['largest']:.3%} | {figures['over_5_pct']} | {where} |")
+        lines.append("")
+    return lines
+
+
+def devices_report(tables, reference, unseen, run, command):
     grid = next(iter(tables.values())).grid
     lines = ["# Device tables", "",
              f"This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run "
@@ -114,5 +139,6 @@ def devices_report(tables, reference, run, command):
              f"| Wall time of the step | {run['seconds']:.0f} s |",
              f"| ngspice time, summed over workers | {run['ngspice_seconds']:.0f} s |", ""]
     lines += _flag_section(tables)
-    lines += [""] + _reference_section(reference)
+    lines += [""] + _unseen_section(unseen, grid.unseen)
+    lines += _reference_section(reference)
     return "\n".join(lines) + "\n"

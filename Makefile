@@ -1,0 +1,25 @@
+PYTHON ?= python3
+BIN := .venv/bin
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: lib check
+
+$(BIN)/jetty-sigma: pyproject.toml constraints.txt
+	$(PYTHON) -m venv .venv
+	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
+	touch $@
+
+# only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN also exits 0
+lib: $(BIN)/jetty-sigma
+	$(BIN)/jetty-sigma devices --grid full --out build/devices --report reports/devices.md
+	$(BIN)/python -m jetty_sigma.pending
+	signoff run signoff/sg13g2_sigma.toml | tee build/signoff_main.out
+	tail -n 1 build/signoff_main.out | grep -q '^SIGNOFF PASS'
+
+check: $(BIN)/jetty-sigma
+	$(BIN)/jetty-sigma devices --grid ci --out build/ci/devices
+	$(BIN)/python -m pytest -q -rxX
+	$(BIN)/python -m jetty_sigma.pending
+	signoff run signoff/sg13g2_sigma_ci.toml | tee build/signoff_ci.out
+	tail -n 1 build/signoff_ci.out | grep -q '^SIGNOFF PASS'

@@ -1,0 +1,33 @@
+# jetty-sigma
+
+jetty-sigma carries the random mismatch of IHP SG13G2 transistors up to Liberty Variation Format (LVF) sigma tables for sg13g2_stdcell cells. It fits the mismatch of sg13_lv_nmos and sg13_lv_pmos, measures how each transistor of a cell moves every delay and slew, and writes a Liberty library with NLDM and LVF tables that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the PDK installed in `$PDK_ROOT/ihp-sg13g2`, and every step can be checked again with ngspice and OpenSTA.
+
+The work is split into five steps that each read only what earlier steps wrote under `build/`: device tables, mismatch constants, cell arcs and sensitivities, Liberty, and a path view. The first step is built. It sweeps both devices over length, gate, drain and bulk voltage at `typ_1p20V_25C`, extracts gm and Cgg three ways at every point, and writes tables that `jetty_sigma.lookup` and pygmid's `Lookup` read. The parts that are not built yet stand in `signoff/pending`, each with its reason.
+
+All simulation goes through one runner, `jetty_sigma.spice`. It gives each worker its own run folder, runs ngspice on one thread, parses results strictly, and caches each result under a hash of the deck and of every file the deck reads. The deck templates are in `jetty_sigma/decks/`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make lib` | builds the full device tables, writes `reports/devices.md`, prints the pending list and signs off `signoff/sg13g2_sigma.toml` |
+| `make check` | builds the CI tables, runs the tests, prints the pending list and signs off `signoff/sg13g2_sigma_ci.toml` |
+
+Both create `.venv` on first use and install the pinned Python packages of `pyproject.toml` and `constraints.txt` into it. `.ci/run` calls `make check`. A single step can be run alone, for example `.venv/bin/jetty-sigma devices --grid ci --out build/ci/devices`.
+
+## Tools
+
+| Tool | Version | Use |
+|---|---|---|
+| ngspice | 45, with OSDI | every simulation |
+| IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` | models, cell netlists, Liberty header |
+| OpenSTA (`sta`) | 3.1 | reading the Liberty and timing paths |
+| Yosys | with `abc -liberty` | mapping designs onto the written library |
+| `signoff` | as installed | sign-off of both configurations |
+| Python | 3.11 or newer | the package, with NumPy, SciPy, pytest and pygmid |
+
+`signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` and `SIGNOFF PARTIAL` are not, and both make targets fail on them. No release is cut while `signoff/pending` holds a row.
+
+## Documents
+
+The reference manual is in `doc/`: `devices.rst` describes the device step and its tables, `design_review.rst` lists the known faults of the design with the tests that cover them, and `budget.rst` records measured run times. Short reports of real runs are in `reports/`.
