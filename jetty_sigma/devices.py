@@ -3,7 +3,6 @@ import math
 import os
 import shutil
 import string
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import devices, kit, spice
-from .lookup import Table, TableError
+from .lookup import TableError
 
 OPERATING = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss")
 CHECKED = ("ID_W", "GM_ID", "GM_GDS", "CGG_W", "CGD_W", "CDD_W")

@@ -59,7 +59,7 @@ def _flag_section(tables):
               "|---|---|---|---|---|---|---|---|---|"]
     for device, quantity, length, vgs, vds, vsb, op, dc, ac in rows:
         unit = "uS" if quantity == "gm" else "fF"
-        scale = SCALE[unit] / 1.0
+        scale = SCALE[unit]
         lines.append(f"| {device} | {quantity}/W ({'µS' if unit == 'uS' else 'fF'}/µm) | {length:g} | {vgs:.3f} | "
                      f"{vds:.3f} | {vsb:.1f} | {op * scale:.6g} | {dc * scale:.6g} | {ac * scale:.6g} |")
     return lines

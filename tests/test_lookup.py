@@ -1,6 +1,5 @@
 import itertools
 import zipfile
-from pathlib import Path
 
 import numpy as np
 import pytest

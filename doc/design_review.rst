@@ -1,0 +1,188 @@
+Design review
+=============
+
+This table carries the findings of the design review of the architecture, a second set of cases
+raised against the plan, and the faults that the project found while building the device step. Each
+row gives the severity, the fix and the test or run that covers it. A row whose part is not built
+yet names the step that will carry it, and the part stands in ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Independent sigmas of the fitted ΔVTH and Δβ/β misstate the sigma of a cell, by about 25 % on
+       PMOS-driven arcs, because the chapter's extraction mixes the kit's four random parameters.
+     - serious
+     - The cell step works in the model's own basis (``delvto``, ``factuo``, ``w``, ``l``), and the
+       mismatch step fits their constants through the signature of each parameter on the extraction.
+     - The mismatch step: the ``geometry_*`` rows and a test that the fit recovers known constants
+       from synthetic pairs. The cell step: the ``lvf_*`` rows on ``sg13g2_inv_1`` rise and fall.
+   * - 2
+     - A cache key over the deck text alone misses an edit of a file that the deck includes, so a
+       changed netlist gives the old result.
+     - serious
+     - The key hashes the deck, the run's start-up file, ``ngspice -v`` and the contents of every file
+       reached through ``.include``, ``.lib`` and ``osdi`` lines, recursively. File digests live for
+       one call of the runner only.
+     - ``test_cache_follows_nested_include``, ``test_same_size_edit_with_unchanged_mtime_is_a_miss``,
+       ``test_deck_edit_is_a_miss``, ``test_missing_include_fails_before_any_run`` and
+       ``test_key_covers_kit_library_and_models`` in ``tests/test_spice.py``. The cell step adds the
+       doubled-length fault of ``sg13g2_buf_8``.
+   * - 3
+     - signoff loads mismatch only for rows with two or more samples and gives each sample one seed,
+       so a Monte Carlo row with one sample sees no mismatch.
+     - serious
+     - Every Monte Carlo row has ``samples = 2`` and ``statistic = "mean"``, with 1000 copies in each
+       sample and seeds derived from the sample's seed.
+     - The mismatch step (``offset_*``, ``geometry_*``) and the cell and path steps (``lvf_*``,
+       ``path_sigma_*``).
+   * - 4
+     - The CI budget left out the Monte Carlo rows and the long transient windows, and a smaller cell
+       list under the main configuration could not pass.
+     - serious
+     - A separate CI configuration with its own fixed list, library and rows. Measured times are kept
+       in ``doc/budget.rst``.
+     - ``signoff/sg13g2_sigma_ci.toml`` and ``doc/budget.rst`` for the device step. The cell step adds
+       its groups of runs.
+   * - 5
+     - OpenSTA's ``write_path_spice`` cannot read the kit netlist and steps at 0.1 ps.
+     - serious
+     - A generated file of cell headers, then the real netlists and the project's transient settings
+       in the replay deck.
+     - The path view: a two-stage path test and the ``path_delay_*`` rows.
+   * - 6
+     - The path replay simulates other side-input states than the arcs that OpenSTA timed.
+     - serious
+     - Each stage's side inputs are rewritten to the state of the timed arc.
+     - The path view: a test with one ``sg13g2_a221oi_1`` stage and one ``sg13g2_mux2_2`` select stage.
+   * - 7
+     - A 4 × 4 LVF grid misses the bound in the last slew interval.
+     - serious
+     - LVF tables use each cell's delay template and gain points where midpoint runs exceed 3 %.
+     - The cell step: the midpoint runs and the ``lvf_*`` rows in the last intervals.
+   * - 8
+     - Interpolating log ID fails at VDS = 0 and misses by 5.8 % at 37.5 mV.
+     - serious
+     - ID, gm and gmb are interpolated as q/VDS below 0.1 V, with their slopes at VDS = 0 stored from
+       the operating point's gds and its central differences over gate and bulk voltage. A ratio at
+       VDS = 0 is refused. The table rows hold points at 12.5 and 37.5 mV.
+     - ``test_low_drain_voltage_uses_slope``, ``test_ratio_at_zero_drain_voltage_raises`` and
+       ``test_real_table_close_to_fresh_run`` in ``tests/test_lookup.py``, and the ``table_nmos`` and
+       ``table_pmos`` rows of both configurations.
+   * - 9
+     - Gate tunnelling reads the ramp Cgg about 0.9 % high at high VGS and would flood the flag list.
+     - minor
+     - A rising and a falling ramp, with half their difference taken, so that the tunnelling current
+       cancels.
+     - The flagged-point count in ``reports/devices.md`` and ``test_reference_device_three_ways`` in
+       ``tests/test_devices.py``.
+   * - 10
+     - ``sg13g2_a221oi_1`` has 21 arc states, not 20.
+     - minor
+     - The count is derived from the cell's function in code.
+     - The cell step: an arc-enumeration test on all seven cells.
+   * - 11
+     - One load index does not fit ``sg13g2_mux2_2`` and ``sg13g2_buf_8``.
+     - minor
+     - Each cell starts from its own kit index, and ``max_capacitance`` is its last point.
+     - The Liberty step: a writer test on ``sg13g2_buf_8``.
+   * - 12
+     - A path sigma of the form σ_D + k·σ_S assumes that delay and slew deviations are fully
+       correlated, and reads about 7 % high.
+     - minor
+     - The path sigma is propagated to first order from the sensitivity vectors through all
+       downstream slews.
+     - The path view: the ``path_sigma_*`` rows.
+   * - 13
+     - The 10 % bound of the LVF and path rows had no written error budget.
+     - serious
+     - Allowances of 5 % for sampling, 3 % for interpolation, 1 % for finite differences and 1 % for
+       linearity and the model, each measured.
+     - The cell step: the midpoint runs, the comparison of one-sided with central differences and
+       the budget table.
+
+Cases from the second review of the plan
+----------------------------------------
+
+Both cases were raised by reading the plan and the specification. Both hold for the plan as it is
+written. They concern parts that are not built yet, so no simulation of the project could show them,
+and the rule of each is carried by its row in ``signoff/pending`` until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - R1
+     - The ``path_sigma_*`` row judges the propagated sigma, which no library user has, and no row
+       judges the sigma that OpenSTA reports from the library. A root sum of squares of arc sigmas
+       leaves out the slew that a slow stage hands on, which the plan itself notes. On two stages of
+       10 ps, where the slew of the first moves by 10 ps and the second has ∂D/∂S_in = 0.3, the sum
+       gives 14.1 ps against 16.4 ps.
+     - serious
+     - A ``path_sigma_sta_*`` row holds OpenSTA's path ``variation``, read from the written Liberty,
+       to the same replay and bound. The propagated figure explains any difference.
+     - The path view. The row stands in ``signoff/pending``.
+   * - R2
+     - The ``lvf_*`` rows judge arc states without saying which sigma, so exchanged transition
+       tables could pass while the delay rows, ``arcs`` and ``rebuilt`` all pass.
+     - serious
+     - Each ``lvf_*`` bench measures the delay and the transition sigma on both output edges of its
+       state and prints the largest absolute figure, with limit 1.
+     - The cell step. The rule stands in the ``lvf_*`` row of ``signoff/pending``.
+
+Faults found while building the device step
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Interpolation that is linear in VGS and VDS missed the main configuration's ``table_pmos`` row
+       (gm/gds of a 4 µm PMOS in weak inversion), and blends at equal VGS in log L missed
+       near-threshold currents between 0.18 and 0.25 µm.
+     - serious
+     - Monotone cubic interpolation along log L, VGS and VDS, with neighbouring lengths read at equal
+       overdrive and the capacitances interpolated as logarithms.
+     - The ``table_nmos`` and ``table_pmos`` rows, the unseen-point map in ``reports/devices.md``, and
+       the exactness tests in ``tests/test_lookup.py``.
+   * - P2
+     - The kit's model depends on finger width, so a single 10 µm finger carries 19 % more current
+       per µm than the 5 µm tables give, and a two-finger device has 12 % less Cgg per µm.
+     - minor
+     - The tables are documented as describing devices made of 5 µm fingers. The per-µm check uses
+       two parallel 5 µm devices.
+     - ``test_ten_micron_device_per_micron`` in ``tests/test_devices.py``, whose single-finger and
+       two-finger cases are listed misses in ``signoff/pending``.
+   * - P3
+     - ngspice drops a malformed instance line with a warning and exits 0, so the run passed with a
+       wrong circuit.
+     - serious
+     - The runner fails on ngspice's "not a valid" and "ignored" warnings, as on its errors.
+     - ``test_malformed_instance_line_fails`` in ``tests/test_spice.py``.
+   * - P4
+     - ``pytest.approx`` keeps an absolute tolerance of 10⁻¹² beside a given relative one, which
+       accepts any two capacitances or currents of a single device.
+     - serious
+     - Every comparison of values that small passes ``abs=0``.
+     - The tests themselves; ``test_ten_micron_device_per_micron`` failed as expected only after
+       the change.
