@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 44148aec9bd9-dirty, with 8 workers on 8 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 24313ab353eb, with 8 workers on 8 cores.
 
 ## Grid
 
@@ -17,10 +17,10 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 
 | Item | Value |
 |---|---|
-| Decks simulated | 0 |
-| Decks taken from the cache | 568 |
-| Wall time of the step | 112 s |
-| ngspice time, summed over workers | 0 s |
+| Decks simulated | 568 |
+| Decks taken from the cache | 0 |
+| Wall time of the step | 200 s |
+| ngspice time, summed over workers | 746 s |
 
 ## Three-way agreement
 
