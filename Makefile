@@ -18,8 +18,8 @@ lib: $(BIN)/jetty-sigma
 	tail -n 1 build/signoff_main.out | grep -q '^SIGNOFF PASS'
 
 check: $(BIN)/jetty-sigma
+	$(BIN)/python -m jetty_sigma.pending
 	$(BIN)/jetty-sigma devices --grid ci --out build/ci/devices
 	$(BIN)/python -m pytest -q -rxX
-	$(BIN)/python -m jetty_sigma.pending
 	signoff run signoff/sg13g2_sigma_ci.toml | tee build/signoff_ci.out
 	tail -n 1 build/signoff_ci.out | grep -q '^SIGNOFF PASS'

@@ -8,8 +8,13 @@ from . import devices, kit, spice
 
 
 def _progress(step):
+    shown = [0]
+
+    # about twenty lines for a step, however many runs it holds
     def show(done, total, seconds):
-        print(f"{step}: {done}/{total} runs, {seconds:.0f} s", flush=True)
+        if done == total or done - shown[0] >= max(1, total // 20):
+            shown[0] = done
+            print(f"{step}: {done}/{total} runs, {seconds:.0f} s", flush=True)
     return show
 
 
