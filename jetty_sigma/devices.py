@@ -349,6 +349,17 @@ def reference_deck(temp):
                               "gmb_dc", "gm_ac", "cgg_ac", "gds_ac", "cgd_ac", "gmb_ac", "cgs_ac", "cdd_ac"))
 
 
+def reference_ramp_deck(temp, vgs):
+    fields = _common("sg13_lv_nmos", 0.5, 0.0)
+    swing = RAMP_MARGIN
+    fields.update(temp=number(temp), vgs=f"{vgs:.7g}", vds="0.6", gate_low=f"{vgs - swing:.7g}",
+                  gate_high=f"{vgs + swing:.7g}", drain_low=number(0.6 - swing), drain_high=number(0.6 + swing),
+                  middle=f"{swing / RAMP_RATE:.6g}", stop_time=f"{2 * swing / RAMP_RATE:.6g}",
+                  rate=f"{RAMP_RATE:g}", maximum_step="1n")
+    return spice.Deck(f"reference_ramp_t{number(temp)}", template("device_reference_ramp.sp").substitute(fields),
+                      values=("cgg_ramp", "cgd_ramp"))
+
+
 def build(grid, out, build_root, workers=None, progress=None, command="jetty-sigma devices"):
     kit.check()
     out = Path(out)
@@ -368,7 +379,14 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
     for number_, device in enumerate(kit.DEVICES):
         chunk = results[number_ * per_device:(number_ + 1) * per_device]
         tables[device] = assemble(device, grid, [chunk[index:index + 3] for index in range(0, per_device, 3)])
-    reference = {result.deck.name: result.values for result in results[2 * per_device:2 * per_device + 2]}
+    reference = {result.deck.name: dict(result.values) for result in results[2 * per_device:2 * per_device + 2]}
+
+    # the ramp way of Cgg and Cgd needs the gate voltage that the first reference run found
+    ramps = runner.run([reference_ramp_deck(temp, reference[f"reference_t{number(temp)}"]["vgs"])
+                        for temp in (kit.Corner.temp, 27.0)])
+    for temp, result in zip((kit.Corner.temp, 27.0), ramps):
+        reference[f"reference_t{number(temp)}"].update(result.values)
+    results += ramps
     unseen = {}
     for device, table in tables.items():
         mine = [result for result in results if result.deck.name.startswith(f"unseen_{device}_")]

@@ -79,7 +79,7 @@ def _reference_section(reference):
              "|---|---|---|---|---|---|---|---|"]
     for name, (unit, *chapter) in CHAPTER_TABLE_5_2.items():
         key = name.lower()
-        dc = corner.get(f"{key}_dc")
+        dc = corner.get(f"{key}_dc", corner.get(f"{key}_ramp"))
         lines.append(f"| {name} ({'µS' if unit == 'uS' else 'fF'}) | {_cell(corner[key + '_op'], unit)} | "
                      f"{_cell(dc, unit)} | {_cell(corner[key + '_ac'], unit)} | "
                      + " | ".join("" if value is None else f"{value:g}" for value in chapter)
@@ -89,7 +89,9 @@ def _reference_section(reference):
         lines.append(f"| {name} ({unit}) | {_cell(corner[key + '_op'], unit)} |  | "
                      f"{_cell(corner[key + '_ac'], unit)} |  |  |  | {_cell(warm[key + '_op'], unit)} |")
     lines += ["", "Cgg, Cgs and Cgd include the overlap capacitances, and Cdd includes the gate-drain overlap and "
-                  "the drain junction. The DC derivatives step gate, drain or bulk by 1 mV either way."]
+                  "the drain junction. The DC derivatives step gate, drain or bulk by 1 mV either way. The DC way of "
+                  "Cgg and Cgd is a rising and a falling 1 V/µs ramp of the gate or the drain through the bias, with "
+                  "half the difference of the two gate currents taken over dV/dt."]
     return lines
 
 

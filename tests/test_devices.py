@@ -147,6 +147,8 @@ def test_reference_device_three_ways(ci_tables):
     for name in ("gm", "gds", "gmb", "cgg", "cgd", "cgs"):
         assert corner[f"{name}_ac"] == pytest.approx(corner[f"{name}_op"], rel=5e-4, abs=0)
     assert corner["cdd_ac"] == pytest.approx(corner["cdd_op"], rel=5e-3, abs=0)
+    for name in ("cgg", "cgd"):
+        assert corner[f"{name}_ramp"] == pytest.approx(corner[f"{name}_op"], rel=5e-4, abs=0)
 
     # the chapter's Table 5.2 is at ngspice's default 27 C; a missing overlap would be 30 % off
     warm = reference["reference_t27"]
@@ -206,7 +208,7 @@ def test_tiny_grid_builds_whole_tables(tmp_path):
     table = lookup.Table.load(out / "sg13_lv_pmos.npz")
     assert table.lookup("ID_W", 0.13, 0.05, 0.05, 0.0) == pytest.approx(
         float(tables["sg13_lv_pmos"].data["ID_W"][0, 2, 2, 0]), rel=1e-12, abs=0)
-    assert run["simulated"] == 26
+    assert run["simulated"] == 28
 
 
 def test_missing_table_stops_the_bench(tmp_path):
