@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 24313ab353eb, with 8 workers on 8 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit f0d18f8106cb, with 8 workers on 8 cores.
 
 ## Grid
 
@@ -17,10 +17,10 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 
 | Item | Value |
 |---|---|
-| Decks simulated | 568 |
+| Decks simulated | 570 |
 | Decks taken from the cache | 0 |
-| Wall time of the step | 200 s |
-| ngspice time, summed over workers | 746 s |
+| Wall time of the step | 208 s |
+| ngspice time, summed over workers | 779 s |
 
 ## Three-way agreement
 
@@ -84,9 +84,9 @@ The reference device of the Small-Signal Models chapter is an sg13_lv_nmos of W/
 | gm (µS) | 502.2 | 502.2 | 502.2 | 499.5 | 499.5 | 499.6 | 499.5 |
 | gds (µS) | 18.97 | 18.97 | 18.97 | 18.91 | 18.92 | 18.92 | 18.91 |
 | gmb (µS) | 63.55 | 63.55 | 63.55 | 63.3 | 63.3 | 63.31 | 63.3 |
-| Cgg (fF) | 20.98 |  | 20.98 | 20.97 |  | 20.97 | 20.97 |
-| Cgd (fF) | 3.012 |  | 3.012 | 3.011 |  | 3.011 | 3.011 |
+| Cgg (fF) | 20.98 | 20.98 | 20.98 | 20.97 |  | 20.97 | 20.97 |
+| Cgd (fF) | 3.012 | 3.012 | 3.012 | 3.011 |  | 3.011 | 3.011 |
 | Cgs (fF) | 16.63 |  | 16.63 |  |  |  | 16.62 |
 | Cdd (fF) | 4.641 |  | 4.649 |  |  |  | 4.642 |
 
-Cgg, Cgs and Cgd include the overlap capacitances, and Cdd includes the gate-drain overlap and the drain junction. The DC derivatives step gate, drain or bulk by 1 mV either way.
+Cgg, Cgs and Cgd include the overlap capacitances, and Cdd includes the gate-drain overlap and the drain junction. The DC derivatives step gate, drain or bulk by 1 mV either way. The DC way of Cgg and Cgd is a rising and a falling 1 V/µs ramp of the gate or the drain through the bias, with half the difference of the two gate currents taken over dV/dt.
