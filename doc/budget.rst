@@ -17,8 +17,8 @@ Measured runs
      - Run that made it
    * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``
      - 2
-     - 121 s
-     - commit 46991fa, ``git clone`` into a new folder, then
+     - 101 s
+     - commit 9fd46fd, ``git clone`` into a new folder, then
        ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
    * - ``make lib``, whole, with ``build/cache`` and ``build/devices`` removed first
      - 8
@@ -51,9 +51,9 @@ Groups of runs
    * - device tables, CI grid: 4 slices of each device, the reference device and 200 unseen points
        of each device
      - 30
-     - 30 s of wall time for the step on 2 cores
+     - 23 s of wall time for the step on 2 cores
      - the ``.ci/run`` above
 
-Of the 121 s of the CI run, the CI device step printed 30 s, the tests 24 s and sign-off's spec check
-2 s. The remaining 65 s or so went to creating the virtual environment and installing the pinned
+Of the 101 s of the CI run, the CI device step printed 23 s, the tests 19 s and sign-off's spec check
+2 s. The remaining 57 s or so went to creating the virtual environment and installing the pinned
 packages, which the run did not time apart.

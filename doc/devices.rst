@@ -152,9 +152,11 @@ outside the grid is refused, and a ratio at VDS = 0 is refused because it is und
    * - Axis
      - Method
    * - L
-     - linear in log L between the two neighbouring lengths, each read at equal overdrive VGS − VTH
+     - monotone cubic in log L through up to four neighbouring lengths, each read at equal
+       overdrive VGS − VTH
    * - VGS, VDS
-     - monotone cubic (Fritsch and Carlson) through up to four neighbouring points
+     - monotone cubic (Fritsch and Carlson, with SciPy's end rule) through up to four neighbouring
+       points
    * - VSB
      - linear
 
@@ -163,13 +165,14 @@ positive. ID, gm and gmb are interpolated as q/VDS below 0.1 V, with the stored 
 because they are zero at VDS = 0 and nearly proportional to VDS just above. A ratio is the ratio of
 the two interpolated quantities.
 
-The method differs from plain multilinear interpolation for three reasons. Along L the threshold
-rolls off at short lengths, so near-threshold currents of two neighbouring lengths agree far better at
-equal overdrive than at equal VGS. Per-width capacitances grow nearly in proportion to L, which a
-logarithm follows in log L and a plain value does not. Along VGS and VDS, gds of long devices in weak
-inversion and Cgd at the drain-voltage knee of long devices bend within one 25 mV step. Each measure was
-added when a map of random off-grid points showed the plainer method past the 5 % limit in that region.
-The map that the step runs is printed in its report.
+The method differs from the plain multilinear interpolation that the jetty-sigma architecture gives
+under "Step 1: device tables", for three reasons. Along L the threshold rolls off at short lengths, so
+near-threshold currents of two neighbouring lengths agree far better at equal overdrive than at equal
+VGS. Per-width capacitances grow nearly in proportion to L, which a logarithm follows in log L and a
+plain value does not. Along VGS and VDS, gds of long devices in weak inversion and Cgd at the
+drain-voltage knee of long devices bend within one 25 mV step. Each measure was added when a map of
+random off-grid points showed the plainer method past the 5 % limit in that region. The map that the
+step runs is printed in its report.
 
 Verification
 ------------
