@@ -50,7 +50,7 @@ Groups of runs
      - the same
    * - device tables, CI grid: 4 slices of each device, the reference device and 200 unseen points
        of each device
-     - 30
+     - 32
      - 23 s of wall time for the step on 2 cores
      - the ``.ci/run`` above
 
