@@ -182,19 +182,24 @@ def unseen_errors(table, device, chosen, results):
         raise TableError(f"{device}: {len(measured)} unseen points measured, not {len(chosen)}")
     if not chosen:
         return {}
-    rows = errors(table, chosen, measured)
+    return summarise(chosen, errors(table, chosen, measured))
+
+
+def summarise(chosen, rows):
     summary = {}
     for scope, keep in (("all", [True] * len(chosen)), ("on", [point.vgs >= UNSEEN_LOW_GATE for point in chosen])):
-        for name in CHECKED:
-            values = np.array([abs(row[name]) for row, kept in zip(rows, keep) if kept])
-            worst_index = max((index for index, kept in enumerate(keep) if kept), key=lambda index: abs(rows[index][name]))
+        kept = [index for index, wanted in enumerate(keep) if wanted]
+        if not kept:
+            raise TableError(f"no unseen point lies in the scope '{scope}'")
+        for name in rows[0]:
+            values = np.array([abs(rows[index][name]) for index in kept])
+            worst = max(kept, key=lambda index: abs(rows[index][name]))
             summary.setdefault(scope, {})[name] = {
-                "points": int(len(values)),
+                "points": len(kept),
                 "median": float(np.median(values)),
                 "p95": float(np.percentile(values, 95)),
                 "largest": float(values.max()),
                 "over_5_pct": int(np.sum(values > 0.05)),
-                "worst_at": [chosen[worst_index].length, chosen[worst_index].vgs, chosen[worst_index].vds,
-                             chosen[worst_index].vsb],
+                "worst_at": [chosen[worst].length, chosen[worst].vgs, chosen[worst].vds, chosen[worst].vsb],
             }
     return summary

@@ -145,3 +145,38 @@ def test_post_script_fails_on_a_point_outside_the_table(bench_run, ci_tables, tm
     done = post(folder, ci_tables)
     assert done.returncode != 0
     assert "lies outside the table" in done.stderr
+
+
+def test_unseen_summary_finds_the_largest_in_either_order():
+    chosen = [points.Point(0.14, 0.05, 0.3, 0.0), points.Point(0.14, 0.6, 0.3, 0.0), points.Point(0.14, 0.9, 0.3, 0.0)]
+    rows = [{"ID_W": 0.2}, {"ID_W": -0.0501}, {"ID_W": 0.03}]
+    summary = points.summarise(chosen, rows)
+    assert summary["all"]["ID_W"]["largest"] == pytest.approx(0.2, abs=0)
+    assert summary["all"]["ID_W"]["worst_at"][1] == 0.05
+    assert summary["on"]["ID_W"]["largest"] == pytest.approx(0.0501, abs=0)
+    assert summary["on"]["ID_W"]["over_5_pct"] == 1
+    assert summary["on"]["ID_W"]["points"] == 2
+
+    backwards = points.summarise(chosen[::-1], rows[::-1])
+    assert backwards["on"]["ID_W"]["largest"] == pytest.approx(0.0501, abs=0)
+    assert backwards["on"]["ID_W"]["worst_at"][1] == 0.6
+
+    just_inside = points.summarise(chosen, [{"ID_W": 0.2}, {"ID_W": 0.05}, {"ID_W": 0.03}])
+    assert just_inside["on"]["ID_W"]["over_5_pct"] == 0
+
+
+def test_unseen_summary_refuses_an_empty_scope():
+    with pytest.raises(lookup.TableError, match="scope"):
+        points.summarise([points.Point(0.14, 0.05, 0.3, 0.0)], [{"ID_W": 0.01}])
+
+
+def test_unseen_points_lie_off_the_grid_in_every_axis():
+    from jetty_sigma import devices
+
+    chosen = points.unseen(devices.CI)
+    assert len(chosen) == 200 and chosen == points.unseen(devices.CI)
+    grid = devices.CI
+    for point in chosen:
+        assert grid.lengths[0] < point.length < grid.lengths[-1] and point.length not in grid.lengths
+        assert point.vgs not in grid.vgs and point.vds not in grid.vds and point.vsb not in grid.vsb
+        assert 0 < point.vds <= grid.vds[-1] and grid.vsb[0] <= point.vsb <= grid.vsb[-1]
