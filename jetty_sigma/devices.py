@@ -371,9 +371,11 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
             decks += slice_decks(device, length, vsb, grid)
     decks += [reference_deck(kit.Corner.temp), reference_deck(27.0)]
     chosen = points.unseen(grid)
+    unseen_decks = {device: points.unseen_decks(device, chosen) for device in kit.DEVICES}
     for device in kit.DEVICES:
-        decks += points.unseen_decks(device, chosen)
+        decks += unseen_decks[device]
     results = runner.run(decks, progress)
+    by_name = {result.deck.name: result for result in results}
     tables = {}
     per_device = 3 * len(grid.slices())
     for number_, device in enumerate(kit.DEVICES):
@@ -389,7 +391,7 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
     results += ramps
     unseen = {}
     for device, table in tables.items():
-        mine = [result for result in results if result.deck.name.startswith(f"unseen_{device}_")]
+        mine = [by_name[deck.name] for deck in unseen_decks[device]]
         unseen[device] = points.unseen_errors(lookup.Table(arrays(table), device), device, chosen, mine)
     seconds = time.monotonic() - started
     run = {

@@ -172,12 +172,10 @@ def unseen_decks(device, chosen):
 
 def unseen_errors(table, device, chosen, results):
     """Error statistics of the table at the unseen points, for all points and for those
-    with VGS of 0.1 V or more."""
+    with VGS of 0.1 V or more. The results come in the order of unseen_decks."""
     measured = []
-    for result in sorted(results, key=lambda item: int(item.deck.name.rsplit("_", 1)[1])):
-        start = int(result.deck.name.rsplit("_", 1)[1])
-        count = len(chosen[start:start + UNSEEN_DECK])
-        measured += read(result.tables["points.txt"], device, count, devices.WIDTH)
+    for start, result in zip(range(0, len(chosen), UNSEEN_DECK), results):
+        measured += read(result.tables["points.txt"], device, len(chosen[start:start + UNSEEN_DECK]), devices.WIDTH)
     if len(measured) != len(chosen):
         raise TableError(f"{device}: {len(measured)} unseen points measured, not {len(chosen)}")
     if not chosen:

@@ -106,7 +106,7 @@ def _unseen_section(unseen, count):
               "grid in every axis, and compared with fresh operating points of the same run. The points are drawn "
               "with a fixed seed, log-uniform in L and uniform in the voltages. The first table holds the points "
               "with VGS of 0.1 V or more. Below that the devices are off and gm is set by leakage, which crosses "
-              "zero in the PMOS, so the second table gives the largest errors over all points apart.", ""]
+              "zero in the PMOS. The second table holds all points, those below 0.1 V included.", ""]
     for scope, title in (("on", "VGS of 0.1 V or more"), ("all", "all points")):
         lines += [f"### {title[0].upper()}{title[1:]}", "",
                   "| Device | Quantity | Points | Median | 95th percentile | Largest | Over 5 % | Largest at L, VGS, VDS, VSB |",
