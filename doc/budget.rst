@@ -22,11 +22,11 @@ Measured runs
        ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
    * - ``make lib``, whole, with ``build/cache`` and ``build/devices`` removed first
      - 8
-     - 216 s
-     - commit f0d18f8, ``time make lib``
+     - 200 s
+     - commit a45f2c2, ``time make lib``
    * - the device step of that ``make lib``
      - 8
-     - 208 s
+     - 192 s
      - the same run, as printed in ``reports/devices.md``
 
 Groups of runs
@@ -41,9 +41,9 @@ Groups of runs
      - Run that made it
    * - device tables, full grid: one DC, one AC and one ramp deck for each of 91 slices of each device
      - 546
-     - 779 s of ngspice time summed over the workers, for the tables, the reference device and the
+     - 743 s of ngspice time summed over the workers, for the tables, the reference device and the
        unseen points together
-     - ``make lib`` at commit f0d18f8
+     - ``make lib`` at commit a45f2c2
    * - unseen points, full grid: 1000 points of each device in decks of 100
      - 20
      - included above; the table lookups at these points run in the main process

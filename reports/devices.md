@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit f0d18f8106cb, with 8 workers on 8 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit a45f2c2d2aa1, with 8 workers on 8 cores.
 
 ## Grid
 
@@ -19,8 +19,8 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 |---|---|
 | Decks simulated | 570 |
 | Decks taken from the cache | 0 |
-| Wall time of the step | 208 s |
-| ngspice time, summed over workers | 779 s |
+| Wall time of the step | 192 s |
+| ngspice time, summed over workers | 743 s |
 
 ## Three-way agreement
 
@@ -39,7 +39,7 @@ No point is flagged.
 
 ## Unseen points
 
-The tables are read by `jetty_sigma.lookup` at 1000 random points of each device that lie off the grid in every axis, and compared with fresh operating points of the same run. The points are drawn with a fixed seed, log-uniform in L and uniform in the voltages. The first table holds the points with VGS of 0.1 V or more. Below that the devices are off and gm is set by leakage, which crosses zero in the PMOS, so the second table gives the largest errors over all points apart.
+The tables are read by `jetty_sigma.lookup` at 1000 random points of each device that lie off the grid in every axis, and compared with fresh operating points of the same run. The points are drawn with a fixed seed, log-uniform in L and uniform in the voltages. The first table holds the points with VGS of 0.1 V or more. Below that the devices are off and gm is set by leakage, which crosses zero in the PMOS. The second table holds all points, those below 0.1 V included.
 
 ### VGS of 0.1 V or more
 
