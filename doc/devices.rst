@@ -206,8 +206,11 @@ Limits of the tables
 
 The tables describe devices made of 5 µm fingers. The kit's model depends on the finger width, so a
 single 10 µm finger carries 19 % more current per µm than the tables give. A device of two 5 µm
-fingers carries the same current per µm, but its overlap and junction capacitances do not grow with
-the finger count, so its Cgg per µm is 12 % lower. Both are listed in ``signoff/pending``.
+fingers carries the same current per µm, but its overlap capacitances grow by less than its width
+and its two fingers share one drain junction, so its Cgg per µm is 12 % lower and its Cdd per µm 26 %
+lower. These figures are operating points of an sg13_lv_nmos at L = 0.13 µm, VGS = VDS = 0.6 V and
+VSB = 0.1 V, the point of ``test_ten_micron_device_per_micron``. Both are listed in
+``signoff/pending``.
 
 Errors
 ------

@@ -7,6 +7,7 @@ import textwrap
 from pathlib import Path
 
 import numpy as np
+import pygmid
 import pytest
 import scipy.io
 
@@ -72,8 +73,8 @@ def width_deck(form):
     "two parallel 5 um devices",
     pytest.param("two 5 um fingers", marks=pytest.mark.xfail(strict=True, reason=(
         "the kit's model gives a two-finger device 12 % less Cgg, 16 % less Cgd and 26 % less Cdd per um "
-        "than one 5 um finger, because its overlap and junction terms do not grow with the finger count, "
-        "while its currents agree"))),
+        "than one 5 um finger, because its overlap capacitances grow by less than its width and its "
+        "two fingers share one drain junction, while its currents agree"))),
     pytest.param("one 10 um finger", marks=pytest.mark.xfail(strict=True, reason=(
         "the kit's model gives a single 10 um finger 19 % more ID per um than a 5 um finger, with "
         "VTH 3.9 % lower, so the tables describe devices made of 5 um fingers only"))),
@@ -123,7 +124,6 @@ def test_pmos_magnitudes_equal_a_direct_operating_point(pmos_table, tmp_path):
 
 
 def test_pygmid_reads_the_mat_file(ci_tables, nmos_table):
-    pygmid = pytest.importorskip("pygmid", reason="pygmid is a test requirement of the project")
     reader = pygmid.Lookup(str(ci_tables / "sg13_lv_nmos.mat"))
     at = dict(L=0.15, VGS=0.6, VDS=0.6, VSB=0.1)
     assert float(reader.lookup("ID_W", **at)) == pytest.approx(nmos_table.lookup("ID_W", **at), rel=1e-9)
