@@ -113,9 +113,10 @@ Findings of the design review
 Cases from the second review of the plan
 ----------------------------------------
 
-Both cases were raised by reading the plan and the specification. Both hold for the plan as it is
-written. They concern parts that are not built yet, so no simulation of the project could show them,
-and the rule of each is carried by its row in ``signoff/pending`` until the part is built.
+R1 and R2 were raised by reading the plan and the specification, and both hold for the plan as it
+was written. R3 was found while the design measured R1 on a six-stage chain. All three concern parts
+that are not built yet, so no simulation of the project can show them, and the rule of each is
+carried by its row in ``signoff/pending`` until the part is built.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +134,13 @@ and the rule of each is carried by its row in ``signoff/pending`` until the part
        10 ps, where the slew of the first moves by 10 ps and the second has ∂D/∂S_in = 0.3, the sum
        gives 14.1 ps against 16.4 ps.
      - serious
-     - A ``path_sigma_sta_*`` row holds OpenSTA's path ``variation``, read from the written Liberty,
-       to the same replay and bound. The propagated figure explains any difference.
-     - The path view. The row stands in ``signoff/pending``.
+     - The gated path figure is one that a user of the written Liberty can reproduce: a slew-aware
+       sum of the stage sigmas read from the Liberty through OpenSTA's Tcl API, held to 10 % of the
+       replay by the ``path_sigma_lib_*`` rows. OpenSTA's own ``variation`` adds stage variances, which
+       the jetty-sigma architecture (Step 5: path view) gives as 25 % low on a six-stage chain, so the path report prints it beside the
+       replay with its error rather than gating it. The transistor-level figure of the
+       ``path_sigma_spice_*`` rows explains any difference.
+     - The path view. Its rows and the printed OpenSTA figure stand in ``signoff/pending``.
    * - R2
      - The ``lvf_*`` rows judge arc states without saying which sigma, so exchanged transition
        tables could pass while the delay rows, ``arcs`` and ``rebuilt`` all pass.
@@ -143,6 +148,15 @@ and the rule of each is carried by its row in ``signoff/pending`` until the part
      - Each ``lvf_*`` bench measures the delay and the transition sigma on both output edges of its
        state and prints the largest absolute figure, with limit 1.
      - The cell step. The rule stands in the ``lvf_*`` row of ``signoff/pending``.
+   * - R3
+     - Stages driven by an ideal ramp read up to 12 ps faster than the same stages driven by a real
+       cell at equal 20–80 % slew and load, because a ramp has no tail.
+     - serious
+     - Before the tables are built, the cell step compares a straight ramp with a driver edge on
+       two-stage chains, uses the edge that comes closer and declares it to signoff as
+       ``[models] waveform``.
+     - The cell step's comparison in the manual and the ``path_delay_*`` rows. The comparison stands
+       in ``signoff/pending``.
 
 Faults found while building the device step
 -------------------------------------------
