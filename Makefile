@@ -13,6 +13,7 @@ $(BIN)/jetty-sigma: pyproject.toml constraints.txt
 # only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN also exits 0
 lib: $(BIN)/jetty-sigma
 	$(BIN)/jetty-sigma devices --grid full --out build/devices --report reports/devices.md
+	$(BIN)/jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md
 	$(BIN)/python -m jetty_sigma.pending
 	signoff run signoff/sg13g2_sigma.toml | tee build/signoff_main.out
 	tail -n 1 build/signoff_main.out | grep -q '^SIGNOFF PASS'
@@ -20,6 +21,7 @@ lib: $(BIN)/jetty-sigma
 check: $(BIN)/jetty-sigma
 	$(BIN)/python -m jetty_sigma.pending
 	$(BIN)/jetty-sigma devices --grid ci --out build/ci/devices
+	$(BIN)/jetty-sigma mismatch --out build/mismatch
 	$(BIN)/python -m pytest -q -rxX
 	signoff run signoff/sg13g2_sigma_ci.toml | tee build/signoff_ci.out
 	tail -n 1 build/signoff_ci.out | grep -q '^SIGNOFF PASS'

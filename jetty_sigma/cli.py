@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import devices, kit, spice
+from . import devices, kit, mismatch, netlists, spice
 
 
 def _progress(step):
@@ -31,6 +31,20 @@ def run_devices(args):
     print(f"devices: tables written to {args.out} in {run['seconds']:.0f} s")
 
 
+def run_mismatch(args):
+    command = "jetty-sigma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    body = mismatch.build(args.out, args.build, args.workers, _progress("mismatch"), command)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(Path(args.out) / "report.md", args.report)
+    for device, block in body["devices"].items():
+        values = block["per_device"]
+        print(f"mismatch: {device}: per device delvto {values['delvto_v_um'] * 1e3:.3g} mV um, "
+              f"factuo {values['factuo_um'] * 1e2:.3g} % um, w {values['w_m'] * 1e9:.3g} nm, "
+              f"l {values['l_m'] * 1e9:.3g} nm")
+    print(f"mismatch: constants written to {args.out} in {body['run']['seconds']:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jetty-sigma")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -41,10 +55,17 @@ def main(argv=None):
     step.add_argument("--workers", type=int)
     step.add_argument("--report", help="copy the step's report here")
     step.set_defaults(run=run_devices)
+    step = steps.add_parser("mismatch", help="mismatch constants of sg13_lv_nmos and sg13_lv_pmos")
+    step.add_argument("--out", default="build/mismatch")
+    step.add_argument("--build", default="build")
+    step.add_argument("--workers", type=int)
+    step.add_argument("--report", help="copy the step's report here")
+    step.set_defaults(run=run_mismatch)
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (kit.KitError, spice.SpiceError, devices.DeviceError) as error:
+    except (kit.KitError, spice.SpiceError, devices.DeviceError, mismatch.MismatchError,
+            netlists.NetlistError) as error:
         print(f"jetty-sigma: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -76,3 +76,17 @@ def check():
     pdk_root()
     kit_spiceinit()
     ngspice_version()
+
+
+def stdcell_spice():
+    path = kit_dir() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise KitError(f"the kit's cell netlist {path} is missing")
+    return path
+
+
+def mismatch_parameters():
+    path = models_dir() / "sg13g2_moslv_mismatch.lib"
+    if not path.is_file():
+        raise KitError(f"the kit's mismatch parameter file {path} is missing")
+    return path

@@ -1,0 +1,88 @@
+import re
+from dataclasses import dataclass
+
+from . import kit
+
+CELLS = ("sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nor3_1", "sg13g2_buf_8",
+         "sg13g2_inv_1", "sg13g2_nand2_1")
+
+SIZE = re.compile(r"^([0-9.]+(?:e[-+]?\d+)?)([munp]?)$", re.IGNORECASE)
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    device: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    fingers: int
+    multiplier: int
+
+
+def metres(word, where):
+    match = SIZE.match(word)
+    if not match:
+        raise NetlistError(f"{where}: '{word}' is not a size")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def subcircuit(text, cell):
+    """The lines of one .subckt block, continuation lines joined."""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            if inside or lines:
+                raise NetlistError(f"{cell} is defined twice")
+            inside = True
+            lines.append(line)
+            continue
+        if not inside:
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        elif words[0].lower() == ".ends":
+            inside = False
+        else:
+            lines.append(line)
+    if inside:
+        raise NetlistError(f"{cell} has no .ends")
+    if not lines:
+        raise NetlistError(f"{cell} is not defined in the netlist")
+    return lines
+
+
+def transistors(cell, text=None):
+    """The MOS devices of a kit cell, with W as the total over all fingers."""
+    text = kit.stdcell_spice().read_text() if text is None else text
+    found = []
+    for line in subcircuit(text, cell)[1:]:
+        words = line.split()
+        where = f"{cell} {words[0]}"
+        if not words[0].lower().startswith("x"):
+            raise NetlistError(f"{where}: only subcircuit instances of the kit devices are expected")
+        nodes = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if len(nodes) != 5 or nodes[4] not in kit.DEVICES:
+            raise NetlistError(f"{where}: expected four nodes and one of {', '.join(kit.DEVICES)}")
+        for name in ("w", "l", "ng", "m"):
+            if name not in parameters:
+                raise NetlistError(f"{where}: no {name}=")
+        found.append(Transistor(words[0], nodes[4], *nodes[:4], metres(parameters["w"], where),
+                                metres(parameters["l"], where), int(parameters["ng"]), int(parameters["m"])))
+    if not found:
+        raise NetlistError(f"{cell} holds no transistor")
+    return found
