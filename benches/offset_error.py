@@ -31,7 +31,7 @@ def main(argv):
     offsets = mismatch.offsets(gate, first, second, where=str(deck))
     sigma = np.std(offsets, axis=1, ddof=1)
     law = mismatch.offset_law(a_vt, a_beta, mismatch.OFFSET_GM_ID, geometry.area)
-    errors = (sigma - law) / law
+    errors = (law - sigma) / sigma
     print(f"sample_seed = {int(seed)}")
     print(f"pairs = {len(instances)}")
     for target, value, expected in zip(mismatch.OFFSET_GM_ID, sigma, law):

@@ -417,7 +417,5 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
     (staging / "run.json").write_text(json.dumps(run, indent=1, sort_keys=True))
     (staging / "unseen.json").write_text(json.dumps(unseen, indent=1, sort_keys=True))
     (staging / "report.md").write_text(report.devices_report(tables, reference, unseen, run, command))
-    if out.exists():
-        shutil.rmtree(out)
-    os.replace(staging, out)
+    spice.swap_folder(staging, out)
     return tables, reference, run

@@ -47,8 +47,9 @@ PARAM_LINE = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 PAIR_SUBCKT = re.compile(r"^\.subckt\s+pair_(\S+)\s+d\s+g\s*$")
 PAIR_AMMETER = re.compile(r"^v([ab])\s+d\s+n\1\s+dc\s+0\s*$")
-PAIR_DEVICE = re.compile(r"^x([ab])\s+n\1\s+g\s+0\s+0\s+(sg13_lv_[np]mos)\s+w=(\S+)u\s+l=(\S+)u\s+ng=(\d+)\s+m=1\s+"
-                         r"mm_ok=1\s*$")
+SIZE = r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
+PAIR_DEVICE = re.compile(r"^x([ab])\s+n\1\s+g\s+0\s+0\s+(sg13_lv_[np]mos)\s+w=" + SIZE + r"u\s+l=" + SIZE
+                         + r"u\s+ng=([1-9]\d*)\s+m=1\s+mm_ok=1\s*$")
 PAIR_INSTANCE = re.compile(r"^x(\d+)_(\d+)\s+d\s+g\s+pair_(\S+)\s*$")
 
 
@@ -215,7 +216,6 @@ def pairs_deck(geometry, pairs=PAIRS):
 
 
 def signature_deck(geometry):
-    sign = devices.polarity(geometry.device)
     width, length = geometry.width * 1e-6, geometry.length * 1e-6
     moved = {"delvto": (STEPS["delvto"], -STEPS["delvto"]),
              "factuo": (1 + STEPS["factuo"], 1 - STEPS["factuo"]),
@@ -224,20 +224,17 @@ def signature_deck(geometry):
     copies = []
     alters = []
     vectors = []
-    for copy in range(1 + 2 * len(PARAMETERS)):
+    for copy in range(2 * len(PARAMETERS)):
         copies += [f"vm{copy} d n{copy} dc 0", f"x{copy} n{copy} g 0 0 {_instance(geometry, mm_ok=False)}"]
         vectors.append(f"i(vm{copy})")
     for index, parameter in enumerate(PARAMETERS):
         for side, value in enumerate(moved[parameter]):
-            copy = 1 + 2 * index + side
-            alters.append(f"alter @n.x{copy}.n{geometry.device}[{parameter}] = {value:.9g}")
+            alters.append(f"alter @n.x{2 * index + side}.n{geometry.device}[{parameter}] = {value:.9g}")
     fields = _sweep(geometry.device)
     fields.update(device=geometry.device, width=devices.number(geometry.width),
                   length=devices.number(geometry.length), fingers=geometry.fingers, library=str(kit.mos_lib()),
                   section=kit.Corner.section, temp=devices.number(kit.Corner.temp), copies="\n".join(copies),
                   alters="\n".join(alters), vectors=" ".join(vectors))
-    if sign not in (1, -1):
-        raise MismatchError(f"no polarity for {geometry.device}")
     return spice.Deck(f"signature_{geometry.device}_{geometry.name}",
                       devices.template("mismatch_signature.sp").substitute(fields), tables=("signature.txt",))
 
@@ -375,13 +372,12 @@ def signature(columns, geometry, where):
     """ΔVTH and Δβ/β per unit of each parameter, from the central difference of the
     extraction over the two moved copies."""
     gate = _gate(columns, geometry.device, where)
-    currents = [_magnitude(columns, f"i(vm{copy})", geometry.device, where)
-                for copy in range(1 + 2 * len(PARAMETERS))]
+    currents = [_magnitude(columns, f"i(vm{copy})", geometry.device, where) for copy in range(2 * len(PARAMETERS))]
     steps = {"delvto": STEPS["delvto"], "factuo": STEPS["factuo"], "w": geometry.width * 1e-6 * STEPS["w"],
              "l": STEPS["l"]}
     matrix = np.empty((2, len(PARAMETERS)))
     for index, parameter in enumerate(PARAMETERS):
-        up, down = currents[1 + 2 * index], currents[2 + 2 * index]
+        up, down = currents[2 * index], currents[2 * index + 1]
         vth, beta = extract(gate, up, down, f"{where} {parameter}")
         matrix[:, index] = [vth[0] / (2 * steps[parameter]), beta[0] / (2 * steps[parameter])]
     return matrix
@@ -716,9 +712,7 @@ def build(out, build_root, workers=None, progress=None, command="jetty-sigma mis
     Constants.load(staging / "constants.json")
     np.savez(staging / "pairs.npz", **arrays)
     (staging / "report.md").write_text(mismatch_report(body))
-    if out.exists():
-        shutil.rmtree(out)
-    os.replace(staging, out)
+    spice.swap_folder(staging, out)
     return body
 
 
@@ -824,14 +818,15 @@ def mismatch_report(body):
 
     lines += ["", "## Pair offset", "",
               "σ(VOS) of the 2 × 2 µm pairs of the chapter set, with VOS = ΔID/gm read where the pair's gm/ID "
-              "falls through each value, against [A_VT² + (A_β/(gm/ID))²]/(WL) with the A_VT and A_β above.", "",
+              "falls through each value, against the law √([A_VT² + (A_β/(gm/ID))²]/(WL)) with the A_VT and A_β "
+              "above. The error is the law less the pairs' value, over the pairs' value.", "",
               "| Device | gm/ID (V⁻¹) | σ(VOS) (mV) | Law (mV) | Error |", "|---|---|---|---|---|"]
     for device, block in body["devices"].items():
         offset = block["offset"]
         for target, sigma, law in zip(offset["gm_id"], offset["sigma_v"], offset["law_v"]):
             error = 1 / math.sqrt(2 * offset["pairs"])
             lines.append(f"| {device} | {target:g} | {_pm(sigma, sigma * error, 1e3)} | {law * 1e3:.3g} | "
-                         f"{(sigma - law) / law:+.1%} |")
+                         f"{(law - sigma) / sigma:+.1%} |")
     lines += ["", "## Check geometries", "",
               "| Device | W × L (µm), fingers | σ(ΔVTH) error | σ(Δβ/β) error | Uncertainty of each sigma |",
               "|---|---|---|---|---|"]
@@ -842,7 +837,7 @@ def mismatch_report(body):
             errors = [(record["predicted"][key] - record[key]) / record[key] for key in ("sigma_vth_v", "sigma_beta")]
             lines.append(f"| {device} | {record['width_um']:g} × {record['length_um']:g}, {record['fingers']} | "
                          f"{errors[0]:+.1%} | {errors[1]:+.1%} | ±{1 / math.sqrt(2 * record['pairs']):.1%} |")
-    lines += ["", "The errors are predicted less measured over measured. The `geometry_*` rows judge the same "
+    lines += ["", "The errors are the predicted value less the pairs' value, over the pairs' value. The `geometry_*` rows judge the same "
                   "prediction on fresh pairs under signoff's seeds, and the `offset_*` rows judge the law on fresh "
                   "2 × 2 µm pairs."]
     return "\n".join(lines) + "\n"

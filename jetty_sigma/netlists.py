@@ -6,7 +6,8 @@ from . import kit
 CELLS = ("sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nor3_1", "sg13g2_buf_8",
          "sg13g2_inv_1", "sg13g2_nand2_1")
 
-SIZE = re.compile(r"^([0-9.]+(?:e[-+]?\d+)?)([munp]?)$", re.IGNORECASE)
+SIZE = re.compile(r"^((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([munp]?)$", re.IGNORECASE)
+COUNT = re.compile(r"^\d+$")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
@@ -32,7 +33,16 @@ def metres(word, where):
     match = SIZE.match(word)
     if not match:
         raise NetlistError(f"{where}: '{word}' is not a size")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    value = float(match.group(1)) * SCALE[match.group(2).lower()]
+    if value <= 0:
+        raise NetlistError(f"{where}: a size of {word} is not positive")
+    return value
+
+
+def count(word, where):
+    if not COUNT.match(word) or int(word) < 1:
+        raise NetlistError(f"{where}: '{word}' is not a count of one or more")
+    return int(word)
 
 
 def subcircuit(text, cell):
@@ -44,6 +54,8 @@ def subcircuit(text, cell):
         if not line or line.startswith("*"):
             continue
         words = line.split()
+        if inside and words[0].lower() == ".subckt":
+            raise NetlistError(f"{cell} has no .ends before the .subckt of {words[1] if len(words) > 1 else 'another cell'}")
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             if inside or lines:
                 raise NetlistError(f"{cell} is defined twice")
@@ -82,7 +94,8 @@ def transistors(cell, text=None):
             if name not in parameters:
                 raise NetlistError(f"{where}: no {name}=")
         found.append(Transistor(words[0], nodes[4], *nodes[:4], metres(parameters["w"], where),
-                                metres(parameters["l"], where), int(parameters["ng"]), int(parameters["m"])))
+                                metres(parameters["l"], where), count(parameters["ng"], where),
+                                count(parameters["m"], where)))
     if not found:
         raise NetlistError(f"{cell} holds no transistor")
     return found

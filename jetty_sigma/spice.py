@@ -356,3 +356,16 @@ class Runner:
                     future.cancel()
                 raise
         return results
+
+
+def swap_folder(staging, out):
+    """Put a finished folder in place of the old one, which is kept until the new one stands."""
+    staging, out = Path(staging), Path(out)
+    old = out.with_name(out.name + ".old")
+    if old.exists():
+        shutil.rmtree(old)
+    if out.exists():
+        os.replace(out, old)
+    os.replace(staging, out)
+    if old.exists():
+        shutil.rmtree(old)

@@ -2,7 +2,7 @@
 .lib ${library} ${section}
 .temp ${temp}
 
-* copy 0 is nominal; each other copy has one parameter of its PSP instance moved by alter
+* copies 2k and 2k + 1 have parameter k of their PSP instance moved up and down by alter
 vd d 0 dc ${drain}
 vg g 0 dc 0
 ${copies}
