@@ -2,9 +2,9 @@ Design review
 =============
 
 This table carries the findings of the design review of the architecture, a second set of cases
-raised against the plan, and the faults that the project found while building the device step. Each
-row gives the severity, the fix and the test or run that covers it. A row whose part is not built
-yet names the step that will carry it, and the part stands in ``signoff/pending``.
+raised against the plan, and the faults that the project found while building the device and
+mismatch steps. Each row gives the severity, the fix and the test or run that covers it. A row whose
+part is not built yet names the step that will carry it, and the part stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -24,8 +24,11 @@ Findings of the design review
      - serious
      - The cell step works in the model's own basis (``delvto``, ``factuo``, ``w``, ``l``), and the
        mismatch step fits their constants through the signature of each parameter on the extraction.
-     - The mismatch step: the ``geometry_*`` rows and a test that the fit recovers known constants
-       from synthetic pairs. The cell step: the ``lvf_*`` rows on ``sg13g2_inv_1`` rise and fall.
+     - The ``geometry_*`` rows of both configurations, ``test_fit_recovers_each_type_its_own_constants``,
+       ``test_every_fitted_constant_lies_near_the_model_file``,
+       ``test_delvto_step_of_one_device_is_its_pair_offset`` and
+       ``test_check_geometries_stay_out_of_the_fit`` in ``tests/test_mismatch.py``. The cell step adds
+       the ``lvf_*`` rows on ``sg13g2_inv_1`` rise and fall.
    * - 2
      - A cache key over the deck text alone misses an edit of a file that the deck includes, so a
        changed netlist gives the old result.
@@ -43,8 +46,9 @@ Findings of the design review
      - serious
      - Every Monte Carlo row has ``samples = 2`` and ``statistic = "mean"``, with 1000 copies in each
        sample and seeds derived from the sample's seed.
-     - The mismatch step (``offset_*``, ``geometry_*``) and the cell and path steps (``lvf_*``,
-       ``path_sigma_*``).
+     - The ``offset_*`` and ``geometry_*`` rows of both configurations, whose post scripts print each
+       sample's seed, sigma and ±σ/√(2N), and ``test_post_scripts_fail_without_a_seed`` in
+       ``tests/test_mismatch.py``. The cell and path steps add the ``lvf_*`` and ``path_sigma_*`` rows.
    * - 4
      - The CI budget left out the Monte Carlo rows and the long transient windows, and a smaller cell
        list under the main configuration could not pass.
@@ -200,3 +204,55 @@ Faults found while building the device step
      - Every comparison of values that small passes ``abs=0``.
      - The tests themselves; ``test_ten_micron_device_per_micron`` failed as expected only after
        the change.
+
+Faults found while building the mismatch step
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - On a square device a ``factuo`` draw and a ``w`` draw both give a Δβ/β variance in 1/W², so the
+       chapter set cannot tell the two constants apart, and at L = 0.13 µm the PMOS Δβ/β is ruled by
+       the ``l`` draw. A trial run of the step on the chapter, cell and check sets alone, on the working
+       tree before commit de8538a, fitted the PMOS b as 0 ± 0.13 %·µm and c as 5.2 ± 0.7 nm, where the model file holds
+       0.33 %·µm and 4 nm.
+     - serious
+     - A shape set of one narrow, long and one wide, short rectangle (0.5 × 4 and 4 × 0.5 µm) joins
+       the fit.
+     - ``test_every_fitted_constant_lies_near_the_model_file`` and
+       ``test_check_geometries_stay_out_of_the_fit`` in ``tests/test_mismatch.py``, and the constants
+       table of ``reports/mismatch.md``.
+   * - M2
+     - Both PMOS check geometries are also cell geometries (the 0.84 × 0.13 µm devices of
+       ``sg13g2_mux2_2`` and ``sg13g2_xnor2_1`` and the two-finger 2.24 × 0.13 µm device of
+       ``sg13g2_mux2_2``), while the design both fits every cell geometry and keeps the check
+       geometries out of every fit.
+     - minor
+     - Such a geometry is measured once, as a check, and stays out of the fit, so that the check
+       remains a prediction. The report names these geometries.
+     - ``test_cell_geometry_equal_to_a_check_is_measured_once_as_a_check`` in
+       ``tests/test_mismatch.py``.
+   * - M3
+     - signoff runs a bench deck with its own start-up file, which does not set ``wr_singlescale`` and
+       ``wr_vecnames``. ``wrdata`` then wrote a sweep column beside every vector and no names, and the
+       post scripts stopped on the first sample.
+     - serious
+     - The pairs template sets both in its own control block.
+     - The ``offset_*`` and ``geometry_*`` rows of both configurations.
+   * - M4
+     - A garbled size in a kit netlist or a pairs deck (``w=0.74.1u``, ``ng=1x``) raised a bare Python
+       error that named no cell or subcircuit, a width or finger count of zero was read without
+       complaint, and a missing ``.ends`` was reported as a stray ``.subckt`` line of the next cell.
+     - minor
+     - Sizes and counts are matched in full and must be positive, and a ``.subckt`` inside an open
+       subcircuit names the missing ``.ends``.
+     - ``test_impossible_size_fails_with_a_netlist_error`` and
+       ``test_missing_ends_before_the_next_cell_is_named`` in ``tests/test_netlists.py``, and
+       ``test_garbled_width_in_a_pairs_deck_fails_with_a_mismatch_error`` in ``tests/test_mismatch.py``.

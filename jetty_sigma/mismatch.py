@@ -742,13 +742,7 @@ def mismatch_report(body):
              "The shape set (" + ", ".join(f"{w:g} × {l:g}" for w, l in SHAPE) + " µm) is the project's "
              "addition to the design's sets. On a square, a `factuo` draw and a `w` draw both give a Δβ/β "
              "variance in 1/W², so the squares of the chapter set cannot tell the two apart, and at L = 0.13 µm "
-             "the PMOS Δβ/β is ruled by the `l` draw.", "",
-             "## Run", "",
-             "| Item | Value |", "|---|---|",
-             f"| Decks simulated | {run['simulated']} |",
-             f"| Decks taken from the cache | {run['cached']} |",
-             f"| Wall time of the step | {run['seconds']:.0f} s |",
-             f"| ngspice time, summed over workers | {run['ngspice_seconds']:.0f} s |", ""]
+             "the PMOS Δβ/β is ruled by the `l` draw.", ""] + report.run_section(run)
 
     lines += ["## Constants", "",
               "Pair values are √2 times per-device values. The model file's values are the per-device sigmas of "

@@ -26,6 +26,15 @@ def commit():
     return out.stdout.strip() if out.returncode == 0 else "no git checkout"
 
 
+def run_section(run):
+    return ["## Run", "",
+            "| Item | Value |", "|---|---|",
+            f"| Decks simulated | {run['simulated']} |",
+            f"| Decks taken from the cache | {run['cached']} |",
+            f"| Wall time of the step | {run['seconds']:.0f} s |",
+            f"| ngspice time, summed over workers | {run['ngspice_seconds']:.0f} s |", ""]
+
+
 def _cell(value, unit, digits=4):
     return "" if value is None else f"{value * SCALE[unit]:.{digits}g}"
 
@@ -134,12 +143,7 @@ def devices_report(tables, reference, unseen, run, command):
              f"Each device is simulated at {kit.Corner.name} ({kit.Corner.section}, {kit.Corner.temp:g} °C) with a "
              f"finger width of {devices.WIDTH:g} µm. PMOS voltages are swept with their signs reversed and stored "
              "as magnitudes.", "",
-             "## Run", "",
-             "| Item | Value |", "|---|---|",
-             f"| Decks simulated | {run['simulated']} |",
-             f"| Decks taken from the cache | {run['cached']} |",
-             f"| Wall time of the step | {run['seconds']:.0f} s |",
-             f"| ngspice time, summed over workers | {run['ngspice_seconds']:.0f} s |", ""]
+             ] + run_section(run)
     lines += _flag_section(tables)
     lines += [""] + _unseen_section(unseen, grid.unseen)
     lines += _reference_section(reference)
