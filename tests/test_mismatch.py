@@ -173,6 +173,22 @@ def test_two_micron_pairs_follow_the_model_file(built):
         assert fitted == pytest.approx(model[device]["delvto_v_um"], rel=0.05), device
 
 
+def test_eight_micron_squares_follow_a_hand_calculation(built):
+    # on an 8 x 8 um square beta goes as W/L, so the w and l signatures are 1/W and -1/L and the
+    # factuo signature is one
+    model = mismatch.model_file_constants()
+    for device in kit.DEVICES:
+        record = next(record for record in built["devices"][device]["geometries"] if record["name"] == "w8_l8_ng1")
+        signature = record["signature"]
+        assert signature["delvto"][0] == pytest.approx(1.0, rel=0.01), device
+        assert signature["factuo"][1] == pytest.approx(1.0, rel=0.02), device
+        assert signature["w"][1] == pytest.approx(1 / 8e-6, rel=0.10), device
+        assert signature["l"][1] == pytest.approx(-1 / 8e-6, rel=0.10), device
+        constants = model[device]
+        hand = math.sqrt(2) * math.hypot(constants["factuo_um"] / 8.0, constants["w_m"] / 8e-6, constants["l_m"] / 8e-6)
+        assert record["sigma_beta"] == pytest.approx(hand, rel=0.07), device
+
+
 def test_every_fitted_constant_lies_near_the_model_file(built):
     model = mismatch.model_file_constants()
     constants = mismatch.Constants.load(CONSTANTS)
