@@ -17,13 +17,19 @@ SCALE = {"uS": 1e6, "fF": 1e15}
 
 
 def commit():
+    """The checked-out commit, marked dirty when a tracked file other than a report differs.
+    make lib writes one report before the next step runs, so reports do not count."""
     root = Path(__file__).resolve().parent.parent
     try:
-        out = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
-                             capture_output=True, text=True, timeout=30)
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True,
+                              timeout=30)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                 ":(exclude)reports"], cwd=root, capture_output=True, text=True, timeout=30)
     except OSError:
         return "no git checkout"
-    return out.stdout.strip() if out.returncode == 0 else "no git checkout"
+    if head.returncode != 0 or status.returncode != 0:
+        return "no git checkout"
+    return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
 
 
 def run_section(run):
