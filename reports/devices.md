@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit a06ea6874b63-dirty, with 8 workers on 8 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/report.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 7561d2238a29, with 8 workers on 8 cores.
 
 ## Grid
 
@@ -19,8 +19,8 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 |---|---|
 | Decks simulated | 570 |
 | Decks taken from the cache | 0 |
-| Wall time of the step | 107 s |
-| ngspice time, summed over workers | 429 s |
+| Wall time of the step | 106 s |
+| ngspice time, summed over workers | 443 s |
 
 ## Three-way agreement
 
