@@ -18,13 +18,17 @@ def _progress(step):
     return show
 
 
+def _copy_report(args):
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(Path(args.out) / "report.md", args.report)
+
+
 def run_devices(args):
     command = "jetty-sigma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     tables, reference, run = devices.build(devices.GRIDS[args.grid], args.out, args.build, args.workers,
                                            _progress("devices"), command)
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(Path(args.out) / "report.md", args.report)
+    _copy_report(args)
     for device, table in tables.items():
         print(f"devices: {device}: {int(table.data['GM_FLAG'].sum())} gm and "
               f"{int(table.data['CGG_FLAG'].sum())} Cgg points flagged of {table.data['GM_W'].size}")
@@ -34,9 +38,7 @@ def run_devices(args):
 def run_mismatch(args):
     command = "jetty-sigma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     body = mismatch.build(args.out, args.build, args.workers, _progress("mismatch"), command)
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(Path(args.out) / "report.md", args.report)
+    _copy_report(args)
     for device, block in body["devices"].items():
         values = block["per_device"]
         print(f"mismatch: {device}: per device delvto {values['delvto_v_um'] * 1e3:.3g} mV um, "

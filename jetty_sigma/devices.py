@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import shutil
 import string
 import time
 from dataclasses import dataclass
@@ -406,10 +405,7 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
 
     # write the whole set into a fresh folder, then swap it in, so that a failed
     # run leaves nothing partial in the output
-    staging = out.with_name(out.name + ".partial")
-    if staging.exists():
-        shutil.rmtree(staging)
-    staging.mkdir(parents=True)
+    staging = spice.staging_folder(out)
     for device, table in tables.items():
         write_npz(table, staging / f"{device}.npz")
         write_mat(table, staging / f"{device}.mat")

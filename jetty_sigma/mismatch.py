@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import shutil
 import time
 import zlib
 from dataclasses import dataclass
@@ -102,10 +101,6 @@ class Spread:
     def uncertainty(self, sigma):
         return sigma / math.sqrt(2 * self.pairs)
 
-    @property
-    def correlation(self):
-        return self.covariance / (self.sigma_vth * self.sigma_beta)
-
 
 def model_file_constants(path=None):
     """Per-device sigmas of the kit's mismatch file, in the units of the constants file."""
@@ -155,18 +150,22 @@ def cell_geometries(device, cells=netlists.CELLS, text=None):
     return [Geometry(device, width, length, fingers, "cell") for width, length, fingers in sorted(found)]
 
 
+def _split_cells(device, cells, text):
+    checked = {(g.width, g.length, g.fingers) for g in check_geometries(device)}
+    found = cell_geometries(device, cells, text)
+    return ([g for g in found if (g.width, g.length, g.fingers) not in checked],
+            [g for g in found if (g.width, g.length, g.fingers) in checked])
+
+
 def geometry_sets(device, cells=netlists.CELLS, text=None):
     """The chapter, shape, cell and check sets. A cell geometry that is also a check geometry is
     measured once, as a check geometry, so that the check stays a prediction."""
-    checks = check_geometries(device)
-    checked = {(g.width, g.length, g.fingers) for g in checks}
-    cells_ = [g for g in cell_geometries(device, cells, text) if (g.width, g.length, g.fingers) not in checked]
-    return chapter_geometries(device) + shape_geometries(device) + cells_ + checks
+    return (chapter_geometries(device) + shape_geometries(device) + _split_cells(device, cells, text)[0]
+            + check_geometries(device))
 
 
 def cell_geometries_checked(device, cells=netlists.CELLS, text=None):
-    checked = {(g.width, g.length, g.fingers) for g in check_geometries(device)}
-    return [g for g in cell_geometries(device, cells, text) if (g.width, g.length, g.fingers) in checked]
+    return _split_cells(device, cells, text)[1]
 
 
 def _sweep(device):
@@ -215,12 +214,17 @@ def pairs_deck(geometry, pairs=PAIRS):
                       pairs_deck_text(geometry.device, [geometry], pairs, header), tables=("pairs.txt",))
 
 
+def signature_steps(geometry):
+    """One-sided step of each parameter in its own unit: V, a factor, m and m."""
+    return {"delvto": STEPS["delvto"], "factuo": STEPS["factuo"], "w": geometry.width * 1e-6 * STEPS["w"],
+            "l": STEPS["l"]}
+
+
 def signature_deck(geometry):
-    width, length = geometry.width * 1e-6, geometry.length * 1e-6
-    moved = {"delvto": (STEPS["delvto"], -STEPS["delvto"]),
-             "factuo": (1 + STEPS["factuo"], 1 - STEPS["factuo"]),
-             "w": (width * (1 + STEPS["w"]), width * (1 - STEPS["w"])),
-             "l": (length + STEPS["l"], length - STEPS["l"])}
+    nominal = {"delvto": 0.0, "factuo": 1.0, "w": geometry.width * 1e-6, "l": geometry.length * 1e-6}
+    steps = signature_steps(geometry)
+    moved = {parameter: (nominal[parameter] + steps[parameter], nominal[parameter] - steps[parameter])
+             for parameter in PARAMETERS}
     copies = []
     alters = []
     vectors = []
@@ -333,9 +337,8 @@ def read_pairs(columns, device, instances, where):
     return gate, first, second
 
 
-def extract(gate, first, second, where="pairs"):
-    """ΔVTH and Δβ/β of each pair, first less second: a straight line of ΔID/ID against gm/ID
-    over 3 < gm/ID < 8, gm/ID of the pair's mean current."""
+def _curves(gate, first, second, where):
+    """The pairs in columns, checked, with gm and gm/ID of each pair's mean current."""
     gate = np.asarray(gate, dtype=float)
     first = np.atleast_2d(np.asarray(first, dtype=float).T).T
     second = np.atleast_2d(np.asarray(second, dtype=float).T).T
@@ -348,7 +351,14 @@ def extract(gate, first, second, where="pairs"):
     mean = (first + second) / 2
     if np.any(mean <= 0):
         raise MismatchError(f"{where}: a mean drain current is not positive")
-    ratio = np.gradient(mean, gate, axis=0) / mean
+    gm = np.gradient(mean, gate, axis=0)
+    return gate, first, second, mean, gm, gm / mean
+
+
+def extract(gate, first, second, where="pairs"):
+    """ΔVTH and Δβ/β of each pair, first less second: a straight line of ΔID/ID against gm/ID
+    over 3 < gm/ID < 8, gm/ID of the pair's mean current."""
+    gate, first, second, mean, _, ratio = _curves(gate, first, second, where)
     change = (first - second) / mean
     inside = (ratio > WINDOW[0]) & (ratio < WINDOW[1])
     count = inside.sum(axis=0)
@@ -373,8 +383,7 @@ def signature(columns, geometry, where):
     extraction over the two moved copies."""
     gate = _gate(columns, geometry.device, where)
     currents = [_magnitude(columns, f"i(vm{copy})", geometry.device, where) for copy in range(2 * len(PARAMETERS))]
-    steps = {"delvto": STEPS["delvto"], "factuo": STEPS["factuo"], "w": geometry.width * 1e-6 * STEPS["w"],
-             "l": STEPS["l"]}
+    steps = signature_steps(geometry)
     matrix = np.empty((2, len(PARAMETERS)))
     for index, parameter in enumerate(PARAMETERS):
         up, down = currents[2 * index], currents[2 * index + 1]
@@ -470,16 +479,7 @@ def offset_law(a_vt, a_beta, gm_id, area):
 def offsets(gate, first, second, targets=OFFSET_GM_ID, where="pairs"):
     """Offset ΔID/gm of every pair at each target gm/ID, read on the falling side of the
     pair's gm/ID curve past its peak, linear between sweep points."""
-    gate = np.asarray(gate, dtype=float)
-    first = np.atleast_2d(np.asarray(first, dtype=float).T).T
-    second = np.atleast_2d(np.asarray(second, dtype=float).T).T
-    if first.shape != second.shape or first.shape[0] != len(gate):
-        raise MismatchError(f"{where}: the currents do not match the gate sweep")
-    mean = (first + second) / 2
-    if np.any(mean <= 0) or np.any(np.diff(gate) <= 0):
-        raise MismatchError(f"{where}: the offset needs positive currents on a rising gate sweep")
-    gm = np.gradient(mean, gate, axis=0)
-    ratio = gm / mean
+    gate, first, second, _, gm, ratio = _curves(gate, first, second, where)
     offset = (first - second) / gm
     peak = np.argmax(ratio, axis=0)
     rows = np.arange(len(gate) - 1)[:, None]
@@ -612,6 +612,34 @@ class Constants:
         return float(math.sqrt(covariance[0, 0])), float(math.sqrt(covariance[1, 1]))
 
 
+@dataclass
+class BenchRun:
+    seed: int
+    deck: Path
+    device: str
+    found: list
+    constants: Constants
+    columns: dict
+
+
+def bench_run(argv, environment, script):
+    """What a post script of a pairs bench reads: the sample's seed, the deck that ran with
+    its pairs table, and the constants in the folder named on the command line."""
+    if len(argv) != 2:
+        raise MismatchError(f"usage: {script} CONSTANTS_FOLDER")
+    seed = environment.get("SIGNOFF_SEED", "")
+    if not seed.isdigit():
+        raise MismatchError(f"{script}: SIGNOFF_SEED is not set to a sample's seed ('{seed}'), so this run "
+                            "drew no known mismatch")
+    if not environment.get("SIGNOFF_DIR"):
+        raise MismatchError(f"{script}: SIGNOFF_DIR is not set")
+    folder = Path(environment["SIGNOFF_DIR"])
+    deck = folder / "run.sp"
+    device, found = parse_pairs_deck(deck.read_text())
+    constants = Constants.load(Path(argv[1]) / "constants.json")
+    return BenchRun(int(seed), deck, device, found, constants, spice.parse_table(folder / "pairs.txt", deck))
+
+
 def _geometry_record(geometry, spread, matrix, seed):
     return {"name": geometry.name, "role": geometry.role, "width_um": geometry.width,
             "length_um": geometry.length, "fingers": geometry.fingers, "seed": seed, "pairs": spread.pairs,
@@ -670,12 +698,10 @@ def build(out, build_root, workers=None, progress=None, command="jetty-sigma mis
     started = time.monotonic()
     runner = spice.Runner(Path(build_root), workers)
     sets = {device: geometry_sets(device) for device in kit.DEVICES}
-    decks = []
-    for device in kit.DEVICES:
-        for geometry in sets[device]:
-            decks += [pairs_deck(geometry, pairs), signature_deck(geometry)]
+    geometries = [geometry for device in kit.DEVICES for geometry in sets[device]]
+    decks = [deck for geometry in geometries for deck in (pairs_deck(geometry, pairs), signature_deck(geometry))]
     results = runner.run(decks, progress)
-    by_name = {result.deck.name: result for result in results}
+    by_geometry = {geometry: results[2 * index:2 * index + 2] for index, geometry in enumerate(geometries)}
     body = {"written_by": "jetty-sigma mismatch (jetty_sigma/mismatch.py); rerun the step, never edit this file",
             "corner": kit.Corner.name, "section": kit.Corner.mismatch_section, "temp_c": kit.Corner.temp,
             "drain_v": DRAIN, "gate_v": [GATE_START, GATE_STOP, GATE_STEP], "window_gm_id": list(WINDOW),
@@ -684,12 +710,11 @@ def build(out, build_root, workers=None, progress=None, command="jetty-sigma mis
     for device in kit.DEVICES:
         measured = {}
         for geometry in sets[device]:
-            pairs_result = by_name[pairs_deck(geometry, pairs).name]
+            pairs_result, signature_result = by_geometry[geometry]
             where = pairs_result.deck.name
             instances = [f"x0_{index}" for index in range(pairs)]
             gate, first, second = read_pairs(pairs_result.tables["pairs.txt"], device, instances, where)
             vth, beta = extract(gate, first, second, where)
-            signature_result = by_name[signature_deck(geometry).name]
             matrix = signature(signature_result.tables["signature.txt"], geometry, signature_result.deck.name)
             measured[geometry] = (vth, beta, matrix, gate, first, second)
             arrays[f"{device}/{geometry.name}/vth"] = vth
@@ -704,10 +729,7 @@ def build(out, build_root, workers=None, progress=None, command="jetty-sigma mis
     body["run"] = run
 
     # a failed run leaves the earlier constants in place: write a fresh folder, then swap
-    staging = out.with_name(out.name + ".partial")
-    if staging.exists():
-        shutil.rmtree(staging)
-    staging.mkdir(parents=True)
+    staging = spice.staging_folder(out)
     write_constants(staging / "constants.json", body)
     Constants.load(staging / "constants.json")
     np.savez(staging / "pairs.npz", **arrays)

@@ -55,7 +55,8 @@ def subcircuit(text, cell):
             continue
         words = line.split()
         if inside and words[0].lower() == ".subckt":
-            raise NetlistError(f"{cell} has no .ends before the .subckt of {words[1] if len(words) > 1 else 'another cell'}")
+            following = words[1] if len(words) > 1 else "another cell"
+            raise NetlistError(f"{cell} has no .ends before the .subckt of {following}")
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             if inside or lines:
                 raise NetlistError(f"{cell} is defined twice")

@@ -358,6 +358,16 @@ class Runner:
         return results
 
 
+def staging_folder(out):
+    """An empty folder beside out, for a step to fill before swap_folder puts it in place."""
+    out = Path(out)
+    staging = out.with_name(out.name + ".partial")
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    return staging
+
+
 def swap_folder(staging, out):
     """Put a finished folder in place of the old one, which is kept until the new one stands."""
     staging, out = Path(staging), Path(out)

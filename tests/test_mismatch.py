@@ -652,11 +652,23 @@ def test_offset_post_script_fails_on_a_garbled_column(tmp_path, edit):
 def test_post_scripts_fail_without_a_seed(tmp_path, script, run):
     folder = run(tmp_path)
     constants = constants_folder(tmp_path)
-    for seed in (None, ""):
+    for seed in (None, "", "1x"):
         done = post(script, folder, constants, seed=seed)
         assert done.returncode != 0
         assert "SIGNOFF_SEED is not set" in done.stderr
         assert "_pct" not in done.stdout
+
+
+def test_bench_run_refuses_a_wrong_command_line_or_no_run_folder(tmp_path):
+    folder = offset_run(tmp_path)
+    constants = constants_folder(tmp_path)
+    environment = {"SIGNOFF_SEED": "1", "SIGNOFF_DIR": str(folder)}
+    run = mismatch.bench_run(["offset_error.py", str(constants)], environment, "offset_error.py")
+    assert (run.seed, run.device, len(run.found)) == (1, NMOS, 1)
+    with pytest.raises(mismatch.MismatchError, match="usage"):
+        mismatch.bench_run(["offset_error.py"], environment, "offset_error.py")
+    with pytest.raises(mismatch.MismatchError, match="SIGNOFF_DIR is not set"):
+        mismatch.bench_run(["offset_error.py", str(constants)], {"SIGNOFF_SEED": "1"}, "offset_error.py")
 
 
 @pytest.mark.parametrize("script, run", [("offset_error.py", offset_run), ("geometry_error.py", geometry_run)])
