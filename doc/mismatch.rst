@@ -444,8 +444,9 @@ when the law or the prediction is larger than the spread of the fresh pairs.
 Bench decks
 -----------
 
-The four bench decks are written by ``benches/make_mismatch_benches.py`` from the same deck text as the
-step's pairs decks, and must never be edited by hand. The generator is rerun with ``.venv/bin/python
+The four bench decks are written by ``benches/make_mismatch_benches.py`` with the function that writes
+the step's pairs decks, under a header that leaves the models and the seed to signoff. They must never
+be edited by hand. The generator is rerun with ``.venv/bin/python
 benches/make_mismatch_benches.py`` after any change of the pair count, the offset geometry, the check
 geometries or the pairs template. A new check geometry also needs its own ``geometry_*`` row in both
 configurations, named after the geometry.
@@ -480,7 +481,7 @@ with its message and a non-zero status and prints no figure, so its row fails.
      - the geometry script
    * - a bench deck is not in the generator's form
      - the post script
-   * - ``SIGNOFF_SEED`` is not set, so the run drew no mismatch
+   * - ``SIGNOFF_SEED`` is not set or is not a whole number, so the run drew no known mismatch
      - the post script
    * - a cell transistor has m other than 1, or a parameter has a signature of zero at every fitted
        geometry

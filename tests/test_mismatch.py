@@ -108,6 +108,15 @@ def test_fit_recovers_each_type_its_own_constants():
             assert abs(found[key] - theirs) > 3 * sigma[key], (device, key, found[key], sigma[key])
 
 
+def test_analysis_without_the_offset_pairs_fails():
+    samples = synthetic_samples(NMOS, np.random.default_rng(17), pairs=50)
+    gate, first, second = straight_pair(0.0, 1e-3, 2e-4)
+    measured = {geometry: (vth, beta, matrix, gate, first, second)
+                for geometry, vth, beta, matrix in samples if (geometry.width, geometry.length) != (2.0, 2.0)}
+    with pytest.raises(mismatch.MismatchError, match="lacks the 2 x 2 um pairs"):
+        mismatch.analyse(NMOS, measured)
+
+
 def test_fit_refuses_too_few_geometries_or_a_blind_parameter():
     geometry = mismatch.Geometry(NMOS, 2.0, 2.0)
     spread = mismatch.Spread(100, 2e-3, 5e-3, 0.0)
@@ -326,6 +335,36 @@ def test_window_just_inside_is_in(ratios):
     vth, beta = mismatch.extract(*window_pair(ratios))
     assert vth[0] == pytest.approx(0.0, abs=1e-12)
     assert beta[0] == pytest.approx(1 / 32, rel=1e-12)
+
+
+def test_window_points_at_one_ratio_do_not_spread():
+    with pytest.raises(mismatch.MismatchError, match="do not spread"):
+        mismatch.extract(*window_pair((5, 5, 2)))
+
+
+def garbled_curves(edit):
+    gate, first, second = straight_pair(0.0, 1e-3, 2e-4)
+    gate, first, second = gate.copy(), first.copy(), second.copy()
+    edit(gate, first, second)
+    return gate, first, second
+
+
+@pytest.mark.parametrize("function", [mismatch.extract, mismatch.offsets])
+@pytest.mark.parametrize("edit, message", [
+    (lambda gate, first, second: first.__setitem__(40, np.nan), "not finite"),
+    (lambda gate, first, second: gate.__setitem__(40, gate[38]), "does not rise"),
+    (lambda gate, first, second: (first.__setitem__(40, -1.0), second.__setitem__(40, -1.0)), "not positive"),
+], ids=["nan current", "falling gate", "negative current"])
+def test_garbled_curves_fail_in_extraction_and_offset(function, edit, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        function(*garbled_curves(edit))
+
+
+def test_curves_of_unequal_length_fail():
+    gate, first, second = straight_pair(0.0, 1e-3, 2e-4)
+    for function in (mismatch.extract, mismatch.offsets):
+        with pytest.raises(mismatch.MismatchError, match="do not match the gate sweep"):
+            function(gate, first[:-1], second[:-1])
 
 
 def test_window_failure_names_the_short_pair_in_either_order():
