@@ -4,7 +4,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from jetty_sigma import points
+from jetty_sigma import devices, points
 
 HERE = Path(__file__).resolve().parent
 
@@ -19,7 +19,7 @@ def main():
         # signoff supplies models and temperature, so the deck carries neither
         header = (f"* written by benches/make_table_benches.py from benches/table_points.csv, bench {bench};\n"
                   "* edit those and rerun it, never this file")
-        (HERE / f"{bench}.sp").write_text(points.deck_text(device, chosen, header=header))
+        (HERE / f"{bench}.sp").write_text(points.deck_text(device, chosen, devices.WIDTH, header=header))
         print(f"{bench}.sp: {len(chosen)} points of {device}")
     return 0
 

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import string
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +23,17 @@ OMEGA = 2 * math.pi * 1e6
 
 FLAG_SHARE = 0.005
 FLAG_FLOOR = 1e-3
+
+# Table 5.2 of the Small-Signal Models chapter, SG13G2 columns: op, DC derivative, AC.
+CHAPTER_TABLE_5_2 = {
+    "gm": ("uS", 499.5, 499.5, 499.6),
+    "gds": ("uS", 18.91, 18.92, 18.92),
+    "gmb": ("uS", 63.30, 63.30, 63.31),
+    "Cgg": ("fF", 20.97, None, 20.97),
+    "Cgd": ("fF", 3.011, None, 3.011),
+}
+SCALE = {"uS": 1e6, "fF": 1e15}
+
 
 QUANTITIES = ("ID_W", "GM_W", "GDS_W", "GMB_W", "CGG_W", "CGS_W", "CGD_W", "CDD_W", "VTH", "VDSAT")
 LIMITS = ("ID_VDS0_W", "GM_VDS0_W", "GMB_VDS0_W")
@@ -52,64 +62,50 @@ class DeviceError(RuntimeError):
     pass
 
 
-def polarity(device):
-    if device == "sg13_lv_nmos":
-        return 1
-    if device == "sg13_lv_pmos":
-        return -1
-    raise DeviceError(f"unknown device {device}: the kit's low-voltage devices are {', '.join(kit.DEVICES)}")
-
-
-def template(name):
-    return string.Template((Path(__file__).parent / "decks" / name).read_text())
-
-
-def number(value):
-    return f"{value:.6g}"
 
 
 def _common(device, length, vsb):
-    sign = polarity(device)
+    sign = kit.polarity(device)
     return {
         "device": device,
-        "length": number(length),
-        "width": number(WIDTH),
-        "vsb": number(vsb),
-        "bulk": number(-sign * vsb),
+        "length": spice.number(length),
+        "width": spice.number(WIDTH),
+        "vsb": spice.number(vsb),
+        "bulk": spice.number(-sign * vsb),
         "library": str(kit.mos_lib()),
         "section": kit.Corner.section,
-        "temp": number(kit.Corner.temp),
+        "temp": spice.number(kit.Corner.temp),
     }
 
 
 def _tag(device, length, vsb):
-    return f"{device}_l{number(length)}_vsb{number(vsb)}"
+    return f"{device}_l{spice.number(length)}_vsb{spice.number(vsb)}"
 
 
 def dc_deck(device, length, vsb, grid):
-    sign = polarity(device)
+    sign = kit.polarity(device)
     fields = _common(device, length, vsb)
-    fields.update(up=number(sign * 1e-3), down=number(-sign * 1e-3),
-                  stop=number(sign * grid.vgs[-1]), step=number(sign * STEP))
+    fields.update(up=spice.number(sign * 1e-3), down=spice.number(-sign * 1e-3),
+                  stop=spice.number(sign * grid.vgs[-1]), step=spice.number(sign * STEP))
     if grid.vgs != grid.vds:
         raise DeviceError("the dc deck sweeps VGS and VDS over one list")
-    return spice.Deck(f"dc_{_tag(device, length, vsb)}", template("device_dc.sp").substitute(fields),
+    return spice.Deck(f"dc_{_tag(device, length, vsb)}", spice.template("device_dc.sp").substitute(fields),
                       tables=("dc.txt",))
 
 
 def ac_deck(device, length, vsb, grid):
-    sign = polarity(device)
+    sign = kit.polarity(device)
     fields = _common(device, length, vsb)
     copies = []
     vectors = []
     for index, vgs in enumerate(grid.vgs):
-        copies += [f"vg{index} g{index} 0 dc {number(sign * vgs)} ac 1",
+        copies += [f"vg{index} g{index} 0 dc {spice.number(sign * vgs)} ac 1",
                    f"vm{index} d d{index} dc 0",
-                   f"x{index} d{index} g{index} 0 b {device} w={number(WIDTH)}u l={number(length)}u ng=1 m=1"]
+                   f"x{index} d{index} g{index} 0 b {device} w={spice.number(WIDTH)}u l={spice.number(length)}u ng=1 m=1"]
         vectors += [f"i(vm{index})", f"i(vg{index})"]
     fields.update(copies="\n".join(copies), vectors=" ".join(vectors), points=len(grid.vds),
-                  step=number(sign * STEP))
-    return spice.Deck(f"ac_{_tag(device, length, vsb)}", template("device_ac.sp").substitute(fields),
+                  step=spice.number(sign * STEP))
+    return spice.Deck(f"ac_{_tag(device, length, vsb)}", spice.template("device_ac.sp").substitute(fields),
                       tables=("ac.txt",))
 
 
@@ -120,26 +116,26 @@ def ramp_points(start, stop):
 
 
 def ramp_deck(device, length, vsb, grid):
-    sign = polarity(device)
+    sign = kit.polarity(device)
     fields = _common(device, length, vsb)
     low, high = grid.vgs[0] - RAMP_MARGIN, grid.vgs[-1] + RAMP_MARGIN
 
     def pwl(points):
-        return " ".join(f"{time_point:.6e} {number(sign * value)}" for time_point, value in points)
+        return " ".join(f"{time_point:.6e} {spice.number(sign * value)}" for time_point, value in points)
 
     copies = []
     vectors = []
     for index, vds in enumerate(grid.vds):
-        copies += [f"vd{index} d{index} 0 dc {number(sign * vds)}",
+        copies += [f"vd{index} d{index} 0 dc {spice.number(sign * vds)}",
                    f"vmu{index} up u{index} dc 0",
-                   f"xu{index} d{index} u{index} 0 b {device} w={number(WIDTH)}u l={number(length)}u ng=1 m=1",
+                   f"xu{index} d{index} u{index} 0 b {device} w={spice.number(WIDTH)}u l={spice.number(length)}u ng=1 m=1",
                    f"vmd{index} down w{index} dc 0",
-                   f"xd{index} d{index} w{index} 0 b {device} w={number(WIDTH)}u l={number(length)}u ng=1 m=1"]
+                   f"xd{index} d{index} w{index} 0 b {device} w={spice.number(WIDTH)}u l={spice.number(length)}u ng=1 m=1"]
         vectors += [f"i(vmu{index})", f"i(vmd{index})"]
     fields.update(rising=pwl(ramp_points(low, high)), falling=pwl(ramp_points(high, low)),
                   copies="\n".join(copies), vectors=" ".join(vectors),
                   maximum_step=f"{RAMP_STEP:.3g}", stop_time=f"{(high - low) / RAMP_RATE:.6g}")
-    return spice.Deck(f"ramp_{_tag(device, length, vsb)}", template("device_ramp.sp").substitute(fields),
+    return spice.Deck(f"ramp_{_tag(device, length, vsb)}", spice.template("device_ramp.sp").substitute(fields),
                       tables=("ramp.txt",))
 
 
@@ -158,7 +154,7 @@ def _check_axis(values, expected, what, where):
 
 
 def read_dc(result, device, grid):
-    sign = polarity(device)
+    sign = kit.polarity(device)
     table = result.tables["dc.txt"]
     where = result.deck.name
     shape = (len(grid.vds), len(grid.vgs))
@@ -210,7 +206,7 @@ def read_ac(result, grid):
 
 
 def read_ramp(result, device, grid):
-    sign = polarity(device)
+    sign = kit.polarity(device)
     table = result.tables["ramp.txt"]
     where = result.deck.name
     times = np.real(table["time"])
@@ -342,8 +338,8 @@ def write_mat(table, path):
 
 def reference_deck(temp):
     fields = _common("sg13_lv_nmos", 0.5, 0.0)
-    fields.update(temp=number(temp), current="50u", vds="0.6", vgs_start="0.3", vgs_stop="0.6")
-    return spice.Deck(f"reference_t{number(temp)}", template("device_reference.sp").substitute(fields),
+    fields.update(temp=spice.number(temp), current="50u", vds="0.6", vgs_start="0.3", vgs_stop="0.6")
+    return spice.Deck(f"reference_t{spice.number(temp)}", spice.template("device_reference.sp").substitute(fields),
                       values=("vgs", "ids", "gm_op", "gds_op", "gmb_op", "cgg_op", "cgd_op", "cgs_op", "cdd_op", "gm_dc", "gds_dc",
                               "gmb_dc", "gm_ac", "cgg_ac", "gds_ac", "cgd_ac", "gmb_ac", "cgs_ac", "cdd_ac"))
 
@@ -351,12 +347,127 @@ def reference_deck(temp):
 def reference_ramp_deck(temp, vgs):
     fields = _common("sg13_lv_nmos", 0.5, 0.0)
     swing = RAMP_MARGIN
-    fields.update(temp=number(temp), vgs=f"{vgs:.7g}", vds="0.6", gate_low=f"{vgs - swing:.7g}",
-                  gate_high=f"{vgs + swing:.7g}", drain_low=number(0.6 - swing), drain_high=number(0.6 + swing),
+    fields.update(temp=spice.number(temp), vgs=f"{vgs:.7g}", vds="0.6", gate_low=f"{vgs - swing:.7g}",
+                  gate_high=f"{vgs + swing:.7g}", drain_low=spice.number(0.6 - swing), drain_high=spice.number(0.6 + swing),
                   middle=f"{swing / RAMP_RATE:.6g}", stop_time=f"{2 * swing / RAMP_RATE:.6g}",
                   rate=f"{RAMP_RATE:g}", maximum_step="1n")
-    return spice.Deck(f"reference_ramp_t{number(temp)}", template("device_reference_ramp.sp").substitute(fields),
+    return spice.Deck(f"reference_ramp_t{spice.number(temp)}", spice.template("device_reference_ramp.sp").substitute(fields),
                       values=("cgg_ramp", "cgd_ramp"))
+
+
+def _cell(value, unit, digits=4):
+    return "" if value is None else f"{value * SCALE[unit]:.{digits}g}"
+
+
+def _flag_section(tables):
+    lines = ["## Three-way agreement", "",
+             "gm and Cgg are extracted at every point from the operating point, from a DC derivative "
+             "(gm over VGS ± 1 mV, Cgg from a rising and a falling 1 V/µs gate ramp) and from an AC "
+             f"analysis at 1 MHz. A point is flagged when two methods differ by more than "
+             f"{FLAG_SHARE:.1%} of the larger value plus {FLAG_FLOOR:g} of the largest value "
+             "of its L and VSB slice.", "",
+             "| Device | Points | Flagged gm | Flagged Cgg | Worst gm spread | Worst Cgg spread |",
+             "|---|---|---|---|---|---|"]
+    for device, table in tables.items():
+        spreads = []
+        for names in (("GM_W", "GM_DC_W", "GM_AC_W"), ("CGG_W", "CGG_RAMP_W", "CGG_AC_W")):
+            values = np.array([table.data[name] for name in names])
+            largest = np.max(np.abs(values), axis=0)
+            spread = (np.max(values, axis=0) - np.min(values, axis=0)) / np.where(largest > 0, largest, 1)
+            floor_mask = largest > FLAG_FLOOR * np.max(largest, axis=(1, 2), keepdims=True)
+            spreads.append(np.max(spread[floor_mask]))
+        lines.append(f"| {device} | {table.data['GM_W'].size} | {int(table.data['GM_FLAG'].sum())} | "
+                     f"{int(table.data['CGG_FLAG'].sum())} | {spreads[0]:.3%} | {spreads[1]:.3%} |")
+    lines += ["", "The worst spread is taken over points whose largest value lies above the floor."]
+    rows = [(device,) + row for device, table in tables.items() for row in flag_rows(table)]
+    lines += ["", "### Flagged points", ""]
+    if not rows:
+        lines.append("No point is flagged.")
+        return lines
+    lines += ["| Device | Quantity | L (µm) | VGS (V) | VDS (V) | VSB (V) | Operating point | DC | AC |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for device, quantity, length, vgs, vds, vsb, op, dc, ac in rows:
+        unit = "uS" if quantity == "gm" else "fF"
+        scale = SCALE[unit]
+        lines.append(f"| {device} | {quantity}/W ({'µS' if unit == 'uS' else 'fF'}/µm) | {length:g} | {vgs:.3f} | "
+                     f"{vds:.3f} | {vsb:.1f} | {op * scale:.6g} | {dc * scale:.6g} | {ac * scale:.6g} |")
+    return lines
+
+
+def _reference_section(reference):
+    corner = reference[f"reference_t{spice.number(kit.Corner.temp)}"]
+    warm = reference["reference_t27"]
+    lines = ["## Reference device", "",
+             f"The reference device of the Small-Signal Models chapter is an sg13_lv_nmos of W/L = 5/0.5 µm at "
+             f"ID = 50 µA and VDS = 0.6 V. At {kit.Corner.temp:g} °C this bias needs VGS = "
+             f"{corner['vgs'] * 1e3:.2f} mV. The chapter's Table 5.2 is printed beside the project's values "
+             f"for comparison only. The last column is the operating point at 27 °C, ngspice's default "
+             f"temperature, where VGS = {warm['vgs'] * 1e3:.2f} mV.", "",
+             f"| Quantity | Operating point | DC derivative | AC at 1 MHz | Table 5.2 op | Table 5.2 DC | "
+             f"Table 5.2 AC | Operating point at 27 °C |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, (unit, *chapter) in CHAPTER_TABLE_5_2.items():
+        key = name.lower()
+        dc = corner.get(f"{key}_dc", corner.get(f"{key}_ramp"))
+        lines.append(f"| {name} ({'µS' if unit == 'uS' else 'fF'}) | {_cell(corner[key + '_op'], unit)} | "
+                     f"{_cell(dc, unit)} | {_cell(corner[key + '_ac'], unit)} | "
+                     + " | ".join("" if value is None else f"{value:g}" for value in chapter)
+                     + f" | {_cell(warm[key + '_op'], unit)} |")
+    for name, unit in (("Cgs", "fF"), ("Cdd", "fF")):
+        key = name.lower()
+        lines.append(f"| {name} ({unit}) | {_cell(corner[key + '_op'], unit)} |  | "
+                     f"{_cell(corner[key + '_ac'], unit)} |  |  |  | {_cell(warm[key + '_op'], unit)} |")
+    lines += ["", "Cgg, Cgs and Cgd include the overlap capacitances, and Cdd includes the gate-drain overlap and "
+                  "the drain junction. The DC derivatives step gate, drain or bulk by 1 mV either way. The DC way of "
+                  "Cgg and Cgd is a rising and a falling 1 V/µs ramp of the gate or the drain through the bias, with "
+                  "half the difference of the two gate currents taken over dV/dt."]
+    return lines
+
+
+NAMES = {"ID_W": "ID/W", "GM_ID": "gm/ID", "GM_GDS": "gm/gds", "CGG_W": "Cgg/W", "CGD_W": "Cgd/W", "CDD_W": "Cdd/W"}
+
+
+def _unseen_section(unseen, count):
+    lines = ["## Unseen points", ""]
+    if not count:
+        return lines + ["This grid has no unseen-point map."]
+    lines += [f"The tables are read by `jetty_sigma.lookup` at {count} random points of each device that lie off the "
+              "grid in every axis, and compared with fresh operating points of the same run. The points are drawn "
+              "with a fixed seed, log-uniform in L and uniform in the voltages. The first table holds the points "
+              "with VGS of 0.1 V or more. Below that the devices are off and gm is set by leakage, which crosses "
+              "zero in the PMOS. The second table holds all points, those below 0.1 V included.", ""]
+    for scope, title in (("on", "VGS of 0.1 V or more"), ("all", "all points")):
+        lines += [f"### {title[0].upper()}{title[1:]}", "",
+                  "| Device | Quantity | Points | Median | 95th percentile | Largest | Over 5 % | Largest at L, VGS, VDS, VSB |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for device, summary in unseen.items():
+            for name, figures in summary[scope].items():
+                where = ", ".join(f"{value:g}" for value in figures["worst_at"])
+                lines.append(f"| {device} | {NAMES[name]} | {figures['points']} | {figures['median']:.3%} | "
+                             f"{figures['p95']:.3%} | {figures['largest']:.3%} | {figures['over_5_pct']} | {where} |")
+        lines.append("")
+    return lines
+
+
+def devices_report(tables, reference, unseen, run, command):
+    grid = next(iter(tables.values())).grid
+    lines = ["# Device tables", "",
+             f"This report was written by `jetty-sigma devices` (jetty_sigma/py) for the run "
+             f"`{command}` at commit {report.commit()}, with {run['workers']} workers on {run['cores']} cores.", "",
+             "## Grid", "",
+             "| Axis | Points |", "|---|---|",
+             f"| L (µm) | {', '.join(f'{value:g}' for value in grid.lengths)} |",
+             f"| VGS (V) | {grid.vgs[0]:g} to {grid.vgs[-1]:g} in {STEP * 1e3:g} mV steps |",
+             f"| VDS (V) | {grid.vds[0]:g} to {grid.vds[-1]:g} in {STEP * 1e3:g} mV steps |",
+             f"| VSB (V) | {', '.join(f'{value:g}' for value in grid.vsb)} |", "",
+             f"Each device is simulated at {kit.Corner.name} ({kit.Corner.section}, {kit.Corner.temp:g} °C) with a "
+             f"finger width of {WIDTH:g} µm. PMOS voltages are swept with their signs reversed and stored "
+             "as magnitudes.", "",
+             ] + report.run_section(run)
+    lines += _flag_section(tables)
+    lines += [""] + _unseen_section(unseen, grid.unseen)
+    lines += _reference_section(reference)
+    return "\n".join(lines) + "\n"
 
 
 def build(grid, out, build_root, workers=None, progress=None, command="jetty-sigma devices"):
@@ -370,7 +481,7 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
             decks += slice_decks(device, length, vsb, grid)
     decks += [reference_deck(kit.Corner.temp), reference_deck(27.0)]
     chosen = points.unseen(grid)
-    unseen_decks = {device: points.unseen_decks(device, chosen) for device in kit.DEVICES}
+    unseen_decks = {device: points.unseen_decks(device, chosen, WIDTH) for device in kit.DEVICES}
     for device in kit.DEVICES:
         decks += unseen_decks[device]
     results = runner.run(decks, progress)
@@ -383,15 +494,15 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
     reference = {result.deck.name: dict(result.values) for result in results[2 * per_device:2 * per_device + 2]}
 
     # the ramp way of Cgg and Cgd needs the gate voltage that the first reference run found
-    ramps = runner.run([reference_ramp_deck(temp, reference[f"reference_t{number(temp)}"]["vgs"])
+    ramps = runner.run([reference_ramp_deck(temp, reference[f"reference_t{spice.number(temp)}"]["vgs"])
                         for temp in (kit.Corner.temp, 27.0)])
     for temp, result in zip((kit.Corner.temp, 27.0), ramps):
-        reference[f"reference_t{number(temp)}"].update(result.values)
+        reference[f"reference_t{spice.number(temp)}"].update(result.values)
     results += ramps
     unseen = {}
     for device, table in tables.items():
         mine = [by_name[deck.name] for deck in unseen_decks[device]]
-        unseen[device] = points.unseen_errors(lookup.Table(arrays(table), device), device, chosen, mine)
+        unseen[device] = points.unseen_errors(lookup.Table(arrays(table), device), device, chosen, mine, WIDTH)
     seconds = time.monotonic() - started
     run = {
         "grid": grid.name,
@@ -412,6 +523,6 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
     (staging / "reference.json").write_text(json.dumps(reference, indent=1, sort_keys=True))
     (staging / "run.json").write_text(json.dumps(run, indent=1, sort_keys=True))
     (staging / "unseen.json").write_text(json.dumps(unseen, indent=1, sort_keys=True))
-    (staging / "report.md").write_text(report.devices_report(tables, reference, unseen, run, command))
+    (staging / "report.md").write_text(devices_report(tables, reference, unseen, run, command))
     spice.swap_folder(staging, out)
     return tables, reference, run

@@ -20,6 +20,14 @@ class Corner:
     temp = 25.0
 
 
+def polarity(device):
+    if device == "sg13_lv_nmos":
+        return 1
+    if device == "sg13_lv_pmos":
+        return -1
+    raise KitError(f"unknown device {device}: the kit's low-voltage devices are {', '.join(DEVICES)}")
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -169,10 +169,10 @@ def cell_geometries_checked(device, cells=netlists.CELLS, text=None):
 
 
 def _sweep(device):
-    sign = devices.polarity(device)
-    return {"start": devices.number(sign * GATE_START), "stop": devices.number(sign * GATE_STOP),
-            "step": devices.number(sign * GATE_STEP), "drain": devices.number(sign * DRAIN),
-            "drain_magnitude": devices.number(DRAIN)}
+    sign = kit.polarity(device)
+    return {"start": spice.number(sign * GATE_START), "stop": spice.number(sign * GATE_STOP),
+            "step": spice.number(sign * GATE_STEP), "drain": spice.number(sign * DRAIN),
+            "drain_magnitude": spice.number(DRAIN)}
 
 
 def gate_points():
@@ -181,7 +181,7 @@ def gate_points():
 
 
 def _instance(geometry, mm_ok=True):
-    return (f"{geometry.device} w={devices.number(geometry.width)}u l={devices.number(geometry.length)}u "
+    return (f"{geometry.device} w={spice.number(geometry.width)}u l={spice.number(geometry.length)}u "
             f"ng={geometry.fingers} m=1" + (" mm_ok=1" if mm_ok else ""))
 
 
@@ -203,13 +203,13 @@ def pairs_deck_text(device, geometries, pairs, header):
     fields = _sweep(device)
     fields.update(device=device, pairs=pairs, count=len(geometries), header=header, body="\n".join(body),
                   vectors=" ".join(vectors))
-    return devices.template("mismatch_pairs.sp").substitute(fields)
+    return spice.template("mismatch_pairs.sp").substitute(fields)
 
 
 def pairs_deck(geometry, pairs=PAIRS):
     header = "\n".join([f".lib {kit.mos_lib()} {kit.Corner.mismatch_section}",
                         f".option seed={geometry.seed()}",
-                        f".temp {devices.number(kit.Corner.temp)}"])
+                        f".temp {spice.number(kit.Corner.temp)}"])
     return spice.Deck(f"pairs_{geometry.device}_{geometry.name}",
                       pairs_deck_text(geometry.device, [geometry], pairs, header), tables=("pairs.txt",))
 
@@ -235,12 +235,12 @@ def signature_deck(geometry):
         for side, value in enumerate(moved[parameter]):
             alters.append(f"alter @n.x{2 * index + side}.n{geometry.device}[{parameter}] = {value:.9g}")
     fields = _sweep(geometry.device)
-    fields.update(device=geometry.device, width=devices.number(geometry.width),
-                  length=devices.number(geometry.length), fingers=geometry.fingers, library=str(kit.mos_lib()),
-                  section=kit.Corner.section, temp=devices.number(kit.Corner.temp), copies="\n".join(copies),
+    fields.update(device=geometry.device, width=spice.number(geometry.width),
+                  length=spice.number(geometry.length), fingers=geometry.fingers, library=str(kit.mos_lib()),
+                  section=kit.Corner.section, temp=spice.number(kit.Corner.temp), copies="\n".join(copies),
                   alters="\n".join(alters), vectors=" ".join(vectors))
     return spice.Deck(f"signature_{geometry.device}_{geometry.name}",
-                      devices.template("mismatch_signature.sp").substitute(fields), tables=("signature.txt",))
+                      spice.template("mismatch_signature.sp").substitute(fields), tables=("signature.txt",))
 
 
 def parse_pairs_deck(text):
@@ -312,7 +312,7 @@ def parse_pairs_deck(text):
 def _gate(columns, device, where):
     if "v-sweep" not in columns:
         raise MismatchError(f"{where}: no v-sweep column")
-    gate = -np.real(columns["v-sweep"]) if devices.polarity(device) < 0 else np.real(columns["v-sweep"])
+    gate = -np.real(columns["v-sweep"]) if kit.polarity(device) < 0 else np.real(columns["v-sweep"])
     expected = gate_points()
     if gate.shape != expected.shape or np.max(np.abs(gate - expected)) > 1e-9:
         raise MismatchError(f"{where}: the gate sweep is not {GATE_START:g} to {GATE_STOP:g} V in "
@@ -323,7 +323,7 @@ def _gate(columns, device, where):
 def _magnitude(columns, name, device, where):
     if name not in columns:
         raise MismatchError(f"{where}: no column {name}")
-    current = devices.polarity(device) * np.real(columns[name])
+    current = kit.polarity(device) * np.real(columns[name])
     if np.any(current <= 0):
         raise MismatchError(f"{where}: {name} is not a drain current of a {device} in its own sense")
     return current

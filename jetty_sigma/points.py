@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import devices, kit, spice
+from . import kit, spice
 from .lookup import TableError
 
 OPERATING = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss")
@@ -22,27 +22,26 @@ class Point:
 
 
 def copies(device, points, width):
-    sign = devices.polarity(device)
+    sign = kit.polarity(device)
     lines = []
     vectors = []
     for index, point in enumerate(points, 1):
-        lines += [f"vg{index} g{index} 0 dc {devices.number(sign * point.vgs)}",
-                  f"vd{index} d{index} 0 dc {devices.number(sign * point.vds)}",
-                  f"vb{index} b{index} 0 dc {devices.number(-sign * point.vsb)}",
+        lines += [f"vg{index} g{index} 0 dc {spice.number(sign * point.vgs)}",
+                  f"vd{index} d{index} 0 dc {spice.number(sign * point.vds)}",
+                  f"vb{index} b{index} 0 dc {spice.number(-sign * point.vsb)}",
                   f"vm{index} d{index} n{index} dc 0",
-                  f"x{index} n{index} g{index} 0 b{index} {device} w={devices.number(width)}u "
-                  f"l={devices.number(point.length)}u ng=1 m=1"]
+                  f"x{index} n{index} g{index} 0 b{index} {device} w={spice.number(width)}u "
+                  f"l={spice.number(point.length)}u ng=1 m=1"]
         vectors.append(f"i(vm{index})")
         vectors += [f"@n.x{index}.n{device}[{name}]" for name in OPERATING]
     return "\n".join(lines), " ".join(vectors)
 
 
-def deck_text(device, points, width=None, header=None):
-    width = devices.WIDTH if width is None else width
+def deck_text(device, points, width, header=None):
     if header is None:
-        header = f".lib {kit.mos_lib()} {kit.Corner.section}\n.temp {devices.number(kit.Corner.temp)}"
+        header = f".lib {kit.mos_lib()} {kit.Corner.section}\n.temp {spice.number(kit.Corner.temp)}"
     lines, vectors = copies(device, points, width)
-    return devices.template("device_points.sp").substitute(device=device, width=devices.number(width),
+    return spice.template("device_points.sp").substitute(device=device, width=spice.number(width),
                                                           header=header, copies=lines, vectors=vectors)
 
 
@@ -68,7 +67,7 @@ def parse_deck(text):
     if len(kinds) != 1 or len(widths) != 1:
         raise TableError("a points deck must hold one device type at one width")
     device = kinds.pop()
-    sign = devices.polarity(device)
+    sign = kit.polarity(device)
     points = []
     for index in sorted(found):
         try:
@@ -103,7 +102,7 @@ def read(columns, device, count, width):
             "CDD_W": (op("cdd") + op("cgdol") + op("cjd")) / width,
             "VTH": op("vth"),
             "VDSAT": op("vdss"),
-            "ID_TERMINAL_W": devices.polarity(device) * float(np.real(columns[f"i(vm{index})"][0])) / width,
+            "ID_TERMINAL_W": kit.polarity(device) * float(np.real(columns[f"i(vm{index})"][0])) / width,
         })
     for value in values:
         value["GM_ID"] = value["GM_W"] / value["ID_W"]
@@ -111,8 +110,7 @@ def read(columns, device, count, width):
     return values
 
 
-def measure(device, points, build, width=None, workers=None):
-    width = devices.WIDTH if width is None else width
+def measure(device, points, build, width, workers=None):
     deck = spice.Deck(f"points_{device}_{len(points)}", deck_text(device, points, width), tables=("points.txt",))
     result = spice.Runner(build, workers).run([deck])[0]
     return read(result.tables["points.txt"], device, len(points), width)
@@ -164,18 +162,18 @@ def unseen(grid):
     return chosen
 
 
-def unseen_decks(device, chosen):
-    return [spice.Deck(f"unseen_{device}_{start}", deck_text(device, chosen[start:start + UNSEEN_DECK]),
+def unseen_decks(device, chosen, width):
+    return [spice.Deck(f"unseen_{device}_{start}", deck_text(device, chosen[start:start + UNSEEN_DECK], width),
                        tables=("points.txt",))
             for start in range(0, len(chosen), UNSEEN_DECK)]
 
 
-def unseen_errors(table, device, chosen, results):
+def unseen_errors(table, device, chosen, results, width):
     """Error statistics of the table at the unseen points, for all points and for those
     with VGS of 0.1 V or more. The results come in the order of unseen_decks."""
     measured = []
     for start, result in zip(range(0, len(chosen), UNSEEN_DECK), results):
-        measured += read(result.tables["points.txt"], device, len(chosen[start:start + UNSEEN_DECK]), devices.WIDTH)
+        measured += read(result.tables["points.txt"], device, len(chosen[start:start + UNSEEN_DECK]), width)
     if len(measured) != len(chosen):
         raise TableError(f"{device}: {len(measured)} unseen points measured, not {len(chosen)}")
     if not chosen:

@@ -5,6 +5,7 @@ import multiprocessing
 import os
 import re
 import shutil
+import string
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -29,6 +30,14 @@ RUN_SETTINGS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
 
 class SpiceError(RuntimeError):
     pass
+
+
+def template(name):
+    return string.Template((Path(__file__).parent / "decks" / name).read_text())
+
+
+def number(value):
+    return f"{value:.6g}"
 
 
 @dataclass(frozen=True)

@@ -168,7 +168,7 @@ def test_unseen_summary_finds_the_largest_in_either_order():
 def test_unseen_errors_refuse_a_missing_result(nmos_table):
     chosen = [points.Point(0.14, 0.6, 0.3, 0.05)]
     with pytest.raises(lookup.TableError, match="0 unseen points measured, not 1"):
-        points.unseen_errors(nmos_table, "sg13_lv_nmos", chosen, [])
+        points.unseen_errors(nmos_table, "sg13_lv_nmos", chosen, [], 5.0)
 
 
 def test_unseen_summary_refuses_an_empty_scope():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from jetty_sigma import points
+from jetty_sigma import devices, points
 from jetty_sigma.lookup import PRIMARY, RATIOS, VANISHING, Table, TableError
 
 
@@ -370,7 +370,7 @@ def test_real_table_close_to_fresh_run(nmos_table, tmp_path):
     table = nmos_table
     point = points.Point(0.14, 0.6125, 0.0375, 0.05)
 
-    fresh = points.measure("sg13_lv_nmos", [point], tmp_path, workers=1)[0]
+    fresh = points.measure("sg13_lv_nmos", [point], tmp_path, devices.WIDTH, workers=1)[0]
 
     looked = table.lookup("ID_W", point.length, point.vgs, point.vds, point.vsb)
     assert relative(looked, fresh["ID_W"]) < 0.01
