@@ -1,5 +1,7 @@
+import os
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import kit
 
@@ -100,3 +102,35 @@ def transistors(cell, text=None):
     if not found:
         raise NetlistError(f"{cell} holds no transistor")
     return found
+
+
+def subcircuit_text(text, cell):
+    """The .subckt block of one cell as the kit writes it, continuation lines kept."""
+    subcircuit(text, cell)
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        if inside:
+            lines.append(raw.rstrip())
+            if words and words[0].lower() == ".ends":
+                break
+    return "\n".join(lines) + "\n"
+
+
+def copy(cell, build_root):
+    """build/netlists/CELL.spice, written from the kit netlist only where it is missing or older
+    than the kit file. A newer copy is left as it stands, so an edit made to it after the copy
+    (the length fault) reaches every deck that includes it."""
+    source = kit.stdcell_spice()
+    target = Path(build_root) / "netlists" / f"{cell}.spice"
+    if target.is_file() and target.stat().st_mtime_ns > source.stat().st_mtime_ns:
+        return target
+    body = subcircuit_text(source.read_text(), cell)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(target.name + ".partial")
+    partial.write_text(f"* {cell}, copied from {source} by jetty-sigma cells\n{body}")
+    os.replace(partial, target)
+    return target
