@@ -5,6 +5,10 @@ SHELL := bash
 
 .PHONY: lib check
 
+CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1
+# the states that the lvf rows of the CI configuration judge; the whole step does not fit the CI budget
+CI_STATES := sg13g2_inv_1:A sg13g2_nand2_1:A.B=1 sg13g2_nor3_1:A.B=0.C=0
+
 $(BIN)/jetty-sigma: pyproject.toml constraints.txt
 	$(PYTHON) -m venv .venv
 	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
@@ -14,6 +18,8 @@ $(BIN)/jetty-sigma: pyproject.toml constraints.txt
 lib: $(BIN)/jetty-sigma
 	$(BIN)/jetty-sigma devices --grid full --out build/devices --report reports/devices.md
 	$(BIN)/jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md
+	$(BIN)/jetty-sigma cells --cells $(CELLS) --out build/cells --report reports/cells.md
+	$(BIN)/python benches/make_lvf_benches.py --check build/cells
 	$(BIN)/python -m jetty_sigma.pending
 	signoff run signoff/sg13g2_sigma.toml | tee build/signoff_main.out
 	tail -n 1 build/signoff_main.out | grep -q '^SIGNOFF PASS'
@@ -22,6 +28,7 @@ check: $(BIN)/jetty-sigma
 	$(BIN)/python -m jetty_sigma.pending
 	$(BIN)/jetty-sigma devices --grid ci --out build/ci/devices
 	$(BIN)/jetty-sigma mismatch --out build/mismatch
+	$(BIN)/jetty-sigma cells --cells $(CELLS) --states $(CI_STATES) --out build/cells
 	$(BIN)/python -m pytest -q -rxX
 	signoff run signoff/sg13g2_sigma_ci.toml | tee build/signoff_ci.out
 	tail -n 1 build/signoff_ci.out | grep -q '^SIGNOFF PASS'

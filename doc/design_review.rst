@@ -27,8 +27,10 @@ Findings of the design review
      - The ``geometry_*`` rows of both configurations, ``test_fit_recovers_each_type_its_own_constants``,
        ``test_every_fitted_constant_lies_near_the_model_file``,
        ``test_delvto_step_of_one_device_is_its_pair_offset`` and
-       ``test_check_geometries_stay_out_of_the_fit`` in ``tests/test_mismatch.py``. The cell step adds
-       the ``lvf_*`` rows on ``sg13g2_inv_1`` rise and fall.
+       ``test_check_geometries_stay_out_of_the_fit`` in ``tests/test_mismatch.py``. The cell step moves
+       ``delvto`` (by a series gate source), ``factuo``, ``w`` and ``l`` of every transistor, and the
+       ``lvf_*`` rows judge every state of ``sg13g2_inv_1``, ``sg13g2_nand2_1`` and ``sg13g2_nor3_1`` on
+       both output edges, ``lvf_sg13g2_inv_1_A`` among them.
    * - 2
      - A cache key over the deck text alone misses an edit of a file that the deck includes, so a
        changed netlist gives the old result.
@@ -72,7 +74,12 @@ Findings of the design review
      - A 4 × 4 LVF grid misses the bound in the last slew interval.
      - serious
      - LVF tables use each cell's delay template and gain points where midpoint runs exceed 3 %.
-     - The cell step: the midpoint runs and the ``lvf_*`` rows in the last intervals.
+     - The cell step's interpolation check at the centre of every interval pair, with
+       ``test_midpoint_just_past_the_bound_misses`` and ``test_split_axes`` in ``tests/test_cells.py``,
+       and the ``lvf_*`` rows, which cover the first and last intervals of both axes. On the kit's
+       7 × 7 index the sigma misses its allowance by up to 18.7 times. One refinement takes the three
+       cells to 12 or 13 points on each axis and leaves misses of up to 11.7 times, all between 0.001
+       and 0.0122 pF, which stand in ``signoff/pending``.
    * - 8
      - Interpolating log ID fails at VDS = 0 and misses by 5.8 % at 37.5 mV.
      - serious
@@ -93,7 +100,8 @@ Findings of the design review
      - ``sg13g2_a221oi_1`` has 21 arc states, not 20.
      - minor
      - The count is derived from the cell's function in code.
-     - The cell step: an arc-enumeration test on all seven cells.
+     - The arc-state counts of all seven cells (21, 6, 4, 3, 1, 1 and 2) in ``tests/test_logic.py``,
+       from the DC run of each netlist, and each function against the kit's Verilog model.
    * - 11
      - One load index does not fit ``sg13g2_mux2_2`` and ``sg13g2_buf_8``.
      - minor
@@ -111,16 +119,18 @@ Findings of the design review
      - serious
      - Allowances of 5 % for sampling, 3 % for interpolation, 1 % for finite differences and 1 % for
        linearity and the model, each measured.
-     - The cell step: the midpoint runs, the comparison of one-sided with central differences and
-       the budget table.
+     - The cell step's interpolation check and its second simulations (one-sided against central
+       differences, the gate source against ``alter`` of ``delvto``, many copies against one), whose
+       figures stand in ``reports/cells.md`` and in the budget table of ``doc/budget.rst``, and the
+       sampling uncertainty that every ``lvf_*`` post script prints.
 
 Cases from the second review of the plan
 ----------------------------------------
 
 R1 and R2 were raised by reading the plan and the specification, and both hold for the plan as it
-was written. R3 was found while the design measured R1 on a six-stage chain. All three concern parts
-that are not built yet, so no simulation of the project can show them, and the rule of each is
-carried by its row in ``signoff/pending`` until the part is built.
+was written. R3 was found while the design measured R1 on a six-stage chain. R2 and R3 are built with
+the cell step. R1 concerns the path view, which is not built yet, and its rule is carried by its rows
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +161,10 @@ carried by its row in ``signoff/pending`` until the part is built.
      - serious
      - Each ``lvf_*`` bench measures the delay and the transition sigma on both output edges of its
        state and prints the largest absolute figure, with limit 1.
-     - The cell step. The rule stands in the ``lvf_*`` row of ``signoff/pending``.
+     - The ``lvf_*`` rows of both configurations, whose post script measures cell_rise, cell_fall,
+       rise_transition and fall_transition on every copy, and ``test_post_script_prints_sigma_and_the_worst_error``,
+       ``test_worst_is_the_largest_magnitude_in_either_order`` and
+       ``test_sigma_equals_that_of_ngspice_measures`` in ``tests/test_lvf.py``.
    * - R3
      - Stages driven by an ideal ramp read up to 12 ps faster than the same stages driven by a real
        cell at equal 20–80 % slew and load, because a ramp has no tail.
@@ -159,8 +172,9 @@ carried by its row in ``signoff/pending`` until the part is built.
      - Before the tables are built, the cell step compares a straight ramp with a driver edge on
        two-stage chains, uses the edge that comes closer and declares it to signoff as
        ``[models] waveform``.
-     - The cell step's comparison in the manual and the ``path_delay_*`` rows. The comparison stands
-       in ``signoff/pending``.
+     - The comparison in ``doc/cells.rst`` (Input edge), which chose the driver edge, and
+       ``test_fresh_comparison_picks_the_chosen_edge`` and ``test_configurations_declare_the_chosen_edge``.
+       The ``path_delay_*`` rows come with the path view.
 
 Faults found while building the device step
 -------------------------------------------
@@ -256,3 +270,65 @@ Faults found while building the mismatch step
      - ``test_impossible_size_fails_with_a_netlist_error`` and
        ``test_missing_ends_before_the_next_cell_is_named`` in ``tests/test_netlists.py``, and
        ``test_garbled_width_in_a_pairs_deck_fails_with_a_mismatch_error`` in ``tests/test_mismatch.py``.
+
+Faults found while building the cell step
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the architecture's steps (5 mV, 1 %, 1 % of W, 2 nm), one-sided differences read the
+       fall transition sigma of ``sg13g2_inv_1`` and ``sg13g2_nor3_1`` 2.0 % below central differences at
+       the middle point, twice the allowance for finite differences. The error halves with the step.
+     - serious
+     - Steps of a quarter of those, which leave 0.5 %.
+     - The one-sided against central figure of every cell in ``reports/cells.md``.
+   * - C2
+     - Crossings read on a straight line between time points move with a copy's waveform by a share
+       of the step, an error of the first order in the step on every difference between copies. At 50
+       steps per 20 to 80 % time the sigma still moved by 1.7 % against 100 steps.
+     - serious
+     - Crossings are read on a cubic through the two time points on each side, which leaves 0.4 % at
+       25 steps.
+     - ``test_shift_of_a_tenth_of_a_step_moves_the_crossing_by_that_shift`` and
+       ``test_inverter_point_against_ngspice_meas_and_a_hand_sum`` in ``tests/test_cells.py``.
+   * - C3
+     - A maximum step tied to the input slew made a point with an 18.6 ps input and a 0.3 pF load
+       take about 150 000 steps, and a single probe of over a thousand points ran for minutes.
+     - minor
+     - The maximum step follows the output 20 to 80 % times alone, the input's corners being
+       breakpoints, and probes hold at most 40 points.
+     - The groups of runs in ``reports/cells.md``.
+   * - C4
+     - A stop time on ngspice's grid of whole and halved steps after the last input corner ended
+       some runs on a step of about 1e-23 s, which ngspice rejects as a timestep too small.
+     - serious
+     - The stop time lies a third of a step off that grid, counted from the end of the last input
+       edge.
+     - ``test_stop_time_is_a_third_of_a_step_off_the_grid_after_the_last_input_corner`` in
+       ``tests/test_cells.py``.
+   * - C5
+     - The second output edge of a pulse depends on how long the first was left to settle. For
+       ``sg13g2_nor3_1`` at 0.0186 ns and 0.001 pF, a window of 4 times the delay plus slew after each
+       edge reads the nominal values up to 2.4 % and the sigma up to 4.3 % away from a window of 12
+       times at twice the steps, because the inner nodes of the PMOS stack settle slowly.
+     - minor
+     - Not changed. The ``lvf_*`` benches size their windows by the same rule, so model and Monte
+       Carlo see the same pulse. The manual states the rule.
+     - The window rule in ``doc/cells.rst`` and ``test_window_follows_the_step_rule_rounded`` in
+       ``tests/test_lvf.py``.
+   * - C6
+     - The whole cell step on the three cells, with one refinement, costs about 4600 s of ngspice time,
+       which the CI budget on two cores cannot hold beside the other steps and the sign-off.
+     - serious
+     - CI characterises only the states that its ``lvf_*`` rows judge (``--states``), and ``make lib``
+       characterises every state.
+     - ``doc/budget.rst`` and the CI run itself.
+

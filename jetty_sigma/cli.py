@@ -4,15 +4,15 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import devices, kit, mismatch, netlists, spice
+from . import cells, devices, edge, kit, logic, mismatch, netlists, spice
 
 
-def _progress(step):
+def _progress(step, lines=20):
     shown = [0]
 
-    # about twenty lines for a step, however many runs it holds
+    # a fixed number of lines for a group, however many runs it holds
     def show(done, total, seconds):
-        if done == total or done - shown[0] >= max(1, total // 20):
+        if done == total or done - shown[0] >= max(1, total // lines):
             shown[0] = done
             print(f"{step}: {done}/{total} runs, {seconds:.0f} s", flush=True)
     return show
@@ -47,6 +47,26 @@ def run_mismatch(args):
     print(f"mismatch: constants written to {args.out} in {body['run']['seconds']:.0f} s")
 
 
+def run_cells(args):
+    command = "jetty-sigma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    summary = cells.build(args.cells, args.out, args.build, Path(args.constants) / "constants.json", args.workers,
+                          _group_progress("cells"), command, args.states)
+    _copy_report(args)
+    for name, cell in summary["cells"].items():
+        second = "met" if cell["second_simulations"]["met"] else "NOT met"
+        interpolation = "met" if cell["interpolation_met"] else "NOT met"
+        print(f"cells: {name}: {len(cell['states'])} of {len(cell['all_states'])} states, "
+              f"{len(cell['slew_index'])} x {len(cell['load_index'])} "
+              f"points, {cell['added_points']} added, interpolation {interpolation}, second simulations {second}")
+    print(f"cells: tables written to {args.out} in {summary['run']['seconds']:.0f} s")
+
+
+def _group_progress(step):
+    def start(group):
+        return _progress(f"{step}: {group}", 4)
+    return start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jetty-sigma")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -63,11 +83,21 @@ def main(argv=None):
     step.add_argument("--workers", type=int)
     step.add_argument("--report", help="copy the step's report here")
     step.set_defaults(run=run_mismatch)
+    step = steps.add_parser("cells", help="arc tables and sensitivity sigma of sg13g2_stdcell cells")
+    step.add_argument("--cells", nargs="+", required=True, metavar="NAME")
+    step.add_argument("--states", nargs="+", metavar="CELL:KEY",
+                      help="characterise only these arc states of the cells they name")
+    step.add_argument("--out", default="build/cells")
+    step.add_argument("--constants", default="build/mismatch", help="folder of the mismatch step's constants.json")
+    step.add_argument("--build", default="build")
+    step.add_argument("--workers", type=int)
+    step.add_argument("--report", help="copy the step's report here")
+    step.set_defaults(run=run_cells)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (kit.KitError, spice.SpiceError, devices.DeviceError, mismatch.MismatchError,
-            netlists.NetlistError) as error:
+            netlists.NetlistError, cells.CellError, logic.LogicError, edge.EdgeError) as error:
         print(f"jetty-sigma: error: {error}", file=sys.stderr)
         return 1
     return 0

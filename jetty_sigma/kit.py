@@ -98,3 +98,10 @@ def mismatch_parameters():
     if not path.is_file():
         raise KitError(f"the kit's mismatch parameter file {path} is missing")
     return path
+
+
+def stdcell_liberty(corner=Corner.name):
+    path = kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    if not path.is_file():
+        raise KitError(f"the kit's cell library {path} is missing")
+    return path

@@ -1,3 +1,4 @@
+import math
 import zipfile
 import zlib
 from pathlib import Path
@@ -176,3 +177,44 @@ class Table:
             numerator, denominator = RATIOS[name]
             return self.primary(numerator, L, VGS, VDS, VSB) / self.primary(denominator, L, VGS, VDS, VSB)
         return self.primary(name, L, VGS, VDS, VSB)
+
+
+def _interval(index, value):
+    """Lower end of the interval that OpenSTA interpolates in: the first interval below the
+    index and the last above it, so that points off the grid are extrapolated linearly."""
+    if value <= index[0]:
+        return 0
+    if value >= index[-1]:
+        return len(index) - 2
+    return int(np.searchsorted(index, value, side="right") - 1)
+
+
+def bilinear(x_index, y_index, table, x, y):
+    """A two-axis table read as OpenSTA reads it: bilinear inside the grid and linear from the
+    last interval of each axis outside it."""
+    axes = []
+    for name, index in (("first", x_index), ("second", y_index)):
+        try:
+            index = np.asarray(index, dtype=float)
+        except (TypeError, ValueError):
+            raise TableError(f"the {name} index is not numeric") from None
+        if index.ndim != 1 or len(index) < 2 or not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
+            raise TableError(f"the {name} index must rise strictly through two or more finite values")
+        axes.append(index)
+    try:
+        table = np.asarray(table, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError("the table is not numeric") from None
+    shape = (len(axes[0]), len(axes[1]))
+    if table.shape != shape:
+        raise TableError(f"a table of shape {table.shape} does not fit its {shape[0]} x {shape[1]} index")
+    if not np.all(np.isfinite(table)):
+        raise TableError("the table holds a value that is not finite")
+    if not (math.isfinite(x) and math.isfinite(y)):
+        raise TableError(f"the point ({x}, {y}) is not finite")
+
+    row, column = _interval(axes[0], x), _interval(axes[1], y)
+    across = (x - axes[0][row]) / (axes[0][row + 1] - axes[0][row])
+    down = (y - axes[1][column]) / (axes[1][column + 1] - axes[1][column])
+    return float((1 - across) * (1 - down) * table[row, column] + across * (1 - down) * table[row + 1, column]
+                 + across * down * table[row + 1, column + 1] + (1 - across) * down * table[row, column + 1])

@@ -1,0 +1,248 @@
+Cell arcs and sigma
+===================
+
+The cell step measures the delay and slew tables of sg13g2_stdcell cells and how every transistor of a
+cell moves each delay and slew. From these sensitivities and the per-device mismatch constants of the
+mismatch step it computes the sigma of cell_rise, cell_fall, rise_transition and fall_transition at
+every table point, so that each sigma can be traced to the transistors and parameters that set it. The
+step works on any single-output combinational cell of the kit named on its command line. It reads the
+kit's cell netlist and Liberty, and ``build/mismatch/constants.json`` and nothing else of the mismatch
+step.
+
+Design
+------
+
+Netlists and functions
+~~~~~~~~~~~~~~~~~~~~~~
+
+The subcircuit of each cell is copied from the kit's ``sg13g2_stdcell.spice`` into
+``build/netlists/CELL.spice``, and every deck of the step includes that copy. A copy that exists and is
+newer than the kit file is never rewritten, so that an edit made to it after the copy reaches every
+deck. The runner's cache key covers the contents of the copy.
+
+Inputs and the output are found from the transistors: a port seen only at gates is an input, and the
+port seen at a drain or source is the output. The Boolean function comes from one DC run that holds a
+copy of the cell for every input vector. Every output must lie within 10 % of VDD of a rail. The
+function is written as a minimal sum of products in Liberty syntax, for example ``(!A&!B&!C)`` for
+sg13g2_nor3_1.
+
+An arc state is one input pin with one assignment of the side inputs under which the output follows
+that pin. States, their ``when`` and ``sdf_cond`` and their sense are derived from the cofactors of the
+function. Each pin pair also gets a default arc without ``when``. At every table point and for each
+output edge, the default arc takes the delay, transition and both sigmas of the state whose delay is
+largest there. A pin with states of both senses is ``non_unate``.
+
+Index
+~~~~~
+
+The slew index is the architecture's, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns. The
+load index is the cell's own, read from ``index_2`` of the first ``cell_rise`` group of the cell in the
+kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``, or from that group's template. Only index values are read
+from the kit file, never a table value. The last load must equal the cell's ``max_capacitance``. The
+index then gains points where the interpolation check below asks for them.
+
+Delays are taken between the 50 % points of input and output, and transitions between the 20 % and 80 %
+points of the output, as the kit's Liberty header defines them with a slew derate of 1.
+
+Input edge
+~~~~~~~~~~
+
+Each table point is driven by an edge whose 20 to 80 % time equals the slew index. The step uses the
+driver edge of ``jetty_sigma.edge``, the output edge of sg13g2_inv_1 driven by a 0.174 ns ramp into four
+inverter inputs, normalised to its 20 to 80 % time and written as ten piecewise-linear points. Rising
+and falling outputs are averaged at fixed shares of the swing, because signoff takes one waveform for
+both input edges. Both signoff configurations declare the same points as ``[models] waveform``, and a
+test requires them to equal ``edge.waveform()``.
+
+The edge was chosen by measurement before the tables were built. On two-stage chains of
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1, in which the first stage is the same cell as the second
+and carries the same load, the second stage's delay in the chain is compared with the same stage alone
+at the same 20 to 80 % input time and load, driven once by a straight ramp and once by the driver edge.
+The first stage is driven by ramps of 0.0186, 0.3294 and 2.5074 ns, and both stages carry 0.001, 0.0648
+or 0.3 pF. Both output edges of each chain are taken, 54 chains in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Mean absolute error (ps)
+     - Mean absolute error (%)
+     - Worst error (ps)
+     - Worst error (%)
+   * - straight ramp
+     - 40.66
+     - 5.70
+     - −173.2
+     - −11.6
+   * - driver edge
+     - 29.71
+     - 5.38
+     - +107.7
+     - +15.6
+
+The driver edge comes closer, and ``test_fresh_comparison_picks_the_chosen_edge`` repeats the
+comparison and requires the same choice. Note that the margin is small in per cent. The ramp reads low
+at large loads, by up to 173 ps on sg13g2_nand2_1 at 0.3 pF, which the driver edge mostly removes. The
+driver edge reads high where the driving stage itself had a 2.5 ns input ramp, by up to 108 ps on
+sg13g2_nor3_1. A first comparison on another grid (ramps of 0.0186, 0.3294 and 1.263 ns into 0.001,
+0.0234 and 0.108 pF) found the ramp closer by 0.3 ps in the mean. On the whole 7 × 7 index of the three
+cells, 294 chains, the driver edge is closer, 26.6 ps against 35.0 ps in the mean.
+
+Sensitivity netlists
+~~~~~~~~~~~~~~~~~~~~
+
+One netlist serves one arc state, one slew and one load. It holds a nominal copy of the cell and one
+copy for each transistor and parameter, 4T + 1 copies for a cell of T transistors, on one shared time
+grid. One input pulse, rising first, gives both output edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Perturbation
+     - Step
+   * - threshold
+     - DC source in series with the gate of the transistor, in a copy of the subcircuit
+     - 1.25 mV
+   * - ``factuo``
+     - ``alter`` of the PSP instance of the transistor
+     - 0.25 %
+   * - ``w``
+     - ``alter``
+     - 0.25 % of W
+   * - ``l``
+     - ``alter``
+     - 0.5 nm
+
+A gate source of +δ is a threshold shift of −δ for an NMOS and +δ for a PMOS, and the derivative is
+stored per volt of threshold magnitude. The steps are a quarter of those of the architecture (5 mV, 1 %,
+1 % of W, 2 nm). With the architecture's steps, one-sided differences read the fall transition sigma
+of sg13g2_inv_1 2.0 % below central differences, twice the allowance for finite differences. The error
+halves with the step, and the quarter steps leave it at 0.5 %.
+
+The window follows a rule stated in counts. A nominal probe of every point of a state, single copies in
+netlists of at most 40 points, gives each point's delays and slews. Each input edge of the sensitivity
+netlist is then followed by 4 times the delay plus output slew of the output edge it causes, and the
+maximum step is the faster output 20 to 80 % time over 25. The first edge starts after 10 maximum
+steps, and the stop time lies a third of a step off the grid of whole and halved steps after the last
+input corner, where ngspice would otherwise end on a step of about 1e-23 s and stop. A run whose output
+does not cross a threshold fails the step. No result gets a default.
+
+Crossings are read from the waveforms on a cubic through the two time points on each side. A straight
+line between two points moves a crossing by a share of the step that changes as a copy's waveform
+shifts, which is an error of the first order in the step on every difference between copies.
+
+Sigma
+~~~~~
+
+At every table point the sigma of each quantity X is
+
+.. math::
+
+   \sigma_X^2 = \sum_i \sum_p \left(\frac{\partial X}{\partial p_i}\right)^2 \sigma_p^2(W_i, L_i)
+
+over the transistors i and the parameters p. σ_p is the per-device value of the mismatch step's fitted
+constants at the transistor's total W over all fingers and its L: a/√(WL) for ``delvto``, b/√(WL) for
+``factuo``, c for ``w`` and d for ``l``. The kit draws the four parameters independently, so the sum has
+no cross terms. The nominal copies give the delay and transition tables at the same points.
+
+Interpolation check
+~~~~~~~~~~~~~~~~~~~
+
+A direct run is made at the centre of every interval pair of the index, and compared with the mean of
+its four corners, which is the bilinear interpolation that OpenSTA makes there. A delay or transition
+misses where it is off by more than 5 % and by more than 2 ps. A sigma misses where it is off by more
+than 3 % and by more than 0.15 ps. The 0.15 ps is three tenths of the 0.5 ps floor of the ``lvf_*``
+rows, as the 3 % is three tenths of their 10 %, so the allowance is the interpolation share of the
+rows' own bound.
+
+Where a centre misses, the midpoints of its four sides are run as well. A side whose midpoint misses
+linear interpolation between its ends puts the miss down to that axis, and the midpoint of the interval
+is added to that axis. Where no side misses, both midpoints are added. The check is then made again on
+the refined index. The index is refined once, a limit by count. The report gives, for each cell, the
+added points and the worst ratio of error to allowance after the last check.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+At the middle point of each cell's first state, 0.3294 ns and the fourth load of the kit's index, the
+step makes three more runs. Each figure is the worst relative difference over the four quantities,
+and each allowance is 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Second run
+   * - one-sided against central differences
+     - every step taken the other way, sigma from the mean of both derivatives
+   * - series gate source against ``alter`` of ``delvto``
+     - the threshold moved by ``delvto`` on the PSP instance, sigma with those threshold derivatives
+   * - many copies against one copy
+     - the nominal copy alone at a 1 ps maximum step
+
+The fourth comparison, of the sigma printed from the stored sensitivity vector against a hand
+calculation, is ``test_sigma_by_hand`` and ``test_stored_sigma_is_the_sum_of_its_stored_sensitivities``.
+
+Normal operation
+----------------
+
+The step is run as
+
+.. code-block:: sh
+
+   .venv/bin/jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--cells NAME ...``
+     - cells of the kit to characterise, each once
+   * - ``--states CELL:KEY ...``
+     - characterise only these arc states of the cells they name; a cell named in none is whole
+   * - ``--out``
+     - output folder, ``build/cells`` by default
+   * - ``--constants``
+     - folder of the mismatch step's ``constants.json``, ``build/mismatch`` by default
+   * - ``--build``
+     - build root of the runner's run folders and cache, ``build`` by default
+   * - ``--workers``
+     - number of ngspice runs at a time, the usable cores by default
+   * - ``--report``
+     - copy the step's report there
+
+``make lib`` runs the step on every built cell and copies its report to ``reports/cells.md``. The step
+writes a fresh folder and swaps it in, so a failed run leaves the earlier tables in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``CELL.npz``
+     - ``slew_index`` (ns) and ``load_index`` (pF); for every state key, such as ``A.B=1``, the four
+       nominal tables and the four sigma tables (ns), the sensitivity array over slew, load, quantity,
+       transistor and parameter (ns per V, per unit of ``factuo``, per m of ``w`` and of ``l``) and the
+       runner's cache key of every point; ``default.PIN/...`` tables of each default arc with the index
+       of the state chosen at each point; ``parameter_sigmas``; and ``meta``, a JSON record of the
+       function, states, transistors, edge, checks and second simulations
+   * - ``summary.json``
+     - the records of all cells, the transistor shares at the middle point and the groups of runs
+   * - ``report.md``
+     - the report, with the per-transistor tables
+
+The report's trace tables give, for every arc state at the middle point, each transistor's W, L and
+sigma of each parameter, and its share of the variance of cell_rise and cell_fall for each parameter.
+
+Special cases
+-------------
+
+``--states`` serves the CI run, which characterises only the states that the CI configuration's
+``lvf_*`` rows judge. The whole step on the three cells costs about 4600 s of ngspice time, which the
+45-minute CI budget on two cores cannot hold beside the other steps and the sign-off.
+
+The step fails with a message, and writes nothing, on a constants file that is missing or garbled, an
+unknown cell, a cell or state named twice, a state that the cell does not have, an output that is not
+within 10 % of a rail in the DC run, and any run whose output does not cross a threshold in its window.
