@@ -764,7 +764,8 @@ def second_simulations(cell, probes, measured, sigmas, runner, ledger, progress)
     decks = [sensitivity_deck(cell, state, *point, window, "central"),
              sensitivity_deck(cell, state, *point, window, "delvto"),
              sensitivity_deck(cell, state, *point, fine, "single")]
-    central_run, delvto_run, single_run = _run(runner, ledger, "second simulations", decks, progress)
+    central_run, delvto_run, single_run = _run(runner, ledger, f"second simulations, {cell.name}", decks,
+                                               progress)
     one_sided = measured[(cell.name, state.key, point)]
     _, backward = derivatives(cell, run_values(cell, state, central_run, window, "central"),
                               central_run.deck.name, "central")

@@ -678,6 +678,12 @@ def test_default_arcs_are_the_slowest_states(built):
     for name, (arrays, meta) in built.items():
         for pin in meta["inputs"]:
             keys = [state["key"] for state in meta["states"] if state["pin"] == pin]
+            every = [key for key in meta["all_states"] if key.split(".")[0] == pin]
+
+            # a run of chosen states writes a default arc only where it holds all states of the pin
+            if len(keys) < len(every):
+                assert f"default.{pin}/cell_rise" not in arrays, (name, pin)
+                continue
             for out_edge in ("rise", "fall"):
                 default = arrays[f"default.{pin}/cell_{out_edge}"]
                 chosen = arrays[f"default.{pin}/state_{out_edge}"]

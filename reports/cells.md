@@ -1,6 +1,6 @@
 # Cell arcs and sigma
 
-This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells --report reports/cells.md --workers 6` at commit 3f6f541a1b33-dirty, with 6 workers on 8 cores.
+This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells --report reports/cells.md` at commit c1846c34a088, with 6 workers on 6 cores.
 
 ## Method
 
@@ -137,4 +137,4 @@ At 0.3294 ns and 0.0648 pF, cell_rise is 733.60 ± 10.178 ps and cell_fall 321.7
 | second simulations | 3 | 0 | 3 | 0 |
 | second simulations | 3 | 0 | 3 | 0 |
 
-The step took 226 s of wall time and 0 s of ngspice time summed over workers.
+The step took 251 s of wall time and 0 s of ngspice time summed over workers.
