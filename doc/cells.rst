@@ -184,6 +184,81 @@ and each allowance is 1 %.
 The fourth comparison, of the sigma printed from the stored sensitivity vector against a hand
 calculation, is ``test_sigma_by_hand`` and ``test_stored_sigma_is_the_sum_of_its_stored_sensitivities``.
 
+Verification
+~~~~~~~~~~~~
+
+The sigma tables are judged by the ``lvf_*`` rows of both signoff configurations. Each row has one
+bench of 1000 copies of the cell in one arc state at a slew and load off every index point, one input
+pulse of the driver edge, and its own load on each copy. signoff runs the bench twice, each sample
+with its own seed under ``mos_tt_mismatch``, and judges the mean of the two figures. The bench's window
+and maximum step follow the cell step's rule, applied to the step's nominal tables at the point and
+rounded to two significant digits, so that the model and the Monte Carlo see the same pulse. The
+benches are written by ``benches/make_lvf_benches.py`` from ``benches/lvf_points.csv`` and must never be
+edited by hand.
+
+The post script ``benches/lvf_error.py`` measures cell_rise, cell_fall, rise_transition and
+fall_transition on every copy and takes the standard deviation of each over the copies. It reads the
+model sigma from the step's sigma tables of the state by the bilinear interpolation of OpenSTA, and
+prints each sigma with its ±σ/√(2N) and, last, the figure
+
+.. math::
+
+   \max_X \frac{|\sigma_{X,\text{model}} - \sigma_{X,\text{MC}}|}{\max(0.1\,\sigma_{X,\text{MC}},\ 0.5\ \text{ps})}
+
+over the four quantities, whose limit is 1. A swapped transition table therefore fails a row as a
+swapped delay table does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Configurations
+     - Slew (ns)
+     - Load (pF)
+     - Figure, mean of 2 samples
+   * - ``lvf_sg13g2_inv_1_A``
+     - both
+     - 0.048
+     - 0.0095
+     - 0.174
+   * - ``lvf_sg13g2_nand2_1_A_B_1``
+     - both
+     - 2.03
+     - 0.254
+     - 0.277
+   * - ``lvf_sg13g2_nor3_1_A_B_0_C_0``
+     - both
+     - 0.233
+     - 0.049
+     - 0.139
+   * - ``lvf_sg13g2_nand2_1_B_A_1``
+     - main
+     - 1.74
+     - 0.0149
+     - 0.518
+   * - ``lvf_sg13g2_nor3_1_B_A_0_C_0``
+     - main
+     - 0.52
+     - 0.226
+     - 0.213
+   * - ``lvf_sg13g2_nor3_1_C_A_0_B_0``
+     - main
+     - 0.067
+     - 0.0149
+     - 0.128
+
+The figures are those of ``make lib`` at commit 1b76580 from a cold cache. Across each configuration's rows the points
+cover the first and last intervals of both axes. Note that ``lvf_sg13g2_nand2_1_B_A_1`` lies in the
+first load interval with a slow input, the region where interpolation misses most, and reads the
+largest figure.
+
+Two faults of the CI configuration plant deliberate bugs in ``mismatch.Constants.sigma`` and rebuild
+the tables from the runner's cache. With the NMOS and PMOS threshold constants exchanged,
+``lvf_sg13g2_nor3_1_A_B_0_C_0`` must fail, since its falling output is set by one NMOS and its rising
+output by three PMOS in series. With the pair constants used where the per-device ones belong, every
+sigma is √2 too high and ``lvf_sg13g2_nand2_1_A_B_1``, whose sigmas are far above the 0.5 ps floor,
+must fail.
+
 Normal operation
 ----------------
 
@@ -240,8 +315,9 @@ Special cases
 -------------
 
 ``--states`` serves the CI run, which characterises only the states that the CI configuration's
-``lvf_*`` rows judge. The whole step on the three cells costs about 4600 s of ngspice time, which the
-45-minute CI budget on two cores cannot hold beside the other steps and the sign-off.
+``lvf_*`` rows judge. The whole step on the three cells cost 4250 s of ngspice time in ``make lib``
+at commit 1b76580, which the 45-minute CI budget on two cores cannot hold beside the other steps and
+the sign-off.
 
 The step fails with a message, and writes nothing, on a constants file that is missing or garbled, an
 unknown cell, a cell or state named twice, a state that the cell does not have, an output that is not

@@ -325,8 +325,9 @@ Faults found while building the cell step
      - The window rule in ``doc/cells.rst`` and ``test_window_follows_the_step_rule_rounded`` in
        ``tests/test_lvf.py``.
    * - C6
-     - The whole cell step on the three cells, with one refinement, costs about 4600 s of ngspice time,
-       which the CI budget on two cores cannot hold beside the other steps and the sign-off.
+     - The whole cell step on the three cells, with one refinement, cost 4250 s of ngspice time in
+       ``make lib`` at commit 1b76580, which the CI budget on two cores cannot hold beside the other
+       steps and the sign-off.
      - serious
      - CI characterises only the states that its ``lvf_*`` rows judge (``--states``), and ``make lib``
        characterises every state.

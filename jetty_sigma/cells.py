@@ -34,9 +34,9 @@ SETTLE = 4
 STEPS_PER_EDGE = 25
 LEAD_STEPS = 10
 
-# The probe runs every point of one state in one netlist before the window is known, so its
-# half period is the input edge plus the load charged through PROBE_DRIVE (weaker than any
-# cell of the library) plus PROBE_FLOOR.
+# The probe runs up to PROBE_POINTS points of one state in one netlist before any window is
+# known, so its half period is the input edge plus the load charged through PROBE_DRIVE (weaker
+# than any cell of the library) plus PROBE_FLOOR.
 PROBE_DRIVE = 40e3
 PROBE_FLOOR = 0.5e-9
 PROBE_STEPS = 2000
@@ -189,6 +189,13 @@ def _nets(cell, state, copy, pin_net="in"):
     return " ".join(nets)
 
 
+def run_path(netlist):
+    """The netlist copy as a run folder of the same build root sees it. A relative path keeps the
+    deck text, and so the runner's key, the same in a copy of the project in another folder."""
+    netlist = Path(netlist).resolve()
+    return os.path.relpath(netlist, netlist.parent.parent / "runs" / "worker-0")
+
+
 def _instance_path(copy, transistor):
     return f"@n.x{copy}.{transistor.name.lower()}.n{transistor.device}"
 
@@ -317,7 +324,7 @@ def sensitivity_deck(cell, state, slew_ns, load_pf, window, mode="one_sided", sh
     fields = {
         "cell": cell.name, "state": state.key, "slew": spice.number(slew_ns), "load": spice.number(load_pf),
         "count": len(copies(cell, mode)), "library": str(kit.mos_lib()), "section": kit.Corner.section,
-        "netlist": str(Path(cell.netlist).resolve()), "temp": spice.number(kit.Corner.temp),
+        "netlist": run_path(cell.netlist), "temp": spice.number(kit.Corner.temp),
         "vdd": spice.number(vdd), "pwl": edge.pwl_text(_pulse(shape, slew_ns * 1e-9, window, vdd)),
         "variants": "\n".join(variants) if variants else "* none",
         "copies": "\n".join(lines), "alters": "\n".join(alters),
@@ -358,7 +365,7 @@ def probe_deck(cell, state, points, shape=None):
         measures += [line.replace("v(in)", f"v(in_{copy})") for line in _measures(copy, state, window, vdd)]
         names += measure_names(copy)
     fields = {"cell": cell.name, "state": state.key, "count": len(points), "library": str(kit.mos_lib()),
-              "section": kit.Corner.section, "netlist": str(Path(cell.netlist).resolve()),
+              "section": kit.Corner.section, "netlist": run_path(cell.netlist),
               "temp": spice.number(kit.Corner.temp), "vdd": spice.number(vdd), "copies": "\n".join(lines),
               "step": f"{maximum:.3e}", "stop": f"{window.stop:.6e}", "maximum": f"{maximum:.3e}",
               "measures": "\n".join(measures)}

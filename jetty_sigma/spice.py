@@ -107,7 +107,9 @@ def referenced(text, here, search):
             continue
         name = _expand(words[0])
         path = Path(name)
-        candidates = [path] if path.is_absolute() else [here / path] + [folder / path for folder in search]
+        # normpath, because a run folder that does not exist yet can't be walked through by ".."
+        candidates = [path] if path.is_absolute() else [Path(os.path.normpath(here / path))] + [
+            folder / path for folder in search]
         for candidate in candidates:
             if candidate.is_file():
                 found.append(candidate.resolve())
@@ -143,8 +145,12 @@ def cache_key(deck, spiceinit_text, folder, hashes):
     digest.update(spiceinit_text.encode())
     digest.update(deck.text.encode())
     digest.update(repr((deck.values, deck.tables)).encode())
+    # A file under the build root is named by its path inside it, so that a copy of the project in
+    # another folder, as signoff makes for a fault, finds the results of this one.
+    root = Path(folder).resolve().parent.parent
     for path in read_files(deck.text, spiceinit_text, folder, search):
-        digest.update(str(path).encode())
+        name = path.relative_to(root) if path.is_relative_to(root) else path
+        digest.update(str(name).encode())
         digest.update(hashes.digest(path).encode())
     return digest.hexdigest()
 
@@ -333,7 +339,7 @@ class Runner:
         # earlier call would give the old key.
         hashes = _Hashes()
         for index, deck in enumerate(decks):
-            key = cache_key(deck, spiceinit_text, runs, hashes)
+            key = cache_key(deck, spiceinit_text, runs / "worker-0", hashes)
             stored = cache / f"{key}.npz"
             if self.cache and stored.is_file():
                 values, tables = _load(stored)

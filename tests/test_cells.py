@@ -605,16 +605,33 @@ def test_one_character_edit_of_a_copy_changes_the_cache_key(tmp_path):
     cell, state = prepared_inverter(tmp_path)
     deck = cells.probe_deck(cell, state, [(SLEW, LOAD)])
     spiceinit = spice.run_spiceinit()
-    before = spice.cache_key(deck, spiceinit, tmp_path, spice._Hashes())
+    folder = tmp_path / "runs" / "worker-0"
+    before = spice.cache_key(deck, spiceinit, folder, spice._Hashes())
 
     text = cell.netlist.read_text()
     cell.netlist.write_text(text.replace("l=130.00n", "l=230.00n", 1))
-    after = spice.cache_key(deck, spiceinit, tmp_path, spice._Hashes())
+    after = spice.cache_key(deck, spiceinit, folder, spice._Hashes())
     cell.netlist.write_text(text)
-    again = spice.cache_key(deck, spiceinit, tmp_path, spice._Hashes())
+    again = spice.cache_key(deck, spiceinit, folder, spice._Hashes())
 
     assert after != before
     assert again == before
+
+
+# signoff plants a fault in a copy of the project in another folder, whose rebuild must find the
+# sensitivity runs of this one in the copied cache
+@pytest.mark.spice
+def test_copy_of_the_project_elsewhere_keeps_every_key(tmp_path):
+    keys = []
+    for place in ("here", "there/deeper"):
+        build = tmp_path / place / "build"
+        cell, state = prepared_inverter(build)
+        window = cells.Timing(1e-11, 1e-9, 1e-9, 1e-12, 1e-10)
+        decks = [cells.probe_deck(cell, state, [(SLEW, LOAD)]),
+                 cells.sensitivity_deck(cell, state, SLEW, LOAD, window)]
+        keys.append([spice.cache_key(deck, spice.run_spiceinit(), build / "runs" / "worker-0", spice._Hashes())
+                     for deck in decks])
+    assert keys[0] == keys[1]
 
 
 # tables of the build

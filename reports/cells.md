@@ -1,6 +1,6 @@
 # Cell arcs and sigma
 
-This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells --report reports/cells.md` at commit c1846c34a088, with 6 workers on 6 cores.
+This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells --report reports/cells.md` at commit 1b765806e3af, with 6 workers on 6 cores.
 
 ## Method
 
@@ -126,15 +126,15 @@ At 0.3294 ns and 0.0648 pF, cell_rise is 733.60 ± 10.178 ps and cell_fall 321.7
 
 | Group of runs | Decks | Simulated | From the cache | ngspice time (s) |
 |---|---|---|---|---|
-| functions | 3 | 0 | 3 | 0 |
-| probe, round 0, grid and centres | 18 | 0 | 18 | 0 |
-| sensitivity, round 0, grid and centres | 510 | 0 | 510 | 0 |
-| probe, round 0, sides | 12 | 0 | 12 | 0 |
-| sensitivity, round 0, sides | 297 | 0 | 297 | 0 |
-| probe, round 1, grid and centres | 29 | 0 | 29 | 0 |
-| sensitivity, round 1, grid and centres | 1054 | 0 | 1054 | 0 |
-| second simulations | 3 | 0 | 3 | 0 |
-| second simulations | 3 | 0 | 3 | 0 |
-| second simulations | 3 | 0 | 3 | 0 |
+| functions | 3 | 3 | 0 | 1 |
+| probe, round 0, grid and centres | 18 | 18 | 0 | 101 |
+| sensitivity, round 0, grid and centres | 510 | 510 | 0 | 965 |
+| probe, round 0, sides | 12 | 12 | 0 | 69 |
+| sensitivity, round 0, sides | 297 | 297 | 0 | 700 |
+| probe, round 1, grid and centres | 29 | 29 | 0 | 232 |
+| sensitivity, round 1, grid and centres | 1054 | 1054 | 0 | 2169 |
+| second simulations, sg13g2_inv_1 | 3 | 3 | 0 | 2 |
+| second simulations, sg13g2_nand2_1 | 3 | 3 | 0 | 3 |
+| second simulations, sg13g2_nor3_1 | 3 | 3 | 0 | 9 |
 
-The step took 251 s of wall time and 0 s of ngspice time summed over workers.
+The step took 1018 s of wall time and 4250 s of ngspice time summed over workers.
