@@ -76,10 +76,11 @@ Findings of the design review
      - LVF tables use each cell's delay template and gain points where midpoint runs exceed 3 %.
      - The cell step's interpolation check at the centre of every interval pair, with
        ``test_midpoint_just_past_the_bound_misses`` and ``test_split_axes`` in ``tests/test_cells.py``,
-       and the ``lvf_*`` rows, which cover the first and last intervals of both axes. On the kit's
-       7 × 7 index the sigma misses its allowance by up to 18.7 times. One refinement takes the three
-       cells to 12 or 13 points on each axis and leaves misses of up to 11.7 times, all between 0.001
-       and 0.0122 pF, which stand in ``signoff/pending``.
+       and the ``lvf_*`` rows, which cover the first and last intervals of both axes. In ``make lib``
+       at commit 1b76580, on the kit's 7 × 7 index, the sigma missed its allowance by up to 18.7
+       times. One refinement takes the three cells to 12 or 13 points on each axis and leaves a third
+       of the centres missing, by up to 11.7 times, the worst between 0.001 and 0.0122 pF. These stand
+       in ``signoff/pending``.
    * - 8
      - Interpolating log ID fails at VDS = 0 and misses by 5.8 % at 37.5 mV.
      - serious

@@ -1015,6 +1015,14 @@ def cells_report(summary):
             lines.append(f"| {name} | {'delay or transition' if kind == 'table' else 'sigma'} | {ratio:.2f} | "
                          f"{where[0]} | {where[1]:g} | {where[2]:g} | {found['quantity']} | "
                          f"{found['error_ps']:+.3f} | {found['share']:+.1%} |")
+    lines += ["", "Each check of the refinement is given below, the first on the kit's index.", "",
+              "| Cell | Check | Slews × loads | Centres | Missed | Worst delay or transition over allowance | "
+              "Worst sigma over allowance |", "|---|---|---|---|---|---|---|"]
+    for name, cell in summary["cells"].items():
+        for check in cell["midpoint_checks"]:
+            lines.append(f"| {name} | {check['round']} | {check['slews']} × {check['loads']} | {check['centres']} | "
+                         f"{len(check['missed'])} | {check['worst']['table'][0]:.2f} | "
+                         f"{check['worst']['sigma'][0]:.2f} |")
     lines += ["",
               "## Arc states", "",
               "| Cell | State | Pin | when | Sense |", "|---|---|---|---|---|"]
