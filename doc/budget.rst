@@ -15,13 +15,38 @@ Measured runs
      - Cores
      - Wall time
      - Run that made it
-   * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``
+   * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, up to the faults
+       check of sign-off
+     - 2
+     - 21 s for the CI device step, 248 s for the mismatch step, 947 s for the cell step, 150 s for
+       the tests and 504 s for sign-off's spec check; the run was stopped in the faults check, whose
+       rebuilds then ran the cell step afresh (C7 of ``doc/design_review.rst``), so no whole CI time
+       with the cell step is measured yet
+     - commit 6bac15b, ``git clone`` into a new folder, then ``.ci/run`` under ``/usr/bin/time`` with
+       ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1``, while ``make lib`` ran on the other six
+       cores
+   * - ``make lib``, whole, in a fresh clone with an empty ``build/``
+     - 6
+     - 1708 s
+     - commit 1b76580, ``time taskset -c 2-7 make lib`` in a new clone, while ``.ci/run`` ran on cores
+       0 and 1
+   * - the device, mismatch and cell steps of that ``make lib``
+     - 6
+     - 128 s, 76 s and 1018 s
+     - the same run, as printed in ``reports/devices.md``, ``reports/mismatch.md`` and
+       ``reports/cells.md``
+   * - sign-off's spec check of the main configuration in that ``make lib``, 8 rows of the device
+       and mismatch steps and 6 ``lvf_*`` rows of two samples each
+     - 6
+     - 453 s
+     - the same run
+   * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, before the cell step
      - 2
      - 407 s
      - commit 5a022ca, ``git clone`` into a new folder, then
        ``time (HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run)``
    * - ``make lib``, whole, with ``build/cache``, ``build/devices`` and ``build/mismatch`` removed
-       first
+       first, before the cell step
      - 8
      - 212 s
      - commit 7561d22, ``time make lib``
@@ -86,3 +111,79 @@ because the step has no smaller form that could stand for it, and its 58 decks f
 Of the 106 s of the full device step, the progress lines show 58 s for its 568 decks on 8 workers.
 The rest went to assembling the tables and to the lookups at the 2000 unseen points, which run in
 the main process on one core.
+
+Cell step
+---------
+
+The cell step of ``make lib`` characterises every state of sg13g2_inv_1, sg13g2_nand2_1 and
+sg13g2_nor3_1. Its groups of runs in ``make lib`` at commit 1b76580, from a cold cache on 6 workers,
+were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Decks
+     - ngspice time summed over the workers
+   * - functions, one DC deck for each cell
+     - 3
+     - 1 s
+   * - probes of the kit index and the centres, at most 40 points a deck
+     - 18
+     - 101 s
+   * - sensitivity netlists at the 49 points of the kit index and the 36 centres of each of 6 states
+     - 510
+     - 965 s
+   * - probes and sensitivity netlists at the side midpoints of missed centres
+     - 12 and 297
+     - 69 s and 700 s
+   * - probes and sensitivity netlists at the new points and centres of the refined index
+     - 29 and 1054
+     - 232 s and 2169 s
+   * - second simulations, three decks for each cell
+     - 9
+     - 14 s
+
+The step took 1018 s of wall time and 4250 s of ngspice time. A sensitivity netlist of sg13g2_nor3_1,
+25 copies, costs about 2 to 4 s of one core, and one of sg13g2_inv_1, 9 copies, under 1 s.
+
+The whole step does not fit the CI budget on two cores beside the other steps and sign-off. CI
+therefore characterises only the three states that the CI configuration's ``lvf_*`` rows judge, given
+as ``--states`` by ``make check``. In the CI run above that took 947 s on two cores. The Monte Carlo
+benches cost about 50 s (sg13g2_inv_1), 100 to 125 s (sg13g2_nand2_1) and 200 to 220 s (sg13g2_nor3_1)
+of one core for each sample of 1000 copies, and each of the two mismatch faults runs its row's two
+samples again.
+
+Allowances of the lvf rows
+--------------------------
+
+The 10 % bound of the ``lvf_*`` rows is shared between four allowances. Each is measured as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Allowance
+     - Share of the bound
+     - Measured
+     - Run that made it
+   * - sampling
+     - 5 %
+     - ±σ/√(2N) is 2.2 % of σ for one sample of 1000 copies and 1.6 % for the mean of two, printed by
+       every ``lvf_*`` post script
+     - every sign-off run
+   * - interpolation
+     - 3 %, or 0.15 ps where sigma is below 5 ps
+     - at the centres of the refined index, 54 of 132, 93 of 288 and 150 of 432 centres of the three
+       cells miss, by up to 11.7 times the allowance, the worst between 0.001 and 0.0122 pF; these stand
+       in ``signoff/pending``
+     - ``reports/cells.md``, ``make lib`` at commit 1b76580
+   * - finite differences
+     - 1 %
+     - one-sided against central differences, 0.31 % to 0.50 % at the middle point of each cell
+     - the same
+   * - linearity and the model
+     - 1 %
+     - the series gate source against ``alter`` of ``delvto``, 0.30 % to 0.34 %, and many copies
+       against one copy at a 1 ps step, 0.02 %
+     - the same
+

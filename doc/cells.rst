@@ -314,6 +314,11 @@ sigma of each parameter, and its share of the variance of cell_rise and cell_fal
 Special cases
 -------------
 
+``--sensitivities-from FOLDER`` runs no simulation. It writes the sigma tables and default arcs of an
+earlier build again from the sensitivity arrays stored there and the constants of now. The two
+mismatch faults rebuild this way, because a changed constant moves the refinement of the index, and
+the probes of a differently refined index give other windows, so a full rerun would miss the cache.
+
 ``--states`` serves the CI run, which characterises only the states that the CI configuration's
 ``lvf_*`` rows judge. The whole step on the three cells cost 4250 s of ngspice time in ``make lib``
 at commit 1b76580, which the 45-minute CI budget on two cores cannot hold beside the other steps and

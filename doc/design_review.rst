@@ -333,4 +333,13 @@ Faults found while building the cell step
      - CI characterises only the states that its ``lvf_*`` rows judge (``--states``), and ``make lib``
        characterises every state.
      - ``doc/budget.rst`` and the CI run itself.
-
+   * - C7
+     - A fault that changes a mismatch constant and reruns the cell step from the cache missed it: the
+       sigma decides the refinement of the index, and the probes of other points give other windows,
+       so every sensitivity netlist changed. The faults' rebuild in CI then took longer than the
+       budget.
+     - serious
+     - ``--sensitivities-from`` writes the sigma tables again from the stored sensitivities, with no
+       run, and both fault entries use it.
+     - ``test_sigma_tables_again_from_the_sensitivities`` in ``tests/test_cells.py`` and
+       ``test_mismatch_faults_name_an_lvf_row_of_the_ci_configuration`` in ``tests/test_lvf.py``.

@@ -930,6 +930,55 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     return summary
 
 
+def from_sensitivities(names, out, earlier, constants_path, command="jetty-sigma cells"):
+    """Sigma tables of an earlier build again, from its stored sensitivities and the constants of
+    now, with no run at all: the rebuild that the mismatch faults make."""
+    constants = mismatch.Constants.load(constants_path)
+    earlier = Path(earlier)
+    found = {}
+    for name in names:
+        path = earlier / f"{name}.npz"
+        try:
+            with np.load(path) as stored:
+                arrays = {item: stored[item] for item in stored.files}
+        except (OSError, ValueError) as error:
+            raise CellError(f"no earlier tables of {name} can be read from {path}: {error}") from None
+        if "meta" not in arrays:
+            raise CellError(f"{path} holds no record of the cell")
+        record = json.loads(str(arrays["meta"]))
+        transistors = [netlists.Transistor(item["name"], item["device"], "", "", "", "", item["w_um"] * 1e-6,
+                                           item["l_um"] * 1e-6, item["fingers"], 1)
+                       for item in record["transistors"]]
+        cell = Cell(name, path, "", None, transistors)
+        sigmas = parameter_sigmas(cell, constants)
+        states = {}
+        for state in record["states"]:
+            key = state["key"]
+            if f"{key}/sensitivity" not in arrays:
+                raise CellError(f"{path} holds no sensitivities of {key}")
+            values = sigma(arrays[f"{key}/sensitivity"], sigmas)
+            tables = {quantity: arrays[f"{key}/{quantity}"] for quantity in QUANTITIES}
+            for number, quantity in enumerate(QUANTITIES):
+                arrays[f"{key}/sigma_{quantity}"] = values[..., number]
+                tables[f"sigma_{quantity}"] = values[..., number]
+            states[key] = tables
+        for pin in record["inputs"]:
+            every = [key for key in record["all_states"] if key.split(".")[0] == pin]
+            if every and all(key in states for key in every):
+                for table, values in default_arc({key: states[key] for key in every}).items():
+                    arrays[f"default.{pin}/{table}"] = values
+        record["parameter_sigmas"] = sigmas.tolist()
+        record["sigmas_from"] = {"tables": str(earlier), "command": command}
+        arrays["parameter_sigmas"] = sigmas
+        arrays["meta"] = np.array(json.dumps(record, sort_keys=True))
+        found[name] = arrays
+    staging = spice.staging_folder(out)
+    for name, arrays in found.items():
+        np.savez(staging / f"{name}.npz", **arrays)
+    spice.swap_folder(staging, out)
+    return found
+
+
 def _plain(value):
     if isinstance(value, (np.integer,)):
         return int(value)

@@ -49,6 +49,12 @@ def run_mismatch(args):
 
 def run_cells(args):
     command = "jetty-sigma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    if args.sensitivities_from:
+        cells.from_sensitivities(args.cells, args.out, args.sensitivities_from,
+                                 Path(args.constants) / "constants.json", command)
+        print(f"cells: sigma tables of {', '.join(args.cells)} written to {args.out} from the sensitivities in "
+              f"{args.sensitivities_from}")
+        return
     summary = cells.build(args.cells, args.out, args.build, Path(args.constants) / "constants.json", args.workers,
                           _group_progress("cells"), command, args.states)
     _copy_report(args)
@@ -87,6 +93,8 @@ def main(argv=None):
     step.add_argument("--cells", nargs="+", required=True, metavar="NAME")
     step.add_argument("--states", nargs="+", metavar="CELL:KEY",
                       help="characterise only these arc states of the cells they name")
+    step.add_argument("--sensitivities-from", metavar="FOLDER",
+                      help="run nothing: write the sigma tables again from the sensitivities of an earlier build")
     step.add_argument("--out", default="build/cells")
     step.add_argument("--constants", default="build/mismatch", help="folder of the mismatch step's constants.json")
     step.add_argument("--build", default="build")

@@ -726,3 +726,23 @@ def test_second_simulations_are_recorded(built):
                        "nominal_ps", "single_copy_ps"):
             assert len(second[series]) == len(cells.QUANTITIES) and all(value > 0 for value in second[series])
         assert isinstance(second["met"], bool) and isinstance(second["delvto_same_sense"], bool)
+
+
+# the mismatch faults rebuild the sigma tables from the stored sensitivities alone
+@pytest.mark.built
+def test_sigma_tables_again_from_the_sensitivities(tmp_path, monkeypatch):
+    folder = Path(os.environ.get("JETTY_SIGMA_CELLS", ROOT / "build" / "cells"))
+    if not (folder / "sg13g2_inv_1.npz").is_file():
+        pytest.fail(f"no cell tables in {folder}: run the cell step first")
+    same = cells.from_sensitivities(["sg13g2_inv_1"], tmp_path / "same", folder, CONSTANTS)
+    with np.load(folder / "sg13g2_inv_1.npz") as stored:
+        before = stored["A/sigma_cell_rise"]
+    np.testing.assert_allclose(same["sg13g2_inv_1"]["A/sigma_cell_rise"], before, rtol=1e-12)
+
+    original = mismatch.Constants.sigma
+    monkeypatch.setattr(mismatch.Constants, "sigma", lambda self, *args: 2 * original(self, *args))
+    doubled = cells.from_sensitivities(["sg13g2_inv_1"], tmp_path / "doubled", folder, CONSTANTS)
+    np.testing.assert_allclose(doubled["sg13g2_inv_1"]["A/sigma_cell_rise"], 2 * before, rtol=1e-12)
+
+    with pytest.raises(cells.CellError, match="no earlier tables"):
+        cells.from_sensitivities(["sg13g2_nand2_1"], tmp_path / "missing", tmp_path / "nothing", CONSTANTS)

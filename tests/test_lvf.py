@@ -469,7 +469,8 @@ def test_mismatch_faults_name_an_lvf_row_of_the_ci_configuration():
     faults = {Path(fault["patch"]).stem: fault for fault in data.get("fault", []) if "patch" in fault}
     for name in ("threshold_constants_swapped", "pair_to_device_root2_dropped"):
         fault = faults[name]
-        assert fault["build"] == ci_cells_command()
+        assert fault["build"] == (f".venv/bin/jetty-sigma cells --cells {makefile_variable('CELLS')} "
+                                  "--sensitivities-from build/cells --out build/cells")
         assert fault["fails"].startswith("spec:") and fault["fails"][len("spec:"):] in rows
         patch = ROOT / fault["patch"]
         assert "deliberate test bug" in "".join(patch.read_text().splitlines(True)[:3])

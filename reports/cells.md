@@ -1,6 +1,6 @@
 # Cell arcs and sigma
 
-This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells --report reports/cells.md` at commit 1b765806e3af, with 6 workers on 6 cores.
+This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells --report reports/cells.md` at commit 2c3b6297bb70, with 4 workers on 4 cores.
 
 ## Method
 
@@ -26,6 +26,17 @@ Errors at centres are given as the largest ratio of error to allowance, which is
 | sg13g2_nand2_1 | sigma | 11.33 | A.B=1 | 0.79635 | 0.0066 | fall_transition | -1.865 | -34.0% |
 | sg13g2_nor3_1 | delay or transition | 1.87 | C.A=0.B=0 | 0.29055 | 0.0066 | fall_transition | -8.681 | -9.4% |
 | sg13g2_nor3_1 | sigma | 11.69 | C.A=0.B=0 | 0.56295 | 0.0066 | fall_transition | -1.754 | -41.1% |
+
+Each check of the refinement is given below, the first on the kit's index.
+
+| Cell | Check | Slews × loads | Centres | Missed | Worst delay or transition over allowance | Worst sigma over allowance |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 0 | 7 × 7 | 36 | 20 | 3.77 | 18.40 |
+| sg13g2_inv_1 | 1 | 12 × 13 | 132 | 54 | 2.61 | 11.34 |
+| sg13g2_nand2_1 | 0 | 7 × 7 | 72 | 34 | 3.19 | 18.03 |
+| sg13g2_nand2_1 | 1 | 13 × 13 | 288 | 93 | 2.08 | 11.33 |
+| sg13g2_nor3_1 | 0 | 7 × 7 | 108 | 56 | 3.11 | 18.70 |
+| sg13g2_nor3_1 | 1 | 13 × 13 | 432 | 150 | 1.87 | 11.69 |
 
 ## Arc states
 
@@ -126,15 +137,15 @@ At 0.3294 ns and 0.0648 pF, cell_rise is 733.60 ± 10.178 ps and cell_fall 321.7
 
 | Group of runs | Decks | Simulated | From the cache | ngspice time (s) |
 |---|---|---|---|---|
-| functions | 3 | 3 | 0 | 1 |
-| probe, round 0, grid and centres | 18 | 18 | 0 | 101 |
-| sensitivity, round 0, grid and centres | 510 | 510 | 0 | 965 |
-| probe, round 0, sides | 12 | 12 | 0 | 69 |
-| sensitivity, round 0, sides | 297 | 297 | 0 | 700 |
-| probe, round 1, grid and centres | 29 | 29 | 0 | 232 |
-| sensitivity, round 1, grid and centres | 1054 | 1054 | 0 | 2169 |
-| second simulations, sg13g2_inv_1 | 3 | 3 | 0 | 2 |
+| functions | 3 | 0 | 3 | 0 |
+| probe, round 0, grid and centres | 18 | 0 | 18 | 0 |
+| sensitivity, round 0, grid and centres | 510 | 0 | 510 | 0 |
+| probe, round 0, sides | 12 | 0 | 12 | 0 |
+| sensitivity, round 0, sides | 297 | 0 | 297 | 0 |
+| probe, round 1, grid and centres | 29 | 0 | 29 | 0 |
+| sensitivity, round 1, grid and centres | 1054 | 498 | 556 | 1592 |
+| second simulations, sg13g2_inv_1 | 3 | 3 | 0 | 1 |
 | second simulations, sg13g2_nand2_1 | 3 | 3 | 0 | 3 |
 | second simulations, sg13g2_nor3_1 | 3 | 3 | 0 | 9 |
 
-The step took 1018 s of wall time and 4250 s of ngspice time summed over workers.
+The step took 665 s of wall time and 1606 s of ngspice time summed over workers.
