@@ -819,14 +819,14 @@ def _worst_relative(values, reference):
 def tables(cell, measured, sigmas):
     states = {state.key: _tables(cell, state.key, measured, sigmas, cell.slews, cell.loads)
               for state in cell.states()}
-    defaults = {}
-    for pin in cell.ports.inputs:
-        every = [state.key for state in cell.function.states() if state.pin == pin]
-        mine = {key: states[key] for key in every if key in states}
-        if mine and len(mine) == len(every):
-            defaults[pin] = default_arc(mine)
-            defaults[pin]["states"] = list(mine)
-    return states, defaults
+    every = {pin: [state.key for state in cell.function.states() if state.pin == pin] for pin in cell.ports.inputs}
+    return states, default_arcs(every, states)
+
+
+def default_arcs(every, states):
+    """The default arc of each pin whose states, every[pin], are all among those at hand."""
+    return {pin: default_arc({key: states[key] for key in keys}) for pin, keys in every.items()
+            if keys and all(key in states for key in keys)}
 
 
 def write_npz(path, cell, states, defaults, sigmas, record):
@@ -840,8 +840,6 @@ def write_npz(path, cell, states, defaults, sigmas, record):
                 arrays[f"{key}/{name}"] = table * 1e9
     for pin, found in defaults.items():
         for name, table in found.items():
-            if name == "states":
-                continue
             arrays[f"default.{pin}/{name}"] = table if name.startswith("state_") else table * 1e9
     arrays["parameter_sigmas"] = np.asarray(sigmas)
     np.savez(path, **arrays)
@@ -962,11 +960,10 @@ def from_sensitivities(names, out, earlier, constants_path, command="jetty-sigma
                 arrays[f"{key}/sigma_{quantity}"] = values[..., number]
                 tables[f"sigma_{quantity}"] = values[..., number]
             states[key] = tables
-        for pin in record["inputs"]:
-            every = [key for key in record["all_states"] if key.split(".")[0] == pin]
-            if every and all(key in states for key in every):
-                for table, values in default_arc({key: states[key] for key in every}).items():
-                    arrays[f"default.{pin}/{table}"] = values
+        every = {pin: [key for key in record["all_states"] if key.split(".")[0] == pin] for pin in record["inputs"]}
+        for pin, arc in default_arcs(every, states).items():
+            for table, values in arc.items():
+                arrays[f"default.{pin}/{table}"] = values
         record["parameter_sigmas"] = sigmas.tolist()
         record["sigmas_from"] = {"tables": str(earlier), "command": command}
         arrays["parameter_sigmas"] = sigmas

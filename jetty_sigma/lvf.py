@@ -190,7 +190,7 @@ def window(tables, state, slew_ns, load_pf):
         raise LvfError(f"{tables.where} at {slew_ns:g} ns and {load_pf:g} pF: {error}") from None
     maximum = _round(rule.maximum, up=False)
     return cells.Timing(cells.LEAD_STEPS * maximum, _round(rule.first, up=True), _round(rule.second, up=True),
-                        maximum)
+                        maximum, rule.length)
 
 
 def unseen(point, slews, loads):

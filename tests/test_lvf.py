@@ -198,6 +198,11 @@ def test_window_follows_the_step_rule_rounded(tmp_path):
     for value in (found.maximum, found.first, found.second):
         assert float(f"{value:.1e}") == value
 
+    # the stop lies a third of a step off ngspice's grid after the end of the falling input edge
+    assert found.length == rule.length > 0
+    steps = (found.stop - (found.start + found.first + found.length)) / found.maximum
+    assert steps - math.floor(steps) == pytest.approx(1 / 3, abs=1e-6)
+
 
 @pytest.mark.parametrize("value, up, expected", [
     (3.7149e-13, False, 3.7e-13), (3.7149e-13, True, 3.8e-13), (3.7e-13, False, 3.7e-13), (3.7e-13, True, 3.7e-13),
