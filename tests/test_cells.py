@@ -746,3 +746,75 @@ def test_sigma_tables_again_from_the_sensitivities(tmp_path, monkeypatch):
 
     with pytest.raises(cells.CellError, match="no earlier tables"):
         cells.from_sensitivities(["sg13g2_nand2_1"], tmp_path / "missing", tmp_path / "nothing", CONSTANTS)
+
+
+# second simulations
+
+def second_case(central_scale=1.0, threshold_scale=1.0, single_scale=1.0, quantities=(1.0, 1.0, 1.0, 1.0)):
+    derivatives = np.zeros((4, 1, 4))
+    derivatives[:, 0, :] = np.array(quantities)[:, None] * np.array([2e-9, 1e-9, 1e3, 1e3])
+    nominal = {quantity: (100 + number) * PS for number, quantity in enumerate(cells.QUANTITIES)}
+    one_sided = cells.Measured(nominal, derivatives, "key", 0.0)
+    altered = derivatives.copy()
+    altered[:, :, 0] *= threshold_scale
+    single = {quantity: value * single_scale for quantity, value in nominal.items()}
+    sigmas = np.array([[10e-3, 1e-2, 4e-9, 2e-9]])
+    return cells.compare_second("cell", "A", (0.3294, 0.0648), one_sided, derivatives * central_scale, altered,
+                                single, sigmas)
+
+
+@pytest.mark.parametrize("scale, met", [(1 / 1.0099, True), (1 / 1.0101, False)])
+def test_second_simulations_just_inside_and_past_the_bound(scale, met):
+    found = second_case(central_scale=scale)
+    assert found["figures"]["one_sided_vs_central"]["error"] == pytest.approx(0.0099 if met else 0.0101, rel=1e-6)
+    assert found["met"] is met
+    assert second_case(single_scale=scale)["met"] is met
+
+
+def test_second_simulations_take_the_worst_quantity_in_both_orders():
+    def figure(single):
+        derivatives = np.ones((4, 1, 4))
+        nominal = {quantity: 100 * PS for quantity in cells.QUANTITIES}
+        run = cells.Measured(nominal, derivatives, "key", 0.0)
+        return cells.compare_second("cell", "A", (0.3294, 0.0648), run, derivatives, derivatives,
+                                    dict(zip(cells.QUANTITIES, single)), np.ones((1, 4)))["figures"]
+    first = figure([100.5 * PS, 97 * PS, 100 * PS, 100 * PS])["many_copies_vs_single"]
+    second = figure([97 * PS, 100.5 * PS, 100 * PS, 100 * PS])["many_copies_vs_single"]
+    assert (first["quantity"], second["quantity"]) == ("cell_fall", "cell_rise")
+    assert first["error"] == second["error"] == pytest.approx(3 / 97, rel=1e-9)
+
+
+def test_second_simulations_catch_a_threshold_of_the_other_sense():
+    found = second_case(threshold_scale=-1.0)
+    assert found["figures"]["gate_source_vs_delvto"]["error"] == pytest.approx(0.0, abs=1e-12)
+    assert not found["delvto_same_sense"] and not found["met"]
+
+
+def test_second_simulations_refuse_a_reference_of_zero():
+    with pytest.raises(cells.CellError, match="no positive reference"):
+        second_case(single_scale=0.0)
+
+
+# states named on the command line
+
+def test_chosen_states_are_read_by_cell():
+    chosen = cells.chosen_states(["sg13g2_inv_1", "sg13g2_nand2_1"], ["sg13g2_nand2_1:A.B=1"])
+    assert chosen == {"sg13g2_nand2_1": ("A.B=1",)}
+    assert cells.chosen_states(["sg13g2_inv_1"], None) == {}
+
+
+@pytest.mark.parametrize("words, message", [
+    (["sg13g2_nand2_1"], "does not name a state"),
+    (["sg13g2_nand2_1:"], "does not name a state"),
+    (["nokit_inv_1:A"], "does not name a state"),
+    (["sg13g2_nand2_1:A.B=1", "sg13g2_nand2_1:A.B=1"], "named twice"),
+])
+def test_garbled_state_names_fail(words, message):
+    with pytest.raises(cells.CellError, match=message):
+        cells.chosen_states(["sg13g2_inv_1", "sg13g2_nand2_1"], words)
+
+
+def test_a_state_the_cell_lacks_fails():
+    cell = cells.Cell("sg13g2_inv_1", Path("unused.spice"), "", PORTS, [], function=INVERTER, chosen=("A.B=1",))
+    with pytest.raises(cells.CellError, match="has no arc state A.B=1"):
+        cell.states()
