@@ -15,16 +15,21 @@ Measured runs
      - Cores
      - Wall time
      - Run that made it
-   * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, up to the faults
-       check of sign-off
+   * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``
      - 2
-     - 21 s for the CI device step, 248 s for the mismatch step, 947 s for the cell step, 150 s for
-       the tests and 504 s for sign-off's spec check; the run was stopped in the faults check, whose
-       rebuilds then ran the cell step afresh (C7 of ``doc/design_review.rst``), so no whole CI time
-       with the cell step is measured yet
-     - commit 6bac15b, ``git clone`` into a new folder, then ``.ci/run`` under ``/usr/bin/time`` with
-       ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1``, while ``make lib`` ran on the other six
-       cores
+     - 1923 s
+     - commit 6b23c32, ``git clone`` into a new folder, then ``.ci/run`` under ``/usr/bin/time`` with
+       ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1``
+   * - the steps of that run
+     - 2
+     - 21 s for the CI device step, 216 s for the mismatch step, 736 s for the cell step, 146 s for
+       the tests, 376 s for sign-off's spec check and 385 s for its faults check
+     - the same run, as printed by the steps, pytest and sign-off
+   * - ``.ci/run`` as above, stopped in sign-off's faults check, whose rebuilds reran the cell step
+       in each copy before ``--sensitivities-from`` (C7 of ``doc/design_review.rst``)
+     - 2
+     - 21 s, 248 s, 947 s and 150 s for the same steps, and 504 s for the spec check
+     - commit 6bac15b, run the same way while ``make lib`` ran on the other six cores
    * - ``make lib``, whole, in a fresh clone with an empty ``build/``
      - 6
      - 1708 s
@@ -144,15 +149,14 @@ were these.
      - 9
      - 14 s
 
-The step took 1018 s of wall time and 4250 s of ngspice time. A sensitivity netlist of sg13g2_nor3_1,
-25 copies, costs about 2 to 4 s of one core, and one of sg13g2_inv_1, 9 copies, under 1 s.
+The step took 1018 s of wall time and 4250 s of ngspice time, about 2 s of one core for each
+sensitivity netlist on average over the three cells.
 
 The whole step does not fit the CI budget on two cores beside the other steps and sign-off. CI
 therefore characterises only the three states that the CI configuration's ``lvf_*`` rows judge, given
-as ``--states`` by ``make check``. In the CI run above that took 947 s on two cores. The Monte Carlo
-benches cost about 50 s (sg13g2_inv_1), 100 to 125 s (sg13g2_nand2_1) and 200 to 220 s (sg13g2_nor3_1)
-of one core for each sample of 1000 copies, and each of the two mismatch faults runs its row's two
-samples again.
+as ``--states`` by ``make check``. In the CI run at commit 6b23c32 that took 736 s on two cores.
+The two mismatch faults run no simulation of the cell step. Each runs its row's two Monte Carlo
+samples again, 385 s for both in that run.
 
 Allowances of the lvf rows
 --------------------------

@@ -727,6 +727,9 @@ def test_second_simulations_are_recorded(built):
             assert len(second[series]) == len(cells.QUANTITIES) and all(value > 0 for value in second[series])
         assert isinstance(second["met"], bool) and isinstance(second["delvto_same_sense"], bool)
 
+        # each comparison is an allowance of the lvf rows' budget, so a miss fails CI
+        assert second["met"], (name, second["figures"], second["delvto_same_sense"])
+
 
 # the mismatch faults rebuild the sigma tables from the stored sensitivities alone
 @pytest.mark.built
