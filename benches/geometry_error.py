@@ -25,7 +25,7 @@ def main(argv):
         print(f"sigma_beta_pct_{name} = {spread.sigma_beta * 1e2:.5g}")
         print(f"sigma_beta_uncertainty_pct_{name} = {spread.sigma_beta * 1e2 * share:.3g}")
         print(f"predicted_sigma_beta_pct_{name} = {predicted[1] * 1e2:.5g}")
-        error, _ = mismatch.signed_worst(errors)
+        error, _ = mismatch.absolute_worst(errors)
         print(f"{run.device} {name}: σ(ΔVTH) error {errors[0]:+.2%}, σ(Δβ/β) error {errors[1]:+.2%}, "
               f"{spread.pairs} pairs, seed {run.seed}", file=sys.stderr)
         print(f"error_{name}_pct = {error * 100:.4f}")

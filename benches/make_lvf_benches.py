@@ -16,7 +16,7 @@ def bench_text(point, folder):
     if tables.shape != tuple(tuple(float(value) for value in pair) for pair in edge.CHOSEN):
         raise lvf.LvfError(f"{tables.where} was built with another input edge than edge.CHOSEN: rerun the "
                            "cell step")
-    lvf.unseen(point, tables.slews, tables.loads)
+    lvf.unseen(point, tables)
     return lvf.deck_text(tables, point)
 
 
@@ -38,8 +38,8 @@ def main(argv):
         return 0
     for point in lvf.read_points(POINTS):
         (HERE / f"{point.bench}.sp").write_text(bench_text(point, folder))
-        print(f"{point.bench}.sp: {lvf.COPIES} copies of {point.cell} in state {point.state} at "
-              f"{point.slew_ns:g} ns and {point.load_pf:g} pF")
+        print(f"{point.bench}.sp: {lvf.COPIES} copies of {point.cell} on each input edge in state {point.state} "
+              f"at {point.slew_ns:g} ns and {point.load_pf:g} pF")
     return 0
 
 

@@ -27,8 +27,8 @@ def main(argv):
         print(f"sigma_vos_mv_gmid{label} = {value * 1e3:.5g}")
         print(f"sigma_vos_uncertainty_mv_gmid{label} = {value * 1e3 / math.sqrt(2 * len(instances)):.3g}")
         print(f"law_mv_gmid{label} = {expected * 1e3:.5g}")
-    error, index = mismatch.signed_worst(errors)
-    print(f"{run.device}: worst σ(VOS) error {error:+.2%} at gm/ID = {mismatch.OFFSET_GM_ID[index]:g}, "
+    error, index = mismatch.absolute_worst(errors)
+    print(f"{run.device}: worst σ(VOS) error {errors[index]:+.2%} at gm/ID = {mismatch.OFFSET_GM_ID[index]:g}, "
           f"{len(instances)} pairs, seed {run.seed}", file=sys.stderr)
     print(f"offset_error_pct = {error * 100:.4f}")
     return 0

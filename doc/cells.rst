@@ -48,18 +48,32 @@ Input edge
 ~~~~~~~~~~
 
 Each table point is driven by an edge whose 20 to 80 % time equals the slew index. The step uses the
-driver edge of ``jetty_sigma.edge``, the output edge of sg13g2_inv_1 driven by a 0.174 ns ramp into four
-inverter inputs, normalised to its 20 to 80 % time and written as ten piecewise-linear points. Rising
-and falling outputs are averaged at fixed shares of the swing, because signoff takes one waveform for
-both input edges. Both signoff configurations declare the same points as ``[models] waveform``, and a
-test requires them to equal ``edge.waveform()``.
+driver edge of ``jetty_sigma.edge``, the output edge of sg13g2_inv_1 driven by a 0.174 ns ramp while it
+drives one sg13g2_inv_1 input and a 40 fF capacitor. The output is measured at 51 shares of its swing,
+0.01, then 0.02 to 0.98 in steps of 0.02, and 0.99. The first and last crossings are written as shares
+0 and 1, because the output approaches each rail exponentially and never reaches it. Rising and falling
+outputs are averaged at each share, because signoff takes one waveform for both input edges. Each of
+the two differs from the average by at most 0.15 of its 20 to 80 % time, at the 99 % point. The result
+is normalised to its 20 to 80 % time and written as the 51 piecewise-linear points of ``edge.DRIVER``.
+A test measures the edge again and requires every point to agree within 0.001 of the 20 to 80 % time.
+Both signoff configurations declare the same points as ``[models] waveform``, and a test requires them
+to equal ``edge.waveform()``.
 
 The edge was chosen by measurement before the tables were built. On two-stage chains of
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1, in which the first stage is the same cell as the second
 and carries the same load, the second stage's delay in the chain is compared with the same stage alone
 at the same 20 to 80 % input time and load, driven once by a straight ramp and once by the driver edge.
 The first stage is driven by ramps of 0.0186, 0.3294 and 2.5074 ns, and both stages carry 0.001, 0.0648
-or 0.3 pF. Both output edges of each chain are taken, 54 chains in all.
+or 0.3 pF. Both output edges of each chain are taken, 54 chains in all. The figures below come from one
+run of ``edge.compare`` and ``edge.choose`` on the working tree with the present driver, in a build
+folder of its own.
+
+.. code-block:: python
+
+   from jetty_sigma import edge, spice
+
+   record = edge.compare(spice.Runner("/tmp/edge_build/compare", workers=8), "/tmp/edge_build/compare")
+   edge.choose(record)["errors"]
 
 .. list-table::
    :header-rows: 1
@@ -75,18 +89,56 @@ or 0.3 pF. Both output edges of each chain are taken, 54 chains in all.
      - −173.2
      - −11.6
    * - driver edge
-     - 29.71
-     - 5.38
-     - +107.7
-     - +15.6
+     - 22.32
+     - 3.80
+     - +137.4
+     - +14.8
 
 The driver edge comes closer, and ``test_fresh_comparison_picks_the_chosen_edge`` repeats the
-comparison and requires the same choice. Note that the margin is small in per cent. The ramp reads low
-at large loads, by up to 173 ps on sg13g2_nand2_1 at 0.3 pF, which the driver edge mostly removes. The
-driver edge reads high where the driving stage itself had a 2.5 ns input ramp, by up to 108 ps on
-sg13g2_nor3_1. A first comparison on another grid (ramps of 0.0186, 0.3294 and 1.263 ns into 0.001,
-0.0234 and 0.108 pF) found the ramp closer by 0.3 ps in the mean. On the whole 7 × 7 index of the three
-cells, 294 chains, the driver edge is closer, 26.6 ps against 35.0 ps in the mean.
+comparison and requires the same choice. The ramp reads low at large loads, and its worst error is on
+sg13g2_nand2_1 at 0.3 pF. The driver edge reads high where the driving stage itself had the 2.5074 ns
+input ramp, and its worst errors are on sg13g2_inv_1 at 0.0648 and 0.3 pF. Behind the first-stage ramps
+of 0.0186 and 0.3294 ns its mean error is 9 and 10 ps, against 48 and 46 ps for the ramp.
+
+An earlier driver edge took the same inverter into four sg13g2_inv_1 inputs, measured at ten shares. Its
+run of ``edge.compare`` on the same chains gave a mean absolute error of 29.71 ps and 5.38 %. It was
+replaced because of the transition sensitivities it gave at slow inputs and light loads. There the
+output of a cell follows its input, so the sensitivity of the output transition to a threshold shift
+goes as the inverse of the input slope at the 20 % and 80 % crossings. The four loads switched between
+60 % and 70 % of the driver's swing, and their Miller capacitance slowed the edge to a plateau there.
+The slopes of neighbouring segments of the ten-point edge also differed by up to a factor of two. As the
+crossings passed the plateau and the corners, the sensitivities changed too steeply across slew and load
+for the interpolation allowance. In the cell step on sg13g2_inv_1 at a slew of 2.1963 ns, the
+fall_transition sigma read 1.87 ps at 4.5 fF and 4.08 ps at 6.6 fF with that edge, and 1.98 ps and 2.42
+ps with a straight ramp. With one load input the present driver keeps only a dip of less than 3 % in its
+slope near 67 % of the swing, and between 10 % and 90 % of the swing the slopes of neighbouring segments
+differ by at most 15 %. On the 7 × 7 index of sg13g2_inv_1 in the cell step, its worst centre stands at
+5.6 interpolation allowances, against 26.6 with the four-input driver.
+
+Other drivers were tried by runs of ``edge.compare`` on the same chains with their shapes added to
+``edge.SHAPES``. None came as close as the present driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver of sg13g2_inv_1
+     - Mean absolute error (ps)
+     - Mean absolute error (%)
+   * - four sg13g2_inv_1 inputs, 41 shares
+     - 32.84
+     - 5.70
+   * - 10 fF capacitor alone
+     - 49.97
+     - 6.50
+   * - one sg13g2_inv_1 input and 5 fF
+     - 38.49
+     - 5.42
+   * - one sg13g2_inv_1 input and 10 fF
+     - 37.02
+     - 5.22
+   * - one sg13g2_inv_1 input and 20 fF
+     - 24.86
+     - 4.10
 
 Sensitivity netlists
 ~~~~~~~~~~~~~~~~~~~~

@@ -74,13 +74,10 @@ Findings of the design review
      - A 4 × 4 LVF grid misses the bound in the last slew interval.
      - serious
      - LVF tables use each cell's delay template and gain points where midpoint runs exceed 3 %.
-     - The cell step's interpolation check at the centre of every interval pair, with
-       ``test_midpoint_just_past_the_bound_misses`` and ``test_split_axes`` in ``tests/test_cells.py``,
-       and the ``lvf_*`` rows, which cover the first and last intervals of both axes. In ``make lib``
-       at commit 1b76580, on the kit's 7 × 7 index, the sigma missed its allowance by up to 18.7
-       times. One refinement takes the three cells to 12 or 13 points on each axis and leaves a third
-       of the centres missing, by up to 11.7 times, the worst between 0.001 and 0.0122 pF. These stand
-       in ``signoff/pending``.
+     - The cell step's interpolation checks at the centre of every interval pair, refined until met
+       (R4 below), with ``tests/test_refine.py`` and ``test_centre_just_past_each_allowance_misses`` in
+       ``tests/test_cells.py``, and the ``lvf_*`` rows, which cover the first and last intervals of both
+       axes of the refined Liberty indexes.
    * - 8
      - Interpolating log ID fails at VDS = 0 and misses by 5.8 % at 37.5 mV.
      - serious
@@ -311,20 +308,18 @@ Faults found while building the cell step
      - A stop time on ngspice's grid of whole and halved steps after the last input corner ended
        some runs on a step of about 1e-23 s, which ngspice rejects as a timestep too small.
      - serious
-     - The stop time lies a third of a step off that grid, counted from the end of the last input
-       edge.
-     - ``test_stop_time_is_a_third_of_a_step_off_the_grid_after_the_last_input_corner`` in
-       ``tests/test_cells.py``.
+     - The stop time lies a third of a step off that grid, counted from the last input corner before
+       the end of the window.
+     - ``test_stop_time_is_a_third_of_a_step_off_the_grid_after_the_input_edge`` and
+       ``test_window_of_a_slow_edge_ends_before_the_input_does`` in ``tests/test_cells.py``.
    * - C5
      - The second output edge of a pulse depends on how long the first was left to settle. For
        ``sg13g2_nor3_1`` at 0.0186 ns and 0.001 pF, a window of 4 times the delay plus slew after each
-       edge reads the nominal values up to 2.4 % and the sigma up to 4.3 % away from a window of 12
+       edge read the nominal values up to 2.4 % and the sigma up to 4.3 % away from a window of 12
        times at twice the steps, because the inner nodes of the PMOS stack settle slowly.
-     - minor
-     - Not changed. The ``lvf_*`` benches size their windows by the same rule, so model and Monte
-       Carlo see the same pulse. The manual states the rule.
-     - The window rule in ``doc/cells.rst`` and ``test_window_follows_the_step_rule_rounded`` in
-       ``tests/test_lvf.py``.
+     - serious
+     - Fixed with R5 below. Every edge starts from the DC operating point on a source of its own.
+     - R5.
    * - C6
      - The whole cell step on the three cells, with one refinement, cost 4250 s of ngspice time in
        ``make lib`` at commit 1b76580, which the CI budget on two cores cannot hold beside the other
@@ -343,3 +338,125 @@ Faults found while building the cell step
        run, and both fault entries use it.
      - ``test_sigma_tables_again_from_the_sensitivities`` in ``tests/test_cells.py`` and
        ``test_mismatch_faults_name_an_lvf_row_of_the_ci_configuration`` in ``tests/test_lvf.py``.
+
+Review of the cell step as built
+--------------------------------
+
+The cell step as first built was measured and reviewed. R4 to R8 are the cases of that review that
+the architecture records. C8 to C10 are further findings of the same review, and C11 to C13 were found
+while the repair was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - After one refinement a third of the interval centres missed. The fall_transition sigma of
+       ``sg13g2_inv_1`` read −41 % at 0.56 ns and 6.6 fF, and the sigma has valleys where a signed
+       sensitivity crosses zero. At twelve points drawn afresh, 4 of 48 sigma figures exceeded 1, all in
+       the first load interval with a slow input, while the method itself, run directly there, held.
+       These misses stood in ``signoff/pending``, which may hold no accuracy miss.
+     - serious
+     - Sensitivities on their own index, interpolated in signed form by the monotone cubic, and
+       nominal tables from one-copy runs on the Liberty index. Both indexes are refined in rounds until
+       every centre meets its allowance, within limits by count. ``jetty_sigma.pending`` refuses an
+       ``interpolation`` row, and a cell that misses at its limit is left out and listed by name.
+     - The centre checks of ``reports/cells.md``, ``tests/test_refine.py``,
+       ``test_centre_just_past_each_allowance_misses`` in ``tests/test_cells.py``,
+       ``test_missed_interpolation_row_fails`` in ``tests/test_pending.py``, and the ``lvf_*`` rows in the
+       first load interval, among them ``lvf_sg13g2_inv_1_A_light_1ns`` and
+       ``lvf_sg13g2_nand2_1_A_B_1_light_1ns`` near the two points of the twelve that lie on built cells.
+   * - R5
+     - The second edge of a pulse was not taken from a settled cell (C5), and the ``lvf_*`` benches
+       copied the pulse, so no row could see the error.
+     - serious
+     - Each input edge has its own source and starts from the DC operating point, in the step and in
+       the benches. A fourth second simulation holds the window rule against a window three times as
+       long, within 0.2 % for nominal values and 1 % for sigma.
+     - The settled-edge table of ``reports/cells.md``, ``test_settled_edge_just_past_the_nominal_bound_fails``
+       and ``test_settled_edge_just_past_the_sigma_bound_fails`` in ``tests/test_cells.py``, and
+       ``test_measure_reads_each_copy_set_on_its_own_edge`` in ``tests/test_lvf.py``.
+   * - R6
+     - The default arc took the slowest state's transition and sigma, which jump where the slowest
+       state changes.
+     - serious
+     - Each of the eight tables of a default arc holds the largest value over the pin's states at each
+       point, and the Liberty check covers the default arcs.
+     - ``test_default_arc_holds_the_larger_value_of_each_table``,
+       ``test_default_arc_is_continuous_across_the_crossing`` and
+       ``test_default_arcs_are_the_largest_over_the_states`` in ``tests/test_cells.py``.
+   * - R7
+     - Sensitivities interpolated to 3 % and a written sigma table interpolated to another 3 % let a row
+       see 6 %.
+     - serious
+     - The 3 % or 0.15 ps is split: 2 % or 0.1 ps for the sigma from the interpolated sensitivities,
+       1 % or 0.05 ps for the written table.
+     - The two centre checks of ``reports/cells.md`` and ``test_centre_just_past_each_allowance_misses``.
+   * - R8
+     - At about 14 s of two-core time per copy-state, CI with more cells and ``make lib`` with the
+       whole library would not fit their budgets.
+     - serious
+     - Costs measured and projected in ``doc/budget.rst`` before cells are added. Runs of one state and
+       edge share a netlist, windows end after the output edge, and probes run only on the kit's index.
+     - ``doc/budget.rst``.
+   * - C8
+     - ``offset_*`` and ``geometry_*`` averaged the two samples' signed worst errors, so that opposite
+       signs cancelled.
+     - serious
+     - Both post scripts print the magnitude of the worst error, and the rows hold it below 10 with no
+       lower bound.
+     - ``test_offset_figure_just_past_or_inside_the_bound`` and
+       ``test_geometry_figure_is_the_larger_magnitude_of_opposite_errors`` in ``tests/test_mismatch.py``.
+   * - C9
+     - Tests could not see the faults they guarded. The window rule was tested in one order of the
+       edges only, the bilinear lookup only at equal shares on a linear table, and the end-interval
+       coverage of the ``lvf_*`` points against the kit's index.
+     - minor
+     - Tests of the window with the rise slower and with the fall slower, of the lookup at unequal
+       shares and in the last interval of both axes on a table with a cross term, and of the coverage
+       against the refined indexes of the built tables.
+     - ``test_window_of_each_edge_and_of_both`` in ``tests/test_cells.py``,
+       ``test_window_follows_the_step_rule_rounded``, ``test_bilinear_with_a_cross_term_by_hand`` and
+       ``test_rows_cover_both_end_intervals_of_both_axes`` in ``tests/test_lvf.py``, and
+       ``test_bilinear_is_exact_on_a_cross_term`` in ``tests/test_refine.py``.
+   * - C10
+     - Documents gave figures that no run held: a step time read from another run's report, lvf
+       figures from before a change of every bench, fault comments with shares and sigmas of no report,
+       a script named ``jetty_sigma/py``, and a post script that accepted a missing ``SIGNOFF_VDD``.
+     - minor
+     - Every figure of ``doc/`` and ``reports/`` names the run that made it, the device report names
+       its module, and ``lvf.bench_run`` fails without ``SIGNOFF_VDD``.
+     - ``doc/budget.rst``, ``test_bench_run_needs_the_corner_supply`` in ``tests/test_lvf.py`` and
+       ``test_tiny_grid_builds_whole_tables`` in ``tests/test_devices.py``.
+   * - C11
+     - The driver edge into four inverter inputs slowed to a plateau between 60 % and 70 % of its
+       swing, and its ten points differed in slope by up to a factor of two. At slow inputs and light
+       loads the transition sensitivities changed too steeply across slew and load for any index to
+       meet the allowance.
+     - serious
+     - The driver drives one inverter input and 40 fF, measured at 51 shares. It also comes closer to
+       the chains, 22.32 ps against 29.71 ps in the mean.
+     - ``Input edge`` in ``doc/cells.rst``, ``test_fresh_comparison_picks_the_chosen_edge`` and
+       ``test_driver_constant_matches_its_measurement`` in ``tests/test_edge.py``.
+   * - C12
+     - Held on the sigma of the difference between interpolated and direct derivatives, the
+       sensitivity check adds up the small errors of every one of the 4T terms. On
+       ``sg13g2_nor3_1`` B.A=0.C=0 it still missed at 1.01 to 1.2 allowances after six refinements, at a
+       new centre each round, while the sigma itself met its allowance.
+     - minor
+     - The check is held on the sigma that the interpolated derivatives give, which the 2 % share of
+       the sigma budget bounds. The report gives the sigma of the difference at each worst centre.
+     - ``test_sensitivity_judge_holds_the_sigma_not_each_term`` in ``tests/test_cells.py`` and the
+       worst centres of ``reports/cells.md``.
+   * - C13
+     - Loading the models and 25 copies of ``sg13g2_nor3_1`` took about 0.7 s a netlist, as long as a
+       run, and a probe of 40 points in one netlist stepped all 80 copies at the step of the slowest.
+     - minor
+     - Up to six runs of one state and edge share a netlist, with loads and sources altered between
+       runs, and the probe runs one copy on each edge for each point.
+     - ``test_runs_sharing_a_netlist_equal_netlists_of_their_own`` in ``tests/test_cells.py``.

@@ -416,20 +416,21 @@ read the constants in ``build/mismatch``.
    * - ``offset_nmos``, ``offset_pmos``
      - ``benches/offset_nmos.sp``, ``benches/offset_pmos.sp``, pairs of the offset geometry
      - ``benches/offset_error.py``
-     - ``offset_error_pct``, the error of the law against σ(VOS) of the pairs at the gm/ID where its
-       magnitude is largest
+     - ``offset_error_pct``, the magnitude of the error of the law against σ(VOS) of the pairs at
+       the gm/ID where it is largest
    * - ``geometry_nmos_<name>``, ``geometry_pmos_<name>``, one for each check geometry
      - ``benches/geometry_nmos.sp``, ``benches/geometry_pmos.sp``, pairs of both check geometries
      - ``benches/geometry_error.py``
-     - ``error_<name>_pct``, whichever of the σ(ΔVTH) and σ(Δβ/β) errors of the prediction has the
-       larger magnitude
+     - ``error_<name>_pct``, the larger magnitude of the σ(ΔVTH) and σ(Δβ/β) errors of the
+       prediction
 
-Every row has ``samples = 2`` and ``statistic = "mean"`` and holds its signed figure between −10 and 10
-%. signoff loads the mismatch models only for rows with two or more samples, and it supplies the models,
-the temperature and each sample's seed, so the bench decks carry none of these. Each sample is one run
-of a bench deck with as many pairs at each geometry as the step's decks. The judged figure is the mean
-of two samples, and the sampling uncertainty of that mean is about 1.6 %. Because the figure keeps its
-sign, a bias in either direction shows.
+Every row has ``samples = 2`` and ``statistic = "mean"`` and holds its figure below 10 %. signoff loads
+the mismatch models only for rows with two or more samples, and it supplies the models, the temperature
+and each sample's seed, so the bench decks carry none of these. Each sample is one run of a bench deck
+with as many pairs at each geometry as the step's decks. The judged figure is the mean of two samples,
+and the sampling uncertainty of that mean is about 1.6 %. The figure is a magnitude, so that two
+samples whose errors have opposite signs cannot cancel in the mean. The error stream of each post
+script keeps the sign.
 
 Each post script prints ``sample_seed`` first. The offset script then prints ``pairs`` and, for each
 gm/ID, ``sigma_vos_mv_gmid<value>``, ``sigma_vos_uncertainty_mv_gmid<value>`` and

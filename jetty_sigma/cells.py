@@ -3,12 +3,12 @@ import math
 import os
 import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import edge, kit, logic, mismatch, netlists, report, spice
+from . import edge, kit, logic, lookup, mismatch, netlists, refine, report, spice
 
 SLEW_INDEX = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -27,29 +27,47 @@ FACTUO_STEP = 0.0025
 WIDTH_SHARE = 0.0025
 LENGTH_STEP = 0.5e-9
 
-# window and step rule, all counts: each input edge is followed by SETTLE times the delay plus
-# output slew that the probe found, and the maximum step is the faster output 20-80 % time
-# over STEPS_PER_EDGE. The input edge needs no such bound, since its corners are breakpoints.
-SETTLE = 4
+# window and step rule, all counts: each input edge starts from the DC operating point after
+# LEAD_STEPS maximum steps, the window ends SETTLE times the delay plus output slew that the probe
+# found after the input's 50 % point, and the maximum step is the output 20-80 % time over
+# STEPS_PER_EDGE. The input edge needs no such bound, since its corners are breakpoints.
+SETTLE = 2
 STEPS_PER_EDGE = 25
 LEAD_STEPS = 10
 
 # The probe runs up to PROBE_POINTS points of one state in one netlist before any window is
-# known, so its half period is the input edge plus the load charged through PROBE_DRIVE (weaker
-# than any cell of the library) plus PROBE_FLOOR.
+# known, so the window of each is the input edge plus the load charged through PROBE_DRIVE (weaker
+# than any cell of the library) plus PROBE_FLOOR, in PROBE_STEPS maximum steps. It needs the delay
+# and slew only well enough to size the windows of the runs that follow.
 PROBE_DRIVE = 40e3
 PROBE_FLOOR = 0.5e-9
-PROBE_STEPS = 2000
+PROBE_STEPS = 500
 PROBE_POINTS = 40
 
-# Both bounds miss only where both parts are exceeded. The sigma floor is the 3 % allowance of
-# interpolation taken of the lvf rows' floor of 0.5 ps, as the share is taken of their 10 %.
-DELAY_BOUND = (0.05, 2e-12)
-SIGMA_BOUND = (0.03, 0.15e-12)
-ROUNDS = 1
+# Each interpolation misses only where its error exceeds both the share and the floor. The sigma
+# allowance of 3 % or 0.15 ps is split, so that a row never sees both interpolations in full: the
+# signed sensitivities, read by the monotone cubic, must meet direct runs at the centres of their
+# own index within 2 % or 0.1 ps of the sigma, and the written sigma table, read bilinearly as
+# OpenSTA reads it, must meet the sigma from the sensitivities within 1 % or 0.05 ps.
+DELAY_BOUND = refine.Bound(0.05, 2e-12)
+SENSITIVITY_BOUND = refine.Bound(0.02, 0.1e-12)
+SIGMA_BOUND = refine.Bound(0.01, 0.05e-12)
+
+# refinement limits, both counts
+SENSITIVITY_LIMITS = refine.Limits(rounds=6, points=20)
+LIBERTY_LIMITS = refine.Limits(rounds=6, points=32)
 
 SECOND_BOUND = 0.01
 FINE_STEP = 1e-12
+
+# Runs of one state and input edge share a netlist up to this count, because loading the models
+# and the copies costs about as much as one run of a 25-copy netlist.
+RUNS_PER_DECK = 6
+
+# The window rule must hold each point within these shares of the same point with a window
+# three times as long: nominal values, then sigma.
+SETTLED_BOUND = (0.002, 0.01)
+LONGER = 3
 
 TEMPLATE_LINE = re.compile(r"^\s*lu_table_template\s*\(\s*(\w+)\s*\)\s*\{", re.MULTILINE)
 CELL_LINE = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.MULTILINE)
@@ -132,10 +150,11 @@ class Cell:
     ports: logic.Ports
     transistors: list
     function: logic.Function = None
-    loads: tuple = ()
-    first_loads: tuple = ()
+    kit_loads: tuple = ()
     slews: tuple = SLEW_INDEX
     chosen: tuple = None
+    sensitivity_index: dict = field(default_factory=dict)
+    liberty_index: dict = field(default_factory=dict)
 
     def states(self):
         """The arc states this run characterises: all of them unless some were chosen."""
@@ -200,69 +219,106 @@ def _instance_path(copy, transistor):
     return f"@n.x{copy}.{transistor.name.lower()}.n{transistor.device}"
 
 
+INPUT_EDGES = ("rise", "fall")
+OUTPUT_EDGES = ("rise", "fall")
+
+
+def input_net(input_edge):
+    return f"in_{input_edge}"
+
+
+def output_edge(state, input_edge):
+    """The output edge that one input edge of a state causes."""
+    if input_edge not in INPUT_EDGES:
+        raise CellError(f"{input_edge} is not an input edge")
+    if state.sense == logic.POSITIVE:
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+def edge_quantities(state, input_edge):
+    """The delay and the transition that one input edge of a state measures."""
+    out = output_edge(state, input_edge)
+    return f"cell_{out}", f"{out}_transition"
+
+
 @dataclass(frozen=True)
 class Timing:
-    """Window of one point: first edge, half periods, maximum step and the length of one input
-    edge, in seconds."""
+    """Window of a run whose input edges all start at start, after the DC operating point: the
+    window ends settle after start, the maximum step is maximum, the input edge is length long
+    with its 50 % point middle after start and its corners at the offsets corners, all in
+    seconds."""
     start: float
-    first: float
-    second: float
+    settle: float
     maximum: float
     length: float = 0.0
+    middle: float = 0.0
+    corners: tuple = ()
 
     @property
     def stop(self):
-        return edge.stop_time(self.start + self.first + self.length, self.start + self.first + self.second,
-                              self.maximum)
+        # The grid that ngspice settles onto starts at the last corner of the input before the
+        # window ends; a slow input edge may go on past the window.
+        corners = self.corners or (0.0, self.length)
+        last = max([offset for offset in corners if offset <= self.settle] or [0.0])
+        return edge.stop_time(self.start + last, self.start + self.settle, self.maximum)
+
+    def longer(self, factor=LONGER):
+        """The same run with the lead and the time after the input's 50 % point factor times as
+        long."""
+        return replace(self, start=self.start * factor, settle=self.middle + (self.settle - self.middle) * factor)
 
 
-def output_edges(state):
-    """Output edge after the rising and after the falling input edge."""
-    return ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
-
-
-def timing(state, slew_ns, probe, shape=None):
-    """The window rule, from the probe's delays and slews at this point (seconds)."""
+def timing(state, slew_ns, probe, shape=None, edges=INPUT_EDGES):
+    """The window rule for the input edges of one run, from the probe's delays and slews at the
+    point (seconds): the maximum step follows the fastest output edge of the run and the window
+    the slowest."""
     shape = chosen_shape() if shape is None else shape
-    slew = slew_ns * 1e-9
-    first, second = output_edges(state)
-    delay = {"rise": probe["cell_rise"], "fall": probe["cell_fall"]}
-    slews = {"rise": probe["rise_transition"], "fall": probe["fall_transition"]}
-    if any(not value > 0 for value in list(delay.values()) + list(slews.values())):
-        raise CellError(f"the probe gave a delay or slew that is not positive: {probe}")
-    maximum = min(slews["rise"], slews["fall"]) / STEPS_PER_EDGE
-    length = edge.duration(shape, slew)
-    return Timing(LEAD_STEPS * maximum, length + SETTLE * (delay[first] + slews[first]),
-                  length + SETTLE * (delay[second] + slews[second]), maximum, length)
+    if not edges or any(item not in INPUT_EDGES for item in edges) or len(set(edges)) != len(edges):
+        raise CellError(f"a run needs one or both input edges, not {edges}")
+    slews, spans = [], []
+    for input_edge in edges:
+        delay, transition = (probe[name] for name in edge_quantities(state, input_edge))
+        if not (delay > 0 and transition > 0):
+            raise CellError(f"the probe gave a delay or slew that is not positive: {probe}")
+        slews.append(transition)
+        spans.append(delay + transition)
+    maximum = min(slews) / STEPS_PER_EDGE
+    corners = tuple(time for time, _ in edge.pwl(shape, slew_ns * 1e-9, 0.0, True, 0.0, 1.0))
+    middle = (edge.crossing(shape, DELAY_SHARE) - shape[0][0]) * corners[-1] / (shape[-1][0] - shape[0][0])
+    return Timing(LEAD_STEPS * maximum, middle + SETTLE * max(spans), maximum, corners[-1], middle, corners)
 
 
-def _pulse(shape, slew, window, vdd):
-    rising = edge.pwl(shape, slew, window.start, True, 0.0, vdd)
-    falling = edge.pwl(shape, slew, window.start + window.first, False, 0.0, vdd)
-    return [(0.0, 0.0)] + rising + falling
-
-
-def _measures(copy, state, window, vdd, output="y"):
-    first, second = output_edges(state)
-    starts = {first: (window.start, "rise"), second: (window.start + window.first, "fall")}
+def sources(shape, slew, window, vdd, edges=INPUT_EDGES, suffix=""):
+    """One source for each input edge, held at its starting level until window.start."""
     lines = []
-    mid, low, high = DELAY_SHARE * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd
-    for out_edge in ("rise", "fall"):
-        start, in_edge = starts[out_edge]
-        node = f"v({output}_{copy})"
-        lines.append(f"meas tran {SHORT['cell_' + out_edge]}_{copy} trig v(in) val={spice.number(mid)} "
-                     f"td={start:.6e} {in_edge}=1 targ {node} val={spice.number(mid)} td={start:.6e} {out_edge}=1")
-        if out_edge == "rise":
-            lines.append(f"meas tran rt_{copy} trig {node} val={spice.number(low)} td={start:.6e} rise=1 "
-                         f"targ {node} val={spice.number(high)} td={start:.6e} rise=1")
-        else:
-            lines.append(f"meas tran ft_{copy} trig {node} val={spice.number(high)} td={start:.6e} fall=1 "
-                         f"targ {node} val={spice.number(low)} td={start:.6e} fall=1")
+    for input_edge in edges:
+        rising = input_edge == "rise"
+        points = [(0.0, 0.0 if rising else vdd)] + edge.pwl(shape, slew, window.start, rising, 0.0, vdd)
+        net = input_net(input_edge) + suffix
+        lines.append(f"v{net} {net} 0 pwl({edge.pwl_text(points)})")
     return lines
 
 
-def measure_names(copy):
-    return [f"{SHORT[quantity]}_{copy}" for quantity in QUANTITIES]
+def _measures(copy, state, input_edge, window, vdd, source, name=None):
+    """ngspice meas lines of one copy on one input edge, their results named after name, the
+    copy unless given."""
+    out = output_edge(state, input_edge)
+    name = copy if name is None else name
+    start = f"td={window.start:.6e}"
+    node = f"v(y_{copy})"
+    mid, low, high = (spice.number(share * vdd) for share in (DELAY_SHARE, SLEW_LOWER, SLEW_UPPER))
+    lines = [f"meas tran {SHORT['cell_' + out]}_{name} trig v({source}) val={mid} {start} {input_edge}=1 "
+             f"targ {node} val={mid} {start} {out}=1"]
+    if out == "rise":
+        lines.append(f"meas tran rt_{name} trig {node} val={low} {start} rise=1 targ {node} val={high} {start} rise=1")
+    else:
+        lines.append(f"meas tran ft_{name} trig {node} val={high} {start} fall=1 targ {node} val={low} {start} fall=1")
+    return lines
+
+
+def measure_names(copy, state, input_edge):
+    return [f"{SHORT[quantity]}_{copy}" for quantity in edge_quantities(state, input_edge)]
 
 
 def _variant(cell, index, shift):
@@ -294,45 +350,85 @@ def copies(cell, mode):
     return found
 
 
-def sensitivity_deck(cell, state, slew_ns, load_pf, window, mode="one_sided", shape=None):
-    """One netlist for one state, slew and load. mode is one_sided, central (every step taken
-    the other way), delvto (threshold moved by alter of delvto, not by a gate source) or single
-    (the nominal copy alone)."""
+def copy_name(copy, input_edge):
+    return f"{copy}_{input_edge}"
+
+
+def run_copies(cell, mode, edges):
+    """(copy name, input edge) of every copy of a run."""
+    return [(copy_name(copy, input_edge), input_edge) for input_edge in edges for copy, _, _ in copies(cell, mode)]
+
+
+def edge_tag(edges):
+    return "both" if tuple(edges) == INPUT_EDGES else "_".join(edges)
+
+
+def sensitivity_deck(cell, state, slew_ns, load_pf, window, edges=INPUT_EDGES, mode="one_sided", shape=None,
+                     label="", more=()):
+    """One netlist for one state, with a copy set for each input edge, each set on its own
+    source, run at one slew and load. mode is one_sided, central (every step taken the other
+    way), delvto (threshold moved by alter of delvto, not by a gate source) or single (the
+    nominal copy alone). more holds further (slew, load, window) runs of the same netlist, each
+    with its sources and loads altered and its waveforms in a table of its own."""
     shape = chosen_shape() if shape is None else shape
     vdd = kit.Corner.vdd
     sign = -1.0 if mode == "central" else 1.0
-    variants, lines, alters, names = [], [], [], []
-    for copy, index, parameter in copies(cell, mode):
-        subcircuit = cell.name
-        if parameter == "delvto" and mode != "delvto":
+    variants, lines, alters, names, loads = [], [], [], [], []
+    for index in range(len(cell.transistors)):
+        if mode in ("one_sided", "central"):
             variants += _variant(cell, index, sign * GATE_STEP)
-            subcircuit = f"{cell.name}__gate_{index}"
-        lines += [f"x{copy} {_nets(cell, state, copy)} {subcircuit}", f"c{copy} y_{copy} 0 {load_pf * 1e-12:.6e}"]
-        if parameter is not None and (parameter != "delvto" or mode == "delvto"):
-            path = _instance_path(copy, cell.transistors[index])
-            base = {"delvto": "0", "factuo": f"{sign * FACTUO_STEP:g}", "w": f"{sign * WIDTH_SHARE:g}",
-                    "l": f"{sign * LENGTH_STEP:g}"}[parameter]
-            alters.append(f"let base_{copy} = {path}[{parameter}]")
-            if parameter == "w":
-                alters.append(f"alter {path}[w] = base_{copy} * {1 + sign * WIDTH_SHARE:g}")
-            elif parameter == "delvto":
-                step = sign * GATE_STEP * _delvto_sign(cell.transistors[index].device)
-                alters.append(f"alter {path}[delvto] = base_{copy} + {step:g}")
-            else:
-                alters.append(f"alter {path}[{parameter}] = base_{copy} + {base}")
-        names.append(f"v(y_{copy})")
+    for input_edge in edges:
+        for copy, index, parameter in copies(cell, mode):
+            name = copy_name(copy, input_edge)
+            subcircuit = cell.name
+            if parameter == "delvto" and mode != "delvto":
+                subcircuit = f"{cell.name}__gate_{index}"
+            lines += [f"x{name} {_nets(cell, state, name, input_net(input_edge))} {subcircuit}",
+                      f"c{name} y_{name} 0 {load_pf * 1e-12:.6e}"]
+            loads.append(f"c{name}")
+            if parameter is not None and (parameter != "delvto" or mode == "delvto"):
+                path = _instance_path(name, cell.transistors[index])
+                alters.append(f"let base_{name} = {path}[{parameter}]")
+                if parameter == "w":
+                    alters.append(f"alter {path}[w] = base_{name} * {1 + sign * WIDTH_SHARE:g}")
+                elif parameter == "delvto":
+                    step = sign * GATE_STEP * _delvto_sign(cell.transistors[index].device)
+                    alters.append(f"alter {path}[delvto] = base_{name} + {step:g}")
+                else:
+                    step = {"factuo": sign * FACTUO_STEP, "l": sign * LENGTH_STEP}[parameter]
+                    alters.append(f"alter {path}[{parameter}] = base_{name} + {step:g}")
+            names.append(f"v(y_{name})")
+    vectors = " ".join([f"v({input_net(input_edge)})" for input_edge in edges] + names)
+
+    # Each further run alters the loads and the input sources and starts again from its own DC
+    # operating point, so that it gives what a netlist of its own would give without loading
+    # the models and the copies again.
+    runs = []
+    for number, (slew, load, timing) in enumerate(((slew_ns, load_pf, window),) + tuple(more)):
+        if number:
+            runs += [f"alter {name} = {load * 1e-12:.6e}" for name in loads]
+            for line in sources(shape, slew * 1e-9, timing, vdd, edges):
+                source, _, _, points = line.split(" ", 3)
+                runs.append(f"alter @{source}[pwl] = [ {points[len('pwl('):-1]} ]")
+        runs += [f"tran {timing.maximum:.3e} {timing.stop:.6e} 0 {timing.maximum:.3e}",
+                 f"wrdata {wave_table(number)} {vectors}"]
     fields = {
         "cell": cell.name, "state": state.key, "slew": spice.number(slew_ns), "load": spice.number(load_pf),
-        "count": len(copies(cell, mode)), "library": str(kit.mos_lib()), "section": kit.Corner.section,
+        "count": len(copies(cell, mode)) * len(edges), "edges": " and ".join(edges), "runs_count": 1 + len(more),
+        "library": str(kit.mos_lib()), "section": kit.Corner.section,
         "netlist": run_path(cell.netlist), "temp": spice.number(kit.Corner.temp),
-        "vdd": spice.number(vdd), "pwl": edge.pwl_text(_pulse(shape, slew_ns * 1e-9, window, vdd)),
+        "vdd": spice.number(vdd), "sources": "\n".join(sources(shape, slew_ns * 1e-9, window, vdd, edges)),
         "variants": "\n".join(variants) if variants else "* none",
-        "copies": "\n".join(lines), "alters": "\n".join(alters),
-        "step": f"{window.maximum:.3e}", "stop": f"{window.stop:.6e}", "maximum": f"{window.maximum:.3e}",
-        "vectors": " ".join(["v(in)"] + names),
+        "copies": "\n".join(lines), "alters": "\n".join(alters) if alters else "* none", "runs": "\n".join(runs),
     }
-    name = f"cell_{cell.name}_{_tag(state.key)}_s{spice.number(slew_ns)}_c{spice.number(load_pf)}_{mode}"
-    return spice.Deck(name, spice.template("cell_sensitivity.sp").substitute(fields), tables=(WAVES,))
+    name = (f"cell_{cell.name}_{_tag(state.key)}_s{spice.number(slew_ns)}_c{spice.number(load_pf)}_"
+            f"{edge_tag(edges)}_{mode}{label}" + (f"_{1 + len(more)}" if more else ""))
+    return spice.Deck(name, spice.template("cell_sensitivity.sp").substitute(fields),
+                      tables=tuple(wave_table(number) for number in range(1 + len(more))))
+
+
+def wave_table(number):
+    return f"waves_{number}.txt"
 
 
 def _delvto_sign(device):
@@ -347,35 +443,50 @@ def _tag(key):
 
 
 def probe_deck(cell, state, points, shape=None):
-    """Nominal single copies of one state at many points, each with its own input and load."""
+    """Nominal copies of one state, one on each input edge, run once for each point with the
+    sources and loads altered between runs, each run in a window of its own."""
     shape = chosen_shape() if shape is None else shape
     vdd = kit.Corner.vdd
-    longest = max(edge.duration(shape, slew * 1e-9) + PROBE_DRIVE * load * 1e-12 + PROBE_FLOOR
-                  for slew, load in points)
-    maximum = 2 * longest / PROBE_STEPS
-    edges = max(edge.duration(shape, slew * 1e-9) for slew, _ in points)
-    window = Timing(LEAD_STEPS * maximum, longest, longest, maximum, edges)
-    lines, measures, names = [], [], []
+    lines, runs, names = [], [], []
+    copy = {input_edge: copy_name("p", input_edge) for input_edge in INPUT_EDGES}
     for number, (slew, load) in enumerate(points):
-        copy = f"p{number}"
-        pulse = _pulse(shape, slew * 1e-9, window, vdd)
-        lines += [f"vin_{copy} in_{copy} 0 pwl({edge.pwl_text(pulse)})",
-                  f"x{copy} {_nets(cell, state, copy, f'in_{copy}')} {cell.name}",
-                  f"c{copy} y_{copy} 0 {load * 1e-12:.6e}"]
-        measures += [line.replace("v(in)", f"v(in_{copy})") for line in _measures(copy, state, window, vdd)]
-        names += measure_names(copy)
+        span = edge.duration(shape, slew * 1e-9) + PROBE_DRIVE * load * 1e-12 + PROBE_FLOOR
+        maximum = 2 * span / PROBE_STEPS
+        window = Timing(LEAD_STEPS * maximum, span, maximum, edge.duration(shape, slew * 1e-9))
+        if number:
+            runs += [f"alter c{copy[input_edge]} = {load * 1e-12:.6e}" for input_edge in INPUT_EDGES]
+            for line in sources(shape, slew * 1e-9, window, vdd):
+                source, _, _, corners = line.split(" ", 3)
+                runs.append(f"alter @{source}[pwl] = [ {corners[len('pwl('):-1]} ]")
+        else:
+            lines += sources(shape, slew * 1e-9, window, vdd)
+            for input_edge in INPUT_EDGES:
+                lines += [f"x{copy[input_edge]} {_nets(cell, state, copy[input_edge], input_net(input_edge))} "
+                          f"{cell.name}", f"c{copy[input_edge]} y_{copy[input_edge]} 0 {load * 1e-12:.6e}"]
+        runs.append(f"tran {maximum:.3e} {window.stop:.6e} 0 {maximum:.3e}")
+        for input_edge in INPUT_EDGES:
+            result = copy_name(f"p{number}", input_edge)
+            runs += _measures(copy[input_edge], state, input_edge, window, vdd, input_net(input_edge), result)
+            names += measure_names(result, state, input_edge)
     fields = {"cell": cell.name, "state": state.key, "count": len(points), "library": str(kit.mos_lib()),
               "section": kit.Corner.section, "netlist": run_path(cell.netlist),
               "temp": spice.number(kit.Corner.temp), "vdd": spice.number(vdd), "copies": "\n".join(lines),
-              "step": f"{maximum:.3e}", "stop": f"{window.stop:.6e}", "maximum": f"{maximum:.3e}",
-              "measures": "\n".join(measures)}
+              "runs": "\n".join(runs)}
     first = points[0]
     return spice.Deck(f"probe_{cell.name}_{_tag(state.key)}_s{spice.number(first[0])}_c{spice.number(first[1])}_"
                       f"{len(points)}",
                       spice.template("cell_probe.sp").substitute(fields), values=tuple(names))
 
 
-WAVES = "waves.txt"
+def read_probe(values, state, number, where):
+    found = {}
+    for input_edge in INPUT_EDGES:
+        found.update(read_copy(values, copy_name(f"p{number}", input_edge), where,
+                               edge_quantities(state, input_edge)))
+    return found
+
+
+WAVES = wave_table(0)
 
 
 def _crossing(times, values, level, start, rising, where):
@@ -393,12 +504,20 @@ def _crossing(times, values, level, start, rising, where):
     low, high = max(index - 1, 0), min(index + 3, len(times))
     scale = times[index + 1] - times[index]
     position = (times[low:high] - times[index]) / scale
-    fit = np.polyfit(position, signed[low:high], len(position) - 1)
+    fit = [float(value) for value in np.linalg.solve(np.vander(position), signed[low:high])]
+
+    def cubic(at):
+        value = 0.0
+        for coefficient in fit:
+            value = value * at + coefficient
+        return value
+
+    # bisection to a 2^-50 share of the step
     left, right = 0.0, 1.0
-    at_left = np.polyval(fit, left)
-    for _ in range(60):
+    at_left = cubic(left)
+    for _ in range(50):
         middle = (left + right) / 2
-        at_middle = np.polyval(fit, middle)
+        at_middle = cubic(middle)
         if (at_middle >= 0) == (at_left >= 0):
             left, at_left = middle, at_middle
         else:
@@ -406,43 +525,46 @@ def _crossing(times, values, level, start, rising, where):
     return float(times[index] + (left + right) / 2 * scale)
 
 
-def measure(columns, copy_names, state, window, where, vdd=None):
-    """Delays and transitions of every copy of one run from its waveforms, by the library's
-    thresholds; values are named as ngspice meas lines would name them."""
+def measure(columns, run, state, window, where, vdd=None):
+    """Delay and transition of every copy of one run from its waveforms, by the library's
+    thresholds; run holds (copy, input edge) pairs, and values are named as ngspice meas lines
+    would name them."""
     vdd = kit.Corner.vdd if vdd is None else vdd
-    if "time" not in columns or "v(in)" not in columns:
-        raise CellError(f"{where}: the waveforms hold no time or input column")
+    if "time" not in columns:
+        raise CellError(f"{where}: the waveforms hold no time column")
     times = columns["time"]
     if len(times) < 4 or np.any(np.diff(times) <= 0):
         raise CellError(f"{where}: the time column does not rise through four points or more")
-    first, second = output_edges(state)
-    starts = {first: (window.start, True), second: (window.start + window.first, False)}
-    values = {}
-    for copy in copy_names:
+    values, inputs = {}, {}
+    for copy, input_edge in run:
+        source = f"v({input_net(input_edge)})"
         name = f"v(y_{copy})"
-        if name not in columns:
-            raise CellError(f"{where}: no waveform {name}")
+        for column in (source, name):
+            if column not in columns:
+                raise CellError(f"{where}: no waveform {column}")
         output = columns[name]
-        for out_edge in ("rise", "fall"):
-            start, rising_input = starts[out_edge]
-            rising = out_edge == "rise"
-            input_time = _crossing(times, columns["v(in)"], DELAY_SHARE * vdd, start, rising_input, where)
-            values[f"{SHORT['cell_' + out_edge]}_{copy}"] = (
-                _crossing(times, output, DELAY_SHARE * vdd, start, rising, where) - input_time)
-            low = _crossing(times, output, SLEW_LOWER * vdd, start, rising, where)
-            high = _crossing(times, output, SLEW_UPPER * vdd, start, rising, where)
-            values[f"{SHORT[out_edge + '_transition']}_{copy}"] = (high - low) if rising else (low - high)
+        out = output_edge(state, input_edge)
+        rising = out == "rise"
+        if source not in inputs:
+            inputs[source] = _crossing(times, columns[source], DELAY_SHARE * vdd, window.start, input_edge == "rise",
+                                       where)
+        input_time = inputs[source]
+        values[f"{SHORT['cell_' + out]}_{copy}"] = (
+            _crossing(times, output, DELAY_SHARE * vdd, window.start, rising, where) - input_time)
+        low = _crossing(times, output, SLEW_LOWER * vdd, window.start, rising, where)
+        high = _crossing(times, output, SLEW_UPPER * vdd, window.start, rising, where)
+        values[f"{SHORT[out + '_transition']}_{copy}"] = (high - low) if rising else (low - high)
     return values
 
 
-def run_values(cell, state, result, window, mode):
-    return measure(result.tables[WAVES], [copy for copy, _, _ in copies(cell, mode)], state, window,
-                   result.deck.name)
+def run_values(cell, state, result, window, mode, edges, number=0):
+    return measure(result.tables[wave_table(number)], run_copies(cell, mode, edges), state, window,
+                   f"{result.deck.name} run {number}" if number else result.deck.name)
 
 
-def read_copy(values, copy, where):
+def read_copy(values, copy, where, quantities=QUANTITIES):
     found = {}
-    for quantity in QUANTITIES:
+    for quantity in quantities:
         name = f"{SHORT[quantity]}_{copy}"
         if name not in values:
             raise CellError(f"{where}: no {name}")
@@ -450,6 +572,14 @@ def read_copy(values, copy, where):
         if not math.isfinite(value) or value <= 0:
             raise CellError(f"{where}: {name} = {value} is not a positive time")
         found[quantity] = value
+    return found
+
+
+def read_nominal(values, state, edges, where):
+    """The nominal copy's delay and transition of each input edge of a run."""
+    found = {}
+    for input_edge in edges:
+        found.update(read_copy(values, copy_name("nom", input_edge), where, edge_quantities(state, input_edge)))
     return found
 
 
@@ -468,17 +598,21 @@ def parameter_step(cell, index, parameter):
     raise CellError(f"unknown parameter {parameter}")
 
 
-def derivatives(cell, values, where, mode="one_sided"):
-    """Nominal values (s) and derivatives (s per unit) of one sensitivity run, as an array of
-    quantity, transistor and parameter."""
-    nominal = read_copy(values, "nom", where)
+def derivatives(cell, state, values, where, mode="one_sided", edges=INPUT_EDGES):
+    """Nominal values (s) and derivatives (s per unit) of one sensitivity run, as a dict of the
+    quantities that its input edges measure and an array of quantity, transistor and parameter
+    whose other rows are zero."""
+    nominal = read_nominal(values, state, edges, where)
     sign = -1.0 if mode == "central" else 1.0
     result = np.zeros((len(QUANTITIES), len(cell.transistors), len(PARAMETERS)))
-    for copy, index, parameter in copies(cell, mode)[1:]:
-        moved = read_copy(values, copy, where)
-        step = sign * parameter_step(cell, index, parameter)
-        for number, quantity in enumerate(QUANTITIES):
-            result[number, index, PARAMETERS.index(parameter)] = (moved[quantity] - nominal[quantity]) / step
+    for input_edge in edges:
+        quantities = edge_quantities(state, input_edge)
+        for copy, index, parameter in copies(cell, mode)[1:]:
+            moved = read_copy(values, copy_name(copy, input_edge), where, quantities)
+            step = sign * parameter_step(cell, index, parameter)
+            for quantity in quantities:
+                result[QUANTITIES.index(quantity), index, PARAMETERS.index(parameter)] = (
+                    (moved[quantity] - nominal[quantity]) / step)
     return nominal, result
 
 
@@ -507,68 +641,44 @@ def shares(sensitivity, sigmas):
     return terms / np.where(total > 0, total, 1.0)
 
 
-def slowest(tables):
-    """Index of the slowest state at each point of a list of equal-shaped delay tables; the first
-    state wins a tie."""
+TABLES = QUANTITIES + tuple(f"sigma_{quantity}" for quantity in QUANTITIES)
+
+
+def largest(tables):
+    """The largest value at each point of a list of equal-shaped tables."""
     stack = np.asarray(tables, dtype=float)
     if stack.ndim < 2 or len(stack) == 0:
         raise CellError("no state to choose from")
     if not np.all(np.isfinite(stack)):
-        raise CellError("a delay table holds a value that is not a finite number")
-    return np.argmax(stack, axis=0)
+        raise CellError("a table holds a value that is not a finite number")
+    return np.max(stack, axis=0)
 
 
 def default_arc(states):
-    """Tables of a pin pair's default group from the tables of its states: at each point, each
-    output edge takes the delay, slew and sigmas of the state whose delay is largest."""
-    keys = list(states)
-    result = {}
-    for out_edge in ("rise", "fall"):
-        delay = f"cell_{out_edge}"
-        chosen = slowest([states[key][delay] for key in keys])
-        result[f"state_{out_edge}"] = chosen
-        for name in (delay, f"{out_edge}_transition", f"sigma_{delay}", f"sigma_{out_edge}_transition"):
-            stack = np.asarray([states[key][name] for key in keys], dtype=float)
-            result[name] = np.take_along_axis(stack, chosen[None, ...], axis=0)[0]
-    return result
+    """Tables of a pin pair's default group: each of the eight tables holds the largest value
+    over the pin's states at each point. A table that followed the slowest state would jump
+    where the slowest state changes, which no refinement of the index could meet."""
+    return {name: largest([table[name] for table in states.values()]) for name in TABLES}
 
 
-def midpoint(low, high):
-    return round((low + high) / 2, 6)
+def default_arcs(every, states):
+    """The default arc of each pin whose states, every[pin], are all among those at hand."""
+    return {pin: default_arc({key: states[key] for key in keys}) for pin, keys in every.items()
+            if keys and all(key in states for key in keys)}
 
 
-def centres(axis):
-    return tuple(midpoint(low, high) for low, high in zip(axis, axis[1:]))
-
-
-def misses(around, direct, kind):
-    """True where the mean of the values around a midpoint (linear interpolation at the middle of
-    an interval, bilinear at the centre of two) misses the direct value there: delays and slews
-    by more than 5 % and 2 ps, sigmas by more than 3 % and 0.15 ps. Also each error over its
-    allowance, which is above 1 exactly where it misses."""
-    around = np.asarray(around, dtype=float)
-    direct = np.asarray(direct, dtype=float)
-    if not np.all(np.isfinite(around)) or not np.all(np.isfinite(direct)) or np.any(direct <= 0):
-        raise CellError("an interpolation check needs finite values and a positive direct value")
-    error = np.abs(np.mean(around, axis=0) - direct)
-    share, floor = SIGMA_BOUND if kind == "sigma" else DELAY_BOUND
-    allowed = np.maximum(share * direct, floor)
-    return error > allowed, error / allowed
-
-
-def grid_points(cell):
-    return [(slew, load) for slew in cell.slews for load in cell.loads]
-
-
-def centre_points(cell):
-    return [(slew, load) for slew in centres(cell.slews) for load in centres(cell.loads)]
+def pins_of(cell):
+    """The states of each pin, for the pins whose every state this run characterises."""
+    keys = [state.key for state in cell.states()]
+    every = {pin: [state.key for state in cell.function.states() if state.pin == pin] for pin in cell.ports.inputs}
+    return {pin: found for pin, found in every.items() if found and all(key in keys for key in found)}
 
 
 @dataclass
 class Measured:
     nominal: dict
     derivatives: np.ndarray
-    key: str
+    keys: dict
     seconds: float
 
 
@@ -577,210 +687,422 @@ class Ledger:
     """Every run of the step, for the report and the budget."""
     groups: list = field(default_factory=list)
 
-    def add(self, name, results):
+    def add(self, name, results, copies=0):
         self.groups.append({"group": name, "decks": len(results),
                             "simulated": sum(1 for result in results if not result.cached),
                             "cached": sum(1 for result in results if result.cached),
+                            "copies": copies,
                             "ngspice_seconds": sum(result.seconds for result in results)})
         return results
 
 
-def _run(runner, ledger, name, decks, progress):
+def _run(runner, ledger, name, decks, progress, copies=0):
     if not decks:
         return []
-    return ledger.add(name, runner.run(decks, progress(name) if progress else None))
+    return ledger.add(name, runner.run(decks, progress(name) if progress else None), copies)
 
 
-def _measure(cell_list, wanted, probes, measured, runner, ledger, progress, round_number):
-    """Probe, then sensitivity runs, at the points of wanted: {(cell, key): [points]}."""
-    probe_decks, probe_owner = [], []
-    for (cell, key), points in wanted.items():
-        unprobed = [point for point in points if (cell.name, key, point) not in probes]
-        for start in range(0, len(unprobed), PROBE_POINTS):
-            chunk = unprobed[start:start + PROBE_POINTS]
-            probe_decks.append(probe_deck(cell, cell.state(key), chunk))
-            probe_owner.append((cell, key, chunk))
-    for result, (cell, key, points) in zip(
-            _run(runner, ledger, f"probe, round {round_number}", probe_decks, progress), probe_owner):
-        for number, point in enumerate(points):
-            probes[(cell.name, key, point)] = read_copy(result.values, f"p{number}", result.deck.name)
+@dataclass
+class Store:
+    """Every result of the step by (cell, state key, point): probes, sensitivity runs and
+    one-copy runs."""
+    probes: dict = field(default_factory=dict)
+    sensitivity: dict = field(default_factory=dict)
+    nominal: dict = field(default_factory=dict)
 
+
+def _probe(wanted, store, runner, ledger, progress, label):
     decks, owners = [], []
     for (cell, key), points in wanted.items():
-        state = cell.state(key)
+        unprobed = sorted(dict.fromkeys(point for point in points if (cell.name, key, point) not in store.probes))
+        for start in range(0, len(unprobed), PROBE_POINTS):
+            chunk = unprobed[start:start + PROBE_POINTS]
+            decks.append(probe_deck(cell, cell.state(key), chunk))
+            owners.append((cell, key, chunk))
+    for result, (cell, key, points) in zip(_run(runner, ledger, f"probes, {label}", decks, progress,
+                                                2 * sum(len(points) for _, _, points in owners)), owners):
+        for number, point in enumerate(points):
+            store.probes[(cell.name, key, point)] = read_probe(result.values, cell.state(key), number,
+                                                               result.deck.name)
+
+
+def run_sensitivities(wanted, store, runner, ledger, progress, label, estimate=None):
+    """Sensitivity runs at the points of wanted, {(cell, key, input edge): [points]}: one netlist
+    of 4T + 1 copies for each point and input edge. estimate(cell, key, input edge, point) gives
+    the delay and transition that set a window, or None where a probe must find them."""
+    probes = {}
+    for (cell, key, input_edge), points in wanted.items():
         for point in points:
-            window = timing(state, point[0], probes[(cell.name, key, point)])
-            decks.append(sensitivity_deck(cell, state, point[0], point[1], window))
-            owners.append((cell, key, point, window))
-    for result, (cell, key, point, window) in zip(
-            _run(runner, ledger, f"sensitivity, round {round_number}", decks, progress), owners):
-        values = run_values(cell, cell.state(key), result, window, "one_sided")
-        nominal, found = derivatives(cell, values, result.deck.name)
-        measured[(cell.name, key, point)] = Measured(nominal, found, result.key, result.seconds)
+            if estimate is None or estimate(cell.name, key, input_edge, point) is None:
+                probes.setdefault((cell, key), []).append(point)
+    _probe(probes, store, runner, ledger, progress, label)
+    decks, owners = [], []
+    for (cell, key, input_edge), points in wanted.items():
+        state = cell.state(key)
+        runs = []
+        for point in sorted(dict.fromkeys(points)):
+            if (cell.name, key, input_edge, point) in store.sensitivity:
+                continue
+            found = estimate(cell.name, key, input_edge, point) if estimate else None
+            runs.append((point, timing(state, point[0], found or store.probes[(cell.name, key, point)],
+                                       edges=(input_edge,))))
+        for start in range(0, len(runs), RUNS_PER_DECK):
+            group = runs[start:start + RUNS_PER_DECK]
+            (first, window), rest = group[0], group[1:]
+            decks.append(sensitivity_deck(cell, state, *first, window, (input_edge,),
+                                          more=[(*point, timing) for point, timing in rest]))
+            owners.append((cell, key, input_edge, group))
+    copies_run = sum(len(copies(cell, "one_sided")) * len(group) for cell, _, _, group in owners)
+    for result, (cell, key, input_edge, group) in zip(
+            _run(runner, ledger, f"sensitivity, {label}", decks, progress, copies_run), owners):
+        for number, (point, window) in enumerate(group):
+            values = run_values(cell, cell.state(key), result, window, "one_sided", (input_edge,), number)
+            nominal, derivative = derivatives(cell, cell.state(key), values, result.deck.name, edges=(input_edge,))
+            store.sensitivity[(cell.name, key, input_edge, point)] = Measured(
+                nominal, derivative, {input_edge: f"{result.key}/{number}"}, result.seconds / len(group))
 
 
-def judge(cell, key, measured, sigmas, around, point, detail=False):
-    """Errors over their allowance of the tables and the sigmas at one midpoint. With detail, each
-    comes with its quantity, the error in ps and the error as a share of the direct value."""
-    found = [measured[(cell.name, key, corner)] for corner in around]
-    middle = measured[(cell.name, key, point)]
-    results = []
-    for kind, direct, values in (
-            ("table", [middle.nominal[quantity] for quantity in QUANTITIES],
-             [[run.nominal[quantity] for quantity in QUANTITIES] for run in found]),
-            ("sigma", sigma(middle.derivatives, sigmas), [sigma(run.derivatives, sigmas) for run in found])):
-        _, ratio = misses(values, direct, kind)
-        index = int(np.argmax(ratio))
-        error = float(np.mean(np.asarray(values)[:, index]) - np.asarray(direct)[index])
-        results.append((float(ratio[index]), QUANTITIES[index], error * 1e12, error / float(direct[index])))
-    if detail:
-        return results
-    return results[0][0], results[1][0]
+def both_edges(parts):
+    """One record of both input edges from the records of each."""
+    nominal, total, keys, seconds = {}, 0.0, {}, 0.0
+    for part in parts:
+        nominal.update(part.nominal)
+        total = total + part.derivatives
+        keys.update(part.keys)
+        seconds += part.seconds
+    return Measured(nominal, total, keys, seconds)
 
 
-def check_centres(cell, measured, sigmas):
-    """Bilinear interpolation at the centre of every interval pair of every state, against the
-    direct run there. Returns the misses as (state, slew interval, load interval) and the worst
-    ratios of error to allowance of the tables and of the sigmas, with where they lie."""
-    missed = []
-    worst = {"table": [0.0, None, None], "sigma": [0.0, None, None]}
+def measured_at(store, cell, key, point):
+    return both_edges([store.sensitivity[(cell, key, input_edge, point)] for input_edge in INPUT_EDGES])
+
+
+def run_nominal(wanted, store, surfaces, runner, ledger, progress, label):
+    """One-copy runs at the points of wanted, {(cell, key, input edge): [points]}. Each window
+    follows the rule on the nominal values of the state's sensitivity runs, read between their
+    points, so that these runs need no probe."""
+    decks, owners = [], []
+    for (cell, key, input_edge), points in wanted.items():
+        state = cell.state(key)
+        runs = [(point, timing(state, point[0], surfaces[cell.name][key].nominal_at(*point), edges=(input_edge,)))
+                for point in sorted(dict.fromkeys(points)) if (cell.name, key, input_edge, point) not in store.nominal]
+        for start in range(0, len(runs), RUNS_PER_DECK):
+            group = runs[start:start + RUNS_PER_DECK]
+            (first, window), rest = group[0], group[1:]
+            decks.append(sensitivity_deck(cell, state, *first, window, (input_edge,), "single",
+                                          more=[(*point, timing) for point, timing in rest]))
+            owners.append((cell, key, input_edge, group))
+    for result, (cell, key, input_edge, group) in zip(
+            _run(runner, ledger, f"nominal, {label}", decks, progress, sum(len(group) for *_, group in owners)),
+            owners):
+        for number, (point, window) in enumerate(group):
+            values = run_values(cell, cell.state(key), result, window, "single", (input_edge,), number)
+            store.nominal[(cell.name, key, input_edge, point)] = (
+                read_nominal(values, cell.state(key), (input_edge,), result.deck.name), f"{result.key}/{number}")
+
+
+def input_edge_for(state, out_edge):
+    """The input edge whose output edge, in this state, is out_edge."""
+    for input_edge in INPUT_EDGES:
+        if output_edge(state, input_edge) == out_edge:
+            return input_edge
+    raise CellError(f"no input edge of {state.key} gives an output {out_edge}")
+
+
+def edge_of(quantity):
+    """The output edge of a delay or transition."""
+    return quantity[len("cell_"):] if quantity.startswith("cell_") else quantity.split("_")[0]
+
+
+def output_tables(out_edge):
+    """The four tables of one output edge: delay, transition and their sigmas."""
+    return (f"cell_{out_edge}", f"{out_edge}_transition", f"sigma_cell_{out_edge}", f"sigma_{out_edge}_transition")
+
+
+def sensitivity_judge(sigmas, quantities=QUANTITIES):
+    """Error of the sigma from interpolated derivatives against the sigma from a direct run, over
+    the sensitivity allowance of the direct sigma, for each of the quantities. The allowance is
+    the share of the sigma's interpolation budget that the sensitivities may take, so it is held
+    on the sigma that they give."""
+    rows = [QUANTITIES.index(quantity) for quantity in quantities]
+
+    def judge(interpolated, direct):
+        found = sigma(interpolated, sigmas)[rows]
+        reference = sigma(direct, sigmas)[rows]
+        return SENSITIVITY_BOUND.ratio(found - reference, reference)
+
+    def detail(interpolated, direct, index):
+        number = rows[index[0]]
+        found, reference = sigma(interpolated, sigmas)[number], sigma(direct, sigmas)[number]
+        apart = sigma(np.asarray(interpolated) - np.asarray(direct), sigmas)[number]
+        return {"quantity": QUANTITIES[number], "error_ps": float((found - reference) * 1e12),
+                "sigma_ps": float(reference * 1e12), "share": float((found - reference) / reference),
+                "difference_ps": float(apart * 1e12)}
+    return judge, detail
+
+
+def liberty_judge(rows, out_edge):
+    """Errors of bilinear interpolation of the four tables of one output edge, for every row
+    (states, then default arcs), over their allowances: the delay bound for the delay and
+    transition, the written-sigma bound for their sigmas."""
+    names = output_tables(out_edge)
+
+    def judge(interpolated, direct):
+        interpolated, direct = np.asarray(interpolated), np.asarray(direct)
+        return np.concatenate([DELAY_BOUND.ratio(interpolated[:, :2] - direct[:, :2], direct[:, :2]),
+                               SIGMA_BOUND.ratio(interpolated[:, 2:] - direct[:, 2:], direct[:, 2:])], axis=1)
+
+    def detail(interpolated, direct, index):
+        row, column = index
+        error = float(np.asarray(interpolated)[row, column] - np.asarray(direct)[row, column])
+        reference = float(np.asarray(direct)[row, column])
+        return {"row": rows[row], "quantity": names[column], "error_ps": error * 1e12,
+                "value_ps": reference * 1e12, "share": error / reference}
+    return judge, detail
+
+
+class SensitivitySurface:
+    """The signed derivatives of one state and input edge on their own index, with the nominal
+    values of the same runs, read anywhere by the monotone cubic in the logarithm of slew and
+    load."""
+
+    def __init__(self, slews, loads, table, nominal):
+        self.slews, self.loads = tuple(float(value) for value in slews), tuple(float(value) for value in loads)
+        self.table = np.asarray(table, dtype=float)
+        self.nominal = np.asarray(nominal, dtype=float)
+
+    def _read(self, table, slew, load):
+        try:
+            return lookup.cubic(self.slews, self.loads, table, slew, load)
+        except lookup.TableError as error:
+            raise CellError(f"sensitivities at {slew:g} ns and {load:g} pF: {error}") from None
+
+    def at(self, slew, load):
+        return self._read(self.table, slew, load)
+
+    def nominal_at(self, slew, load):
+        return self._read(self.nominal, slew, load)
+
+
+class StateSurface:
+    """The derivatives of one state, the sum of the surfaces of its two input edges, each of
+    which holds the rows of its own delay and transition alone."""
+
+    def __init__(self, edges):
+        if sorted(edges) != sorted(INPUT_EDGES):
+            raise CellError(f"a state needs the sensitivities of both input edges, not of {', '.join(edges)}")
+        self.edges = edges
+
+    def at(self, slew, load):
+        return sum(self.edges[input_edge].at(slew, load) for input_edge in INPUT_EDGES)
+
+    def nominal_at(self, slew, load):
+        """Nominal delays and transitions of both edges, as the window rule reads a probe."""
+        values = sum(self.edges[input_edge].nominal_at(slew, load) for input_edge in INPUT_EDGES)
+        return dict(zip(QUANTITIES, (float(value) for value in values)))
+
+
+def nominal_row(measured):
+    """The nominal values of a run as a row over QUANTITIES, zero where the run has none."""
+    return np.array([measured.nominal.get(quantity, 0.0) for quantity in QUANTITIES])
+
+
+def liberty_rows(cell):
+    pins = pins_of(cell)
+    return [state.key for state in cell.states()] + [f"default.{pin}" for pin in pins]
+
+
+def liberty_value(cell, out_edge, point, store, surfaces, sigmas):
+    """The four values of one output edge for every row at one point: delay and transition of
+    the one-copy runs, sigma from the interpolated sensitivities, and each default arc the
+    largest over its states."""
+    delay, transition = f"cell_{out_edge}", f"{out_edge}_transition"
+    rows = {}
     for state in cell.states():
-        for row in range(len(cell.slews) - 1):
-            for column in range(len(cell.loads) - 1):
-                around = [(cell.slews[row + a], cell.loads[column + b]) for a in (0, 1) for b in (0, 1)]
-                centre = (midpoint(cell.slews[row], cell.slews[row + 1]),
-                          midpoint(cell.loads[column], cell.loads[column + 1]))
-                found = judge(cell, state.key, measured, sigmas, around, centre, detail=True)
-                for kind, (ratio, quantity, error_ps, share) in zip(("table", "sigma"), found):
-                    if ratio > worst[kind][0]:
-                        worst[kind] = [ratio, [state.key, centre[0], centre[1]],
-                                       {"quantity": quantity, "error_ps": error_ps, "share": share}]
-                if max(item[0] for item in found) > 1:
-                    missed.append((state.key, row, column))
-    return missed, worst
-
-
-def edge_points(cell, row, column):
-    """The midpoints of the four sides of one interval pair, slew sides first."""
-    slew = midpoint(cell.slews[row], cell.slews[row + 1])
-    load = midpoint(cell.loads[column], cell.loads[column + 1])
-    return [(slew, cell.loads[column]), (slew, cell.loads[column + 1]),
-            (cell.slews[row], load), (cell.slews[row + 1], load)]
-
-
-def split_axes(cell, missed, measured, sigmas):
-    """Which slew and load intervals a missed centre is put down to: an axis whose side midpoints
-    miss linear interpolation, or both where neither side misses."""
-    slews, loads = set(), set()
-    for key, row, column in missed:
-        sides = edge_points(cell, row, column)
-        along_slew = max(max(judge(cell, key, measured, sigmas,
-                                   [(cell.slews[row], point[1]), (cell.slews[row + 1], point[1])], point))
-                         for point in sides[:2])
-        along_load = max(max(judge(cell, key, measured, sigmas,
-                                   [(point[0], cell.loads[column]), (point[0], cell.loads[column + 1])], point))
-                         for point in sides[2:])
-        if along_slew > 1 or along_load <= 1:
-            slews.add(row)
-        if along_load > 1 or along_slew <= 1:
-            loads.add(column)
-    return slews, loads
+        nominal, _ = store.nominal[(cell.name, state.key, input_edge_for(state, out_edge), point)]
+        spread = sigma(surfaces[state.key].at(*point), sigmas)
+        rows[state.key] = [nominal[delay], nominal[transition], spread[QUANTITIES.index(delay)],
+                           spread[QUANTITIES.index(transition)]]
+    for pin, keys in pins_of(cell).items():
+        rows[f"default.{pin}"] = list(np.max([rows[key] for key in keys], axis=0))
+    return np.array([rows[row] for row in liberty_rows(cell)])
 
 
 def characterise(cell_list, constants, runner, ledger, progress=None):
-    probes, measured, checks = {}, {}, {cell.name: [] for cell in cell_list}
+    """Refine each state's sensitivity index, then each cell's Liberty index, in rounds that run
+    every cell's points together."""
+    store = Store()
     sigmas = {cell.name: parameter_sigmas(cell, constants) for cell in cell_list}
-    open_cells = list(cell_list)
-    for round_number in range(ROUNDS + 1):
-        wanted = {}
-        for cell in open_cells:
-            for state in cell.states():
-                points = [point for point in grid_points(cell) + centre_points(cell)
-                          if (cell.name, state.key, point) not in measured]
-                if points:
-                    wanted[(cell, state.key)] = points
-        _measure(cell_list, wanted, probes, measured, runner, ledger, progress, f"{round_number}, grid and centres")
+    cells_by_name = {cell.name: cell for cell in cell_list}
+    counter = {"sensitivity": 0, "liberty": 0}
 
-        found = {}
-        wanted = {}
-        for cell in open_cells:
-            missed, worst = check_centres(cell, measured, sigmas[cell.name])
-            found[cell.name] = missed
-            checks[cell.name].append({"round": round_number, "slews": len(cell.slews), "loads": len(cell.loads),
-                                      "centres": len(cell.states()) * (len(cell.slews) - 1)
-                                      * (len(cell.loads) - 1),
-                                      "missed": [list(item) for item in missed], "worst": worst})
-            if missed and round_number < ROUNDS:
-                for key, row, column in missed:
-                    points = [point for point in edge_points(cell, row, column)
-                              if (cell.name, key, point) not in measured]
-                    wanted.setdefault((cell, key), [])
-                    wanted[(cell, key)] += [point for point in points if point not in wanted[(cell, key)]]
-        _measure(cell_list, wanted, probes, measured, runner, ledger, progress, f"{round_number}, sides")
+    values, refinements, progress_of = {}, {}, {}
+    for cell in cell_list:
+        for state in cell.states():
+            for input_edge in INPUT_EDGES:
+                judge, detail = sensitivity_judge(sigmas[cell.name], edge_quantities(state, input_edge))
+                name = (cell.name, state.key, input_edge)
+                values[name] = {}
+                progress_of[name] = refine.Outcome(cell.slews, cell.kit_loads)
+                refinements[name] = refine.refine(cell.slews, cell.kit_loads, values[name], refine.cubic, judge,
+                                                  SENSITIVITY_LIMITS, detail, refine.geometric_midpoint,
+                                                  progress_of[name])
 
-        still_open = []
-        for cell in open_cells:
-            if not found[cell.name] or round_number == ROUNDS:
-                continue
-            rows, columns = split_axes(cell, found[cell.name], measured, sigmas[cell.name])
-            added_slews = sorted(midpoint(cell.slews[row], cell.slews[row + 1]) for row in rows)
-            added_loads = sorted(midpoint(cell.loads[column], cell.loads[column + 1]) for column in columns)
-            checks[cell.name][-1].update(added_slews=added_slews, added_loads=added_loads)
-            cell.slews = tuple(sorted(set(cell.slews) | set(added_slews)))
-            cell.loads = tuple(sorted(set(cell.loads) | set(added_loads)))
-            still_open.append(cell)
-        open_cells = still_open
-        if not open_cells:
-            break
-    return probes, measured, checks, sigmas
+    # Once an index has been checked, its runs are read between their points for the windows of
+    # the next ones, so that only the first round needs probes.
+    def estimate(cell, key, input_edge, point):
+        outcome = progress_of[(cell, key, input_edge)]
+        if not outcome.checks:
+            return None
+        table = refine.stack(outcome.slews, outcome.loads,
+                             {grid: nominal_row(store.sensitivity[(cell, key, input_edge, grid)])
+                              for grid in refine.grid_points(outcome.slews, outcome.loads)})
+        return dict(zip(QUANTITIES, refine.cubic(outcome.slews, outcome.loads, table, point)))
+
+    def fill_sensitivity(wanted):
+        counter["sensitivity"] += 1
+        request = {(cells_by_name[cell], key, input_edge): points for (cell, key, input_edge), points in wanted.items()}
+        run_sensitivities(request, store, runner, ledger, progress, f"batch {counter['sensitivity']}", estimate)
+        for name, points in wanted.items():
+            for point in points:
+                values[name][point] = store.sensitivity[name[:3] + (point,)].derivatives
+
+    sensitivity = refine.drive(refinements, fill_sensitivity)
+    surfaces = {}
+    for (cell, key, input_edge), outcome in sensitivity.items():
+        cells_by_name[cell].sensitivity_index.setdefault(key, {})[input_edge] = (outcome.slews, outcome.loads)
+        found = {point: store.sensitivity[(cell, key, input_edge, point)] for point in
+                 refine.grid_points(outcome.slews, outcome.loads)}
+        surfaces.setdefault(cell, {}).setdefault(key, {})[input_edge] = SensitivitySurface(
+            outcome.slews, outcome.loads, refine.stack(outcome.slews, outcome.loads, values[(cell, key, input_edge)]),
+            refine.stack(outcome.slews, outcome.loads, {point: nominal_row(run) for point, run in found.items()}))
+    surfaces = {cell: {key: StateSurface(edges) for key, edges in found.items()} for cell, found in surfaces.items()}
+
+    # a cell whose sensitivities miss is left out, and its Liberty index is not refined
+    liberty_values, refinements = {}, {}
+    for cell in cell_list:
+        if not all(sensitivity[(cell.name, state.key, input_edge)].met for state in cell.states()
+                   for input_edge in INPUT_EDGES):
+            continue
+        for out_edge in OUTPUT_EDGES:
+            name = (cell.name, out_edge)
+            liberty_values[name] = {}
+            judge, detail = liberty_judge(liberty_rows(cell), out_edge)
+            refinements[name] = refine.refine(cell.slews, cell.kit_loads, liberty_values[name], refine.bilinear,
+                                              judge, LIBERTY_LIMITS, detail)
+
+    def fill_liberty(wanted):
+        counter["liberty"] += 1
+        request = {}
+        for (cell, out_edge), points in wanted.items():
+            for state in cells_by_name[cell].states():
+                request.setdefault((cells_by_name[cell], state.key, input_edge_for(state, out_edge)), []).extend(points)
+        run_nominal(request, store, surfaces, runner, ledger, progress, f"batch {counter['liberty']}")
+        for (cell, out_edge), points in wanted.items():
+            for point in points:
+                liberty_values[(cell, out_edge)][point] = liberty_value(cells_by_name[cell], out_edge, point, store,
+                                                                        surfaces[cell], sigmas[cell])
+
+    liberty = refine.drive(refinements, fill_liberty)
+    for (cell, out_edge), outcome in liberty.items():
+        cells_by_name[cell].liberty_index[out_edge] = (outcome.slews, outcome.loads)
+    return store, {"sensitivity": sensitivity, "liberty": liberty}, surfaces, sigmas
 
 
-def _tables(cell, key, measured, sigmas, slews, loads):
-    shape = (len(slews), len(loads))
-    tables = {quantity: np.zeros(shape) for quantity in QUANTITIES}
-    tables.update({f"sigma_{quantity}": np.zeros(shape) for quantity in QUANTITIES})
-    tables["sensitivity"] = np.zeros(shape + (len(QUANTITIES), len(cell.transistors), len(PARAMETERS)))
-    keys = np.empty(shape, dtype=object)
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            point = measured[(cell.name, key, (slew, load))]
-            values = sigma(point.derivatives, sigmas)
-            for number, quantity in enumerate(QUANTITIES):
-                tables[quantity][row, column] = point.nominal[quantity]
-                tables[f"sigma_{quantity}"][row, column] = values[number]
-            tables["sensitivity"][row, column] = point.derivatives
-            keys[row, column] = point.key
-    tables["keys"] = keys.astype(str)
-    return tables
+def state_tables(cell, key, store, surface, sigmas):
+    """The eight tables of one state, those of each output edge on that edge's Liberty index,
+    with the runner's key of every one-copy run."""
+    state = cell.state(key)
+    found = {}
+    for out_edge in OUTPUT_EDGES:
+        slews, loads = cell.liberty_index[out_edge]
+        input_edge = input_edge_for(state, out_edge)
+        names = output_tables(out_edge)
+        shape = (len(slews), len(loads))
+        tables = {name: np.zeros(shape) for name in names}
+        keys = np.empty(shape, dtype=object)
+        for row, slew in enumerate(slews):
+            for column, load in enumerate(loads):
+                nominal, run_key = store.nominal[(cell.name, key, input_edge, (slew, load))]
+                spread = sigma(surface.at(slew, load), sigmas)
+                tables[names[0]][row, column] = nominal[names[0]]
+                tables[names[1]][row, column] = nominal[names[1]]
+                tables[names[2]][row, column] = spread[QUANTITIES.index(names[0])]
+                tables[names[3]][row, column] = spread[QUANTITIES.index(names[1])]
+                keys[row, column] = run_key
+        found.update(tables)
+        found[f"keys_{out_edge}"] = keys.astype(str)
+    return found
+
+
+def tables(cell, store, surfaces, sigmas):
+    states = {state.key: state_tables(cell, state.key, store, surfaces[state.key], sigmas)
+              for state in cell.states()}
+    return states, default_arcs(pins_of(cell), states)
 
 
 def middle_point(cell):
     """The point of the report's trace tables and of the second simulations: the fourth value
     of the slew index and of the kit's load index, which refinement never moves."""
-    return (SLEW_INDEX[3], cell.first_loads[3])
+    return (SLEW_INDEX[3], cell.kit_loads[3])
 
 
-def second_simulations(cell, probes, measured, sigmas, runner, ledger, progress):
+def smallest_point(cell):
+    return (SLEW_INDEX[0], cell.kit_loads[0])
+
+
+def second_simulations(cell, store, sigmas, runner, ledger, progress):
     """One-sided against central differences, the gate source against an alter of delvto, and
     the many-copy nominal against a single copy at a 1 ps maximum step, at the middle point of
-    the cell's first state."""
+    the cell's first state; and, for every state at its smallest and middle point, the window
+    rule against a window three times as long."""
     state = cell.states()[0]
     point = middle_point(cell)
-    window = timing(state, point[0], probes[(cell.name, state.key, point)])
-    fine = Timing(window.start, window.first, window.second, FINE_STEP, window.length)
-    decks = [sensitivity_deck(cell, state, *point, window, "central"),
-             sensitivity_deck(cell, state, *point, window, "delvto"),
-             sensitivity_deck(cell, state, *point, fine, "single")]
-    central_run, delvto_run, single_run = _run(runner, ledger, f"second simulations, {cell.name}", decks,
-                                               progress)
-    one_sided = measured[(cell.name, state.key, point)]
-    _, backward = derivatives(cell, run_values(cell, state, central_run, window, "central"),
-                              central_run.deck.name, "central")
-    central = (one_sided.derivatives + backward) / 2
-    _, altered = derivatives(cell, run_values(cell, state, delvto_run, window, "delvto"), delvto_run.deck.name,
-                             "delvto")
-    single = read_copy(run_values(cell, state, single_run, fine, "single"), "nom", single_run.deck.name)
-    return compare_second(cell.name, state.key, point, one_sided, central, altered, single, sigmas)
+    probe = store.probes[(cell.name, state.key, point)]
+    decks, owners = [], []
+    for mode in ("central", "delvto"):
+        for input_edge in INPUT_EDGES:
+            window = timing(state, point[0], probe, edges=(input_edge,))
+            decks.append(sensitivity_deck(cell, state, *point, window, (input_edge,), mode))
+            owners.append(("second", state, point, mode, (input_edge,), window))
+    rule = timing(state, point[0], probe)
+    fine = Timing(rule.start, rule.settle, FINE_STEP, rule.length)
+    decks.append(sensitivity_deck(cell, state, *point, fine, INPUT_EDGES, "single", label="_fine"))
+    owners.append(("second", state, point, "single", INPUT_EDGES, fine))
+    for other in cell.states():
+        for place in (smallest_point(cell), point):
+            for input_edge in INPUT_EDGES:
+                window = timing(other, place[0], store.probes[(cell.name, other.key, place)],
+                                edges=(input_edge,)).longer()
+                decks.append(sensitivity_deck(cell, other, *place, window, (input_edge,), label="_longer"))
+                owners.append(("settled", other, place, "one_sided", (input_edge,), window))
+    results = _run(runner, ledger, f"second simulations, {cell.name}", decks, progress)
+
+    found = {}
+    for result, (kind, owner, place, mode, edges, window) in zip(results, owners):
+        values = run_values(cell, owner, result, window, mode, edges)
+        if mode == "single":
+            found[(kind, owner.key, place, mode)] = read_nominal(values, owner, edges, result.deck.name)
+            continue
+        nominal, derivative = derivatives(cell, owner, values, result.deck.name, mode, edges)
+        entry = found.setdefault((kind, owner.key, place, mode), [{}, 0.0])
+        entry[0].update(nominal)
+        entry[1] = entry[1] + derivative
+
+    one_sided = measured_at(store, cell.name, state.key, point)
+    central = (one_sided.derivatives + found[("second", state.key, point, "central")][1]) / 2
+    altered = found[("second", state.key, point, "delvto")][1]
+    single = found[("second", state.key, point, "single")]
+    record = compare_second(cell.name, state.key, point, one_sided, central, altered, single, sigmas)
+    settled = []
+    for other in cell.states():
+        for place in (smallest_point(cell), point):
+            nominal, derivative = found[("settled", other.key, place, "one_sided")]
+            settled.append(compare_settled(other.key, place, measured_at(store, cell.name, other.key, place),
+                                           Measured(nominal, derivative, {}, 0.0), sigmas))
+    record["settled"] = settled
+    record["met"] = record["met"] and all(item["met"] for item in settled)
+    return record
 
 
 def compare_second(cell, key, point, one_sided, central, altered, single, sigmas):
@@ -807,6 +1129,17 @@ def compare_second(cell, key, point, one_sided, central, altered, single, sigmas
             "met": agreement > 0 and all(figure["error"] <= SECOND_BOUND for figure in figures.values())}
 
 
+def compare_settled(key, point, rule, longer, sigmas):
+    """The window rule against a window three times as long at one point: nominal delays and
+    transitions within the first share of SETTLED_BOUND, sigma within the second."""
+    nominal = _worst_relative([rule.nominal[quantity] for quantity in QUANTITIES],
+                              [longer.nominal[quantity] for quantity in QUANTITIES])
+    spread = _worst_relative(sigma(rule.derivatives, sigmas), sigma(longer.derivatives, sigmas))
+    return {"state": key, "slew_ns": point[0], "load_pf": point[1], "nominal": nominal, "sigma": spread,
+            "bound": list(SETTLED_BOUND),
+            "met": nominal["error"] <= SETTLED_BOUND[0] and spread["error"] <= SETTLED_BOUND[1]}
+
+
 def _worst_relative(values, reference):
     values, reference = np.asarray(values, dtype=float), np.asarray(reference, dtype=float)
     if values.shape != reference.shape or not np.all(np.isfinite(values)) or np.any(reference <= 0):
@@ -814,38 +1147,46 @@ def _worst_relative(values, reference):
     errors = (values - reference) / reference
     index = int(np.argmax(np.abs(errors)))
     return {"error": float(abs(errors[index])), "signed": float(errors[index]), "quantity": QUANTITIES[index]}
-
-
-def tables(cell, measured, sigmas):
-    states = {state.key: _tables(cell, state.key, measured, sigmas, cell.slews, cell.loads)
-              for state in cell.states()}
-    every = {pin: [state.key for state in cell.function.states() if state.pin == pin] for pin in cell.ports.inputs}
-    return states, default_arcs(every, states)
-
-
-def default_arcs(every, states):
-    """The default arc of each pin whose states, every[pin], are all among those at hand."""
-    return {pin: default_arc({key: states[key] for key in keys}) for pin, keys in every.items()
-            if keys and all(key in states for key in keys)}
-
-
-def write_npz(path, cell, states, defaults, sigmas, record):
-    arrays = {"slew_index": np.array(cell.slews), "load_index": np.array(cell.loads),
-              "meta": np.array(json.dumps(record, sort_keys=True))}
+def write_npz(path, cell, states, defaults, surfaces, sigmas, record):
+    arrays = {"meta": np.array(json.dumps(record, sort_keys=True, default=_plain))}
+    for out_edge in OUTPUT_EDGES:
+        slews, loads = cell.liberty_index[out_edge]
+        arrays[f"{out_edge}_slew_index"] = np.array(slews)
+        arrays[f"{out_edge}_load_index"] = np.array(loads)
     for key, found in states.items():
         for name, table in found.items():
-            if name == "keys":
-                arrays[f"{key}/keys"] = table
-            else:
-                arrays[f"{key}/{name}"] = table * 1e9
+            arrays[f"{key}/{name}"] = table if name.startswith("keys") else table * 1e9
+        for input_edge, surface in surfaces[key].edges.items():
+            arrays[f"{key}/sensitivity_{input_edge}_slew_index"] = np.array(surface.slews)
+            arrays[f"{key}/sensitivity_{input_edge}_load_index"] = np.array(surface.loads)
+            arrays[f"{key}/sensitivity_{input_edge}"] = surface.table * 1e9
+            arrays[f"{key}/sensitivity_{input_edge}_nominal"] = surface.nominal * 1e9
     for pin, found in defaults.items():
         for name, table in found.items():
-            arrays[f"default.{pin}/{name}"] = table if name.startswith("state_") else table * 1e9
+            arrays[f"default.{pin}/{name}"] = table * 1e9
     arrays["parameter_sigmas"] = np.asarray(sigmas)
     np.savez(path, **arrays)
 
 
-def record_of(cell, sigmas, checks, second):
+def _checks(outcome):
+    return [dict(check, worst=dict(check["worst"])) for check in outcome.checks]
+
+
+def record_of(cell, sigmas, outcomes, second):
+    sensitivity = {(state.key, input_edge): outcomes["sensitivity"][(cell.name, state.key, input_edge)]
+                   for state in cell.states() for input_edge in INPUT_EDGES}
+    liberty = {out_edge: outcomes["liberty"][(cell.name, out_edge)] for out_edge in OUTPUT_EDGES
+               if (cell.name, out_edge) in outcomes["liberty"]}
+    met = all(outcome.met for outcome in list(sensitivity.values()) + list(liberty.values())) and bool(liberty)
+    reasons = [f"sensitivities of {key}, input {input_edge}: {outcome.reason}"
+               for (key, input_edge), outcome in sensitivity.items() if not outcome.met]
+    reasons += [f"Liberty index of the {out_edge} tables: {outcome.reason}" for out_edge, outcome in liberty.items()
+                if not outcome.met]
+    index = {}
+    checks = {}
+    for (key, input_edge), outcome in sensitivity.items():
+        index.setdefault(key, {})[input_edge] = {"slews": list(outcome.slews), "loads": list(outcome.loads)}
+        checks.setdefault(key, {})[input_edge] = _checks(outcome)
     return {
         "written_by": "jetty-sigma cells (jetty_sigma/cells.py); rerun the step, never edit this file",
         "cell": cell.name, "function": cell.function.liberty(), "inputs": list(cell.ports.inputs),
@@ -862,12 +1203,108 @@ def record_of(cell, sigmas, checks, second):
         "parameters": list(PARAMETERS), "quantities": list(QUANTITIES),
         "parameter_sigmas": np.asarray(sigmas).tolist(),
         "edge": edge_name(), "shape": [list(point) for point in chosen_shape()],
-        "slew_index": list(cell.slews), "load_index": list(cell.loads), "kit_load_index": list(cell.first_loads),
-        "added_points": (len(cell.slews) * len(cell.loads) - len(SLEW_INDEX) * len(cell.first_loads))
-        * len(cell.states()),
-        "midpoint_checks": checks, "interpolation_met": not checks[-1]["missed"],
+        "slew_index": list(cell.slews), "kit_load_index": list(cell.kit_loads),
+        "liberty_index": {out_edge: {"slews": list(outcome.slews), "loads": list(outcome.loads)}
+                          for out_edge, outcome in liberty.items()},
+        "sensitivity_index": index, "sensitivity_checks": checks,
+        "liberty_checks": {out_edge: _checks(outcome) for out_edge, outcome in liberty.items()},
+        "interpolation_met": met, "left_out": "; ".join(reasons),
         "second_simulations": second,
     }
+
+
+def from_sensitivities(names, out, earlier, constants_path, command="jetty-sigma cells"):
+    """Sigma tables of an earlier build again, from its stored sensitivities and the constants of
+    now, with no run at all: the rebuild that the mismatch faults make. Both indexes stay as
+    they were built."""
+    constants = mismatch.Constants.load(constants_path)
+    earlier = Path(earlier)
+    found = {}
+    for name in names:
+        path = earlier / f"{name}.npz"
+        try:
+            with np.load(path) as stored:
+                arrays = {item: stored[item] for item in stored.files}
+        except (OSError, ValueError) as error:
+            raise CellError(f"no earlier tables of {name} can be read from {path}: {error}") from None
+        if "meta" not in arrays:
+            raise CellError(f"{path} holds no record of the cell")
+        record = json.loads(str(arrays["meta"]))
+        transistors = [netlists.Transistor(item["name"], item["device"], "", "", "", "", item["w_um"] * 1e-6,
+                                           item["l_um"] * 1e-6, item["fingers"], 1)
+                       for item in record["transistors"]]
+        cell = Cell(name, path, "", None, transistors)
+        sigmas = parameter_sigmas(cell, constants)
+        indexes = {}
+        for out_edge in OUTPUT_EDGES:
+            if f"{out_edge}_slew_index" not in arrays or f"{out_edge}_load_index" not in arrays:
+                raise CellError(f"{path} holds no Liberty index of its {out_edge} tables")
+            indexes[out_edge] = (arrays[f"{out_edge}_slew_index"], arrays[f"{out_edge}_load_index"])
+        states = {}
+        for state in record["states"]:
+            key = state["key"]
+            edges = {}
+            for input_edge in INPUT_EDGES:
+                parts = [f"{key}/sensitivity_{input_edge}{item}"
+                         for item in ("", "_slew_index", "_load_index", "_nominal")]
+                if any(part not in arrays for part in parts):
+                    raise CellError(f"{path} holds no sensitivities of {key} on its {input_edge} input edge")
+                edges[input_edge] = SensitivitySurface(arrays[parts[1]], arrays[parts[2]], arrays[parts[0]] * 1e-9,
+                                                       arrays[parts[3]] * 1e-9)
+            surface = StateSurface(edges)
+            tables = {quantity: arrays[f"{key}/{quantity}"] for quantity in QUANTITIES}
+            for out_edge, (slews, loads) in indexes.items():
+                values = np.array([[sigma(surface.at(slew, load), sigmas) for load in loads] for slew in slews]) * 1e9
+                for quantity in (f"cell_{out_edge}", f"{out_edge}_transition"):
+                    arrays[f"{key}/sigma_{quantity}"] = values[..., QUANTITIES.index(quantity)]
+                    tables[f"sigma_{quantity}"] = values[..., QUANTITIES.index(quantity)]
+            states[key] = tables
+        every = {pin: [key for key in record["all_states"] if key.split(".")[0] == pin] for pin in record["inputs"]}
+        for pin, arc in default_arcs(every, states).items():
+            for table, values in arc.items():
+                arrays[f"default.{pin}/{table}"] = values
+        record["parameter_sigmas"] = sigmas.tolist()
+        record["sigmas_from"] = {"tables": str(earlier), "command": command}
+        arrays["parameter_sigmas"] = sigmas
+        arrays["meta"] = np.array(json.dumps(record, sort_keys=True))
+        found[name] = arrays
+    staging = spice.staging_folder(out)
+    for name, arrays in found.items():
+        np.savez(staging / f"{name}.npz", **arrays)
+    spice.swap_folder(staging, out)
+    return found
+
+
+def _plain(value):
+    if isinstance(value, (np.integer,)):
+        return int(value)
+    if isinstance(value, (np.floating,)):
+        return float(value)
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, tuple):
+        return list(value)
+    raise TypeError(f"{type(value)} is not JSON")
+
+
+def trace(cell, states, store, sigmas):
+    """Each transistor's share of the delay variance of every state at the middle point, which
+    is a point of both indexes."""
+    point = middle_point(cell)
+    where = {}
+    for out_edge in OUTPUT_EDGES:
+        slews, loads = cell.liberty_index[out_edge]
+        where[out_edge] = (slews.index(point[0]), loads.index(point[1]))
+    found = {}
+    for key, table in states.items():
+        split = shares(measured_at(store, cell.name, key, point).derivatives, sigmas)
+        found[key] = {"slew_ns": point[0], "load_pf": point[1],
+                      "sigma_ps": {quantity: float(table[f"sigma_{quantity}"][where[edge_of(quantity)]] * 1e12)
+                                   for quantity in QUANTITIES},
+                      "delay_ps": {quantity: float(table[quantity][where[edge_of(quantity)]] * 1e12)
+                                   for quantity in QUANTITIES},
+                      "shares": {quantity: split[QUANTITIES.index(quantity)].tolist() for quantity in DELAYS}}
+    return found
 
 
 def chosen_states(names, words):
@@ -903,19 +1340,23 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     for cell, result in zip(cell_list, results):
         cell.function = logic.read_function(result, cell.ports)
         cell.states()
-        cell.loads = cell.first_loads = load_index(cell.name)
+        cell.kit_loads = load_index(cell.name)
 
-    probes, measured, checks, sigmas = characterise(cell_list, constants, runner, ledger, progress)
-    second = {cell.name: second_simulations(cell, probes, measured, sigmas[cell.name], runner, ledger, progress)
-              for cell in cell_list}
+    store, outcomes, surfaces, sigmas = characterise(cell_list, constants, runner, ledger, progress)
+    second = {cell.name: second_simulations(cell, store, sigmas[cell.name], runner, ledger, progress)
+              for cell in cell_list if (cell.name, "rise") in outcomes["liberty"]}
 
     staging = spice.staging_folder(out)
     summary = {"cells": {}, "run": {}}
     for cell in cell_list:
-        states, defaults = tables(cell, measured, sigmas[cell.name])
-        record = record_of(cell, sigmas[cell.name], checks[cell.name], second[cell.name])
-        write_npz(staging / f"{cell.name}.npz", cell, states, defaults, sigmas[cell.name], record)
-        summary["cells"][cell.name] = dict(record, trace=trace(cell, states, sigmas[cell.name]))
+        record = record_of(cell, sigmas[cell.name], outcomes, second.get(cell.name))
+        entry = dict(record)
+        if record["interpolation_met"]:
+            states, defaults = tables(cell, store, surfaces[cell.name], sigmas[cell.name])
+            write_npz(staging / f"{cell.name}.npz", cell, states, defaults, surfaces[cell.name], sigmas[cell.name],
+                      record)
+            entry["trace"] = trace(cell, states, store, sigmas[cell.name])
+        summary["cells"][cell.name] = entry
     summary["run"] = {"seconds": time.monotonic() - started, "groups": ledger.groups,
                       "simulated": sum(group["simulated"] for group in ledger.groups),
                       "cached": sum(group["cached"] for group in ledger.groups),
@@ -928,88 +1369,29 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     return summary
 
 
-def from_sensitivities(names, out, earlier, constants_path, command="jetty-sigma cells"):
-    """Sigma tables of an earlier build again, from its stored sensitivities and the constants of
-    now, with no run at all: the rebuild that the mismatch faults make."""
-    constants = mismatch.Constants.load(constants_path)
-    earlier = Path(earlier)
-    found = {}
-    for name in names:
-        path = earlier / f"{name}.npz"
-        try:
-            with np.load(path) as stored:
-                arrays = {item: stored[item] for item in stored.files}
-        except (OSError, ValueError) as error:
-            raise CellError(f"no earlier tables of {name} can be read from {path}: {error}") from None
-        if "meta" not in arrays:
-            raise CellError(f"{path} holds no record of the cell")
-        record = json.loads(str(arrays["meta"]))
-        transistors = [netlists.Transistor(item["name"], item["device"], "", "", "", "", item["w_um"] * 1e-6,
-                                           item["l_um"] * 1e-6, item["fingers"], 1)
-                       for item in record["transistors"]]
-        cell = Cell(name, path, "", None, transistors)
-        sigmas = parameter_sigmas(cell, constants)
-        states = {}
-        for state in record["states"]:
-            key = state["key"]
-            if f"{key}/sensitivity" not in arrays:
-                raise CellError(f"{path} holds no sensitivities of {key}")
-            values = sigma(arrays[f"{key}/sensitivity"], sigmas)
-            tables = {quantity: arrays[f"{key}/{quantity}"] for quantity in QUANTITIES}
-            for number, quantity in enumerate(QUANTITIES):
-                arrays[f"{key}/sigma_{quantity}"] = values[..., number]
-                tables[f"sigma_{quantity}"] = values[..., number]
-            states[key] = tables
-        every = {pin: [key for key in record["all_states"] if key.split(".")[0] == pin] for pin in record["inputs"]}
-        for pin, arc in default_arcs(every, states).items():
-            for table, values in arc.items():
-                arrays[f"default.{pin}/{table}"] = values
-        record["parameter_sigmas"] = sigmas.tolist()
-        record["sigmas_from"] = {"tables": str(earlier), "command": command}
-        arrays["parameter_sigmas"] = sigmas
-        arrays["meta"] = np.array(json.dumps(record, sort_keys=True))
-        found[name] = arrays
-    staging = spice.staging_folder(out)
-    for name, arrays in found.items():
-        np.savez(staging / f"{name}.npz", **arrays)
-    spice.swap_folder(staging, out)
-    return found
-
-
-def _plain(value):
-    if isinstance(value, (np.integer,)):
-        return int(value)
-    if isinstance(value, (np.floating,)):
-        return float(value)
-    if isinstance(value, np.ndarray):
-        return value.tolist()
-    if isinstance(value, tuple):
-        return list(value)
-    raise TypeError(f"{type(value)} is not JSON")
-
-
-def trace(cell, states, sigmas):
-    """Each transistor's share of the delay variance of every state at the middle point."""
-    point = middle_point(cell)
-    row, column = cell.slews.index(point[0]), cell.loads.index(point[1])
-    found = {}
-    for key, table in states.items():
-        sensitivity = table["sensitivity"][row, column]
-        split = shares(sensitivity, sigmas)
-        found[key] = {"slew_ns": point[0], "load_pf": point[1],
-                      "sigma_ps": {quantity: float(table[f"sigma_{quantity}"][row, column] * 1e12)
-                                   for quantity in QUANTITIES},
-                      "delay_ps": {quantity: float(table[quantity][row, column] * 1e12) for quantity in QUANTITIES},
-                      "shares": {quantity: split[QUANTITIES.index(quantity)].tolist() for quantity in DELAYS}}
-    return found
-
-
 SYMBOLS = {"delvto": "ΔVT", "factuo": "factuo", "w": "w", "l": "l"}
 
 
 def _sigma_cells(values):
     delvto, factuo, width, length = values
     return f"{delvto * 1e3:.3g} | {factuo * 1e2:.3g} | {width * 1e9:.3g} | {length * 1e9:.3g}"
+
+
+def _size(index):
+    return f"{len(index['slews'])} × {len(index['loads'])}"
+
+
+def _worst_line(cell, index, check):
+    worst = check["worst"]
+    if worst["point"] is None:
+        return None
+    detail = worst["detail"]
+    where = f"{worst['point'][0]:g} | {worst['point'][1]:g}"
+    if "row" in detail:
+        return (f"| {cell} | Liberty {index} tables, {detail['row']} | {worst['ratio']:.2f} | {where} | "
+                f"{detail['quantity']} | {detail['error_ps']:+.3f} | {detail['share']:+.2%} | |")
+    return (f"| {cell} | sensitivities, {index} | {worst['ratio']:.2f} | {where} | {detail['quantity']} | "
+            f"{detail['error_ps']:+.3f} | {detail['share']:+.2%} | {detail['difference_ps']:.3f} |")
 
 
 def cells_report(summary):
@@ -1019,56 +1401,90 @@ def cells_report(summary):
              f"at commit {run['commit']}, with {run['workers']} workers on {run['cores']} cores.", "",
              "## Method", "",
              "Each arc state is one input pin with one assignment of the side inputs under which the output "
-             "follows that pin. At every slew and load of the index one netlist holds a nominal copy of the cell "
-             "and one copy for each transistor and parameter: a "
-             f"{GATE_STEP * 1e3:g} mV source in series with the gate for the threshold, and alters of `factuo` by "
-             f"{FACTUO_STEP:.2%}, `w` by {WIDTH_SHARE:.2%} of W and `l` by {LENGTH_STEP * 1e9:g} nm on the PSP "
-             "instance. One "
-             "input pulse gives both output edges. Delays are taken between the 50 % points and transitions "
+             "follows that pin. Every measured edge starts from the DC operating point of the cell, with the "
+             "input held at its starting level, so that each edge is taken from a settled cell. A sensitivity "
+             "netlist serves one state and input edge. It holds a nominal copy of the cell and one copy for "
+             f"each transistor and parameter: a {GATE_STEP * 1e3:g} mV source in series with the gate for the "
+             f"threshold, and alters of `factuo` by {FACTUO_STEP:.2%}, `w` by {WIDTH_SHARE:.2%} of W and `l` by "
+             f"{LENGTH_STEP * 1e9:g} nm on the PSP instance. It runs up to {RUNS_PER_DECK} slews and loads, "
+             "each from its own DC operating point. Delays are taken between the 50 % points and transitions "
              "between the 20 % and 80 % points. The sigma of each quantity is the root of "
              "Σ_i Σ_p (∂X/∂p_i)² σ_p²(W_i, L_i), with the per-device constants of the mismatch step at each "
              "transistor's total W and L.", "",
-             f"Each input edge is followed by {SETTLE} times the delay plus output slew that a nominal probe "
-             f"found at the point, and the maximum step is the fastest 20–80 % time of the point over "
-             f"{STEPS_PER_EDGE}. Crossings are read on a cubic through the four nearest time points. "
-             "Interpolation is checked at the centre of every interval pair against a direct run there. It "
-             f"misses where a delay or slew is off by more than {DELAY_BOUND[0]:.0%} and "
-             f"{DELAY_BOUND[1] * 1e12:g} ps, or a sigma by more than {SIGMA_BOUND[0]:.0%} and "
-             f"{SIGMA_BOUND[1] * 1e12:g} ps. The midpoints of the four sides of a missed pair then decide which "
-             "axis gains the midpoint of its interval, or both where no side misses. The index is refined "
-             f"{ROUNDS} time{'s' if ROUNDS != 1 else ''} and checked again.", "",
+             f"Each input edge starts after {LEAD_STEPS} maximum steps, and the window ends {SETTLE} times the "
+             "delay plus output slew after the input's 50 % point. The delay and slew come from a nominal probe "
+             "on the kit's index and from the nominal copies of earlier runs elsewhere. The maximum step is the "
+             f"20–80 % time of the output over {STEPS_PER_EDGE}. Crossings are read on a cubic through the "
+             "four nearest time points.", "",
+             "The sensitivities of each state and input edge are run on their own index and read between its "
+             "points by the monotone cubic in the logarithm of slew and load. At the geometric centre of every "
+             "interval pair the sigma from the interpolated derivatives is compared with the sigma of a direct "
+             f"run, and it must stay within {SENSITIVITY_BOUND.share:.0%} of it or "
+             f"{SENSITIVITY_BOUND.floor * 1e12:g} ps. The delay and transition tables of each output edge "
+             "come from one-copy runs on that edge's Liberty index, and its sigma tables from the interpolated "
+             "sensitivities. At the centre of every interval pair of a Liberty index, bilinear interpolation "
+             f"must meet a one-copy run within {DELAY_BOUND.share:.0%} or {DELAY_BOUND.floor * 1e12:g} ps, and "
+             f"the sigma from the sensitivities within {SIGMA_BOUND.share:.0%} or "
+             f"{SIGMA_BOUND.floor * 1e12:g} ps, for every state and every default arc. Where a centre misses, "
+             "the midpoints of its four sides decide which axis gains the midpoint of its interval, or both "
+             "where no side misses, and the centres of the new index are checked again. A sensitivity index "
+             f"is refined at most {SENSITIVITY_LIMITS.rounds} times to at most {SENSITIVITY_LIMITS.points} "
+             f"points on an axis, and a Liberty index at most {LIBERTY_LIMITS.rounds} times to at most "
+             f"{LIBERTY_LIMITS.points} points.", "",
              "## Cells", "",
-             "| Cell | Function | States built | Slews × loads | Added points | Worst table error over allowance | "
-             "Worst sigma error over allowance | Interpolation met |",
+             "| Cell | Function | States built | Sensitivity indexes, rising and falling input | Liberty indexes, "
+             "rising and falling output | "
+             "Worst sensitivity centre over allowance | Worst Liberty centre over allowance | Interpolation met |",
              "|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():
-        last = cell["midpoint_checks"][-1]
+        indexes = "; ".join(f"{key} {_size(edges['rise'])} and {_size(edges['fall'])}"
+                            for key, edges in cell["sensitivity_index"].items())
+        sensitivity = max(checks[-1]["worst"]["ratio"] for edges in cell["sensitivity_checks"].values()
+                          for checks in edges.values())
+        liberty = (f"{max(checks[-1]['worst']['ratio'] for checks in cell['liberty_checks'].values()):.2f}"
+                   if cell["liberty_checks"] else "not run")
+        size = (f"{_size(cell['liberty_index']['rise'])} and {_size(cell['liberty_index']['fall'])}"
+                if cell["liberty_index"] else "none")
         lines.append(f"| {name} | `{cell['function']}` | {len(cell['states'])} of {len(cell['all_states'])} | "
-                     f"{len(cell['slew_index'])} × "
-                     f"{len(cell['load_index'])} | {cell['added_points']} | {last['worst']['table'][0]:.2f} | "
-                     f"{last['worst']['sigma'][0]:.2f} | {'yes' if cell['interpolation_met'] else 'no'} |")
+                     f"{indexes} | {size} | {sensitivity:.2f} | {liberty} | "
+                     f"{'yes' if cell['interpolation_met'] else 'no, left out'} |")
+    left = [(name, cell["left_out"]) for name, cell in summary["cells"].items() if not cell["interpolation_met"]]
+    if left:
+        lines += ["", "A cell whose interpolation misses after the last refinement is left out of the tables "
+                      "that the step writes."]
+        lines += [f"- {name}: {reason}" for name, reason in left]
     lines += ["", "Errors at centres are given as the largest ratio of error to allowance, which is above 1 "
-                  "where interpolation misses. Added points count the table points of all states beyond the 7 "
-                  "slews of the architecture and the cell's own kit load index. The worst centre of each cell "
-                  "after the last check is given below, the error being interpolation less the direct run.", "",
-              "| Cell | Kind | Over allowance | State | Slew (ns) | Load (pF) | Quantity | Error (ps) | Error (%) |",
+                  "where interpolation misses. The worst centre of each index after its last check is given "
+                  "below, the error being interpolation less the direct value. For the sensitivities it is the "
+                  "error of the sigma that the interpolated derivatives give, and the last column gives the "
+                  "sigma of the difference between interpolated and direct derivatives, which bounds it.", "",
+              "| Cell | Index | Over allowance | Slew (ns) | Load (pF) | Quantity | Error (ps) | Error (%) | "
+              "Difference of the derivatives (ps) |",
               "|---|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():
-        for kind in ("table", "sigma"):
-            ratio, where, found = cell["midpoint_checks"][-1]["worst"][kind]
-            if where is None:
-                continue
-            lines.append(f"| {name} | {'delay or transition' if kind == 'table' else 'sigma'} | {ratio:.2f} | "
-                         f"{where[0]} | {where[1]:g} | {where[2]:g} | {found['quantity']} | "
-                         f"{found['error_ps']:+.3f} | {found['share']:+.1%} |")
+        for key, edges in cell["sensitivity_checks"].items():
+            for input_edge, checks in edges.items():
+                line = _worst_line(name, f"{key}, input {input_edge}", checks[-1])
+                if line:
+                    lines.append(line)
+        for out_edge, checks in cell["liberty_checks"].items():
+            line = _worst_line(name, out_edge, checks[-1])
+            if line:
+                lines.append(line)
     lines += ["", "Each check of the refinement is given below, the first on the kit's index.", "",
-              "| Cell | Check | Slews × loads | Centres | Missed | Worst delay or transition over allowance | "
-              "Worst sigma over allowance |", "|---|---|---|---|---|---|---|"]
+              "| Cell | Index | Check | Slews × loads | Centres | Missed | Worst over allowance | Added slews | "
+              "Added loads |", "|---|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():
-        for check in cell["midpoint_checks"]:
-            lines.append(f"| {name} | {check['round']} | {check['slews']} × {check['loads']} | {check['centres']} | "
-                         f"{len(check['missed'])} | {check['worst']['table'][0]:.2f} | "
-                         f"{check['worst']['sigma'][0]:.2f} |")
+        groups = [(f"sensitivities, {key}, input {input_edge}", checks)
+                  for key, edges in cell["sensitivity_checks"].items() for input_edge, checks in edges.items()]
+        groups += [(f"Liberty, {out_edge} tables", checks) for out_edge, checks in cell["liberty_checks"].items()]
+        for label, checks in groups:
+            for check in checks:
+                added = [", ".join(f"{value:g}" for value in check.get(side, [])) or "none"
+                         for side in ("added_slews", "added_loads")]
+                lines.append(f"| {name} | {label} | {check['round']} | {check['slews']} × {check['loads']} | "
+                             f"{check['centres']} | {check['missed']} | {check['worst']['ratio']:.2f} | "
+                             f"{added[0]} | {added[1]} |")
     lines += ["",
               "## Arc states", "",
               "| Cell | State | Pin | when | Sense |", "|---|---|---|---|---|"]
@@ -1084,19 +1500,32 @@ def cells_report(summary):
               "|---|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():
         second = cell["second_simulations"]
+        if not second:
+            continue
         figures = second["figures"]
         lines.append(f"| {name} | {second['state']} | {second['slew_ns']:g} | {second['load_pf']:g} | "
                      + " | ".join(f"{figures[key]['signed']:+.2%} ({figures[key]['quantity']})"
                                   for key in ("one_sided_vs_central", "gate_source_vs_delvto",
                                               "many_copies_vs_single"))
                      + f" | {'yes' if second['delvto_same_sense'] else 'no'} | {'yes' if second['met'] else 'no'} |")
+    lines += ["", "The window rule is held against a window whose lead and time after the input edge are "
+                  f"{LONGER} times as long, at the smallest and the middle point of every state. The nominal "
+                  f"values must agree within {SETTLED_BOUND[0]:.1%} and the sigma within {SETTLED_BOUND[1]:.0%}.",
+              "", "| Cell | State | Slew (ns) | Load (pF) | Nominal | Sigma | Met |", "|---|---|---|---|---|---|---|"]
+    for name, cell in summary["cells"].items():
+        second = cell["second_simulations"]
+        for item in (second or {}).get("settled", []):
+            lines.append(f"| {name} | {item['state']} | {item['slew_ns']:g} | {item['load_pf']:g} | "
+                         f"{item['nominal']['signed']:+.3%} ({item['nominal']['quantity']}) | "
+                         f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
+                         f"{'yes' if item['met'] else 'no'} |")
     lines += ["", "## Transistor shares of the delay variance", "",
               "The tables give, for every arc state at the cell's middle point, each transistor's sigma of each "
               "parameter and its share of the variance of cell_rise and cell_fall. Shares of one edge add up "
               "to 100 % over the whole table."]
     for name, cell in summary["cells"].items():
         transistors = cell["transistors"]
-        for key, found in cell["trace"].items():
+        for key, found in cell.get("trace", {}).items():
             sigmas = found["sigma_ps"]
             delays = found["delay_ps"]
             lines += ["", f"### {name}, {key}", "",
@@ -1114,10 +1543,11 @@ def cells_report(summary):
                              f"{transistor['l_um']:g} | {_sigma_cells(cell['parameter_sigmas'][index])} | "
                              + " | ".join(f"{value:.1%}" for value in split) + " |")
     lines += ["", "## Run", "",
-              "| Group of runs | Decks | Simulated | From the cache | ngspice time (s) |", "|---|---|---|---|---|"]
+              "| Group of runs | Decks | Copies | Simulated | From the cache | ngspice time (s) |",
+              "|---|---|---|---|---|---|"]
     for group in run["groups"]:
-        lines.append(f"| {group['group']} | {group['decks']} | {group['simulated']} | {group['cached']} | "
-                     f"{group['ngspice_seconds']:.0f} |")
+        lines.append(f"| {group['group']} | {group['decks']} | {group['copies']} | {group['simulated']} | "
+                     f"{group['cached']} | {group['ngspice_seconds']:.0f} |")
     lines += ["", f"The step took {run['seconds']:.0f} s of wall time and {run['ngspice_seconds']:.0f} s of ngspice "
                   "time summed over workers."]
     return "\n".join(lines) + "\n"

@@ -59,11 +59,15 @@ def run_cells(args):
                           _group_progress("cells"), command, args.states)
     _copy_report(args)
     for name, cell in summary["cells"].items():
+        if not cell["interpolation_met"]:
+            print(f"cells: {name}: LEFT OUT, no tables written: {cell['left_out']}")
+            continue
         second = "met" if cell["second_simulations"]["met"] else "NOT met"
-        interpolation = "met" if cell["interpolation_met"] else "NOT met"
-        print(f"cells: {name}: {len(cell['states'])} of {len(cell['all_states'])} states, "
-              f"{len(cell['slew_index'])} x {len(cell['load_index'])} "
-              f"points, {cell['added_points']} added, interpolation {interpolation}, second simulations {second}")
+        sizes = ", ".join(f"{len(index['slews'])} x {len(index['loads'])}" for edges in cell["sensitivity_index"].values()
+                          for index in edges.values())
+        tables = ", ".join(f"{len(index['slews'])} x {len(index['loads'])}" for index in cell["liberty_index"].values())
+        print(f"cells: {name}: {len(cell['states'])} of {len(cell['all_states'])} states, sensitivities on "
+              f"{sizes} points, Liberty tables of {tables} points, interpolation met, second simulations {second}")
     print(f"cells: tables written to {args.out} in {summary['run']['seconds']:.0f} s")
 
 

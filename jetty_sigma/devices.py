@@ -452,7 +452,7 @@ def _unseen_section(unseen, count):
 def devices_report(tables, reference, unseen, run, command):
     grid = next(iter(tables.values())).grid
     lines = ["# Device tables", "",
-             f"This report was written by `jetty-sigma devices` (jetty_sigma/py) for the run "
+             f"This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run "
              f"`{command}` at commit {report.commit()}, with {run['workers']} workers on {run['cores']} cores.", "",
              "## Grid", "",
              "| Axis | Points |", "|---|---|",

@@ -11,10 +11,18 @@ MIDDLE = 0.5
 # that the time from LOWER to UPPER equals the slew
 RAMP = ((0.0, 0.0), (1.0, 1.0))
 
-# output of sg13g2_inv_1 driving four inv_1 inputs from a 0.174 ns ramp, as measure_driver
-# finds it; times in units of the 20-80 % time
-DRIVER = ((0.0, 0.0), (0.389897, 0.1), (0.599488, 0.2), (0.884938, 0.4), (1.16465, 0.6), (1.44468, 0.7),
-          (1.59949, 0.8), (1.74997, 0.9), (1.97633, 0.97), (2.17386, 1.0))
+# output of sg13g2_inv_1 driving one inv_1 input and 40 fF from a 0.174 ns ramp, as
+# measure_driver finds it; times in units of the 20-80 % time
+DRIVER = ((0.0, 0.0), (0.0736324, 0.02), (0.176291, 0.04), (0.252537, 0.06), (0.315146, 0.08),
+          (0.369149, 0.1), (0.417153, 0.12), (0.460714, 0.14), (0.500807, 0.16), (0.538131, 0.18),
+          (0.573186, 0.2), (0.606344, 0.22), (0.637894, 0.24), (0.668065, 0.26), (0.696994, 0.28),
+          (0.725074, 0.3), (0.752771, 0.32), (0.780126, 0.34), (0.807688, 0.36), (0.835508, 0.38),
+          (0.863609, 0.4), (0.892016, 0.42), (0.920763, 0.44), (0.949894, 0.46), (0.979465, 0.48),
+          (1.00955, 0.5), (1.04025, 0.52), (1.07171, 0.54), (1.10407, 0.56), (1.13753, 0.58), (1.17226, 0.6),
+          (1.20842, 0.62), (1.24612, 0.64), (1.28541, 0.66), (1.32579, 0.68), (1.36559, 0.7), (1.40506, 0.72),
+          (1.44486, 0.74), (1.48568, 0.76), (1.52824, 0.78), (1.57319, 0.8), (1.62123, 0.82), (1.67322, 0.84),
+          (1.73036, 0.86), (1.79438, 0.88), (1.86795, 0.9), (1.95559, 0.92), (2.06573, 0.94), (2.21737, 0.96),
+          (2.47107, 0.98), (2.72129, 1.0))
 
 SHAPES = {"ramp": RAMP, "driver": DRIVER}
 
@@ -24,16 +32,17 @@ CHOSEN = DRIVER
 # driver edge
 DRIVER_CELL = "sg13g2_inv_1"
 DRIVER_SLEW = 0.174e-9
-DRIVER_FANOUT = 4
+DRIVER_FANOUT = 1
+DRIVER_WIRE_CAPACITANCE = 40e-15
 
 # DRIVER may stand this far from a new measurement, in 20-80 % times; halving the step moves it
-# by a quarter of that
+# by less than a quarter of that
 DRIVER_TOLERANCE = 1e-3
 
 # The edge is cut where it has moved 1 % of its swing and where it comes within 1 % of the
 # rail, and those two crossings are written as shares 0 and 1. The output approaches the rail
 # exponentially, so a share of exactly 0 or 1 has no finite time.
-DRIVER_SHARES = (0.01, 0.1, 0.2, 0.4, 0.6, 0.7, 0.8, 0.9, 0.97, 0.99)
+DRIVER_SHARES = (0.01, *(round(0.02 * step, 2) for step in range(1, 50)), 0.99)
 
 # chains
 CHAIN_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_1")
@@ -185,6 +194,7 @@ def driver_deck(build_root):
         copies.append(instance(f"driver_{edge_name}", DRIVER_CELL, order, f"in_{edge_name}", node))
         copies += [instance(f"load_{edge_name}_{index}", DRIVER_CELL, order, node, f"n_{edge_name}_{index}")
                    for index in range(DRIVER_FANOUT)]
+        copies.append(f"cwire_{edge_name} {node} 0 {DRIVER_WIRE_CAPACITANCE:.6e}")
         for index, share in enumerate(DRIVER_SHARES):
             name = f"{edge_name}_{index}"
             level = spice.number(_level(share, output_rising))
@@ -192,7 +202,8 @@ def driver_deck(build_root):
     ramp_end = START + duration(RAMP, DRIVER_SLEW)
     step = maximum_step([DRIVER_SLEW])
     stop = stop_time(ramp_end, ramp_end + DRIVER_SETTLE * DRIVER_SLEW, step)
-    title = (f"{DRIVER_CELL} driving {DRIVER_FANOUT} {DRIVER_CELL} inputs from a ramp of "
+    inputs = f"{DRIVER_FANOUT} {DRIVER_CELL} input{'' if DRIVER_FANOUT == 1 else 's'}"
+    title = (f"{DRIVER_CELL} driving {inputs} and {DRIVER_WIRE_CAPACITANCE * 1e15:g} fF from a ramp of "
              f"{DRIVER_SLEW * 1e9:g} ns, output crossings")
     return _deck("edge_driver", title, [netlist], copies, measures, step, stop)
 
@@ -213,7 +224,7 @@ def driver_edges(values):
 def driver_shape(edges):
     # Signoff takes one waveform for both input edges, so the rising and the falling output are
     # averaged at each share. Each input edge of a table then stands within half their difference
-    # of the real edge, which is at most 0.07 of the 20-80 % time (in the tail).
+    # of the real edge, which is at most 0.15 of the 20-80 % time (in the tail).
     times = [sum(edge_times[index] for edge_times in edges.values()) / len(edges)
              for index in range(len(DRIVER_SHARES))]
     shares = [0.0, *DRIVER_SHARES[1:-1], 1.0]
@@ -328,7 +339,7 @@ def compare(runner, build_root, progress=None):
                                               f"{deck.name} copy {copy}") * 1e12
     return {
         "driver": {"cell": DRIVER_CELL, "slew_ns": DRIVER_SLEW * 1e9, "fanout": DRIVER_FANOUT,
-                   "shape": [list(point) for point in DRIVER]},
+                   "wire_pf": DRIVER_WIRE_CAPACITANCE * 1e12, "shape": [list(point) for point in DRIVER]},
         "first_stage": "the same cell as the second stage, carrying the same load",
         "sides": SIDES,
         "ramp_slews_ns": [slew * 1e9 for slew in CHAIN_SLEWS],

@@ -218,3 +218,23 @@ def bilinear(x_index, y_index, table, x, y):
     down = (y - axes[1][column]) / (axes[1][column + 1] - axes[1][column])
     return float((1 - across) * (1 - down) * table[row, column] + across * (1 - down) * table[row + 1, column]
                  + across * down * table[row + 1, column + 1] + (1 - across) * down * table[row, column + 1])
+
+
+def cubic(x_index, y_index, table, x, y):
+    """A table of values or of arrays read by the monotone cubic in the logarithm of both axes,
+    along the second axis first. table has the two axes first; a point outside the index fails."""
+    axes = []
+    for name, index, value in (("first", x_index, x), ("second", y_index, y)):
+        index = np.asarray(index, dtype=float)
+        if index.ndim != 1 or len(index) < 2 or not np.all(index > 0) or np.any(np.diff(index) <= 0):
+            raise TableError(f"the {name} index must rise strictly through two or more positive values")
+        if not (math.isfinite(value) and index[0] * (1 - 1e-12) <= value <= index[-1] * (1 + 1e-12)):
+            raise TableError(f"{value} lies outside the {name} index {index[0]:g} to {index[-1]:g}")
+        axes.append(np.log(index))
+    table = np.asarray(table, dtype=float)
+    if table.shape[:2] != (len(axes[0]), len(axes[1])):
+        raise TableError(f"a table of shape {table.shape} does not fit its {len(axes[0])} x {len(axes[1])} index")
+    if not np.all(np.isfinite(table)):
+        raise TableError("the table holds a value that is not finite")
+    rows = np.moveaxis(table, (0, 1), (-2, -1))
+    return pchip(axes[0], pchip(axes[1], rows, math.log(y)), math.log(x))

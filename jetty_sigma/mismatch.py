@@ -506,6 +506,12 @@ def signed_worst(values):
     return values[index], index
 
 
+def absolute_worst(values):
+    """The largest magnitude, never signed, and its position; the first on a tie."""
+    value, index = signed_worst(values)
+    return abs(value), index
+
+
 def write_constants(path, body):
     path.write_text(json.dumps(body, indent=1, sort_keys=True) + "\n")
 

@@ -10,6 +10,7 @@ from pathlib import Path
 CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 ACCURACY_CHECKS = ("arcs", "reference", "rebuilt", "spec")
 OWN_PREFIXES = ("unbuilt", "missed")
+INTERPOLATION = "interpolation"
 
 KEY_CHARACTERS = re.compile(r"[A-Za-z0-9_.*/:\-\[\]]+")
 SEPARATOR = re.compile(r"\t| {2,}")
@@ -173,6 +174,14 @@ def _check_row(row, path, text, names, spec_rows):
     if parts[0] in OWN_PREFIXES:
         if len(parts) < 2:
             fault(f"the key {key!r} names no part")
+
+        # A pattern or a longer word that could stand for the interpolation part is refused as well,
+        # so that a renamed key can't carry the gate onto the list.
+        category = parts[1].lower()
+        if category.startswith(INTERPOLATION) or _pattern(category).fullmatch(INTERPOLATION):
+            fault("the interpolation of the cell tables is an accuracy gate and can't stand on the pending list, "
+                  "whatever the reason")
+
         if reason.startswith("tool:"):
             fault(f"a 'tool:' reason stands only on a signoff key, not on a {parts[0]}: row")
         if parts[0] == "missed" and not MEASURED_ERROR.search(reason):

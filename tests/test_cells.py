@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jetty_sigma import cells, edge, kit, logic, mismatch, netlists, spice
+from jetty_sigma import cells, edge, kit, logic, mismatch, netlists, refine, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = Path(os.environ.get("JETTY_SIGMA_CELLS", ROOT / "build" / "cells"))
@@ -57,55 +57,78 @@ def both_edges(rise, fall):
 
 # default arc
 
-# The slower state changes between the two points of each table, and the other tables of
-# each state are set apart so that a value taken from the wrong state shows.
-ONE = both_edges(([[10.0, 30.0]], [[100.0, 101.0]], [[1.0, 2.0]], [[5.0, 6.0]]),
-                   ([[40.0, 20.0]], [[110.0, 111.0]], [[1.5, 2.5]], [[5.5, 6.5]]))
-TWO = both_edges(([[20.0, 25.0]], [[200.0, 201.0]], [[3.0, 4.0]], [[7.0, 8.0]]),
-                    ([[35.0, 50.0]], [[210.0, 211.0]], [[3.5, 4.5]], [[7.5, 8.5]]))
-EXPECTED = both_edges(([[20.0, 30.0]], [[200.0, 101.0]], [[3.0, 2.0]], [[7.0, 6.0]]),
-                      ([[40.0, 50.0]], [[110.0, 211.0]], [[1.5, 4.5]], [[5.5, 8.5]]))
+# two states whose delays cross between the second and third slew; the sigma of the state that is
+# slower before the crossing is the larger one throughout, so a table that followed the slowest
+# state would jump there
+SLEWS = (0.5, 0.9, 1.1, 1.5)
 
 
-@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
-def test_default_arc_takes_the_slowest_state_at_each_point(order):
-    states = {"first": ONE, "second": TWO}
+def state_tables(delay, transition, sigma, sigma_transition, slews=SLEWS):
+    tables = {}
+    for out_edge in ("rise", "fall"):
+        tables[f"cell_{out_edge}"] = np.array([[delay(slew)] for slew in slews])
+        tables[f"{out_edge}_transition"] = np.array([[transition(slew)] for slew in slews])
+        tables[f"sigma_cell_{out_edge}"] = np.array([[sigma(slew)] for slew in slews])
+        tables[f"sigma_{out_edge}_transition"] = np.array([[sigma_transition(slew)] for slew in slews])
+    return tables
+
+
+def first(slews=SLEWS):
+    return state_tables(lambda slew: 10 + 20 * slew, lambda slew: 50 + 5 * slew, lambda slew: 1.0 + 0.1 * slew,
+                        lambda slew: 4.0 - slew, slews)
+
+
+def second(slews=SLEWS):
+    return state_tables(lambda slew: 25 + 5 * slew, lambda slew: 40 + 15 * slew, lambda slew: 3.0,
+                        lambda slew: 2.0 + slew, slews)
+
+
+ONE, TWO = first(), second()
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_default_arc_holds_the_larger_value_of_each_table(order):
+    states = {"one": ONE, "two": TWO}
     found = cells.default_arc({key: states[key] for key in order})
 
-    for name, table in EXPECTED.items():
-        np.testing.assert_array_equal(found[name], table, err_msg=name)
-    chosen = [order[index] for index in found["state_rise"][0]]
-    assert chosen == ["second", "first"]
-    assert [order[index] for index in found["state_fall"][0]] == ["first", "second"]
+    assert sorted(found) == sorted(cells.TABLES)
+    for name in cells.TABLES:
+        np.testing.assert_array_equal(found[name], np.maximum(ONE[name], TWO[name]), err_msg=name)
+
+    # the delays cross at 1.0 ns, and the sigma stays that of the larger state on both sides
+    np.testing.assert_array_equal(found["cell_rise"][:, 0], [25 + 2.5, 25 + 4.5, 10 + 22, 10 + 30])
+    np.testing.assert_array_equal(found["sigma_cell_rise"][:, 0], [3.0, 3.0, 3.0, 3.0])
 
 
-def test_slowest_picks_per_point_in_both_orders():
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_default_arc_is_continuous_across_the_crossing(order):
+    # on a fine index across the crossing, no table of the default arc steps by more than its
+    # steepest state does between neighbouring points
+    fine_index = tuple(0.9 + 0.002 * step for step in range(101))
+    fine = {"one": first(fine_index), "two": second(fine_index)}
+    found = cells.default_arc({key: fine[key] for key in order})
+
+    for name in cells.TABLES:
+        steps = np.abs(np.diff(found[name][:, 0]))
+        steepest = max(np.max(np.abs(np.diff(fine[key][name][:, 0]))) for key in fine)
+        assert np.max(steps) <= steepest + 1e-12, name
+
+
+def test_largest_picks_per_point_in_both_orders():
     low, high = [[1.0, 5.0], [7.0, 2.0]], [[3.0, 4.0], [6.0, 9.0]]
 
-    np.testing.assert_array_equal(cells.slowest([low, high]), [[1, 0], [0, 1]])
-    np.testing.assert_array_equal(cells.slowest([high, low]), [[0, 1], [1, 0]])
+    np.testing.assert_array_equal(cells.largest([low, high]), [[3.0, 5.0], [7.0, 9.0]])
+    np.testing.assert_array_equal(cells.largest([high, low]), [[3.0, 5.0], [7.0, 9.0]])
 
 
-@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
-def test_tie_goes_to_the_first_state(order):
-    tied = {"first": both_edges(([[30.0]], [[100.0]], [[1.0]], [[5.0]]), ([[30.0]], [[110.0]], [[1.5]], [[5.5]])),
-            "second": both_edges(([[30.0]], [[200.0]], [[3.0]], [[7.0]]), ([[30.0]], [[210.0]], [[3.5]], [[7.5]]))}
-    found = cells.default_arc({key: tied[key] for key in order})
-
-    first = tied[order[0]]
-    for name in EXPECTED:
-        np.testing.assert_array_equal(found[name], first[name], err_msg=name)
-    assert found["state_rise"][0, 0] == 0 and found["state_fall"][0, 0] == 0
-
-
-def test_nan_delay_table_fails():
+def test_nan_table_fails():
     with pytest.raises(cells.CellError, match="not a finite number"):
-        cells.slowest([[[1.0, math.nan]], [[2.0, 3.0]]])
+        cells.largest([[[1.0, math.nan]], [[2.0, 3.0]]])
 
     broken = {name: table.copy() for name, table in TWO.items()}
-    broken["cell_fall"][0, 1] = math.nan
+    broken["sigma_fall_transition"][1, 0] = math.nan
     with pytest.raises(cells.CellError, match="not a finite number"):
-        cells.default_arc({"first": ONE, "second": broken})
+        cells.default_arc({"one": ONE, "two": broken})
 
 
 # sigma
@@ -186,84 +209,94 @@ def test_multi_finger_transistor_is_read_at_its_total_width():
 
 # interpolation bounds
 
-# (kind, direct value, its allowance): the share governs the first of each kind, the floor the second
-BOUNDS = [("table", 100 * PS, 5 * PS), ("table", 20 * PS, 2 * PS),
-          ("sigma", 10 * PS, 0.3 * PS), ("sigma", 2 * PS, 0.15 * PS)]
+# (bound, direct value, its allowance): the share governs the first of each, the floor the second
+BOUNDS = [(cells.DELAY_BOUND, 100 * PS, 5 * PS), (cells.DELAY_BOUND, 20 * PS, 2 * PS),
+          (cells.SIGMA_BOUND, 10 * PS, 0.1 * PS), (cells.SIGMA_BOUND, 2 * PS, 0.05 * PS),
+          (cells.SENSITIVITY_BOUND, 10 * PS, 0.2 * PS), (cells.SENSITIVITY_BOUND, 2 * PS, 0.1 * PS)]
+BOUND_NAMES = ["delay share", "delay floor", "written sigma share", "written sigma floor", "sensitivity share",
+               "sensitivity floor"]
 
 
-@pytest.mark.parametrize("kind, direct, allowed", BOUNDS,
-                         ids=["table share", "table floor", "sigma share", "sigma floor"])
+def liberty_case(bound, direct, error):
+    """Interpolated and direct rows of the Liberty check of the falling output with one value
+    off by error: the transition for the delay bound, the transition sigma for the written-sigma
+    bound."""
+    values = np.full((1, 4), 50 * PS)
+    column = 1 if bound is cells.DELAY_BOUND else 3
+    values[0, column] = direct
+    interpolated = values.copy()
+    interpolated[0, column] += error
+    return interpolated, values, column
+
+
+def sensitivity_case(direct, error):
+    """Derivatives of one transistor whose threshold term gives every quantity the sigma direct,
+    and an interpolation whose threshold term gives the rise_transition the sigma direct + error."""
+    sigmas = np.array([[2e-3, 1e-2, 4e-9, 2e-9]])
+    derivatives = np.zeros((4, 1, 4))
+    derivatives[:, 0, 0] = direct / sigmas[0, 0]
+    interpolated = derivatives.copy()
+    interpolated[2, 0, 0] = (direct + error) / sigmas[0, 0]
+    return interpolated, derivatives, sigmas
+
+
+@pytest.mark.parametrize("bound, direct, allowed", BOUNDS, ids=BOUND_NAMES)
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
-def test_midpoint_just_past_the_bound_misses(kind, direct, allowed, sign):
-    for factor, missed in ((1.001, True), (0.999, False)):
-        middle = direct + sign * factor * allowed
-        around = [[middle - 3 * PS], [middle + 3 * PS]]
-
-        found, ratio = cells.misses(around, [direct], kind)
-
-        assert bool(found[0]) is missed, factor
-        assert ratio[0] == pytest.approx(factor, rel=1e-9)
-
-
-@pytest.mark.parametrize("kind, direct, error", [
-    ("table", 100 * PS, 3 * PS), ("table", 20 * PS, 1.5 * PS),
-    ("sigma", 10 * PS, 0.2 * PS), ("sigma", 2 * PS, 0.1 * PS),
-], ids=["table floor only", "table share only", "sigma floor only", "sigma share only"])
-def test_one_bound_exceeded_is_no_miss(kind, direct, error):
-    found, _ = cells.misses([[direct + error]], [direct], kind)
-
-    assert not found[0]
-
-
-@pytest.mark.parametrize("around, direct", [
-    ([[1 * PS]], [0.0]), ([[1 * PS]], [-1 * PS]), ([[math.nan]], [1 * PS]), ([[1 * PS]], [math.nan]),
-], ids=["zero", "negative", "nan around", "nan direct"])
-def test_interpolation_check_refuses_a_garbled_value(around, direct):
-    with pytest.raises(cells.CellError, match="finite values and a positive direct value"):
-        cells.misses(around, direct, "table")
+@pytest.mark.parametrize("factor", [1.001, 0.999], ids=["past", "inside"])
+def test_centre_just_past_each_allowance_misses(bound, direct, allowed, sign, factor):
+    if bound is cells.SENSITIVITY_BOUND:
+        interpolated, derivatives, sigmas = sensitivity_case(direct, sign * factor * allowed)
+        judge, detail = cells.sensitivity_judge(sigmas)
+        ratio = judge(interpolated, derivatives)
+        assert ratio[2] == pytest.approx(factor, rel=1e-9)
+        assert np.all(np.delete(ratio, 2) == 0)
+        found = detail(interpolated, derivatives, (2,))
+        assert found["quantity"] == "rise_transition"
+        assert found["error_ps"] == pytest.approx(sign * factor * allowed * 1e12, rel=1e-9)
+        assert found["difference_ps"] == pytest.approx(factor * allowed * 1e12, rel=1e-9)
+    else:
+        interpolated, values, column = liberty_case(bound, direct, sign * factor * allowed)
+        judge, detail = cells.liberty_judge(["A"], "fall")
+        ratio = judge(interpolated, values)
+        assert ratio[0, column] == pytest.approx(factor, rel=1e-9)
+        assert detail(interpolated, values, (0, column))["quantity"] == cells.output_tables("fall")[column]
+    assert (float(np.max(ratio)) > 1) is (factor > 1)
 
 
-def made_up_cell():
-    return cells.Cell("cell_a", Path("cell_a.spice"), "", PORTS, [DEVICE], INVERTER,
-                      loads=(0.01, 0.05, 0.1), first_loads=(0.01, 0.05, 0.1), slews=(0.1, 0.5, 1.0))
+def test_sensitivity_judge_holds_the_sigma_not_each_term():
+    # two terms of 6 and 8 ps that trade places leave the sigma of 10 ps as it was
+    sigmas = np.array([[1e-3, 1e-2, 4e-9, 2e-9]])
+    direct = np.zeros((4, 1, 4))
+    direct[:, 0, 0], direct[:, 0, 1] = 6 * PS / 1e-3, 8 * PS / 1e-2
+    swapped = np.zeros((4, 1, 4))
+    swapped[:, 0, 0], swapped[:, 0, 1] = 8 * PS / 1e-3, 6 * PS / 1e-2
+    judge, detail = cells.sensitivity_judge(sigmas)
+    assert np.all(judge(swapped, direct) < 1e-9)
+    assert detail(swapped, direct, (0,))["difference_ps"] == pytest.approx(math.sqrt(8), rel=1e-9)
 
 
-def plane(slew, load):
-    return 50 * PS + 100 * PS * slew + 500 * PS * load
+def test_sensitivity_judge_reads_only_the_quantities_of_its_edge():
+    interpolated, derivatives, sigmas = sensitivity_case(10 * PS, 5 * PS)
+    judge, _ = cells.sensitivity_judge(sigmas, ("cell_fall", "fall_transition"))
+    assert judge(interpolated, derivatives).tolist() == [0.0, 0.0]
+    judge, _ = cells.sensitivity_judge(sigmas, ("cell_rise", "rise_transition"))
+    assert judge(interpolated, derivatives)[1] == pytest.approx(25.0, rel=1e-9)
 
 
-def measured_plane(cell, bumped, kind):
-    """Runs that lie on a plane in slew and load, so that only a bumped point misses."""
-    points = set(cells.grid_points(cell))
-    for row in range(len(cell.slews) - 1):
-        for column in range(len(cell.loads) - 1):
-            points |= set(cells.edge_points(cell, row, column))
-    measured = {}
-    for point in points:
-        value = plane(*point)
-        scale = 1.5 if point in bumped else 1.0
-        delay = value + (20 * PS if point in bumped and kind == "table" else 0.0)
-        derivatives = np.full((4, 1, 4), value / MV) * (scale if kind == "sigma" else 1.0)
-        measured[("cell_a", "A", point)] = cells.Measured(dict.fromkeys(cells.QUANTITIES, delay), derivatives,
-                                                         "key", 0.0)
-    return measured
+@pytest.mark.parametrize("error, direct", [(3 * PS, 100 * PS), (1.5 * PS, 20 * PS)],
+                         ids=["floor only", "share only"])
+def test_delay_bound_exceeded_in_one_part_is_no_miss(error, direct):
+    interpolated, values, column = liberty_case(cells.DELAY_BOUND, direct, error)
+    judge, _ = cells.liberty_judge(["A"], "fall")
+    assert judge(interpolated, values)[0, column] <= 1
 
 
-@pytest.mark.parametrize("kind", ["table", "sigma"])
-@pytest.mark.parametrize("sides, slews, loads", [
-    ("slew", {1}, set()), ("load", set(), {0}), ("none", {1}, {0}), ("both", {1}, {0}),
-], ids=["along slew", "along load", "centre only", "both sides"])
-def test_split_axes(kind, sides, slews, loads):
-    cell = made_up_cell()
-    row, column = 1, 0
-    sides_of = cells.edge_points(cell, row, column)
-    bumped = {"slew": sides_of[:2], "load": sides_of[2:], "none": [], "both": sides_of}[sides]
-    measured = measured_plane(cell, set(bumped), kind)
-    sigmas = np.full((1, 4), MV)
-
-    found = cells.split_axes(cell, [("A", row, column)], measured, sigmas)
-
-    assert found == (slews, loads)
+def test_liberty_judge_refuses_a_garbled_value():
+    interpolated, values, column = liberty_case(cells.SIGMA_BOUND, 2 * PS, 0.0)
+    values[0, column] = math.nan
+    judge, _ = cells.liberty_judge(["A"], "fall")
+    with pytest.raises(refine.RefineError, match="finite values and a positive direct value"):
+        judge(interpolated, values)
 
 
 # load index
@@ -398,75 +431,157 @@ def logistic(times, centre, spread):
     return 1.0 / (1.0 + np.exp(-(times - centre) / spread))
 
 
-# synthetic run, in ps: input edges at 200 and 1200, window from 100 with the second edge at 1100
-WINDOW = cells.Timing(100 * PS, 1000 * PS, 1000 * PS, 2 * PS)
-INPUT = (200 * PS, 1200 * PS, 10 * PS)
+# synthetic run, in ps: both input edges at 200, each copy set on its own source
+WINDOW = cells.Timing(100 * PS, 1000 * PS, 2 * PS, 20 * PS)
+INPUT = (200 * PS, 10 * PS)
 
-# delay and spread of the output edge after the rising and after the falling input, for each copy
-COPIES = {"nom": ((30 * PS, 15 * PS), (45 * PS, 25 * PS)), "g0": ((33 * PS, 16 * PS), (41 * PS, 22 * PS))}
+# delay and spread of the output edge of each copy on each input edge
+COPIES = {("nom", "rise"): (30 * PS, 15 * PS), ("g0", "rise"): (33 * PS, 16 * PS),
+          ("nom", "fall"): (45 * PS, 25 * PS), ("g0", "fall"): (41 * PS, 22 * PS)}
 
 
 def synthetic_run(function):
-    times = np.concatenate([[0.0], np.cumsum(np.random.default_rng(3).uniform(1.0, 2.0, 1500))]) * PS
-    rise, fall, spread = INPUT
-    columns = {"time": times, "v(in)": VDD * logistic(times, rise, spread) * (1 - logistic(times, fall, spread))}
-    expected = {}
-    inverting = function == INVERTER
-    for copy, ((first_delay, first_spread), (second_delay, second_spread)) in COPIES.items():
-        high = logistic(times, rise + first_delay, first_spread) * (1 - logistic(times, fall + second_delay,
-                                                                                 second_spread))
-        columns[f"v(y_{copy})"] = VDD * (1 - high if inverting else high)
-        after_rise, after_fall = ("cf", "ft"), ("cr", "rt")
-        if not inverting:
-            after_rise, after_fall = ("cr", "rt"), ("cf", "ft")
+    times = np.concatenate([[0.0], np.cumsum(np.random.default_rng(3).uniform(1.0, 2.0, 800))]) * PS
+    start, spread = INPUT
+    columns = {"time": times, "v(in_rise)": VDD * logistic(times, start, spread),
+               "v(in_fall)": VDD * (1 - logistic(times, start, spread))}
+    expected, run = {}, []
+    state = function.states()[0]
+    for (copy, input_edge), (delay, output_spread) in COPIES.items():
+        name = cells.copy_name(copy, input_edge)
+        run.append((name, input_edge))
+        out = cells.output_edge(state, input_edge)
+        rising = logistic(times, start + delay, output_spread)
+        columns[f"v(y_{name})"] = VDD * (rising if out == "rise" else 1 - rising)
         # the 20-80 % time of a logistic edge is 2 ln 4 times its spread
-        expected[f"{after_rise[0]}_{copy}"] = first_delay
-        expected[f"{after_rise[1]}_{copy}"] = 2 * math.log(4) * first_spread
-        expected[f"{after_fall[0]}_{copy}"] = second_delay
-        expected[f"{after_fall[1]}_{copy}"] = 2 * math.log(4) * second_spread
-    return columns, expected
+        expected[f"{cells.SHORT['cell_' + out]}_{name}"] = delay
+        expected[f"{cells.SHORT[out + '_transition']}_{name}"] = 2 * math.log(4) * output_spread
+    return columns, expected, run
 
 
 @pytest.mark.parametrize("function", [INVERTER, BUFFER], ids=["inverting", "non-inverting"])
-def test_measure_gives_each_edge_its_own_values(function):
-    columns, expected = synthetic_run(function)
+def test_measure_gives_each_copy_set_its_own_edge(function):
+    columns, expected, run = synthetic_run(function)
     state = function.states()[0]
 
-    found = cells.measure(columns, list(COPIES), state, WINDOW, "synthetic", VDD)
+    found = cells.measure(columns, run, state, WINDOW, "synthetic", VDD)
 
     assert sorted(found) == sorted(expected)
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, abs=0.01 * PS), name
+    falling_output = "cf_nom_rise" if function == INVERTER else "cf_nom_fall"
+    assert falling_output in found
 
 
 def test_measure_refuses_a_broken_run():
-    columns, _ = synthetic_run(INVERTER)
+    columns, _, run = synthetic_run(INVERTER)
     state = INVERTER.states()[0]
 
     times = columns["time"].copy()
     times[[10, 11]] = times[[11, 10]]
     with pytest.raises(cells.CellError, match="synthetic: the time column does not rise"):
-        cells.measure({**columns, "time": times}, ["nom"], state, WINDOW, "synthetic", VDD)
+        cells.measure({**columns, "time": times}, run, state, WINDOW, "synthetic", VDD)
 
-    with pytest.raises(cells.CellError, match=r"synthetic: no waveform v\(y_w1\)"):
-        cells.measure(columns, ["nom", "w1"], state, WINDOW, "synthetic", VDD)
+    with pytest.raises(cells.CellError, match=r"synthetic: no waveform v\(y_w1_rise\)"):
+        cells.measure(columns, run + [("w1_rise", "rise")], state, WINDOW, "synthetic", VDD)
 
-    flat = {**columns, "v(y_nom)": np.full(len(columns["time"]), VDD)}
+    missing = {name: values for name, values in columns.items() if name != "v(in_fall)"}
+    with pytest.raises(cells.CellError, match=r"synthetic: no waveform v\(in_fall\)"):
+        cells.measure(missing, run, state, WINDOW, "synthetic", VDD)
+
+    flat = {**columns, "v(y_nom_fall)": np.full(len(columns["time"]), 0.0)}
     with pytest.raises(cells.CellError, match="synthetic: the waveform does not rise through 0.6 V"):
-        cells.measure(flat, ["nom"], state, WINDOW, "synthetic", VDD)
+        cells.measure(flat, run, state, WINDOW, "synthetic", VDD)
+
+
+def test_output_edges_follow_the_sense():
+    inverting, following = INVERTER.states()[0], BUFFER.states()[0]
+    assert [cells.output_edge(inverting, item) for item in cells.INPUT_EDGES] == ["fall", "rise"]
+    assert [cells.output_edge(following, item) for item in cells.INPUT_EDGES] == ["rise", "fall"]
+    assert cells.edge_quantities(inverting, "rise") == ("cell_fall", "fall_transition")
+    with pytest.raises(cells.CellError, match="sideways is not an input edge"):
+        cells.output_edge(inverting, "sideways")
 
 
 # window
 
-def test_stop_time_is_a_third_of_a_step_off_the_grid_after_the_last_input_corner():
-    probe = {"cell_rise": 355 * PS, "cell_fall": 324 * PS, "rise_transition": 286 * PS, "fall_transition": 222 * PS}
-    window = cells.timing(INVERTER.states()[0], SLEW, probe, edge.DRIVER)
-    last = cells._pulse(edge.DRIVER, SLEW * 1e-9, window, VDD)[-1][0]
+# probe of an inverter in which the falling output, after the rising input, is the slower edge
+SLOW_FALL = {"cell_rise": 120 * PS, "cell_fall": 300 * PS, "rise_transition": 80 * PS, "fall_transition": 200 * PS}
+SLOW_RISE = {"cell_rise": 300 * PS, "cell_fall": 120 * PS, "rise_transition": 200 * PS, "fall_transition": 80 * PS}
+
+
+@pytest.mark.parametrize("probe, slower", [(SLOW_FALL, "rise"), (SLOW_RISE, "fall")],
+                         ids=["fall slower", "rise slower"])
+def test_window_of_each_edge_and_of_both(probe, slower):
+    state = INVERTER.states()[0]
+    length = edge.duration(edge.DRIVER, SLEW * 1e-9)
+    faster = "fall" if slower == "rise" else "rise"
+
+    # one edge: its own output transition sets the step, its own delay and transition the window,
+    # which ends that many times their sum after the input's 50 % point
+    middle = (edge.crossing(edge.DRIVER, 0.5) - edge.DRIVER[0][0]) * length / (edge.DRIVER[-1][0] - edge.DRIVER[0][0])
+    alone = cells.timing(state, SLEW, probe, edge.DRIVER, (slower,))
+    assert alone.maximum == pytest.approx(200 * PS / cells.STEPS_PER_EDGE, rel=1e-12)
+    assert alone.settle == pytest.approx(middle + cells.SETTLE * 500 * PS, rel=1e-12)
+    assert alone.start == pytest.approx(cells.LEAD_STEPS * alone.maximum, rel=1e-12)
+    assert (alone.length, alone.middle) == (pytest.approx(length, rel=1e-12), pytest.approx(middle, rel=1e-12))
+    other = cells.timing(state, SLEW, probe, edge.DRIVER, (faster,))
+    assert other.maximum == pytest.approx(80 * PS / cells.STEPS_PER_EDGE, rel=1e-12)
+    assert other.settle == pytest.approx(middle + cells.SETTLE * 200 * PS, rel=1e-12)
+
+    # both edges: the faster output sets the step and the slower the window
+    both = cells.timing(state, SLEW, probe, edge.DRIVER)
+    assert both.maximum == other.maximum and both.settle == alone.settle
+
+
+@pytest.mark.parametrize("edges", [(), ("rise", "rise"), ("up",)], ids=["none", "twice", "unknown"])
+def test_window_refuses_a_garbled_edge_list(edges):
+    with pytest.raises(cells.CellError, match="one or both input edges"):
+        cells.timing(INVERTER.states()[0], SLEW, SLOW_FALL, edge.DRIVER, edges)
+
+
+def test_window_refuses_a_probe_that_is_not_positive():
+    with pytest.raises(cells.CellError, match="not positive"):
+        cells.timing(INVERTER.states()[0], SLEW, {**SLOW_FALL, "fall_transition": 0.0}, edge.DRIVER)
+
+
+def test_stop_time_is_a_third_of_a_step_off_the_grid_after_the_input_edge():
+    window = cells.timing(INVERTER.states()[0], SLEW, SLOW_FALL, edge.DRIVER)
+    last = edge.pwl(edge.DRIVER, SLEW * 1e-9, window.start, True, 0.0, VDD)[-1][0]
 
     steps = (window.stop - last) / window.maximum
 
-    assert window.stop > window.start + window.first + window.second
+    assert window.stop > window.start + window.settle
     assert steps - math.floor(steps) == pytest.approx(1 / 3, abs=1e-6)
+
+
+def test_window_of_a_slow_edge_ends_before_the_input_does():
+    # a 2.5 ns input whose output moves early: the stop lies a third of a step off the grid after
+    # the last input corner that comes before the end of the window
+    window = cells.timing(INVERTER.states()[0], 2.5074, SLOW_FALL, edge.DRIVER)
+    assert window.settle < window.length
+    corners = [window.start + offset for offset in window.corners]
+    last = max(corner for corner in corners if corner <= window.start + window.settle)
+    steps = (window.stop - last) / window.maximum
+    assert window.start + window.settle <= window.stop < window.start + window.settle + window.maximum
+    assert steps - math.floor(steps) == pytest.approx(1 / 3, abs=1e-6)
+
+
+def test_longer_window_keeps_the_step_and_the_edge():
+    window = cells.timing(INVERTER.states()[0], SLEW, SLOW_FALL, edge.DRIVER)
+    longer = window.longer()
+
+    assert (longer.maximum, longer.length, longer.middle) == (window.maximum, window.length, window.middle)
+    assert longer.start == pytest.approx(3 * window.start, rel=1e-12)
+    assert longer.settle - longer.middle == pytest.approx(3 * (window.settle - window.middle), rel=1e-12)
+
+
+def test_sources_start_from_their_rails():
+    window = cells.Timing(50 * PS, 500 * PS, 2 * PS, edge.duration(edge.DRIVER, SLEW * 1e-9))
+    rising, falling = cells.sources(edge.DRIVER, SLEW * 1e-9, window, VDD)
+    assert rising.startswith("vin_rise in_rise 0 pwl(0.000000e+00 0 5.000000e-11 0 ")
+    assert falling.startswith("vin_fall in_fall 0 pwl(0.000000e+00 1.2 5.000000e-11 1.2 ")
+    assert rising.endswith(" 1.2)") and falling.endswith(" 0)")
 
 
 # one real point
@@ -477,33 +592,47 @@ def prepared_inverter(build):
     return cell, cell.state("A")
 
 
-def meas_lines(window):
-    """Nominal delays and transitions of an inverter, written apart from the module's lines."""
-    rising, falling = f"td={window.start:.9e}", f"td={window.start + window.first:.9e}"
-    return [f"meas tran check_cf trig v(in) val=0.6 {rising} rise=1 targ v(y_nom) val=0.6 {rising} fall=1",
-            f"meas tran check_ft trig v(y_nom) val=0.96 {rising} fall=1 targ v(y_nom) val=0.24 {rising} fall=1",
-            f"meas tran check_cr trig v(in) val=0.6 {falling} fall=1 targ v(y_nom) val=0.6 {falling} rise=1",
-            f"meas tran check_rt trig v(y_nom) val=0.24 {falling} rise=1 targ v(y_nom) val=0.96 {falling} rise=1"]
+def meas_lines(window, input_edge):
+    """Nominal delay and transition of an inverter on one input edge, written apart from the
+    module's lines."""
+    start = f"td={window.start:.9e}"
+    if input_edge == "rise":
+        return [f"meas tran check_cf trig v(in_rise) val=0.6 {start} rise=1 targ v(y_nom_rise) val=0.6 {start} fall=1",
+                f"meas tran check_ft trig v(y_nom_rise) val=0.96 {start} fall=1 targ v(y_nom_rise) val=0.24 {start} "
+                "fall=1"]
+    return [f"meas tran check_cr trig v(in_fall) val=0.6 {start} fall=1 targ v(y_nom_fall) val=0.6 {start} rise=1",
+            f"meas tran check_rt trig v(y_nom_fall) val=0.24 {start} rise=1 targ v(y_nom_fall) val=0.96 {start} "
+            "rise=1"]
 
 
 @pytest.mark.spice
 def test_inverter_point_against_ngspice_meas_and_a_hand_sum(tmp_path):
     cell, state = prepared_inverter(tmp_path)
-    runner = spice.Runner(tmp_path, workers=1)
+    runner = spice.Runner(tmp_path, workers=2)
     probe = runner.run([cells.probe_deck(cell, state, [(SLEW, LOAD)])])[0]
-    window = cells.timing(state, SLEW, cells.read_copy(probe.values, "p0", probe.deck.name))
-    deck = cells.sensitivity_deck(cell, state, SLEW, LOAD, window)
+    found = cells.read_probe(probe.values, state, 0, probe.deck.name)
 
-    # the same run, with meas lines after the waveforms are written
-    names = ("check_cr", "check_cf", "check_rt", "check_ft")
-    text = deck.text.replace("\n.endc", "\n" + "\n".join(meas_lines(window)) + "\n.endc")
-    assert text != deck.text
-    result = runner.run([spice.Deck(deck.name + "_meas", text, values=names, tables=deck.tables)])[0]
-    values = cells.run_values(cell, state, result, window, "one_sided")
-
-    for short in ("cr", "cf", "rt", "ft"):
-        assert abs(values[f"{short}_nom"] - result.values[f"check_{short}"]) < 0.1 * PS, short
-    assert result.values["check_cr"] > 100 * PS and result.values["check_cf"] > 100 * PS
+    # Each input edge runs on its own, with meas lines after the waveforms are written. The step is
+    # half the rule's, because ngspice's meas reads crossings on a straight line between points,
+    # which at the rule's step leaves the rising transition 0.15 ps off.
+    values, parts = {}, []
+    for input_edge in cells.INPUT_EDGES:
+        rule = cells.timing(state, SLEW, found, edges=(input_edge,))
+        window = cells.Timing(rule.start, rule.settle, rule.maximum / 2, rule.length)
+        deck = cells.sensitivity_deck(cell, state, SLEW, LOAD, window, (input_edge,))
+        lines = meas_lines(window, input_edge)
+        names = tuple(line.split()[2] for line in lines)
+        text = deck.text.replace("\n.endc", "\n" + "\n".join(lines) + "\n.endc")
+        assert text != deck.text
+        result = runner.run([spice.Deck(deck.name + "_meas", text, values=names, tables=deck.tables)])[0]
+        edge_values = cells.run_values(cell, state, result, window, "one_sided", (input_edge,))
+        for name in names:
+            short = name.split("_")[1]
+            assert abs(edge_values[f"{short}_nom_{input_edge}"] - result.values[name]) < 0.1 * PS, name
+            assert result.values[name] > 100 * PS
+        values.update(edge_values)
+        parts.append(cells.Measured(*cells.derivatives(cell, state, edge_values, result.deck.name,
+                                                       edges=(input_edge,)), {}, 0.0))
 
     # hand sum over transistors and parameters
     constants = made_up_constants()
@@ -518,14 +647,37 @@ def test_inverter_point_against_ngspice_meas_and_a_hand_sum(tmp_path):
                 ("w", cells.WIDTH_SHARE * transistor.width, values_of["w_m"]),
                 ("l", cells.LENGTH_STEP, values_of["l_m"])):
             for number, quantity in enumerate(cells.QUANTITIES):
+                input_edge = "rise" if quantity in ("cell_fall", "fall_transition") else "fall"
                 short = cells.SHORT[quantity]
-                derivative = (values[f"{short}_{letter}{index}"] - values[f"{short}_nom"]) / step
+                derivative = (values[f"{short}_{letter}{index}_{input_edge}"] - values[f"{short}_nom_{input_edge}"]) / step
                 total[number] += (derivative * device_sigma) ** 2
-    _, found = cells.derivatives(cell, values, result.deck.name)
-    sigma = cells.sigma(found, cells.parameter_sigmas(cell, constants))
+    sigma = cells.sigma(cells.both_edges(parts).derivatives, cells.parameter_sigmas(cell, constants))
 
     np.testing.assert_allclose(sigma, np.sqrt(total), rtol=1e-9)
     assert np.all(sigma > 0.1 * PS)
+
+
+@pytest.mark.spice
+def test_runs_sharing_a_netlist_equal_netlists_of_their_own(tmp_path):
+    cell, state = prepared_inverter(tmp_path)
+    runner = spice.Runner(tmp_path, workers=2)
+    points = [(SLEW, LOAD), (0.0966, 0.0234), (2.5074, 0.001)]
+    probe = runner.run([cells.probe_deck(cell, state, points)])[0]
+    windows = [cells.timing(state, slew, cells.read_probe(probe.values, state, number, "probe"), edges=("rise",))
+               for number, (slew, _) in enumerate(points)]
+
+    shared = cells.sensitivity_deck(cell, state, *points[0], windows[0], ("rise",),
+                                    more=[(*point, window) for point, window in zip(points[1:], windows[1:])])
+    alone = [cells.sensitivity_deck(cell, state, *point, window, ("rise",)) for point, window in zip(points, windows)]
+    results = runner.run([shared] + alone)
+
+    assert shared.tables == ("waves_0.txt", "waves_1.txt", "waves_2.txt")
+    for number, (window, result) in enumerate(zip(windows, results[1:])):
+        together = cells.run_values(cell, state, results[0], window, "one_sided", ("rise",), number)
+        apart = cells.run_values(cell, state, result, window, "one_sided", ("rise",))
+        assert sorted(together) == sorted(apart)
+        for name, value in apart.items():
+            assert together[name] == pytest.approx(value, rel=1e-9, abs=0), (number, name)
 
 
 # failures
@@ -569,18 +721,18 @@ def test_cell_named_twice_fails(tmp_path):
 def test_sensitivity_run_whose_output_never_crosses_fails(tmp_path):
     cell, state = prepared_inverter(tmp_path)
 
-    # The input falls again as soon as it has risen, long before 0.3 pF can be pulled to half swing.
+    # The window ends 10 ps after the input edge, long before 0.3 pF can be pulled to half swing.
     fast = 0.0186
     length = edge.duration(cells.chosen_shape(), fast * 1e-9)
-    window = cells.Timing(20 * PS, length + 10 * PS, length + 10 * PS, 2 * PS)
-    deck = cells.sensitivity_deck(cell, state, fast, 0.3, window)
+    window = cells.Timing(20 * PS, length + 10 * PS, 2 * PS, length)
+    deck = cells.sensitivity_deck(cell, state, fast, 0.3, window, ("rise",))
     result = spice.Runner(tmp_path, workers=1).run([deck])[0]
     columns = result.tables[cells.WAVES]
-    cells._crossing(columns["time"], columns["v(in)"], 0.6, window.start + window.first, False, "input")
-    assert columns["v(y_nom)"].min() > 0.6
+    cells._crossing(columns["time"], columns["v(in_rise)"], 0.6, window.start, True, "input")
+    assert columns["v(y_nom_rise)"].min() > 0.6
 
-    with pytest.raises(cells.CellError, match=f"{deck.name}: the waveform does not (rise|fall) through 0.6 V"):
-        cells.run_values(cell, state, result, window, "one_sided")
+    with pytest.raises(cells.CellError, match=f"{deck.name}: the waveform does not fall through 0.6 V"):
+        cells.run_values(cell, state, result, window, "one_sided", ("rise",))
 
 
 # netlist copies
@@ -626,9 +778,10 @@ def test_copy_of_the_project_elsewhere_keeps_every_key(tmp_path):
     for place in ("here", "there/deeper"):
         build = tmp_path / place / "build"
         cell, state = prepared_inverter(build)
-        window = cells.Timing(1e-11, 1e-9, 1e-9, 1e-12, 1e-10)
+        window = cells.Timing(1e-11, 1e-9, 1e-12, 1e-10)
         decks = [cells.probe_deck(cell, state, [(SLEW, LOAD)]),
-                 cells.sensitivity_deck(cell, state, SLEW, LOAD, window)]
+                 cells.sensitivity_deck(cell, state, SLEW, LOAD, window, ("rise",)),
+                 cells.sensitivity_deck(cell, state, SLEW, LOAD, window, cells.INPUT_EDGES, "single")]
         keys.append([spice.cache_key(deck, spice.run_spiceinit(), build / "runs" / "worker-0", spice._Hashes())
                      for deck in decks])
     assert keys[0] == keys[1]
@@ -661,37 +814,77 @@ def test_stored_sigma_is_the_sum_of_its_stored_sensitivities(built):
         cell = cells.Cell(name, Path("unused.spice"), "", PORTS, transistors)
         sigmas = arrays["parameter_sigmas"]
         np.testing.assert_allclose(sigmas, cells.parameter_sigmas(cell, constants), rtol=1e-12, err_msg=name)
-        row, column = meta["slew_index"].index(cells.SLEW_INDEX[3]), meta["load_index"].index(
-            meta["kit_load_index"][3])
+        point = (cells.SLEW_INDEX[3], meta["kit_load_index"][3])
+        where = {out_edge: (meta["liberty_index"][out_edge]["slews"].index(point[0]),
+                            meta["liberty_index"][out_edge]["loads"].index(point[1])) for out_edge in cells.OUTPUT_EDGES}
         for state in meta["states"]:
-            sensitivity = arrays[f"{state['key']}/sensitivity"][row, column]
+            key = state["key"]
+            sensitivity = 0.0
+            for input_edge in cells.INPUT_EDGES:
+                index = meta["sensitivity_index"][key][input_edge]
+                at = (index["slews"].index(point[0]), index["loads"].index(point[1]))
+                sensitivity = sensitivity + arrays[f"{key}/sensitivity_{input_edge}"][at]
             for number, quantity in enumerate(cells.QUANTITIES):
                 total = 0.0
                 for index in range(len(transistors)):
                     for parameter in range(len(cells.PARAMETERS)):
                         total += (sensitivity[number, index, parameter] * sigmas[index, parameter]) ** 2
-                stored = arrays[f"{state['key']}/sigma_{quantity}"][row, column]
-                assert stored == pytest.approx(math.sqrt(total), rel=1e-9), (name, state["key"], quantity)
+                stored = arrays[f"{key}/sigma_{quantity}"][where[cells.edge_of(quantity)]]
+                assert stored == pytest.approx(math.sqrt(total), rel=1e-9), (name, key, quantity)
                 assert stored > 0
 
 
 @pytest.mark.built
 def test_every_state_has_its_eight_tables(built):
     for name, (arrays, meta) in built.items():
-        shape = (len(meta["slew_index"]), len(meta["load_index"]))
-        assert arrays["slew_index"].tolist() == meta["slew_index"]
-        assert arrays["load_index"].tolist() == meta["load_index"]
         assert meta["states"], name
-        for state in meta["states"]:
-            for quantity in cells.QUANTITIES:
-                for table in (quantity, f"sigma_{quantity}"):
+        for out_edge in cells.OUTPUT_EDGES:
+            index = meta["liberty_index"][out_edge]
+            assert arrays[f"{out_edge}_slew_index"].tolist() == index["slews"]
+            assert arrays[f"{out_edge}_load_index"].tolist() == index["loads"]
+            assert index["slews"][0] == cells.SLEW_INDEX[0] and index["slews"][-1] == cells.SLEW_INDEX[-1]
+            assert index["loads"][0] == meta["kit_load_index"][0] and index["loads"][-1] == meta["kit_load_index"][-1]
+            shape = (len(index["slews"]), len(index["loads"]))
+            for state in meta["states"]:
+                for table in cells.output_tables(out_edge):
                     found = arrays[f"{state['key']}/{table}"]
                     assert found.shape == shape, (name, state["key"], table)
                     assert np.all(np.isfinite(found)) and np.all(found > 0), (name, state["key"], table)
 
 
 @pytest.mark.built
-def test_default_arcs_are_the_slowest_states(built):
+def test_every_state_has_the_sensitivities_of_both_edges(built):
+    for name, (arrays, meta) in built.items():
+        count = len(meta["transistors"])
+        for state in meta["states"]:
+            for input_edge in cells.INPUT_EDGES:
+                index = meta["sensitivity_index"][state["key"]][input_edge]
+                found = arrays[f"{state['key']}/sensitivity_{input_edge}"]
+                assert found.shape == (len(index["slews"]), len(index["loads"]), 4, count, 4), (name, state["key"])
+                assert arrays[f"{state['key']}/sensitivity_{input_edge}_slew_index"].tolist() == index["slews"]
+                assert arrays[f"{state['key']}/sensitivity_{input_edge}_load_index"].tolist() == index["loads"]
+
+                # each input edge moves its own delay and transition alone
+                rows = [cells.QUANTITIES.index(quantity) for quantity in cells.QUANTITIES
+                        if quantity not in cells.edge_quantities(logic.ArcState(
+                            state["pin"], tuple(tuple(item) for item in state["side"]), state["sense"]), input_edge)]
+                assert np.all(found[:, :, rows] == 0), (name, state["key"], input_edge)
+
+
+@pytest.mark.built
+def test_every_table_handed_on_met_its_interpolation_bound(built):
+    for name, (_, meta) in built.items():
+        assert meta["interpolation_met"] and not meta["left_out"], name
+        for out_edge in cells.OUTPUT_EDGES:
+            checks = meta["liberty_checks"][out_edge]
+            assert checks[-1]["missed"] == 0 and checks[-1]["worst"]["ratio"] <= 1, (name, out_edge)
+        for edges in meta["sensitivity_checks"].values():
+            for checks in edges.values():
+                assert checks[-1]["missed"] == 0 and checks[-1]["worst"]["ratio"] <= 1, name
+
+
+@pytest.mark.built
+def test_default_arcs_are_the_largest_over_the_states(built):
     for name, (arrays, meta) in built.items():
         for pin in meta["inputs"]:
             keys = [state["key"] for state in meta["states"] if state["pin"] == pin]
@@ -701,15 +894,10 @@ def test_default_arcs_are_the_slowest_states(built):
             if len(keys) < len(every):
                 assert f"default.{pin}/cell_rise" not in arrays, (name, pin)
                 continue
-            for out_edge in ("rise", "fall"):
-                default = arrays[f"default.{pin}/cell_{out_edge}"]
-                chosen = arrays[f"default.{pin}/state_{out_edge}"]
-                for key in keys:
-                    assert np.all(default >= arrays[f"{key}/cell_{out_edge}"]), (name, pin, key, out_edge)
-                for table in (f"{out_edge}_transition", f"sigma_cell_{out_edge}", f"sigma_{out_edge}_transition"):
-                    stack = np.array([arrays[f"{key}/{table}"] for key in keys])
-                    taken = np.take_along_axis(stack, chosen[None], axis=0)[0]
-                    np.testing.assert_array_equal(arrays[f"default.{pin}/{table}"], taken, err_msg=f"{name} {table}")
+            for table in cells.TABLES:
+                stack = np.array([arrays[f"{key}/{table}"] for key in keys])
+                np.testing.assert_array_equal(arrays[f"default.{pin}/{table}"], stack.max(axis=0),
+                                              err_msg=f"{name} {pin} {table}")
 
 
 @pytest.mark.built
@@ -727,8 +915,14 @@ def test_second_simulations_are_recorded(built):
             assert len(second[series]) == len(cells.QUANTITIES) and all(value > 0 for value in second[series])
         assert isinstance(second["met"], bool) and isinstance(second["delvto_same_sense"], bool)
 
+        # every state at its smallest and middle point against a window three times as long
+        places = {(item["state"], item["slew_ns"], item["load_pf"]) for item in second["settled"]}
+        assert places == {(state["key"], slew, load) for state in meta["states"]
+                          for slew, load in ((cells.SLEW_INDEX[0], meta["kit_load_index"][0]),
+                                             (cells.SLEW_INDEX[3], meta["kit_load_index"][3]))}, name
+
         # each comparison is an allowance of the lvf rows' budget, so a miss fails CI
-        assert second["met"], (name, second["figures"], second["delvto_same_sense"])
+        assert second["met"], (name, second["figures"], second["delvto_same_sense"], second["settled"])
 
 
 # the mismatch faults rebuild the sigma tables from the stored sensitivities alone
@@ -757,7 +951,7 @@ def second_case(central_scale=1.0, threshold_scale=1.0, single_scale=1.0, quanti
     derivatives = np.zeros((4, 1, 4))
     derivatives[:, 0, :] = np.array(quantities)[:, None] * np.array([2e-9, 1e-9, 1e3, 1e3])
     nominal = {quantity: (100 + number) * PS for number, quantity in enumerate(cells.QUANTITIES)}
-    one_sided = cells.Measured(nominal, derivatives, "key", 0.0)
+    one_sided = cells.Measured(nominal, derivatives, {}, 0.0)
     altered = derivatives.copy()
     altered[:, :, 0] *= threshold_scale
     single = {quantity: value * single_scale for quantity, value in nominal.items()}
@@ -778,7 +972,7 @@ def test_second_simulations_take_the_worst_quantity_in_both_orders():
     def figure(single):
         derivatives = np.ones((4, 1, 4))
         nominal = {quantity: 100 * PS for quantity in cells.QUANTITIES}
-        run = cells.Measured(nominal, derivatives, "key", 0.0)
+        run = cells.Measured(nominal, derivatives, {}, 0.0)
         return cells.compare_second("cell", "A", (0.3294, 0.0648), run, derivatives, derivatives,
                                     dict(zip(cells.QUANTITIES, single)), np.ones((1, 4)))["figures"]
     first = figure([100.5 * PS, 97 * PS, 100 * PS, 100 * PS])["many_copies_vs_single"]
@@ -791,6 +985,41 @@ def test_second_simulations_catch_a_threshold_of_the_other_sense():
     found = second_case(threshold_scale=-1.0)
     assert found["figures"]["gate_source_vs_delvto"]["error"] == pytest.approx(0.0, abs=1e-12)
     assert not found["delvto_same_sense"] and not found["met"]
+
+
+def settled_case(nominal_scale=1.0, sigma_scale=1.0, quantity=0):
+    derivatives = np.ones((4, 1, 4)) * 1e-9
+    nominal = {name: (100 + number) * PS for number, name in enumerate(cells.QUANTITIES)}
+    rule = cells.Measured(nominal, derivatives, {}, 0.0)
+    longer_nominal = dict(nominal)
+    longer_nominal[cells.QUANTITIES[quantity]] *= nominal_scale
+    longer = derivatives.copy()
+    longer[quantity] *= sigma_scale
+    return cells.compare_settled("A", (0.0186, 0.001), rule, cells.Measured(longer_nominal, longer, {}, 0.0),
+                                 np.ones((1, 4)) * 1e-3)
+
+
+@pytest.mark.parametrize("shift, met", [(0.00199, True), (0.00201, False)], ids=["inside", "past"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["longer slower", "longer faster"])
+def test_settled_edge_just_past_the_nominal_bound_fails(shift, met, sign):
+    found = settled_case(nominal_scale=1 / (1 + sign * shift))
+    assert found["nominal"]["error"] == pytest.approx(shift, rel=1e-6)
+    assert found["met"] is met
+
+
+@pytest.mark.parametrize("shift, met", [(0.0099, True), (0.0101, False)], ids=["inside", "past"])
+def test_settled_edge_just_past_the_sigma_bound_fails(shift, met):
+    found = settled_case(sigma_scale=1 / (1 + shift), quantity=2)
+    assert found["sigma"]["error"] == pytest.approx(shift, rel=1e-6)
+    assert found["sigma"]["quantity"] == "rise_transition"
+    assert found["met"] is met
+
+
+def test_settled_edge_takes_the_worst_quantity_in_both_orders():
+    first = settled_case(nominal_scale=1 / 1.003, quantity=0)["nominal"]
+    second = settled_case(nominal_scale=1 / 1.003, quantity=3)["nominal"]
+    assert (first["quantity"], second["quantity"]) == ("cell_rise", "fall_transition")
+    assert first["error"] == pytest.approx(second["error"], rel=1e-12)
 
 
 def test_second_simulations_refuse_a_reference_of_zero():

@@ -209,6 +209,8 @@ def test_tiny_grid_builds_whole_tables(tmp_path):
     assert table.lookup("ID_W", 0.13, 0.05, 0.05, 0.0) == pytest.approx(
         float(tables["sg13_lv_pmos"].data["ID_W"][0, 2, 2, 0]), rel=1e-12, abs=0)
     assert run["simulated"] == 28
+    written = (out / "report.md").read_text().splitlines()[2]
+    assert written.startswith("This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run ")
 
 
 def test_missing_table_stops_the_bench(tmp_path):

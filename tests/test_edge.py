@@ -25,7 +25,8 @@ def edge_shares(points, rising):
 
 
 def test_driver_shape_is_a_valid_edge_of_unit_span():
-    assert 6 <= len(edge.DRIVER) <= 10
+    assert len(edge.DRIVER) == len(edge.DRIVER_SHARES) == 51
+    assert [share for _, share in edge.DRIVER] == [0.0, *edge.DRIVER_SHARES[1:-1], 1.0]
     assert edge.DRIVER[0] == (0.0, 0.0) and edge.DRIVER[-1][1] == 1.0
     assert edge.span(edge.DRIVER) == pytest.approx(1.0, abs=1e-5)
     assert all(float(f"{time:.6g}") == time for time, _ in edge.DRIVER)
@@ -86,6 +87,16 @@ def test_waveform_is_the_chosen_shape():
     assert found == [[time, share] for time, share in edge.CHOSEN]
     assert json.loads(json.dumps(found)) == found
     assert edge.CHOSEN in (edge.RAMP, edge.DRIVER)
+
+
+def test_driver_deck_loads_one_inverter_input_and_the_wire(tmp_path):
+    lines = edge.driver_deck(tmp_path).text.splitlines()
+
+    assert lines[0] == ("* sg13g2_inv_1 driving 1 sg13g2_inv_1 input and 40 fF from a ramp of 0.174 ns, "
+                        "output crossings")
+    for edge_name in ("rise", "fall"):
+        assert sum(line.startswith(f"xload_{edge_name}_") for line in lines) == 1
+        assert f"cwire_{edge_name} y_{edge_name} 0 4.000000e-14" in lines
 
 
 @pytest.mark.spice

@@ -17,6 +17,7 @@ from jetty_sigma import cells, edge, kit, logic, lookup, lvf, spice
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = ROOT / ".venv" / "bin" / "python"
 BUILT = ROOT / "build" / "cells"
+POINTS = ROOT / "benches" / "lvf_points.csv"
 CONFIGURATIONS = {"ci": ROOT / "signoff" / "sg13g2_sigma_ci.toml", "main": ROOT / "signoff" / "sg13g2_sigma.toml"}
 POST = ".venv/bin/python benches/lvf_error.py build/cells"
 LVF_CELLS = {"sg13g2_inv_1": "!A", "sg13g2_nand2_1": "!A|!B", "sg13g2_nor3_1": "(!A&!B&!C)"}
@@ -32,7 +33,8 @@ SIGMA = {"cell_rise": (6.1e-4, 3e-3, 2.1e-2), "cell_fall": (4.3e-4, 2e-3, 1.3e-2
          "rise_transition": (5.2e-4, 1e-3, 3.3e-2), "fall_transition": (3.9e-4, 1e-3, 2.2e-2)}
 POINT = lvf.Point("lvf_sg13g2_nand2_1_B_A_1", "sg13g2_nand2_1", "B.A=1", 0.0411, 0.0093)
 
-# per-copy values of the made-up run, in ps
+# per-copy values of the made-up run, in ps; B.A=1 is negative unate, so the copies on in_rise
+# give cell_fall and fall_transition and those on in_fall cell_rise and rise_transition
 COPY_VALUES = {"cell_rise": (30.0, 31.7, 28.9, 33.2), "cell_fall": (22.0, 21.1, 23.5, 22.4),
                "rise_transition": (41.0, 44.3, 39.8, 42.6), "fall_transition": (27.0, 26.2, 28.1, 29.0)}
 
@@ -42,22 +44,36 @@ def linear(coefficients, slew, load):
     return constant + per_slew * slew + per_load * load
 
 
-def table_file(folder, cell="sg13g2_nand2_1", keys=("A.B=1", "B.A=1"), scale=1.0, shape=edge.RAMP):
+def table_file(folder, cell="sg13g2_nand2_1", keys=("A.B=1", "B.A=1"), scale=1.0, shape=edge.RAMP, slews=SLEWS,
+               loads=LOADS, nominal=NOMINAL, sensitivity=None, extra=None):
+    """A made-up table file of the cell step. The sensitivity index of each state is the Liberty
+    index unless sensitivity gives its slews and loads, and extra puts in arrays by name."""
     folder.mkdir(parents=True, exist_ok=True)
+    sensitivity = (slews, loads) if sensitivity is None else sensitivity
     states = []
     for key in keys:
         pin, *side = key.split(".")
         states.append({"key": key, "pin": pin, "side": [[item.split("=")[0], int(item.split("=")[1])] for item in side],
                        "sense": "negative_unate", "when": "", "sdf_cond": ""})
+    index = {"slews": list(slews), "loads": list(loads)}
     meta = {"cell": cell, "function": "!A|!B", "inputs": ["A", "B"], "output": "Y",
             "ports": ["Y", "A", "B", "VDD", "VSS"], "states": states, "edge": "ramp",
-            "shape": [list(point) for point in shape]}
-    slews, loads = np.meshgrid(SLEWS, LOADS, indexing="ij")
-    arrays = {"slew_index": np.array(SLEWS), "load_index": np.array(LOADS), "meta": np.array(json.dumps(meta))}
+            "shape": [list(point) for point in shape], "liberty_index": {"rise": index, "fall": index},
+            "sensitivity_index": {key: {input_edge: {"slews": list(sensitivity[0]), "loads": list(sensitivity[1])}
+                                        for input_edge in cells.INPUT_EDGES} for key in keys}}
+    grid_slews, grid_loads = np.meshgrid(slews, loads, indexing="ij")
+    arrays = {"meta": np.array(json.dumps(meta))}
+    for out_edge in cells.OUTPUT_EDGES:
+        arrays[f"{out_edge}_slew_index"] = np.array(slews)
+        arrays[f"{out_edge}_load_index"] = np.array(loads)
     for key in keys:
         for quantity in cells.QUANTITIES:
-            arrays[f"{key}/{quantity}"] = linear(NOMINAL[quantity], slews, loads) * scale
-            arrays[f"{key}/sigma_{quantity}"] = linear(SIGMA[quantity], slews, loads)
+            arrays[f"{key}/{quantity}"] = linear(nominal[quantity], grid_slews, grid_loads) * scale
+            arrays[f"{key}/sigma_{quantity}"] = linear(SIGMA[quantity], grid_slews, grid_loads)
+        for input_edge in cells.INPUT_EDGES:
+            arrays[f"{key}/sensitivity_{input_edge}_slew_index"] = np.array(sensitivity[0])
+            arrays[f"{key}/sensitivity_{input_edge}_load_index"] = np.array(sensitivity[1])
+    arrays.update(extra or {})
     np.savez(folder / f"{cell}.npz", **arrays)
     return folder
 
@@ -74,25 +90,25 @@ def made_up_run(tmp_path, values=COPY_VALUES, edit=None):
     with the per-copy values given, in ps."""
     tables_folder = table_file(tmp_path / "cells")
     tables = lvf.CellTables.load(tables_folder, "sg13g2_nand2_1")
+    state = tables.state(POINT.state)
     copies = len(values["cell_rise"])
     text = lvf.deck_text(tables, POINT, copies)
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "run.sp").write_text(text)
     bench = lvf.parse_deck(text)
-    pulse = lvf.read_pulse(bench.pulse, bench.vdd, tables.shape)
+    edges = lvf.read_edges(bench, tables.shape)
     time = np.linspace(0.0, bench.stop, 40001)
-    times, levels = zip(*bench.pulse)
-    source = np.interp(time, times, levels)
-    middle = edge.crossing(tables.shape, cells.DELAY_SHARE) * pulse.slew / edge.span(tables.shape)
-    rise_middle, fall_middle = pulse.rise_start + middle, pulse.fall_start + middle
-    columns = [time, source]
-    for copy in range(copies):
-        falling = ramp(time, rise_middle + values["cell_fall"][copy] * 1e-12, values["fall_transition"][copy] * 1e-12,
-                       False)
-        rising = ramp(time, fall_middle + values["cell_rise"][copy] * 1e-12,
-                      values["rise_transition"][copy] * 1e-12, True)
-        columns.append(falling + rising)
+    columns = [time]
+    for input_edge in cells.INPUT_EDGES:
+        times, levels = zip(*bench.sources[input_edge])
+        columns.append(np.interp(time, times, levels))
+    middle = edges.start + edge.crossing(tables.shape, cells.DELAY_SHARE) * edges.slew / edge.span(tables.shape)
+    for input_edge in cells.INPUT_EDGES:
+        delay, transition = cells.edge_quantities(state, input_edge)
+        rising = cells.output_edge(state, input_edge) == "rise"
+        for copy in range(copies):
+            columns.append(ramp(time, middle + values[delay][copy] * 1e-12, values[transition][copy] * 1e-12, rising))
     names = ["time"] + bench.vectors
     rows = [" ".join(f"{value:.15e}" for value in row) for row in np.column_stack(columns)]
     body = " ".join(names) + "\n" + "\n".join(rows) + "\n"
@@ -100,9 +116,10 @@ def made_up_run(tmp_path, values=COPY_VALUES, edit=None):
     return folder, tables_folder
 
 
-def post(folder, tables_folder, seed="7", vdd=None):
+def post(folder, tables_folder, seed="7", vdd="1.2"):
+    """The post script as signoff runs it; a seed or supply of None is left unset."""
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    env["SIGNOFF_DIR"] = str(folder)
+    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="25")
     if seed is not None:
         env["SIGNOFF_SEED"] = seed
     if vdd is not None:
@@ -149,6 +166,34 @@ def test_bilinear_by_hand(x, y, expected):
     assert lookup.bilinear(X_INDEX, Y_INDEX, TABLE, x, y) == pytest.approx(expected, abs=1e-12)
 
 
+# v = 1 + 2x + 3y + 5xy on X_INDEX and Y_INDEX, whose intervals are of unequal width:
+#
+#            y = 10   y = 20   y = 50
+#   x = 1      83      163      403
+#   x = 2     135      265      655
+#   x = 4     239      469     1159
+#
+# Inside an interval pair v is bilinear, so the interpolation must give v itself. With a = 0.3 along
+# x and b = 0.8 along y in the first intervals, x = 1.3 and y = 18:
+#   0.7 * 0.2 * 83 + 0.3 * 0.2 * 135 + 0.3 * 0.8 * 265 + 0.7 * 0.8 * 163
+#   = 11.62 + 8.1 + 63.6 + 91.28 = 174.6 = 1 + 2.6 + 54 + 117.
+# With a = 0.8 and b = 0.3 in the last intervals, x = 3.6 and y = 29:
+#   0.2 * 0.7 * 265 + 0.8 * 0.7 * 469 + 0.8 * 0.3 * 1159 + 0.2 * 0.3 * 655
+#   = 37.1 + 262.64 + 278.16 + 39.3 = 617.2 = 1 + 7.2 + 87 + 522.
+# Weights of y10 and y01 taken the other way round would give 160.6 and 710.2.
+CROSS = tuple(tuple(1 + 2 * x + 3 * y + 5 * x * y for y in Y_INDEX) for x in X_INDEX)
+
+
+@pytest.mark.parametrize("x, y, expected", [(1.3, 18.0, 174.6), (3.6, 29.0, 617.2)],
+                         ids=["first intervals", "last intervals"])
+def test_bilinear_with_a_cross_term_by_hand(tmp_path, x, y, expected):
+    assert CROSS == ((83, 163, 403), (135, 265, 655), (239, 469, 1159))
+    assert lookup.bilinear(X_INDEX, Y_INDEX, CROSS, x, y) == pytest.approx(expected, abs=1e-9)
+    folder = table_file(tmp_path, slews=X_INDEX, loads=Y_INDEX, extra={"B.A=1/sigma_cell_rise": np.array(CROSS)})
+    tables = lvf.CellTables.load(folder, "sg13g2_nand2_1")
+    assert tables.at("B.A=1", "sigma_cell_rise", x, y) == pytest.approx(expected, abs=1e-9)
+
+
 @pytest.mark.parametrize("x_index, y_index, table, point, message", [
     (X_INDEX, Y_INDEX, [row[:2] for row in TABLE], (1.5, 15.0), "shape"),
     (X_INDEX, Y_INDEX, TABLE[:2], (1.5, 15.0), "shape"),
@@ -167,41 +212,76 @@ def test_bilinear_refuses_a_garbled_table(x_index, y_index, table, point, messag
 
 # decks
 
+# At POINT the made-up tables give a rise transition of 0.024 + 0.12 * 0.0411 + 7.9 * 0.0093 =
+# 0.102402 ns and a fall transition of 0.019 + 0.09 * 0.0411 + 5.3 * 0.0093 = 0.071989 ns. The
+# maximum step is 0.071989 ns / 25 = 2.88 ps, rounded down to 2.8 ps, so both input edges start
+# at 10 steps, 28 ps. The ramp of 0.0411 ns takes 0.0411 / 0.6 = 0.0685 ns and ends at 96.5 ps.
+RISE_SOURCE = "vin_rise in_rise 0 pwl(0.000000e+00 0 2.800000e-11 0 9.650000e-11 1.2)"
+FALL_SOURCE = "vin_fall in_fall 0 pwl(0.000000e+00 1.2 2.800000e-11 1.2 9.650000e-11 0)"
+
+
 def test_deck_places_the_copies_in_the_state(tmp_path):
     tables = lvf.CellTables.load(table_file(tmp_path), "sg13g2_nand2_1")
     text = lvf.deck_text(tables, POINT, 3)
-    assert text.splitlines()[0] == "* sg13g2_nand2_1 B.A=1, slew 0.0411 ns, load 0.0093 pF, 3 copies"
+    assert text.splitlines()[0] == ("* sg13g2_nand2_1 B.A=1, slew 0.0411 ns, load 0.0093 pF, 3 copies on each input "
+                                    "edge")
     assert "* cell sg13g2_nand2_1, state B.A=1, slew_ns 0.0411, load_pf 0.0093" in text
     assert "benches/make_lvf_benches.py" in text.splitlines()[1]
-    assert re.findall(r"^x\d+ .*$", text, flags=re.M) == [f"x{copy} y_{copy} vdd in vdd vss sg13g2_nand2_1"
-                                                          for copy in range(3)]
-    assert re.findall(r"^c\d+ .*$", text, flags=re.M) == [f"c{copy} y_{copy} 0 9.300000e-15" for copy in range(3)]
-    assert "wrdata lvf.txt v(in) v(y_0) v(y_1) v(y_2)\n" in text
+    assert re.findall(r"^x\d+ .*$", text, flags=re.M) == (
+        [f"x{copy} y_{copy} vdd in_rise vdd vss sg13g2_nand2_1" for copy in range(3)]
+        + [f"x{copy} y_{copy} vdd in_fall vdd vss sg13g2_nand2_1" for copy in range(3, 6)])
+    assert re.findall(r"^c\d+ .*$", text, flags=re.M) == [f"c{copy} y_{copy} 0 9.300000e-15" for copy in range(6)]
+    assert re.findall(r"^v.*$", text, flags=re.M) == ["vdd vdd 0 dc 1.2", "vss vss 0 dc 0", RISE_SOURCE, FALL_SOURCE]
+    assert "wrdata lvf.txt v(in_rise) v(in_fall) v(y_0) v(y_1) v(y_2) v(y_3) v(y_4) v(y_5)\n" in text
     assert "set wr_singlescale\nset wr_vecnames\n" in text
 
     bench = lvf.parse_deck(text)
-    assert (bench.cell, bench.load, bench.copies) == ("sg13g2_nand2_1", 9.3e-15, ["x0", "x1", "x2"])
+    assert (bench.cell, bench.load, bench.sets) == ("sg13g2_nand2_1", 9.3e-15, {"rise": [0, 1, 2], "fall": [3, 4, 5]})
     assert lvf.bench_state(bench, tables).key == "B.A=1"
-    assert lvf.read_pulse(bench.pulse, bench.vdd, tables.shape).slew == pytest.approx(0.0411e-9, rel=1e-6)
+    edges = lvf.read_edges(bench, tables.shape)
+    assert edges.start == pytest.approx(28e-12, rel=1e-12)
+    assert edges.end == pytest.approx(96.5e-12, rel=1e-12)
+    assert edges.slew == pytest.approx(0.0411e-9, rel=1e-6)
 
 
-def test_window_follows_the_step_rule_rounded(tmp_path):
-    tables = lvf.CellTables.load(table_file(tmp_path), "sg13g2_nand2_1")
+# Constant tables of B.A=1, in ns, with the rise or the fall the slower output edge. B.A=1 is
+# negative unate, so in_rise gives the fall and in_fall the rise. With the rise slower:
+#   maximum step  min(0.083, 0.0437) / 25 = 1.748 ps, rounded down to 1.7 ps
+#   settle        the ramp of 0.06 / 0.6 = 0.1 ns has its 50 % point at 0.05 ns, so
+#                 0.05 + 2 * (0.051 + 0.083) = 0.05 + 0.268 = 0.318 ns, rounded up to 0.32 ns
+#   start         10 * 1.7 ps = 17 ps; the input edges end at 17 + 100 = 117 ps
+#   stop          117 ps + (ceil((320 - 100) / 1.7) + 1/3) * 1.7 ps = 117 + 130.333 * 1.7 = 338.5667 ps
+# The fall slower is the same tables with rise and fall exchanged, so it gives the same window.
+RISE_SLOWER = {"cell_rise": (0.051, 0, 0), "rise_transition": (0.083, 0, 0), "cell_fall": (0.032, 0, 0),
+               "fall_transition": (0.0437, 0, 0)}
+FALL_SLOWER = {"cell_rise": (0.032, 0, 0), "rise_transition": (0.0437, 0, 0), "cell_fall": (0.051, 0, 0),
+               "fall_transition": (0.083, 0, 0)}
+
+
+@pytest.mark.parametrize("nominal", [RISE_SLOWER, FALL_SLOWER], ids=["rise slower", "fall slower"])
+def test_window_follows_the_step_rule_rounded(tmp_path, nominal):
+    tables = lvf.CellTables.load(table_file(tmp_path, nominal=nominal), "sg13g2_nand2_1")
     state = tables.state("B.A=1")
-    probe = {quantity: linear(NOMINAL[quantity], POINT.slew_ns, POINT.load_pf) * 1e-9 for quantity in cells.QUANTITIES}
-    rule = cells.timing(state, POINT.slew_ns, probe, edge.RAMP)
-    found = lvf.window(tables, state, POINT.slew_ns, POINT.load_pf)
-    assert rule.maximum * 0.9 < found.maximum <= rule.maximum
-    assert rule.first <= found.first < rule.first * 1.1
-    assert rule.second <= found.second < rule.second * 1.1
-    assert found.start == pytest.approx(cells.LEAD_STEPS * found.maximum, rel=1e-12)
-    for value in (found.maximum, found.first, found.second):
+    point = lvf.Point(POINT.bench, POINT.cell, POINT.state, 0.06, POINT.load_pf)
+    found = lvf.window(tables, state, point.slew_ns, point.load_pf)
+    assert found.maximum == pytest.approx(1.7e-12, rel=1e-12)
+    assert found.settle == pytest.approx(0.32e-9, rel=1e-12)
+    assert found.start == pytest.approx(17e-12, rel=1e-12)
+    assert found.length == pytest.approx(0.1e-9, rel=1e-12)
+    assert found.stop == pytest.approx(338.5667e-12, rel=1e-6)
+    for value in (found.maximum, found.settle):
         assert float(f"{value:.1e}") == value
 
-    # the stop lies a third of a step off ngspice's grid after the end of the falling input edge
-    assert found.length == rule.length > 0
-    steps = (found.stop - (found.start + found.first + found.length)) / found.maximum
+    # the rule of the cell step itself, unrounded, over both input edges
+    probe = {quantity: nominal[quantity][0] * 1e-9 for quantity in cells.QUANTITIES}
+    rule = cells.timing(state, point.slew_ns, probe, edge.RAMP, cells.INPUT_EDGES)
+    assert rule.maximum == pytest.approx(1.748e-12, rel=1e-12)
+    assert rule.settle == pytest.approx(0.318e-9, rel=1e-12)
+
+    # the stop lies a third of a step off ngspice's grid after the end of the input edges
+    steps = (found.stop - (found.start + found.length)) / found.maximum
     assert steps - math.floor(steps) == pytest.approx(1 / 3, abs=1e-6)
+    assert "tran 1.70e-12 3.385667e-10 0 1.70e-12\n" in lvf.deck_text(tables, point, 2)
 
 
 @pytest.mark.parametrize("value, up, expected", [
@@ -217,6 +297,113 @@ def test_deck_text_ignores_the_last_digits_of_a_rebuild(tmp_path):
     assert lvf.deck_text(first, POINT, 2) == lvf.deck_text(second, POINT, 2)
 
 
+def read_bench(text, tables):
+    bench = lvf.parse_deck(text)
+    lvf.bench_state(bench, tables)
+    return lvf.read_edges(bench, tables.shape)
+
+
+def drop_line(start):
+    return lambda text: "".join(line for line in text.splitlines(True) if not line.startswith(start))
+
+
+def exchange_sets(text):
+    other = {"in_rise": "in_fall", "in_fall": "in_rise"}
+    return re.sub(r"^(x\d+ .*)\b(in_rise|in_fall)\b", lambda match: match.group(1) + other[match.group(2)], text,
+                  flags=re.M)
+
+
+def replace(old, new):
+    def edit(text):
+        assert old in text
+        return text.replace(old, new, 1)
+    return edit
+
+
+# edits of the deck of POINT with 3 copies on each input edge
+# POINT's ramp of 0.0411 ns runs from 28 ps to 96.5 ps with its 50 % point at 62.25 ps
+@pytest.mark.parametrize("stop, message", [(62.2e-12, "before the input edges pass their 50 % point at 6.225000e-11 s"),
+                                           (62.3e-12, None), (90e-12, None)],
+                         ids=["before the 50 % point", "just after it", "before the edge ends"])
+def test_window_must_pass_the_input_middle_and_may_end_before_the_edge(tmp_path, stop, message):
+    tables = lvf.CellTables.load(table_file(tmp_path), "sg13g2_nand2_1")
+    text = re.sub(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop:.6e} 0 \2", lvf.deck_text(tables, POINT, 3),
+                  flags=re.M)
+    bench = lvf.parse_deck(text)
+    if message is None:
+        assert lvf.read_edges(bench, tables.shape).end == pytest.approx(96.5e-12, rel=1e-9)
+    else:
+        with pytest.raises(lvf.LvfError, match=re.escape(message)):
+            lvf.read_edges(bench, tables.shape)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (drop_line("vin_fall"), "no input source vin_fall"),
+    (replace("vin_fall in_fall 0", "vin_fall in_rise 0"), "the source vin_fall must drive in_fall, not in_rise"),
+    (replace(RISE_SOURCE, RISE_SOURCE + "\n" + RISE_SOURCE), "second input source"),
+    (replace("pwl(0.000000e+00 0 2.8", "pwl(0.000000e+00 1.2 2.8"), "vin_rise must start at 0 V, not at 1.2 V"),
+    (replace("pwl(0.000000e+00 1.2 2.8", "pwl(0.000000e+00 0 2.8"), "vin_fall must start at vdd, not at 0 V"),
+    (replace("pwl(0.000000e+00 0 2.800000e-11 0 9.65", "pwl(0.000000e+00 0 6.85"),
+     "vin_rise must hold its starting level from 0 s"),
+    (replace("9.650000e-11 1.2)", "9.650000e-11 1.1)"), "vin_rise is not one rise from 0 V to vdd"),
+    (replace("1.2 2.800000e-11 1.2 9.650000e-11 0)", "1.2 3.000000e-11 1.2 9.850000e-11 0)"), "must start together"),
+    (replace("9.650000e-11 0)", "1.100000e-10 0)"), "another 20-80 % time than the rising one"),
+    (replace("1.2 9.650000e-11 0)", "1.2 4.000000e-11 0.6 9.650000e-11 0)"),
+     "the falling input edge is not the edge of the cell step's tables"),
+    (replace("x1 y_1 vdd in_rise", "x1 y_1 vdd in_fall"), "2 copies switch on in_rise and 4 on in_fall"),
+    (exchange_sets, "x0 to x2 must switch on in_rise and x3 to x5 on in_fall"),
+    (lambda text: drop_line("x5")(drop_line("c5")(text)), "3 copies switch on in_rise and 2 on in_fall"),
+    (replace("x4 y_4 vdd in_fall", "x4 y_4 vdd vdd"),
+     "x4 must have one input on in_rise or on in_fall, and it has none"),
+    (replace("x4 y_4 vdd in_fall", "x4 y_4 in_rise in_fall"), "and it has rise and fall"),
+    (replace("x4 y_4 vdd in_fall", "x4 y_4 vss in_fall"), "the copies are not wired alike"),
+    (replace("x4 y_4 vdd", "x4 y_3 vdd"), "x4 must have one pin on in_fall and one on y_4"),
+    (replace("x5 y_5 vdd in_fall vdd vss sg13g2_nand2_1", "x5 y_5 vdd in_fall vdd vss sg13g2_nand2_2"),
+     "more than one cell"),
+    (lambda text: text.replace("x5 y_5", "x6 y_6").replace("c5 y_5", "c6 y_6"), "count from x0 without a gap"),
+    (replace("c4 y_4 0 9.300000e-15", "c4 y_4 0 9.400000e-15"), "one load of one value"),
+    (drop_line("c4"), "one load of one value"),
+    (replace("vss vss 0 dc 0\n", "vss vss 0 dc 0\nr1 y_0 0 1k\n"), "'r1 y_0 0 1k' is no part of an LVF bench"),
+    (drop_line("vss"), "the supplies must be vdd and vss at 0 V"),
+    (drop_line("tran"), "no tran line"),
+    (lambda text: re.sub(r"^tran .*$", "tran 2.8p 1n", text, flags=re.M), "unparsed or second tran line"),
+    (replace("vss vss 0 dc 0\n", "vss vss 0 dc 0\n.ends\n"), "an .ends line closes no .subckt"),
+    (replace("vss vss 0 dc 0\n", "vss vss 0 dc 0\n.subckt stray a b\n"), "a .subckt has no .ends"),
+    (drop_line("wrdata"), "no wrdata line"),
+    (replace(" v(in_fall)", ""), "wrdata must write v(in_rise), v(in_fall) and the output of every copy in order"),
+], ids=["no fall source", "source on the other net", "second source", "rise from vdd", "fall from 0 V",
+        "no DC lead", "short of the rail", "edges apart", "slower fall", "fall of another shape",
+        "copy on the other set", "sets exchanged", "unequal sets", "copy on no source", "copy on both sources",
+        "copy wired apart", "output of another copy", "another cell", "gap", "two loads", "missing load",
+        "stray element", "no vss", "no tran", "garbled tran", "stray .ends", "open .subckt", "no wrdata",
+        "wrdata without the fall input"])
+def test_garbled_deck_fails(tmp_path, edit, message):
+    tables = lvf.CellTables.load(table_file(tmp_path), "sg13g2_nand2_1")
+    text = lvf.deck_text(tables, POINT, 3)
+    read_bench(text, tables)
+    with pytest.raises(lvf.LvfError, match=re.escape(message)):
+        read_bench(edit(text), tables)
+
+
+# signoff runs a deck under a title of its own, after the models, seed, temperature and vdd, with the
+# cells included or written out, and without the deck's title, comments and .end
+@pytest.mark.parametrize("cells_lines", [
+    [".include cells.spice"],
+    [".subckt sg13g2_nand2_1 Y A B VDD VSS", "MN0 net1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "c1 Y VSS 1f", ".ends"],
+], ids=["included", "written out"])
+def test_deck_as_signoff_runs_it_parses_alike(tmp_path, cells_lines):
+    tables = lvf.CellTables.load(table_file(tmp_path), "sg13g2_nand2_1")
+    text = lvf.deck_text(tables, POINT, 3)
+    body = [line for line in text.splitlines()[1:] if line and not line.startswith("*") and line != ".end"]
+    ran = "\n".join(["* run at tt", ".lib /pdk/cornerMOSlv.lib mos_tt_mismatch", ".option seed=7", ".temp 25",
+                     ".param vdd=1.2"] + cells_lines + body + [".param vdd=1.2", ".end"]) + "\n"
+    assert lvf.parse_deck(ran) == lvf.parse_deck(text)
+
+
+# The kit's index on both axes, with 0.0576 added to the sensitivity slews so that POINT stays
+# clear of their geometric midpoints 0.0327293 and 0.0745932: 0.0411 is clear of the Liberty slew
+# interval 0.0186 to 0.0966 (midpoint 0.0576, 5 % is 0.0039) and 0.0093 of the load interval 0.001
+# to 0.0234 (midpoints 0.0122 and 0.00483735, 5 % is 0.00112).
 @pytest.mark.parametrize("slew, load, message", [
     (0.0966, 0.0093, "slew 0.0966"),
     (0.0576, 0.0093, "slew 0.0576"),
@@ -224,11 +411,68 @@ def test_deck_text_ignores_the_last_digits_of_a_rebuild(tmp_path):
     (0.0411, 0.0005, "outside"),
     (2.6, 0.0093, "outside"),
 ], ids=["index value", "slew midpoint", "load midpoint", "below the loads", "past the slews"])
-def test_seen_points_are_refused(slew, load, message):
+def test_seen_points_are_refused(tmp_path, slew, load, message):
+    sensitivity = ((0.0186, 0.0576) + cells.SLEW_INDEX[1:], KIT_LOADS)
+    tables = lvf.CellTables.load(table_file(tmp_path, slews=cells.SLEW_INDEX, loads=KIT_LOADS, sensitivity=sensitivity),
+                                 "sg13g2_nand2_1")
     point = lvf.Point("lvf_sg13g2_nand2_1_B_A_1", "sg13g2_nand2_1", "B.A=1", slew, load)
     with pytest.raises(lvf.LvfError, match=message):
-        lvf.unseen(point, cells.SLEW_INDEX, KIT_LOADS)
-    lvf.unseen(POINT, cells.SLEW_INDEX, KIT_LOADS)
+        lvf.unseen(point, tables)
+    lvf.unseen(POINT, tables)
+
+
+# A made-up file whose indexes differ: the Liberty index has the load 0.0122 that the sensitivity
+# index lacks, and the sensitivity index has the slew 0.0576 that the Liberty index lacks.
+#   slews   Liberty 0.0186 0.0966 0.174           sensitivity 0.0186 0.0576 0.0966 0.174
+#   loads   Liberty 0.001 0.0122 0.0234 0.039     sensitivity 0.001 0.0234 0.039
+# The sensitivity index is checked at geometric midpoints, the Liberty index at linear ones.
+# 0.0746 and 0.0755 lie on and 0.0009 from the sensitivity midpoint 0.0745932 of 0.0576 to 0.0966
+# (5 % of 0.039 is 0.00195), and at least 0.017 from every Liberty value and midpoint (5 % of 0.078
+# is 0.0039). 0.0178 and 0.0173 lie on and 0.0005 from the Liberty midpoint 0.0178 (5 % of 0.0112
+# is 0.00056), and at least 0.013 from the sensitivity midpoint 0.00483735 of 0.001 to 0.0234.
+# POINT lies 0.0084 from the sensitivity midpoint 0.0327293 of 0.0186 to 0.0576 and 0.0045 from
+# the sensitivity midpoint 0.00483735, and 0.0027 from the Liberty midpoint 0.0066.
+LIBERTY_LOADS = (0.001, 0.0122, 0.0234, 0.039)
+SENSITIVITY_SLEWS = (0.0186, 0.0576, 0.0966, 0.174)
+
+
+def differing_indexes(folder):
+    return table_file(folder, loads=LIBERTY_LOADS, sensitivity=(SENSITIVITY_SLEWS, LOADS))
+
+
+@pytest.mark.parametrize("slew, load, index, message", [
+    (0.0746, 0.0093, "sensitivity", "slew 0.0746 lies within 5% of the interval 0.0576 to 0.0966 of the sensitivity "
+                                    "index of B.A=1 on its rise input edge"),
+    (0.0755, 0.0093, "sensitivity", "slew 0.0755 lies within 5% of the interval 0.0576 to 0.0966 of the sensitivity "
+                                    "index of B.A=1 on its rise input edge"),
+    (0.0411, 0.0178, "Liberty", "load 0.0178 lies within 5% of the interval 0.0122 to 0.0234 of the Liberty index of "
+                                "the rise tables"),
+    (0.0411, 0.0173, "Liberty", "load 0.0173 lies within 5% of the interval 0.0122 to 0.0234 of the Liberty index of "
+                                "the rise tables"),
+], ids=["sensitivity midpoint", "near the sensitivity midpoint", "Liberty midpoint", "near the Liberty midpoint"])
+def test_unseen_holds_off_both_indexes(tmp_path, slew, load, index, message):
+    tables = lvf.CellTables.load(differing_indexes(tmp_path), "sg13g2_nand2_1")
+    lvf.unseen(POINT, tables)
+    point = lvf.Point(POINT.bench, POINT.cell, POINT.state, slew, load)
+    with pytest.raises(lvf.LvfError, match=re.escape(message)):
+        lvf.unseen(point, tables)
+
+    # the other index alone lets the point pass
+    for input_edge, out_edge in (("rise", "fall"), ("fall", "rise")):
+        if index == "Liberty":
+            lvf.off_index(point, *tables.sensitivity_index("B.A=1", input_edge), "the sensitivity index")
+        else:
+            lvf.off_index(point, *tables.indexes[out_edge], "the Liberty index")
+
+
+def test_unseen_needs_the_sensitivity_index(tmp_path):
+    folder = differing_indexes(tmp_path)
+    path = folder / "sg13g2_nand2_1.npz"
+    with np.load(path) as stored:
+        arrays = {name: stored[name] for name in stored.files if name != "B.A=1/sensitivity_fall_load_index"}
+    np.savez(path, **arrays)
+    with pytest.raises(lvf.LvfError, match="no table B.A=1/sensitivity_fall_load_index"):
+        lvf.unseen(POINT, lvf.CellTables.load(folder, "sg13g2_nand2_1"))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -240,12 +484,37 @@ def test_seen_points_are_refused(slew, load, message):
      "lvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.05,0.01\n", "listed twice"),
     ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.04\n", "columns"),
     ("bench,cell,state,slew_ns,load_pf\n", "no points"),
-], ids=["header", "number", "negative", "name", "twice", "short row", "empty"])
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_Light,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A__light,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_light_,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_light-1ns,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_Alight,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_nand2_1_A_B_1_slow,sg13g2_nand2_1,B.A=1,2.0,0.01\n",
+     "must be named"),
+    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_light,sg13g2_inv_1,A,0.04,0.01\n"
+     "lvf_sg13g2_inv_1_A_light,sg13g2_inv_1,A,0.05,0.01\n", "listed twice"),
+], ids=["header", "number", "negative", "name", "twice", "short row", "empty", "upper-case suffix", "empty suffix",
+        "empty word", "trailing underscore", "hyphen", "no underscore", "suffix on another state",
+        "twice with a suffix"])
 def test_garbled_point_list_fails(tmp_path, text, message):
     path = tmp_path / "points.csv"
     path.write_text(text)
     with pytest.raises(lvf.LvfError, match=message):
         lvf.read_points(path)
+
+
+def test_bench_names_may_carry_a_suffix(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_text("bench,cell,state,slew_ns,load_pf\n"
+                    "lvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.048,0.0095\n"
+                    "lvf_sg13g2_inv_1_A_light_1ns,sg13g2_inv_1,A,1.02,0.0149\n"
+                    "lvf_sg13g2_inv_1_A_2,sg13g2_inv_1,A,0.233,0.049\n"
+                    "lvf_sg13g2_nand2_1_A_B_1_slow,sg13g2_nand2_1,A.B=1,2.03,0.254\n")
+    points = lvf.read_points(path)
+    assert [point.bench for point in points] == ["lvf_sg13g2_inv_1_A", "lvf_sg13g2_inv_1_A_light_1ns",
+                                                 "lvf_sg13g2_inv_1_A_2", "lvf_sg13g2_nand2_1_A_B_1_slow"]
+    assert [(point.cell, point.state) for point in points[1:3]] == [("sg13g2_inv_1", "A")] * 2
 
 
 # measuring and judging
@@ -267,6 +536,16 @@ def test_post_script_prints_sigma_and_the_worst_error(tmp_path):
     assert printed(done, "lvf_error") == pytest.approx(abs(errors[worst]), abs=2e-4)
     assert done.stdout.rstrip().splitlines()[-1].startswith("lvf_error = ")
     assert worst in done.stderr
+
+
+def test_measure_reads_each_copy_set_on_its_own_edge(tmp_path):
+    folder, tables_folder = made_up_run(tmp_path)
+    tables = lvf.CellTables.load(tables_folder, "sg13g2_nand2_1")
+    bench = lvf.parse_deck((folder / "run.sp").read_text())
+    columns = spice.parse_table(folder / lvf.TABLE, "made-up run")
+    found = lvf.measure(columns, bench, tables.state("B.A=1"), lvf.read_edges(bench, tables.shape), bench.vdd)
+    for quantity in cells.QUANTITIES:
+        assert found[quantity] * 1e12 == pytest.approx(COPY_VALUES[quantity], abs=1e-3)
 
 
 def spread(sigma, count=4):
@@ -323,6 +602,26 @@ def garble_row(body, row=100, column=3, word="1.2.3"):
     return "\n".join(lines) + "\n"
 
 
+def set_column(name, word, rows):
+    """An edit of a made-up wrdata file that writes word into one column on the rows of a slice."""
+    def edit(body):
+        lines = body.splitlines()
+        column = lines[0].split().index(name)
+        for number in range(len(lines))[rows]:
+            lines[number] = garble_row(lines[number] + "\n", 0, column, word).rstrip("\n")
+        return "\n".join(lines) + "\n"
+    return edit
+
+
+def drop_column(name):
+    def edit(body):
+        lines = body.splitlines()
+        column = lines[0].split().index(name)
+        return "\n".join(" ".join(word for index, word in enumerate(line.split()) if index != column)
+                         for line in lines) + "\n"
+    return edit
+
+
 def test_post_script_fails_on_a_garbled_wrdata_line(tmp_path):
     folder, tables_folder = made_up_run(tmp_path, edit=garble_row)
     failed(post(folder, tables_folder), "line 101 is not numeric")
@@ -332,29 +631,37 @@ def test_post_script_fails_on_a_garbled_deck_line(tmp_path):
     folder, tables_folder = made_up_run(tmp_path)
     text = (folder / "run.sp").read_text()
     (folder / "run.sp").write_text(text.replace("c2 y_2 0 9.300000e-15", "c2 y_2 0 9.3f"))
-    failed(post(folder, tables_folder), "unparsed load line 'c2 y_2 0 9.3f'")
+    failed(post(folder, tables_folder), "unparsed or second load line 'c2 y_2 0 9.3f'")
 
 
-def test_post_script_fails_on_a_copy_that_never_crosses(tmp_path):
-    def stuck(body):
-        lines = body.splitlines()
-        column = lines[0].split().index("v(y_2)")
-        for number in range(1, len(lines)):
-            lines[number] = garble_row(lines[number] + "\n", 0, column, "1.2").rstrip("\n")
-        return "\n".join(lines) + "\n"
-    folder, tables_folder = made_up_run(tmp_path, edit=stuck)
-    failed(post(folder, tables_folder), "x2 never falls through 50 % on its fall")
+@pytest.mark.parametrize("name, message", [("v(in_fall)", "no column v(in_fall)"), ("v(y_7)", "no column v(y_7)")],
+                         ids=["input", "output"])
+def test_post_script_fails_on_a_missing_column(tmp_path, name, message):
+    folder, tables_folder = made_up_run(tmp_path, edit=drop_column(name))
+    failed(post(folder, tables_folder), message)
 
 
-def test_post_script_fails_on_a_copy_that_does_not_settle(tmp_path):
-    def sagging(body):
-        lines = body.splitlines()
-        column = lines[0].split().index("v(y_1)")
-        for number in range(len(lines) - 5, len(lines)):
-            lines[number] = garble_row(lines[number] + "\n", 0, column, "1.08").rstrip("\n")
-        return "\n".join(lines) + "\n"
-    folder, tables_folder = made_up_run(tmp_path, edit=sagging)
-    failed(post(folder, tables_folder), "x1 has not settled at the end of the window: 1.08 V")
+# x0 to x3 switch on in_rise and their outputs fall; x4 to x7 switch on in_fall and their outputs rise
+@pytest.mark.parametrize("name, word, message", [
+    ("v(y_2)", "1.2", "x2 never falls through 50 % on its fall"),
+    ("v(y_6)", "0", "x6 never rises through 50 % on its rise"),
+], ids=["on in_rise", "on in_fall"])
+def test_post_script_fails_on_a_copy_that_never_crosses(tmp_path, name, word, message):
+    folder, tables_folder = made_up_run(tmp_path, edit=set_column(name, word, slice(1, None)))
+    failed(post(folder, tables_folder), message)
+
+
+# The window of POINT stops near 420 ps, so the rows are about 10 fs apart, and the first 4000 rows
+# reach past the start of the input edges at 28 ps and end before any output moves, near 57 ps.
+@pytest.mark.parametrize("name, word, rows, message", [
+    ("v(y_1)", "1.08", slice(-5, None), "x1 has not settled at the end of the window: 1.08 V"),
+    ("v(y_5)", "0.3", slice(-5, None), "x5 has not settled at the end of the window: 0.3 V"),
+    ("v(y_1)", "1.08", slice(1, 4001), "x1 has not settled where its input edge on v(in_rise) starts: 1.08 V"),
+    ("v(y_5)", "0.3", slice(1, 4001), "x5 has not settled where its input edge on v(in_fall) starts: 0.3 V"),
+], ids=["end on in_rise", "end on in_fall", "start on in_rise", "start on in_fall"])
+def test_post_script_fails_on_a_copy_that_does_not_settle(tmp_path, name, word, rows, message):
+    folder, tables_folder = made_up_run(tmp_path, edit=set_column(name, word, rows))
+    failed(post(folder, tables_folder), message)
 
 
 def test_post_script_fails_on_a_state_missing_from_the_tables(tmp_path):
@@ -377,6 +684,23 @@ def test_post_script_fails_without_a_seed_or_at_another_supply(tmp_path):
     assert printed(post(folder, tables_folder, vdd="1.2"), "copies") == 4
 
 
+def test_post_script_fails_without_the_corner_supply(tmp_path):
+    folder, tables_folder = made_up_run(tmp_path)
+    for vdd in (None, "", " "):
+        failed(post(folder, tables_folder, vdd=vdd), "SIGNOFF_VDD is not set")
+    failed(post(folder, tables_folder, vdd="1.2V"), "'1.2V' is not a number")
+
+
+def test_bench_run_needs_the_corner_supply(tmp_path):
+    folder, tables_folder = made_up_run(tmp_path)
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_SEED": "7", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+                   "SIGNOFF_TEMP": "25"}
+    with pytest.raises(lvf.LvfError, match="SIGNOFF_VDD is not set"):
+        lvf.bench_run(["lvf_error.py", str(tables_folder)], environment, "lvf_error.py")
+    run = lvf.bench_run(["lvf_error.py", str(tables_folder)], dict(environment, SIGNOFF_VDD="1.2"), "lvf_error.py")
+    assert run.judgement.copies == 4
+
+
 # committed benches and rows
 
 def configuration(name):
@@ -395,17 +719,51 @@ def arc_states(cell):
     return [state.key for state in logic.Function(ports.inputs, table).states()]
 
 
-def test_point_list_is_off_the_grid():
-    points = lvf.read_points(ROOT / "benches" / "lvf_points.csv")
+# The kit's index is where refinement starts. Its midpoints are not points of the refined indexes,
+# which test_rows_cover_both_end_intervals_of_both_axes and make lib's --check hold every point off;
+# a point of the first refined load interval, below 0.0024 pF, lies within 5 % of the kit's first
+# interval from 0.001 pF.
+def test_point_list_is_off_the_kit_index():
+    points = lvf.read_points(POINTS)
     for point in points:
         assert point.cell in LVF_CELLS
         assert cells.load_index(point.cell) == KIT_LOADS
-        lvf.unseen(point, cells.SLEW_INDEX, KIT_LOADS)
+        for value, axis in ((point.slew_ns, cells.SLEW_INDEX), (point.load_pf, KIT_LOADS)):
+            assert axis[0] < value < axis[-1], point
+            assert min(abs(value - item) for item in axis) > 0.05 * value, point
 
 
-@pytest.mark.parametrize("name", ["ci", "main"])
-def test_rows_cover_both_end_intervals_of_both_axes(name):
-    points = {point.bench: point for point in lvf.read_points(ROOT / "benches" / "lvf_points.csv")}
+def missing_states(name):
+    """The states that the lvf rows of a configuration judge and that build/cells lacks. A table
+    file that is missing or can't be read gives none, so that the test fails on it."""
+    points = {point.bench: point for point in lvf.read_points(POINTS)}
+    missing = []
+    for row in lvf_rows(name):
+        point = points.get(row["name"])
+        if point is None:
+            continue
+        try:
+            tables = lvf.CellTables.load(BUILT, point.cell)
+        except lvf.LvfError:
+            return []
+        if point.state not in tables.keys():
+            missing.append(f"{point.cell}:{point.state}")
+    return missing
+
+
+def coverage_cases():
+    # make check characterises only the states of the CI rows, so only a whole build can hold the
+    # main rows to their indexes
+    missing = missing_states("main")
+    later = pytest.mark.xfail(reason=f"build/cells lacks {', '.join(missing)}: the main rows need the whole cell step "
+                                     "that make lib runs", strict=True)
+    return [pytest.param("ci", id="ci"), pytest.param("main", id="main", marks=[later] if missing else [])]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("name", coverage_cases())
+def test_rows_cover_both_end_intervals_of_both_axes(built_cells, name):
+    points = {point.bench: point for point in lvf.read_points(POINTS)}
     data = configuration(name)
     benches = {bench["name"]: bench for bench in data["bench"]}
     chosen = []
@@ -416,17 +774,29 @@ def test_rows_cover_both_end_intervals_of_both_axes(name):
         assert "min" not in row and row["unit"] and row["about"]
         assert benches[bench] == {"name": bench, "deck": f"benches/{bench}.sp", "post": POST}
         chosen.append(points[bench])
-    slews = [point.slew_ns for point in chosen]
-    loads = [point.load_pf for point in chosen]
-    assert any(value < cells.SLEW_INDEX[1] for value in slews) and any(value > cells.SLEW_INDEX[-2] for value in slews)
-    assert any(value < KIT_LOADS[1] for value in loads) and any(value > KIT_LOADS[-2] for value in loads)
+    tables = {cell: lvf.CellTables.load(built_cells, cell) for cell in {point.cell for point in chosen}}
 
+    # each point is off both refined Liberty indexes of its cell and both sensitivity indexes of its
+    # state, and the rows reach the first and the last interval of both axes of the Liberty index of
+    # each output edge, which OpenSTA reads
+    for point in chosen:
+        lvf.unseen(point, tables[point.cell])
+    for out_edge in cells.OUTPUT_EDGES:
+        slews = [(point.slew_ns, tables[point.cell].indexes[out_edge][0]) for point in chosen]
+        loads = [(point.load_pf, tables[point.cell].indexes[out_edge][1]) for point in chosen]
+        for axis in (slews, loads):
+            assert any(value < index[1] for value, index in axis), (name, out_edge)
+            assert any(value > index[-2] for value, index in axis), (name, out_edge)
+
+    # several rows may judge one state, each at its own point
     states = [(point.cell, point.state) for point in chosen]
-    assert len(set(states)) == len(states)
+    places = [(point.cell, point.state, point.slew_ns, point.load_pf) for point in chosen]
+    assert len(set(places)) == len(places)
     if name == "main":
-        assert sorted(states) == sorted((cell, key) for cell in LVF_CELLS for key in arc_states(cell))
+        assert set(states) == {(cell, key) for cell in LVF_CELLS for key in arc_states(cell)}
     else:
-        assert sorted(cell for cell, _ in states) == sorted(LVF_CELLS)
+        # one state of each cell, as make check characterises
+        assert sorted(cell for cell, _ in set(states)) == sorted(LVF_CELLS)
         assert ("sg13g2_inv_1", "A") in states
 
 
@@ -461,7 +831,7 @@ def ci_cells_command():
 def test_ci_states_are_those_of_the_ci_rows():
     states = set(makefile_variable("CI_STATES").split())
     judged = set()
-    for point in lvf.read_points(ROOT / "benches" / "lvf_points.csv"):
+    for point in lvf.read_points(POINTS):
         if point.bench in ci_benches():
             judged.add(f"{point.cell}:{point.state}")
     assert judged == states
@@ -495,7 +865,7 @@ def generator():
 
 
 def test_committed_benches_are_those_of_the_point_list():
-    points = lvf.read_points(ROOT / "benches" / "lvf_points.csv")
+    points = lvf.read_points(POINTS)
     committed = sorted(path.name for path in (ROOT / "benches").glob("lvf_*.sp"))
     assert committed == sorted(f"{point.bench}.sp" for point in points)
 
@@ -505,7 +875,7 @@ def test_generator_writes_beside_itself(tmp_path, monkeypatch):
 
     # HERE is moved so that the committed decks are never rewritten
     monkeypatch.setattr(module, "HERE", tmp_path)
-    cells_folder = table_file(tmp_path / "cells")
+    cells_folder = differing_indexes(tmp_path / "cells")
     monkeypatch.setattr(module, "POINTS", tmp_path / "points.csv")
     (tmp_path / "points.csv").write_text("bench,cell,state,slew_ns,load_pf\n"
                                          f"{POINT.bench},{POINT.cell},{POINT.state},{POINT.slew_ns},{POINT.load_pf}\n")
@@ -513,6 +883,16 @@ def test_generator_writes_beside_itself(tmp_path, monkeypatch):
     assert module.main([str(cells_folder)]) == 0
     tables = lvf.CellTables.load(cells_folder, POINT.cell)
     assert (tmp_path / f"{POINT.bench}.sp").read_text() == lvf.deck_text(tables, POINT)
+
+
+def test_generator_holds_points_off_both_indexes(tmp_path, monkeypatch):
+    module = generator()
+    monkeypatch.setattr(module.edge, "CHOSEN", edge.RAMP)
+    folder = differing_indexes(tmp_path / "cells")
+    assert module.bench_text(POINT, folder) == lvf.deck_text(lvf.CellTables.load(folder, POINT.cell), POINT)
+    for slew, load, index in ((0.0746, POINT.load_pf, "sensitivity index"), (POINT.slew_ns, 0.0178, "Liberty index")):
+        with pytest.raises(lvf.LvfError, match=index):
+            module.bench_text(lvf.Point(POINT.bench, POINT.cell, POINT.state, slew, load), folder)
 
 
 def test_generator_refuses_tables_of_another_edge(tmp_path, monkeypatch):
@@ -537,13 +917,13 @@ def ci_benches():
 
 
 def ci_points():
-    return [point for point in lvf.read_points(ROOT / "benches" / "lvf_points.csv") if point.bench in ci_benches()]
+    return [point for point in lvf.read_points(POINTS) if point.bench in ci_benches()]
 
 
 # CI characterises only the states of its own rows, so the benches of the other rows are compared by
 # make lib, which runs make_lvf_benches.py --check on the whole build
 @pytest.mark.built
-@pytest.mark.parametrize("point", ci_points(), ids=lambda point: point.bench)
+@pytest.mark.parametrize("point", [pytest.param(point, id=point.bench) for point in ci_points()])
 def test_bench_equals_the_generator(built_cells, point):
     committed = (ROOT / "benches" / f"{point.bench}.sp").read_text()
     assert generator().bench_text(point, built_cells) == committed
@@ -571,41 +951,55 @@ SECOND_SEED = 4242
 @pytest.mark.spice
 @pytest.mark.built
 def test_sigma_equals_that_of_ngspice_measures(built_cells, tmp_path):
-    """Twenty mismatched copies of the committed inv_1 bench, measured once by the post
-    script's code and once by ngspice meas lines, copy by copy."""
+    """Twenty mismatched copies on each input edge of the committed inv_1 bench, measured once by
+    the post script's code and once by ngspice meas lines, copy by copy."""
     text = (ROOT / "benches" / "lvf_sg13g2_inv_1_A.sp").read_text()
     full = lvf.parse_deck(text)
     tables = lvf.CellTables.load(built_cells, full.cell)
     state = lvf.bench_state(full, tables)
-    pulse = lvf.read_pulse(full.pulse, full.vdd, tables.shape)
+    edges = lvf.read_edges(full, tables.shape)
+    copies = len(full.sets["rise"])
 
-    # keep the first copies, add the models, the cell netlist, a seed and the meas lines
+    # keep the first copies of each set, numbered on without a gap
+    kept_copies = list(range(SECOND_COPIES)) + list(range(copies, copies + SECOND_COPIES))
+    number = {old: new for new, old in enumerate(kept_copies)}
     kept = []
     for line in text.splitlines():
-        match = re.match(r"^[xc](\d+) ", line)
-        if match and int(match.group(1)) >= SECOND_COPIES:
-            continue
-        if line.startswith("wrdata"):
-            line = "wrdata lvf.txt v(in) " + " ".join(f"v(y_{copy})" for copy in range(SECOND_COPIES))
+        words = line.split()
+        if words and words[0][0] in "xc" and words[0][1:].isdigit():
+            old = int(words[0][1:])
+            if old not in number:
+                continue
+            words = [f"y_{number[old]}" if word == f"y_{old}" else word for word in words]
+            line = " ".join([f"{words[0][0]}{number[old]}"] + words[1:])
+        elif line.startswith("wrdata"):
+            line = f"wrdata {lvf.TABLE} " + " ".join(lvf.wrdata_vectors(2 * SECOND_COPIES))
         kept.append(line)
-    window = cells.Timing(pulse.rise_start, pulse.fall_start - pulse.rise_start, full.stop - pulse.fall_start, 0)
-    measures = [line for copy in range(SECOND_COPIES) for line in cells._measures(copy, state, window, full.vdd)]
+
+    # add the models, the cell netlist, a seed and the meas lines, which read only the start of the window
+    window = cells.Timing(edges.start, full.stop - edges.start, full.maximum, edges.end - edges.start)
+    measures, names = [], []
+    for order, input_edge in enumerate(cells.INPUT_EDGES):
+        for copy in range(order * SECOND_COPIES, (order + 1) * SECOND_COPIES):
+            measures += cells._measures(copy, state, input_edge, window, full.vdd, cells.input_net(input_edge))
+            names += cells.measure_names(copy, state, input_edge)
     header = [f".lib {kit.mos_lib()} {kit.Corner.mismatch_section}", f".include {kit.stdcell_spice()}",
               f".option seed={SECOND_SEED}", f".temp {kit.Corner.temp:g}"]
     deck = "\n".join(kept[:1] + header + kept[1:]).replace(".endc", "\n".join(measures) + "\n.endc") + "\n"
-    names = tuple(name for copy in range(SECOND_COPIES) for name in cells.measure_names(copy))
     result = spice.Runner(tmp_path / "build", workers=1, cache=False).run(
-        [spice.Deck("lvf_second", deck, values=names, tables=(lvf.TABLE,))])[0]
+        [spice.Deck("lvf_second", deck, values=tuple(names), tables=(lvf.TABLE,))])[0]
 
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "run.sp").write_text(deck)
     shutil.copyfile(Path(result.folder) / lvf.TABLE, folder / lvf.TABLE)
     bench = lvf.parse_deck(deck)
-    found = lvf.measure(spice.parse_table(folder / lvf.TABLE, "second"), bench, state, pulse, bench.vdd)
-    for quantity in cells.QUANTITIES:
-        short = cells.SHORT[quantity]
-        reference = np.array([result.values[f"{short}_{copy}"] for copy in range(SECOND_COPIES)])
-        assert np.max(np.abs(found[quantity] - reference)) < 1e-15, quantity
-        assert np.std(found[quantity], ddof=1) == pytest.approx(np.std(reference, ddof=1), rel=1e-3)
-    assert np.std(found["cell_rise"], ddof=1) > 0
+    found = lvf.measure(spice.parse_table(folder / lvf.TABLE, "second"), bench, state,
+                        lvf.read_edges(bench, tables.shape), bench.vdd)
+    for input_edge in cells.INPUT_EDGES:
+        for quantity in cells.edge_quantities(state, input_edge):
+            short = cells.SHORT[quantity]
+            reference = np.array([result.values[f"{short}_{copy}"] for copy in bench.sets[input_edge]])
+            assert np.max(np.abs(found[quantity] - reference)) < 1e-15, quantity
+            assert np.std(found[quantity], ddof=1) == pytest.approx(np.std(reference, ddof=1), rel=1e-3)
+    assert np.std(found["cell_rise"], ddof=1) > 0 and np.std(found["cell_fall"], ddof=1) > 0

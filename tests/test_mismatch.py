@@ -45,6 +45,7 @@ SIGNATURE_STEPS = np.array([1e-3, 1e-2, 1e-9, 1e-9])
 TRUE = {NMOS: (3.9e-3, 0.5e-2, 4e-9, 2e-9), PMOS: (2.2e-3, 0.33e-2, 6e-9, 3e-9)}
 
 OFFSET_PAIRS = ((5e-3, -1.2e-4), (-5e-3, 1.2e-4), (2e-3, 0.0), (-2e-3, 0.0))
+GEOMETRY_PAIRS = ((2e-3, 0.01), (-3e-3, -0.005), (1e-3, -0.012))
 
 
 @pytest.fixture(scope="module")
@@ -529,6 +530,28 @@ def test_signed_worst_refuses_no_finite_value(values):
         mismatch.signed_worst(values)
 
 
+@pytest.mark.parametrize("values, expected", [
+    ([0.01, -0.04], (0.04, 1)),
+    ([-0.04, 0.01], (0.04, 0)),
+    ([-0.01, 0.04], (0.04, 1)),
+    ([0.04, -0.01], (0.04, 0)),
+    ([-0.03, 0.03], (0.03, 0)),
+    ([0.03, -0.0300001], (0.0300001, 1)),
+    ([-0.2], (0.2, 0)),
+    ([-0.0], (0.0, 0)),
+])
+def test_absolute_worst_is_the_largest_magnitude_in_either_order(values, expected):
+    found = mismatch.absolute_worst(values)
+    assert found == expected
+    assert math.copysign(1.0, found[0]) == 1.0
+
+
+@pytest.mark.parametrize("values", [[], [0.01, math.nan], [-math.inf]])
+def test_absolute_worst_refuses_no_finite_value(values):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.absolute_worst(values)
+
+
 def test_model_file_constants_read_the_kit():
     found = mismatch.model_file_constants()
     assert sorted(found) == sorted(kit.DEVICES)
@@ -608,13 +631,13 @@ def test_garbled_width_in_a_pairs_deck_fails_with_a_mismatch_error():
         mismatch.parse_pairs_deck(text.replace("w=2u", "w=2.0.1u"))
 
 
-def offset_run(tmp_path):
+def offset_run(tmp_path, pairs=OFFSET_PAIRS):
     folder = tmp_path / "run"
     folder.mkdir()
     geometry = mismatch.Geometry(NMOS, *mismatch.OFFSET_SIZE, 1, "offset")
-    (folder / "run.sp").write_text(mismatch.pairs_deck_text(NMOS, [geometry], len(OFFSET_PAIRS), "* offset bench"))
+    (folder / "run.sp").write_text(mismatch.pairs_deck_text(NMOS, [geometry], len(pairs), "* offset bench"))
     names, columns = ["v-sweep"], [mismatch.gate_points()]
-    for index, (alpha, beta) in enumerate(OFFSET_PAIRS):
+    for index, (alpha, beta) in enumerate(pairs):
         _, first, second = straight_pair(0.06, alpha, beta)
         names += [f"i(v.x0_{index}.va)", f"i(v.x0_{index}.vb)"]
         columns += [first, second]
@@ -626,8 +649,21 @@ def offset_run(tmp_path):
 def geometry_run(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    text = mismatch.pairs_deck_text(NMOS, mismatch.check_geometries(NMOS), 3, "* geometry bench")
+    text = mismatch.pairs_deck_text(NMOS, mismatch.check_geometries(NMOS), len(GEOMETRY_PAIRS), "* geometry bench")
     (folder / "run.sp").write_text(text)
+    return folder
+
+
+def geometry_pairs(folder):
+    gate = mismatch.gate_points()
+    names, columns = ["v-sweep"], [gate]
+    for index, _ in enumerate(mismatch.check_geometries(NMOS)):
+        for pair, (vth, beta) in enumerate(GEOMETRY_PAIRS):
+            names += [f"i(v.x{index}_{pair}.va)", f"i(v.x{index}_{pair}.vb)"]
+            columns += [ideal(gate, 0.4 + vth / 2, 1e-4 * (1 + beta / 2)),
+                        ideal(gate, 0.4 - vth / 2, 1e-4 * (1 - beta / 2))]
+    rows = [" ".join(f"{value:.16e}" for value in row) for row in np.column_stack(columns)]
+    (folder / "pairs.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
     return folder
 
 
@@ -647,7 +683,7 @@ def printed(done, name):
     return float(found[0])
 
 
-def test_offset_post_script_prints_the_worst_error(tmp_path):
+def test_offset_post_script_prints_the_largest_magnitude(tmp_path):
     done = post("offset_error.py", offset_run(tmp_path), constants_folder(tmp_path))
     errors = []
     for target in mismatch.OFFSET_GM_ID:
@@ -658,7 +694,8 @@ def test_offset_post_script_prints_the_worst_error(tmp_path):
         errors.append((law - sigma) / sigma)
     worst = max(errors, key=abs)
     assert worst < 0 < max(errors) and abs(worst) > max(errors)
-    assert printed(done, "offset_error_pct") == pytest.approx(worst * 100, abs=1e-4)
+    assert printed(done, "offset_error_pct") == pytest.approx(-worst * 100, abs=1e-4)
+    assert f"worst σ(VOS) error {worst:+.2%}" in done.stderr
     assert printed(done, "pairs") == len(OFFSET_PAIRS)
     assert printed(done, "law_mv_gmid5") == pytest.approx(2.98277, abs=1e-4)
     assert printed(done, "sigma_vos_mv_gmid16") == pytest.approx(
@@ -685,6 +722,109 @@ def test_offset_post_script_fails_on_a_garbled_column(tmp_path, edit):
     done = post("offset_error.py", folder, constants_folder(tmp_path))
     assert done.returncode != 0
     assert "offset_error_pct" not in done.stdout
+
+
+def pelgrom_folder(tmp_path, a_vt):
+    folder = tmp_path / "constants"
+    folder.mkdir()
+    body = constants_body()
+    body["devices"][NMOS]["pelgrom_pair"] = {"a_vt_v_um": a_vt, "a_beta_um": 0.0}
+    write_json(folder / "constants.json", body)
+    return folder
+
+
+@pytest.mark.parametrize("error", [0.1001, -0.1001, 0.0999, -0.0999])
+def test_offset_figure_just_past_or_inside_the_bound(tmp_path, error):
+    # with no beta term the pairs' σ(VOS) and the law are flat in gm/ID, so every point has this error
+    pairs = [(alpha, 0.0) for alpha, _ in OFFSET_PAIRS]
+    sigma = statistics.stdev(alpha for alpha, _ in pairs)
+    area = mismatch.OFFSET_SIZE[0] * mismatch.OFFSET_SIZE[1]
+    constants = pelgrom_folder(tmp_path, sigma * (1 + error) * math.sqrt(area))
+    done = post("offset_error.py", offset_run(tmp_path, pairs), constants)
+    figure = printed(done, "offset_error_pct")
+    assert figure == pytest.approx(abs(error) * 100, abs=1e-4)
+    assert (figure > 10) == (abs(error) > 0.1)
+    assert f"worst σ(VOS) error {error:+.2%}" in done.stderr
+
+
+def measured_spreads(folder):
+    columns = spice.parse_table(folder / "pairs.txt", folder / "run.sp")
+    spreads = []
+    for index, geometry in enumerate(mismatch.check_geometries(NMOS)):
+        instances = [f"x{index}_{pair}" for pair in range(len(GEOMETRY_PAIRS))]
+        gate, first, second = mismatch.read_pairs(columns, NMOS, instances, "pairs")
+        spreads.append(mismatch.Spread.of(*mismatch.extract(gate, first, second)))
+    return spreads
+
+
+def geometry_folder(tmp_path, spreads, errors):
+    # delvto moves ΔVTH alone and factuo Δβ/β alone, so each signature sets one prediction
+    per_device = {"delvto_v_um": 1e-3, "factuo_um": 1e-2, "w_m": 0.0, "l_m": 0.0}
+    records = []
+    for geometry, spread, (vth_error, beta_error) in zip(mismatch.check_geometries(NMOS), spreads, errors):
+        root = math.sqrt(2 / geometry.area)
+        vth = spread.sigma_vth * (1 + vth_error) / (per_device["delvto_v_um"] * root)
+        beta = spread.sigma_beta * (1 + beta_error) / (per_device["factuo_um"] * root)
+        records.append({"width_um": geometry.width, "length_um": geometry.length, "fingers": geometry.fingers,
+                        "signature": {"delvto": [vth, 0.0], "factuo": [0.0, beta], "w": [0.0, 0.0],
+                                      "l": [0.0, 0.0]}})
+    body = constants_body()
+    body["devices"][NMOS].update(per_device=per_device, geometries=records,
+                                 pair={key: value * math.sqrt(2) for key, value in per_device.items()})
+    folder = tmp_path / "constants"
+    folder.mkdir()
+    write_json(folder / "constants.json", body)
+    return folder
+
+
+@pytest.mark.parametrize("larger", [0.1001, -0.1001, 0.0999, -0.0999])
+def test_geometry_figure_is_the_larger_magnitude_of_opposite_errors(tmp_path, larger):
+    folder = geometry_pairs(geometry_run(tmp_path))
+    smaller = -math.copysign(0.04, larger)
+
+    # the larger error comes second on the first geometry and first on the second
+    errors = [(smaller, larger), (larger, smaller)]
+    constants = geometry_folder(tmp_path, measured_spreads(folder), errors)
+    done = post("geometry_error.py", folder, constants)
+    for geometry, (vth_error, beta_error) in zip(mismatch.check_geometries(NMOS), errors):
+        figure = printed(done, f"error_{geometry.name}_pct")
+        assert figure == pytest.approx(abs(larger) * 100, abs=1e-4)
+        assert (figure > 10) == (abs(larger) > 0.1)
+        assert f"{geometry.name}: σ(ΔVTH) error {vth_error:+.2%}, σ(Δβ/β) error {beta_error:+.2%}" in done.stderr
+
+
+def garble_pairs(run, constants):
+    path = run / "pairs.txt"
+    path.write_text(edit_row(path.read_text(), 3, lambda word: "abc"))
+
+
+def drop_constants(run, constants):
+    (constants / "constants.json").unlink()
+
+
+def truncate_constants(run, constants):
+    path = constants / "constants.json"
+    path.write_text(path.read_text()[:40])
+
+
+def drop_deck(run, constants):
+    (run / "run.sp").unlink()
+
+
+@pytest.mark.parametrize("edit", [garble_pairs, drop_constants, truncate_constants, drop_deck])
+@pytest.mark.parametrize("script", ["offset_error.py", "geometry_error.py"])
+def test_post_scripts_fail_on_missing_or_garbled_input(tmp_path, script, edit):
+    if script == "offset_error.py":
+        folder = offset_run(tmp_path)
+        constants = constants_folder(tmp_path)
+    else:
+        folder = geometry_pairs(geometry_run(tmp_path))
+        constants = geometry_folder(tmp_path, measured_spreads(folder), [(0.01, 0.02), (0.02, 0.01)])
+    assert printed(post(script, folder, constants), "sample_seed") == 11
+    edit(folder, constants)
+    done = post(script, folder, constants)
+    assert done.returncode != 0
+    assert "_pct" not in done.stdout
 
 
 @pytest.mark.parametrize("script, run", [("offset_error.py", offset_run), ("geometry_error.py", geometry_run)])

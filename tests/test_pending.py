@@ -118,6 +118,35 @@ def test_missed_row_with_error_passes(project, reason):
     assert run(project, f"missed:arc:sg13g2_mux2_2/S/X  {reason}\n")[0].reason == reason
 
 
+@pytest.mark.parametrize("key", ["missed:interpolation:sg13g2_inv_1", "missed:interpolation",
+                                 "missed:interpolation/sg13g2_nand2_1", "missed:interpolation_sigma:sg13g2_inv_1",
+                                 "missed:Interpolation:sg13g2_inv_1", "missed:interp*:sg13g2_inv_1",
+                                 "missed:*:sg13g2_inv_1"])
+@pytest.mark.parametrize("reason", ["misses its allowance by up to 11.3 times, -1.70 ps (-41.2 %) at worst",
+                                    "misses its allowance", "tool: 12 % over"])
+def test_missed_interpolation_row_fails(project, key, reason):
+    with pytest.raises(PendingError, match="interpolation of the cell tables is an accuracy gate") as caught:
+        run(project, f"# open\n{key}  {reason}\n")
+    assert ":2:" in str(caught.value)
+
+
+@pytest.mark.parametrize("key", ["missed:cells:sg13g2_inv_1", "missed:cells:sg13g2_nor3_1/interpolation"])
+def test_missed_cell_row_with_error_passes(project, key):
+    reason = "the fall_transition sigma misses by 7.2 % at 0.56295 ns"
+    assert run(project, f"{key}  {reason}\n") == [Row(key, reason, 1)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("missed:cells:sg13g2_inv_1  the sigma misses its allowance\n", "measured error"),
+    ("missed:cells:sg13g2_inv_1 7.2 % over\n", "no reason"),
+    ("missed:cells::sg13g2_inv_1  7.2 % over\n", "empty part"),
+    ("missed  7.2 % over\n", "names no part"),
+])
+def test_garbled_missed_row_fails(project, text, message):
+    with pytest.raises(PendingError, match=message):
+        run(project, text)
+
+
 @pytest.mark.parametrize("reason", ["delay sigma over the bound", "delay sigma 7.2 over the bound",
                                     "delay 3 psi"])
 def test_missed_row_without_error_fails(project, reason):

@@ -6,11 +6,10 @@
 vdd vdd 0 dc ${vdd}
 vss vss 0 dc 0
 
-* one copy for each point, each with its own input edge and load
+* one copy on each input edge, its sources and load altered for each point
 ${copies}
 
 .control
-tran ${step} ${stop} 0 ${maximum}
-${measures}
+${runs}
 .endc
 .end

@@ -1,11 +1,11 @@
-* ${cell} ${state}, slew ${slew} ns, load ${load} pF, ${count} copies
+* ${cell} ${state}, slew ${slew} ns, load ${load} pF, ${count} copies, input ${edges}, ${runs_count} runs
 .lib ${library} ${section}
 .include ${netlist}
 .temp ${temp}
 
 vdd vdd 0 dc ${vdd}
 vss vss 0 dc 0
-vin in 0 pwl(${pwl})
+${sources}
 
 * copies with a series source at the gate of one transistor
 ${variants}
@@ -16,7 +16,6 @@ ${copies}
 set wr_singlescale
 set wr_vecnames
 ${alters}
-tran ${step} ${stop} 0 ${maximum}
-wrdata waves.txt ${vectors}
+${runs}
 .endc
 .end
