@@ -189,18 +189,21 @@ def _interval(index, value):
     return int(np.searchsorted(index, value, side="right") - 1)
 
 
+def index_axis(values, name):
+    """An index as an array, which must rise strictly through two or more finite values."""
+    try:
+        index = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"the {name} index is not numeric") from None
+    if index.ndim != 1 or len(index) < 2 or not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
+        raise TableError(f"the {name} index must rise strictly through two or more finite values")
+    return index
+
+
 def bilinear(x_index, y_index, table, x, y):
     """A two-axis table read as OpenSTA reads it: bilinear inside the grid and linear from the
     last interval of each axis outside it."""
-    axes = []
-    for name, index in (("first", x_index), ("second", y_index)):
-        try:
-            index = np.asarray(index, dtype=float)
-        except (TypeError, ValueError):
-            raise TableError(f"the {name} index is not numeric") from None
-        if index.ndim != 1 or len(index) < 2 or not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
-            raise TableError(f"the {name} index must rise strictly through two or more finite values")
-        axes.append(index)
+    axes = [index_axis(x_index, "first"), index_axis(y_index, "second")]
     try:
         table = np.asarray(table, dtype=float)
     except (TypeError, ValueError):

@@ -113,12 +113,9 @@ def read_points(path):
 
 def _axis(values, name, where):
     try:
-        axis = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise LvfError(f"{where}: {name} is not numeric") from None
-    if axis.ndim != 1 or len(axis) < 2 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
-        raise LvfError(f"{where}: {name} does not rise strictly through two or more finite values")
-    return axis
+        return lookup.index_axis(values, name)
+    except lookup.TableError as error:
+        raise LvfError(f"{where}: {error}") from None
 
 
 class CellTables:
