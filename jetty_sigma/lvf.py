@@ -32,6 +32,10 @@ DIGITS = 2
 # midpoint, where the step checks interpolation against a direct run, is not an unseen point.
 CLEARANCE = 0.05
 
+# ngspice 45 solves with Sparse 1.3 unless a deck asks for KLU. On a bench of 2000 copies KLU
+# takes less than half the time, and both are direct solvers of the same equations.
+SOLVER = ".option klu"
+
 POINT_COLUMNS = ("bench", "cell", "state", "slew_ns", "load_pf")
 GENERATOR = "benches/make_lvf_benches.py"
 
@@ -279,6 +283,7 @@ def deck_text(tables, point, copies=COPIES):
              f"* window by the cell step's rule for both input edges, maximum step rounded down and settling "
              f"time up to {DIGITS} significant digits",
              "",
+             SOLVER,
              f"vdd vdd 0 dc {spice.number(vdd)}",
              "vss vss 0 dc 0",
              *cells.sources(tables.shape, point.slew_ns * 1e-9, timing, vdd, cells.INPUT_EDGES),

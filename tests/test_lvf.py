@@ -946,16 +946,13 @@ def test_generator_check_refuses_a_stale_bench(built_cells, tmp_path, monkeypatc
 
 SECOND_COPIES = 20
 SECOND_SEED = 4242
+# largest difference between the two solvers of one copy's delay or transition, in s
+SOLVER_DIFFERENCE = 1e-15
 
 
-@pytest.mark.spice
-@pytest.mark.built
-def test_sigma_equals_that_of_ngspice_measures(built_cells, tmp_path):
-    """Twenty mismatched copies on each input edge of the committed inv_1 bench, measured once by
-    the post script's code and once by ngspice meas lines, copy by copy."""
-    text = (ROOT / "benches" / "lvf_sg13g2_inv_1_A.sp").read_text()
+def second_deck(text, tables, solver=lvf.SOLVER):
+    """The first copies of each set of a committed bench, with the models, a seed and meas lines."""
     full = lvf.parse_deck(text)
-    tables = lvf.CellTables.load(built_cells, full.cell)
     state = lvf.bench_state(full, tables)
     edges = lvf.read_edges(full, tables.shape)
     copies = len(full.sets["rise"])
@@ -974,6 +971,8 @@ def test_sigma_equals_that_of_ngspice_measures(built_cells, tmp_path):
             line = " ".join([f"{words[0][0]}{number[old]}"] + words[1:])
         elif line.startswith("wrdata"):
             line = f"wrdata {lvf.TABLE} " + " ".join(lvf.wrdata_vectors(2 * SECOND_COPIES))
+        elif line == lvf.SOLVER:
+            line = solver
         kept.append(line)
 
     # add the models, the cell netlist, a seed and the meas lines, which read only the start of the window
@@ -986,16 +985,31 @@ def test_sigma_equals_that_of_ngspice_measures(built_cells, tmp_path):
     header = [f".lib {kit.mos_lib()} {kit.Corner.mismatch_section}", f".include {kit.stdcell_spice()}",
               f".option seed={SECOND_SEED}", f".temp {kit.Corner.temp:g}"]
     deck = "\n".join(kept[:1] + header + kept[1:]).replace(".endc", "\n".join(measures) + "\n.endc") + "\n"
-    result = spice.Runner(tmp_path / "build", workers=1, cache=False).run(
-        [spice.Deck("lvf_second", deck, values=tuple(names), tables=(lvf.TABLE,))])[0]
+    return deck, names, state
 
-    folder = tmp_path / "run"
+
+def run_second(deck, names, state, tables, build):
+    """The deck run once, with its meas results and the post script's measurement of its table."""
+    result = spice.Runner(build / "build", workers=1, cache=False).run(
+        [spice.Deck("lvf_second", deck, values=tuple(names), tables=(lvf.TABLE,))])[0]
+    folder = build / "run"
     folder.mkdir()
     (folder / "run.sp").write_text(deck)
     shutil.copyfile(Path(result.folder) / lvf.TABLE, folder / lvf.TABLE)
     bench = lvf.parse_deck(deck)
     found = lvf.measure(spice.parse_table(folder / lvf.TABLE, "second"), bench, state,
                         lvf.read_edges(bench, tables.shape), bench.vdd)
+    return result, bench, found
+
+
+@pytest.mark.spice
+@pytest.mark.built
+def test_sigma_equals_that_of_ngspice_measures(built_cells, tmp_path):
+    """Twenty mismatched copies on each input edge of the committed inv_1 bench, measured once by
+    the post script's code and once by ngspice meas lines, copy by copy."""
+    tables = lvf.CellTables.load(built_cells, "sg13g2_inv_1")
+    deck, names, state = second_deck((ROOT / "benches" / "lvf_sg13g2_inv_1_A.sp").read_text(), tables)
+    result, bench, found = run_second(deck, names, state, tables, tmp_path)
     for input_edge in cells.INPUT_EDGES:
         for quantity in cells.edge_quantities(state, input_edge):
             short = cells.SHORT[quantity]
@@ -1003,3 +1017,21 @@ def test_sigma_equals_that_of_ngspice_measures(built_cells, tmp_path):
             assert np.max(np.abs(found[quantity] - reference)) < 1e-15, quantity
             assert np.std(found[quantity], ddof=1) == pytest.approx(np.std(reference, ddof=1), rel=1e-3)
     assert np.std(found["cell_rise"], ddof=1) > 0 and np.std(found["cell_fall"], ddof=1) > 0
+
+
+@pytest.mark.spice
+@pytest.mark.built
+def test_klu_and_sparse_give_the_same_copies(built_cells, tmp_path):
+    """The committed nor3_1 bench cut to twenty copies a set, solved once by KLU and once by
+    Sparse 1.3 with the same seed, copy by copy."""
+    tables = lvf.CellTables.load(built_cells, "sg13g2_nor3_1")
+    text = (ROOT / "benches" / "lvf_sg13g2_nor3_1_A_B_0_C_0.sp").read_text()
+    assert lvf.SOLVER in text.splitlines()
+    found = {}
+    for solver in (lvf.SOLVER, "* Sparse 1.3, the default of ngspice"):
+        deck, names, state = second_deck(text, tables, solver)
+        found[solver] = run_second(deck, names, state, tables, tmp_path / solver.split()[1])[2]
+    klu, sparse = found.values()
+    for quantity in cells.QUANTITIES:
+        assert np.max(np.abs(klu[quantity] - sparse[quantity])) < SOLVER_DIFFERENCE, quantity
+        assert np.std(klu[quantity], ddof=1) > 0
