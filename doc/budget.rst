@@ -3,10 +3,15 @@ Run-time budget
 
 The CI run must end within 45 minutes on 2 cores, with a hard limit of 60 minutes, and the main job
 within 45 minutes on 8 cores from a cold cache, in 8 GB of memory. This page records the measured
-times of both and of the groups of runs inside them. Each figure names the run that made it.
+times of both, the groups of runs inside them and the cost of the cell step per copy-state, from which
+the runs with more cells are projected. Each figure names the run that made it.
 
 Measured runs
 -------------
+
+Each run below started in a new ``git clone`` with an empty ``build/``, under ``/usr/bin/time``. The CI
+runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` and ``make lib`` as
+``taskset -c 2-7 make lib``.
 
 .. list-table::
    :header-rows: 1
@@ -14,55 +19,43 @@ Measured runs
    * - Run
      - Cores
      - Wall time
-     - Run that made it
-   * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``
-     - 2
-     - 1923 s
-     - commit 6b23c32, ``git clone`` into a new folder, then ``.ci/run`` under ``/usr/bin/time`` with
-       ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1``
-   * - the steps of that run
-     - 2
-     - 21 s for the CI device step, 216 s for the mismatch step, 736 s for the cell step, 146 s for
-       the tests, 376 s for sign-off's spec check and 385 s for its faults check
-     - the same run, as printed by the steps, pytest and sign-off
-   * - ``.ci/run`` as above, stopped in sign-off's faults check, whose rebuilds reran the cell step
-       in each copy before ``--sensitivities-from`` (C7 of ``doc/design_review.rst``)
-     - 2
-     - 21 s, 248 s, 947 s and 150 s for the same steps, and 504 s for the spec check
-     - commit 6bac15b, run the same way while ``make lib`` ran on the other six cores
-   * - ``make lib``, whole, in a fresh clone with an empty ``build/``
+     - Steps
+   * - ``make lib`` at commit b492f4f
      - 6
-     - 1708 s
-     - commit 1b76580, ``time taskset -c 2-7 make lib`` in a new clone, while ``.ci/run`` ran on cores
-       0 and 1
-   * - the device, mismatch and cell steps of that ``make lib``
-     - 6
-     - 128 s, 76 s and 1018 s
-     - the same run, as printed in ``reports/devices.md``, ``reports/mismatch.md`` and
-       ``reports/cells.md``
-   * - sign-off's spec check of the main configuration in that ``make lib``, 8 rows of the device
-       and mismatch steps and 6 ``lvf_*`` rows of two samples each
-     - 6
-     - 453 s
-     - the same run
-   * - ``.ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, before the cell step
+     - 2644 s
+     - 187 s for the device step, 107 s for the mismatch step, 938 s for the cell step and 1365 s for
+       sign-off's spec check
+   * - ``.ci/run`` at commit b492f4f, started 12 minutes after that ``make lib``
      - 2
-     - 407 s
-     - commit 5a022ca, ``git clone`` into a new folder, then
-       ``time (HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run)``
-   * - ``make lib``, whole, with ``build/cache``, ``build/devices`` and ``build/mismatch`` removed
-       first, before the cell step
-     - 8
-     - 212 s
-     - commit 7561d22, ``time make lib``
-   * - the device step of that ``make lib``
-     - 8
-     - 106 s
-     - the same run, as printed in ``reports/devices.md``
-   * - the mismatch step of that ``make lib``
-     - 8
-     - 61 s
-     - the same run, as printed in ``reports/mismatch.md``
+     - 3167 s
+     - 26 s for the CI device step, 299 s for the mismatch step, 1012 s for the cell step, 303 s for the
+       tests, 860 s for sign-off's spec check and 610 s for its faults check
+   * - ``make lib`` at commit 77f3542, whose ``lvf_*`` benches were solved by Sparse 1.3
+     - 6
+     - 3199 s
+     - 172 s for the device step, 100 s for the mismatch step, 892 s for the cell step and 1996 s for
+       sign-off's spec check
+   * - ``.ci/run`` at commit 77f3542, started with that ``make lib``
+     - 2
+     - 4061 s
+     - 22 s for the CI device step, 272 s for the mismatch step, 902 s for the cell step, 289 s for the
+       tests, 1331 s for sign-off's spec check and 1203 s for its faults check
+
+The step times are those that the steps, pytest and sign-off print. The remainder of each run went to
+creating the virtual environment and installing the pinned packages, which the runs do not time apart.
+Each CI run shared the machine with the ``make lib`` of its commit on the other six cores, the run at
+commit b492f4f for its first 32 minutes. Test runs of ngspice also shared cores 0 and 1 with the CI
+run at commit 77f3542 for about ten minutes of its sign-off.
+
+Both CI runs ended over the 45 minutes, and the run at commit 77f3542 over the hard limit. The
+sign-off of that run solved every ``lvf_*`` bench, each of 2000 copies of the cell, with ngspice's
+default solver, Sparse 1.3. From commit b492f4f every bench asks for KLU, which gives the same copies.
+The spec check of the CI configuration took 860 s instead of 1331 s, and that of the main
+configuration 1365 s instead of 1996 s, with the same figures to the last digit. The faults check runs
+the two samples of each fault's row one after the other, both faults at once. At commit b492f4f it ran
+``lvf_sg13g2_nor3_1_A_B_0_C_0`` and ``lvf_sg13g2_nand2_1_A_B_1``, whose benches cost 5.3 and 3.2
+minutes a sample in the spec check of that ``make lib``. Both faults now name
+``lvf_sg13g2_inv_1_A_light_1ns``, whose bench cost 1.6 minutes a sample there.
 
 Groups of runs
 --------------
@@ -74,89 +67,159 @@ Groups of runs
      - Decks
      - Cost
      - Run that made it
-   * - device tables, full grid: one DC, one AC and one ramp deck for each of 91 slices of each device
-     - 546
-     - 443 s of ngspice time summed over the workers, for the tables, the reference device and the
-       unseen points together
-     - ``make lib`` at commit 7561d22
-   * - unseen points, full grid: 1000 points of each device in decks of 100
-     - 20
-     - included above; the table lookups at these points run in the main process
-     - the same
-   * - mismatch step: one pairs deck of 1000 pairs and one signature deck for each of 16 NMOS and
-       13 PMOS geometries
+   * - device tables, full grid, with the reference device and the unseen points
+     - 568
+     - 598 s of ngspice time summed over the workers
+     - ``make lib`` at commit b492f4f, ``reports/devices.md``
+   * - mismatch step, one pairs deck of 1000 pairs and one signature deck for each of 16 NMOS and 13
+       PMOS geometries
      - 58
-     - 408 s of ngspice time summed over the workers, 59 s of wall time for the decks on 8 workers
+     - 578 s of ngspice time summed over the workers
+     - the same, ``reports/mismatch.md``
+   * - cell step, whole, on the three cells
+     - 3148
+     - 4334 s of ngspice time summed over the workers
+     - the same, ``reports/cells.md``
+   * - sign-off's spec check of the main configuration, 8 items of the device and mismatch steps and 14
+       ``lvf_*`` rows, two samples each
+     - 38 runs
+     - 1365 s on 6 cores
      - the same
-   * - sign-off spec check of the main configuration: two table benches, and four Monte Carlo benches
-       of two samples each
-     - 10 runs
-     - 42 s
-     - the same
-   * - device tables, CI grid: 4 slices of each device, the reference device and 200 unseen points
-       of each device
-     - 32
-     - 18 s of wall time for the step on 2 cores
-     - the ``.ci/run`` above
-   * - mismatch step in CI, the same 58 decks as in ``make lib``
+   * - CI device step, 4 slices of each device, the reference device and 200 unseen points of each
+       device
+     - 30
+     - 26 s of wall time on 2 cores
+     - ``.ci/run`` at commit b492f4f
+   * - mismatch step in CI, the same decks as in ``make lib``
      - 58
-     - 220 s of wall time for the step on 2 cores
+     - 299 s of wall time on 2 cores
      - the same
-   * - sign-off spec check of the CI configuration, the same benches as the main one apart from the
-       smaller table benches
-     - 10 runs
-     - 104 s on 2 cores
+   * - cell step in CI, one state of each of the three cells
+     - 1402
+     - 1012 s of wall time and 1791 s of ngspice time on 2 cores
      - the same
-
-Of the 407 s of the CI run, the CI device step printed 18 s, the mismatch step 220 s, the tests 26 s
-and sign-off's spec check 104 s. The remaining 39 s or so went to creating the virtual environment and
-installing the pinned packages, which the run did not time apart. CI runs the whole mismatch step
-because the step has no smaller form that could stand for it, and its 58 decks fit the budget.
-
-Of the 106 s of the full device step, the progress lines show 58 s for its 568 decks on 8 workers.
-The rest went to assembling the tables and to the lookups at the 2000 unseen points, which run in
-the main process on one core.
+   * - sign-off's spec check of the CI configuration, 8 items of the device and mismatch steps and 4
+       ``lvf_*`` rows, two samples each
+     - 18 runs
+     - 860 s on 2 cores
+     - the same
+   * - sign-off's faults check, each of the two faults rebuilding the sigma tables from the stored
+       sensitivities and running one ``lvf_*`` row
+     - 4 runs
+     - 610 s on 2 cores
+     - the same
 
 Cell step
 ---------
 
-The cell step of ``make lib`` characterises every state of sg13g2_inv_1, sg13g2_nand2_1 and
-sg13g2_nor3_1. Its groups of runs in ``make lib`` at commit 1b76580, from a cold cache on 6 workers,
-were these.
+The cell step runs sensitivity netlists on the sensitivity index of each state and input edge, and
+one-copy netlists on the Liberty index of each output edge. Their cost, and that of the method that
+they replaced, is given in the reference manual of the cell step under Indexes. In ``make lib`` at
+commit b492f4f the groups were these.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Decks
+     - Netlists
+     - Copy-runs
      - ngspice time summed over the workers
-   * - functions, one DC deck for each cell
+   * - functions, one DC netlist for each cell
      - 3
+     - not counted by the step
      - 1 s
-   * - probes of the kit index and the centres, at most 40 points a deck
+   * - probes of the kit's index, one copy on each input edge for each point
      - 18
-     - 101 s
-   * - sensitivity netlists at the 49 points of the kit index and the 36 centres of each of 6 states
-     - 510
-     - 965 s
-   * - probes and sensitivity netlists at the side midpoints of missed centres
-     - 12 and 297
-     - 69 s and 700 s
-   * - probes and sensitivity netlists at the new points and centres of the refined index
-     - 29 and 1054
-     - 232 s and 2169 s
-   * - second simulations, three decks for each cell
-     - 9
-     - 14 s
+     - 1020
+     - 55 s
+   * - sensitivity netlists of 12 sensitivity indexes, in 7 batches
+     - 534
+     - 58 696
+     - 2911 s
+   * - one-copy netlists of 6 Liberty indexes, in 9 batches
+     - 2554
+     - 15 016
+     - 1275 s
+   * - second simulations
+     - 39
+     - not counted by the step
+     - 91 s
 
-The step took 1018 s of wall time and 4250 s of ngspice time, about 2 s of one core for each
-sensitivity netlist on average over the three cells.
+The step took 938 s of wall time and 4334 s of ngspice time on 6 workers.
 
 The whole step does not fit the CI budget on two cores beside the other steps and sign-off. CI
 therefore characterises only the three states that the CI configuration's ``lvf_*`` rows judge, given
-as ``--states`` by ``make check``. In the CI run at commit 6b23c32 that took 736 s on two cores.
-The two mismatch faults run no simulation of the cell step. Each runs its row's two Monte Carlo
-samples again, 385 s for both in that run.
+as ``--states`` by ``make check``. The two mismatch faults run no simulation of the cell step. Each
+runs its row's two Monte Carlo samples again.
+
+Cost per copy-state
+~~~~~~~~~~~~~~~~~~~
+
+A copy-state is one copy of a state's sensitivity netlist, so that a state of a cell of T transistors
+counts 4T + 1 copy-states. The cost of the step grows with the copy-states, since every sensitivity
+netlist holds that many copies and the Liberty indexes grow with the states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transistors
+     - States
+     - Copy-states
+   * - sg13g2_inv_1
+     - 2
+     - 1
+     - 9
+   * - sg13g2_nand2_1
+     - 4
+     - 2
+     - 34
+   * - sg13g2_nor3_1
+     - 6
+     - 3
+     - 75
+   * - sg13g2_buf_8
+     - 4
+     - 1
+     - 17
+   * - sg13g2_mux2_2
+     - 12
+     - 6
+     - 294
+   * - sg13g2_xnor2_1
+     - 10
+     - 4
+     - 164
+   * - sg13g2_a221oi_1
+     - 10
+     - 21
+     - 861
+
+The CI list holds sg13g2_mux2_2, sg13g2_nor3_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. The CI
+run at commit b492f4f characterised 51 copy-states, one state of each of the three cells, in
+1012 s on 2 cores, 19.8 s of two-core time per copy-state. ``make lib`` at the same commit
+characterised 118 in 938 s on 6 cores, 47.7 core-seconds per copy-state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Projected run
+     - Copy-states
+     - Cell step
+     - Against its budget
+   * - CI with one state of each cell of the CI list
+     - 117
+     - 2320 s on 2 cores, 1310 s more than now
+     - over the hard limit, since the other steps of the CI run at commit b492f4f took 2155 s, and
+       about 1750 s with the faults check of now
+   * - ``make lib`` with all seven cells, on 8 cores
+     - 1454
+     - 7220 s, about 120 minutes, at the two-core rate, and 8670 s at the rate of ``make lib`` on 6
+       cores
+     - over the 45 minutes of the main job by the cell step alone
+
+Both projections hold the rate of the three built cells. Note that the indexes of a larger cell may
+need more refinements than those of the three built cells, which the projection does not count.
 
 Allowances of the lvf rows
 --------------------------
@@ -176,18 +239,17 @@ The 10 % bound of the ``lvf_*`` rows is shared between four allowances. Each is 
        every ``lvf_*`` post script
      - every sign-off run
    * - interpolation
-     - 3 %, or 0.15 ps where sigma is below 5 ps
-     - at the centres of the refined index, 54 of 132, 93 of 288 and 150 of 432 centres of the three
-       cells miss, by up to 11.7 times the allowance, the worst between 0.001 and 0.0122 pF; these stand
-       in ``signoff/pending``
-     - ``reports/cells.md``, ``make lib`` at commit 1b76580
+     - 3 %, or 0.15 ps where sigma is below 5 ps, split into 2 % or 0.1 ps for the sensitivities and
+       1 % or 0.05 ps for the written tables
+     - every centre of every index met its share, the worst at 0.99 of the sensitivity share and 0.98 of
+       the Liberty share
+     - ``reports/cells.md``, ``make lib`` at commit b492f4f
    * - finite differences
      - 1 %
-     - one-sided against central differences, 0.31 % to 0.50 % at the middle point of each cell
+     - one-sided against central differences, 0.28 % to 0.30 % at the middle point of each cell
      - the same
    * - linearity and the model
      - 1 %
      - the series gate source against ``alter`` of ``delvto``, 0.30 % to 0.34 %, and many copies
        against one copy at a 1 ps step, 0.02 %
      - the same
-

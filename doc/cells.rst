@@ -28,9 +28,8 @@ sg13g2_nor3_1.
 
 An arc state is one input pin with one assignment of the side inputs under which the output follows
 that pin. States, their ``when`` and ``sdf_cond`` and their sense are derived from the cofactors of the
-function. Each pin pair also gets a default arc without ``when``. At every table point and for each
-output edge, the default arc takes the delay, transition and both sigmas of the state whose delay is
-largest there. A pin with states of both senses is ``non_unate``.
+function. Each pin pair also gets a default arc without ``when``, described under Default arcs below.
+A pin with states of both senses is ``non_unate``.
 
 Index
 ~~~~~
@@ -38,8 +37,8 @@ Index
 The slew index is the architecture's, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns. The
 load index is the cell's own, read from ``index_2`` of the first ``cell_rise`` group of the cell in the
 kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``, or from that group's template. Only index values are read
-from the kit file, never a table value. The last load must equal the cell's ``max_capacitance``. The
-index then gains points where the interpolation check below asks for them.
+from the kit file, never a table value. The last load must equal the cell's ``max_capacitance``. Each
+index of the step starts from these two axes and gains points where its check below asks for them.
 
 Delays are taken between the 50 % points of input and output, and transitions between the 20 % and 80 %
 points of the output, as the kit's Liberty header defines them with a slew derate of 1.
@@ -108,12 +107,14 @@ goes as the inverse of the input slope at the 20 % and 80 % crossings. The four 
 60 % and 70 % of the driver's swing, and their Miller capacitance slowed the edge to a plateau there.
 The slopes of neighbouring segments of the ten-point edge also differed by up to a factor of two. As the
 crossings passed the plateau and the corners, the sensitivities changed too steeply across slew and load
-for the interpolation allowance. In the cell step on sg13g2_inv_1 at a slew of 2.1963 ns, the
-fall_transition sigma read 1.87 ps at 4.5 fF and 4.08 ps at 6.6 fF with that edge, and 1.98 ps and 2.42
-ps with a straight ramp. With one load input the present driver keeps only a dip of less than 3 % in its
-slope near 67 % of the swing, and between 10 % and 90 % of the swing the slopes of neighbouring segments
-differ by at most 15 %. On the 7 × 7 index of sg13g2_inv_1 in the cell step, its worst centre stands at
-5.6 interpolation allowances, against 26.6 with the four-input driver.
+for the interpolation allowance. Trial runs of the earlier form of the cell step, which drove one pulse
+through each copy and checked sigma tables on the 7 × 7 kit index, were made on sg13g2_inv_1 with each
+edge in build folders of their own. At a slew of 2.1963 ns the fall_transition sigma read 1.87 ps at
+4.5 fF and 4.08 ps at 6.6 fF with the four-input edge, and 1.98 ps and 2.42 ps with a straight ramp.
+With one load input the present driver keeps only a dip of less than 3 % in its slope near 67 % of the
+swing, and between 10 % and 90 % of the swing the slopes of neighbouring segments differ by at most
+15 %. In the same trials its worst centre on the 7 × 7 index stood at 5.6 interpolation allowances,
+against 26.6 with the four-input driver.
 
 Other drivers were tried by runs of ``edge.compare`` on the same chains with their shapes added to
 ``edge.SHAPES``. None came as close as the present driver.
@@ -140,12 +141,41 @@ Other drivers were tried by runs of ``edge.compare`` on the same chains with the
      - 24.86
      - 4.10
 
+Settled edges and windows
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every measured edge starts from a settled cell. Each input edge has a source of its own, which holds
+the input at its starting level from time zero and then follows the input edge. ngspice solves the DC
+operating point of the cell at that level first, so the inner nodes of a stack start where a user's
+circuit leaves them after any length of time. A rising and a falling input never share a copy of the
+cell.
+
+An earlier form of the step drove one copy with a pulse, rising first, and took the second output edge
+after a window of four times the delay plus slew of the first. In trial runs of that form at commit
+eeae9d6, on sg13g2_nor3_1 A.B=0.C=0 at 0.0186 ns and 0.001 pF, the rising output of that pulse read
+2.5 % faster with a window three times as long, 4.2 % with nine times and 11.9 % against the same edge
+from a DC operating point. The inner nodes of the PMOS stack float while the stack is off and drain by
+leakage, so no window of a pulse is long enough.
+
+The window follows a rule stated in counts. The input edge starts after 10 maximum steps. The window
+ends 2 times the delay plus output slew of the edge after the input's 50 % point, and the maximum step
+is the output's 20 to 80 % time over 25. A run of both input edges takes the larger window and the
+smaller step. The delay and slew that size a window come from a nominal probe on the kit's index, and
+from the nominal copies of runs already made elsewhere, read between their points. The stop time lies a
+third of a step off the grid of whole and halved steps after the last input corner before it, where
+ngspice would otherwise end on a step of about 1e-23 s and stop. A run whose output does not cross a
+threshold fails the step. No result gets a default.
+
+A second simulation holds the rule at the smallest and the middle point of every state, against the
+same runs with the lead and the time after the input's 50 % point three times as long. The nominal
+values must agree within 0.2 % and the sigma within 1 %.
+
 Sensitivity netlists
 ~~~~~~~~~~~~~~~~~~~~
 
-One netlist serves one arc state, one slew and one load. It holds a nominal copy of the cell and one
-copy for each transistor and parameter, 4T + 1 copies for a cell of T transistors, on one shared time
-grid. One input pulse, rising first, gives both output edges.
+A sensitivity netlist serves one arc state and one input edge. It holds a nominal copy of the cell and
+one copy for each transistor and parameter, 4T + 1 copies for a cell of T transistors, on one shared
+time grid.
 
 .. list-table::
    :header-rows: 1
@@ -172,13 +202,11 @@ stored per volt of threshold magnitude. The steps are a quarter of those of the 
 of sg13g2_inv_1 2.0 % below central differences, twice the allowance for finite differences. The error
 halves with the step, and the quarter steps leave it at 0.5 %.
 
-The window follows a rule stated in counts. A nominal probe of every point of a state, single copies in
-netlists of at most 40 points, gives each point's delays and slews. Each input edge of the sensitivity
-netlist is then followed by 4 times the delay plus output slew of the output edge it causes, and the
-maximum step is the faster output 20 to 80 % time over 25. The first edge starts after 10 maximum
-steps, and the stop time lies a third of a step off the grid of whole and halved steps after the last
-input corner, where ngspice would otherwise end on a step of about 1e-23 s and stop. A run whose output
-does not cross a threshold fails the step. No result gets a default.
+One netlist runs up to six points of its state and input edge. Between runs the control block alters
+the loads and the input sources, and each run starts again from its own DC operating point, so it gives
+what a netlist of its own would give. ``test_runs_sharing_a_netlist_equal_netlists_of_their_own``
+requires that. Loading the models and the copies of a 25-copy netlist of sg13g2_nor3_1 takes about
+0.7 s, as long as a short run.
 
 Crossings are read from the waveforms on a cubic through the two time points on each side. A straight
 line between two points moves a crossing by a share of the step that changes as a copy's waveform
@@ -187,7 +215,7 @@ shifts, which is an error of the first order in the step on every difference bet
 Sigma
 ~~~~~
 
-At every table point the sigma of each quantity X is
+At any slew and load the sigma of each quantity X is
 
 .. math::
 
@@ -196,62 +224,232 @@ At every table point the sigma of each quantity X is
 over the transistors i and the parameters p. σ_p is the per-device value of the mismatch step's fitted
 constants at the transistor's total W over all fingers and its L: a/√(WL) for ``delvto``, b/√(WL) for
 ``factuo``, c for ``w`` and d for ``l``. The kit draws the four parameters independently, so the sum has
-no cross terms. The nominal copies give the delay and transition tables at the same points.
+no cross terms.
 
-Interpolation check
-~~~~~~~~~~~~~~~~~~~
+The derivatives are read in signed form between the points of their index. A sigma table has valleys
+where a derivative changes sign, and bilinear interpolation of the sigma misses there, while the signed
+derivative passes smoothly through zero. Each derivative is read by the monotone cubic along the
+logarithm of load and then along the logarithm of slew, and the sigma of a Liberty point is computed
+from the derivatives read there, with no run.
 
-A direct run is made at the centre of every interval pair of the index, and compared with the mean of
-its four corners, which is the bilinear interpolation that OpenSTA makes there. A delay or transition
-misses where it is off by more than 5 % and by more than 2 ps. A sigma misses where it is off by more
-than 3 % and by more than 0.15 ps. The 0.15 ps is three tenths of the 0.5 ps floor of the ``lvf_*``
-rows, as the 3 % is three tenths of their 10 %, so the allowance is the interpolation share of the
-rows' own bound.
+Indexes
+~~~~~~~
+
+Both kinds of index start from the slew index and the cell's kit load index above, and gain points
+where their interpolation misses its allowance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - One for each
+     - Holds
+     - Read between points by
+   * - sensitivity index
+     - state and input edge
+     - 4T + 1 copy runs, the derivatives of the delay and transition of that edge
+     - the monotone cubic in the logarithm of slew and load
+   * - Liberty index
+     - cell and output edge
+     - one-copy runs of every state, the four tables of that output edge
+     - bilinear interpolation, as OpenSTA reads a Liberty table
+
+The sigma allowance of the ``lvf_*`` rows for interpolation, 3 % or 0.15 ps, is split between the two
+interpolations, so that a row never sees both in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Where
+     - Against
+     - Allowance
+   * - sigma from the interpolated derivatives
+     - geometric centre of every interval pair of the sensitivity index
+     - sigma from the derivatives of a direct run
+     - 2 % or 0.1 ps
+   * - written sigma, bilinear
+     - centre of every interval pair of the Liberty index
+     - sigma from the derivatives read there
+     - 1 % or 0.05 ps
+   * - written delay and transition, bilinear
+     - centre of every interval pair of the Liberty index
+     - a one-copy run there
+     - 5 % or 2 ps, signoff's bound between points
+
+A check misses where the error exceeds both parts of its allowance. The Liberty checks cover every state
+and every default arc. The sensitivity check is held on the sigma, because its allowance is a share of
+the sigma's budget. The report also gives the sigma of the difference between interpolated and direct
+derivatives at the worst centre, which bounds the error of any sum of them. The sensitivity index is
+checked at geometric centres because it is read in the logarithm of its axes, and the Liberty index at
+linear centres, where bilinear interpolation errs most.
 
 Where a centre misses, the midpoints of its four sides are run as well. A side whose midpoint misses
-linear interpolation between its ends puts the miss down to that axis, and the midpoint of the interval
-is added to that axis. Where no side misses, both midpoints are added. The check is then made again on
-the refined index. The index is refined once, a limit by count. The report gives, for each cell, the
-added points and the worst ratio of error to allowance after the last check.
+interpolation along that side puts the miss down to that axis, and the midpoint of the interval joins
+the axis. Where no side misses, both midpoints join. Every centre of the new index is then checked
+again. The refinement is limited by count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Refinements at most
+     - Points on an axis at most
+   * - sensitivity index
+     - 6
+     - 20
+   * - Liberty index
+     - 6
+     - 32
+
+A cell of which any index still misses at its limit is left out of every table that the step writes.
+Its record and its measured error stand in the report, and the cell must stand in ``signoff/pending``
+by name with that error until it passes.
+
+In ``make lib`` at commit b492f4f every index of the three cells met its allowance within the limits.
+The sensitivity indexes needed two or three refinements and the Liberty indexes four. The figures
+below are those of ``reports/cells.md`` from that run, which also lists every check, its missed
+centres and the points it added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sensitivity indexes, rising and falling input
+     - Liberty indexes, rising and falling output
+     - Worst sensitivity centre over allowance
+     - Worst Liberty centre over allowance
+   * - sg13g2_inv_1
+     - A 10 × 13 and 11 × 11
+     - 19 × 22 and 26 × 27
+     - 0.93
+     - 0.95
+   * - sg13g2_nand2_1
+     - A.B=1 11 × 12 and 9 × 10, B.A=1 11 × 12 and 10 × 10
+     - 20 × 21 and 24 × 26
+     - 0.97
+     - 0.90
+   * - sg13g2_nor3_1
+     - A.B=0.C=0 10 × 11 and 8 × 10, B.A=0.C=0 11 × 11 and 10 × 10, C.A=0.B=0 11 × 11 and 9 × 13
+     - 19 × 23 and 24 × 26
+     - 0.99
+     - 0.98
+
+On the kit's 7 × 7 index the worst Liberty centre stood at 11.1 to 20.4 allowances and the worst
+sensitivity centre at 3.6 to 10.6. Of the 15 loads added to the rising-output index of sg13g2_inv_1,
+9 lie below 0.05 pF. The worst Liberty centres after the last check
+are all on sigma tables, at 0.9 % to 3.3 % of the sigma and within their 0.05 ps.
+
+The cost of both indexes and of the method that they replace is given below. Each ran from a cold cache
+on 6 workers for the new step and 4 for the old. Copy-runs count every copy of the cell in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method and group
+     - Netlists
+     - Copy-runs
+     - ngspice time summed over workers
+     - Run that made it
+   * - sensitivity indexes, 12 of them
+     - 534
+     - 58 696
+     - 2911 s
+     - ``make lib`` at commit b492f4f
+   * - Liberty indexes, one-copy runs, 6 of them
+     - 2554
+     - 15 016
+     - 1275 s
+     - the same
+   * - probes of the kit's index
+     - 18
+     - 1020
+     - 55 s
+     - the same
+   * - second simulations
+     - 39
+     - not counted by the step
+     - 91 s
+     - the same
+   * - the whole step, every index met
+     - 3148
+     - 74 732 without the second simulations
+     - 4334 s, 938 s of wall time
+     - the same
+   * - the method replaced, one index a state with one refinement, not met
+     - 1932
+     - not counted by that step
+     - 4872 s, 1622 s of wall time
+     - the cell step of commit eeae9d6 run alone, ``jetty-sigma cells --workers 4``, in a clone of its own
+
+The method replaced ran every sensitivity netlist at every point of a single index per state, with one
+pulse for both edges, and still missed by up to 2.6 allowances on its nominal tables and 11.7 on its
+sigma tables. Its one refinement gave 12 × 13 and 13 × 13 points. Its 1861 sensitivity netlists took
+4441 s. The new step spends 34 % less ngspice time on derivatives and gets the density of its Liberty
+indexes from one-copy netlists, which took 0.50 s each against 5.5 s for a sensitivity netlist.
+
+Default arcs
+~~~~~~~~~~~~
+
+Each pin pair whose states are all characterised has a default arc without ``when``. Each of its eight
+tables holds the largest value over the pin's states at each point. A table that followed the slowest
+state would jump where the slowest state changes, so that no refinement could meet the allowance at that
+interval's centre. The largest value is continuous and never below the sigma of the slowest state.
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~
 
 At the middle point of each cell's first state, 0.3294 ns and the fourth load of the kit's index, the
-step makes three more runs. Each figure is the worst relative difference over the four quantities,
-and each allowance is 1 %.
+step makes three more runs, and at the smallest and middle point of every state a fourth. Each figure is
+the worst relative difference over the quantities.
 
 .. list-table::
    :header-rows: 1
 
    * - Comparison
      - Second run
+     - Allowance
    * - one-sided against central differences
      - every step taken the other way, sigma from the mean of both derivatives
+     - 1 %
    * - series gate source against ``alter`` of ``delvto``
      - the threshold moved by ``delvto`` on the PSP instance, sigma with those threshold derivatives
+     - 1 %
    * - many copies against one copy
      - the nominal copy alone at a 1 ps maximum step
+     - 1 %
+   * - the window rule against a longer window
+     - the lead and the time after the input's 50 % point three times as long
+     - 0.2 % nominal, 1 % sigma
 
-The fourth comparison, of the sigma printed from the stored sensitivity vector against a hand
-calculation, is ``test_sigma_by_hand`` and ``test_stored_sigma_is_the_sum_of_its_stored_sensitivities``.
+The comparison of the sigma printed from the stored derivatives against a hand calculation is
+``test_sigma_by_hand`` and ``test_stored_sigma_is_the_sum_of_its_stored_sensitivities``.
+
+In ``make lib`` at commit b492f4f one-sided differences read the sigma 0.28 % to 0.30 % below central
+differences, and the series gate source read it 0.30 % to 0.34 % below ``alter`` of ``delvto``. The
+many-copy netlist and the single copy at a 1 ps step agreed within 0.02 %. Against the window three
+times as long, the nominal values of every state agreed within 0.001 % and the sigma within 0.12 %,
+the largest being the rise_transition sigma of sg13g2_inv_1 at the middle point.
 
 Verification
 ~~~~~~~~~~~~
 
 The sigma tables are judged by the ``lvf_*`` rows of both signoff configurations. Each row has one
-bench of 1000 copies of the cell in one arc state at a slew and load off every index point, one input
-pulse of the driver edge, and its own load on each copy. signoff runs the bench twice, each sample
-with its own seed under ``mos_tt_mismatch``, and judges the mean of the two figures. The bench's window
-and maximum step follow the cell step's rule, applied to the step's nominal tables at the point and
-rounded to two significant digits, so that the model and the Monte Carlo see the same pulse. The
-benches are written by ``benches/make_lvf_benches.py`` from ``benches/lvf_points.csv`` and must never be
-edited by hand.
+bench of 1000 copies of the cell on each input edge, in one arc state at a slew and load off every
+point and interval midpoint of both Liberty indexes and both sensitivity indexes of the state. Each
+input edge has its own source and starts from the DC operating point, as in the step. signoff runs the
+bench twice, each sample with its own seed under ``mos_tt_mismatch``, and judges the mean of the two
+figures. The window and maximum step follow the step's rule, applied to the step's nominal tables at
+the point and rounded to two significant digits, so that the model and the Monte Carlo see the same
+edges. Each bench asks ngspice for the KLU solver, because its default, Sparse 1.3, takes more than
+twice as long on 2000 copies. ``test_klu_and_sparse_give_the_same_copies`` requires both to give the same
+delays and transitions. The benches are written by ``benches/make_lvf_benches.py`` from
+``benches/lvf_points.csv`` and must never be edited by hand.
 
-The post script ``benches/lvf_error.py`` measures cell_rise, cell_fall, rise_transition and
-fall_transition on every copy and takes the standard deviation of each over the copies. It reads the
-model sigma from the step's sigma tables of the state by the bilinear interpolation of OpenSTA, and
-prints each sigma with its ±σ/√(2N) and, last, the figure
+The post script ``benches/lvf_error.py`` measures on each copy the delay and transition of its output
+edge and takes the standard deviation of each over the copies. It reads the model sigma from the step's
+sigma tables of the state by the bilinear interpolation of OpenSTA, and prints each sigma with its
+±σ/√(2N) and, last, the figure
 
 .. math::
 
@@ -270,46 +468,90 @@ swapped delay table does.
      - Figure, mean of 2 samples
    * - ``lvf_sg13g2_inv_1_A``
      - both
+     - 0.03
+     - 0.0019
      - 0.048
-     - 0.0095
-     - 0.174
    * - ``lvf_sg13g2_nand2_1_A_B_1``
      - both
-     - 2.03
+     - 2.3
      - 0.254
-     - 0.277
+     - 0.322
    * - ``lvf_sg13g2_nor3_1_A_B_0_C_0``
      - both
-     - 0.233
-     - 0.049
-     - 0.139
+     - 0.2316
+     - 0.0483
+     - 0.112
+   * - ``lvf_sg13g2_inv_1_A_light_1ns``
+     - both
+     - 1.142
+     - 0.00688
+     - 0.128
    * - ``lvf_sg13g2_nand2_1_B_A_1``
      - main
      - 1.74
-     - 0.0149
-     - 0.518
+     - 0.0147
+     - 0.289
    * - ``lvf_sg13g2_nor3_1_B_A_0_C_0``
      - main
      - 0.52
-     - 0.226
-     - 0.213
+     - 0.223
+     - 0.254
    * - ``lvf_sg13g2_nor3_1_C_A_0_B_0``
      - main
      - 0.067
-     - 0.0149
-     - 0.128
+     - 0.0148
+     - 0.063
+   * - ``lvf_sg13g2_nand2_1_A_B_1_light_1ns``
+     - main
+     - 0.9891
+     - 0.00683
+     - 0.254
+   * - ``lvf_sg13g2_inv_1_A_light_mid``
+     - main
+     - 0.596
+     - 0.0055
+     - 0.110
+   * - ``lvf_sg13g2_inv_1_A_light_slow``
+     - main
+     - 2.223
+     - 0.0029
+     - 0.198
+   * - ``lvf_sg13g2_nand2_1_B_A_1_light_mid``
+     - main
+     - 0.4419
+     - 0.0113
+     - 0.201
+   * - ``lvf_sg13g2_nand2_1_B_A_1_light_slow``
+     - main
+     - 1.6
+     - 0.017
+     - 0.274
+   * - ``lvf_sg13g2_nor3_1_C_A_0_B_0_light_mid``
+     - main
+     - 0.7265
+     - 0.0166
+     - 0.152
+   * - ``lvf_sg13g2_nor3_1_C_A_0_B_0_light_slow``
+     - main
+     - 1.95
+     - 0.00785
+     - 0.171
 
-The figures are those of ``make lib`` at commit 1b76580 from a cold cache. Across each configuration's rows the points
-cover the first and last intervals of both axes. Note that ``lvf_sg13g2_nand2_1_B_A_1`` lies in the
-first load interval with a slow input, the region where interpolation misses most, and reads the
-largest figure.
+The figures are those of ``make lib`` at commit b492f4f from a cold cache. Across each configuration's
+rows the points cover the first and last intervals of both axes of the refined indexes. The rows with a
+suffix lie in the first interval of the kit's load index, where the earlier index missed most.
+``_light_1ns`` lies at the points of the review that fall on built cells, that of ``sg13g2_inv_1`` moved
+from 1.143 ns and 6.93 fF to 1.142 ns and 6.88 fF so that it lies clear of a midpoint of the refined
+Liberty index. ``_light_mid`` has a slew between 0.4 and 0.8 ns, and ``_light_slow`` a slew in the last
+interval of the slew index, 1.263 to 2.5074 ns.
 
 Two faults of the CI configuration plant deliberate bugs in ``mismatch.Constants.sigma`` and rebuild
-the tables from the runner's cache. With the NMOS and PMOS threshold constants exchanged,
-``lvf_sg13g2_nor3_1_A_B_0_C_0`` must fail, since its falling output is set by one NMOS and its rising
-output by three PMOS in series. With the pair constants used where the per-device ones belong, every
-sigma is √2 too high and ``lvf_sg13g2_nand2_1_A_B_1``, whose sigmas are far above the 0.5 ps floor,
-must fail.
+the tables from the stored sensitivities. Both name ``lvf_sg13g2_inv_1_A_light_1ns``, whose delay
+sigmas of 9.3 ps rising and 15.7 ps falling are far above the 0.5 ps floor and whose bench is the
+cheapest of those that are. A fault runs its row's two samples one after the other. With the NMOS and
+PMOS threshold constants exchanged the row must fail, since its falling output is set by XN0 alone and
+its rising output by XP0 alone. With the pair constants used where the per-device ones belong, every
+sigma is √2 too high and the row must fail again.
 
 Normal operation
 ----------------
@@ -349,12 +591,14 @@ writes a fresh folder and swaps it in, so a failed run leaves the earlier tables
    * - File
      - Contents
    * - ``CELL.npz``
-     - ``slew_index`` (ns) and ``load_index`` (pF); for every state key, such as ``A.B=1``, the four
-       nominal tables and the four sigma tables (ns), the sensitivity array over slew, load, quantity,
-       transistor and parameter (ns per V, per unit of ``factuo``, per m of ``w`` and of ``l``) and the
-       runner's cache key of every point; ``default.PIN/...`` tables of each default arc with the index
-       of the state chosen at each point; ``parameter_sigmas``; and ``meta``, a JSON record of the
-       function, states, transistors, edge, checks and second simulations
+     - ``rise_slew_index``, ``rise_load_index``, ``fall_slew_index`` and ``fall_load_index``, the Liberty
+       index of each output edge (ns, pF); for every state key, such as ``A.B=1``, the four nominal and
+       four sigma tables (ns), each on the index of its output edge, and the runner's key of every
+       one-copy run; for each input edge of the state, ``sensitivity_rise`` or ``sensitivity_fall`` over
+       slew, load, quantity, transistor and parameter (ns per V, per unit of ``factuo``, per m of ``w``
+       and of ``l``), its index and the nominal values of its runs; ``default.PIN/...`` tables of each
+       default arc; ``parameter_sigmas``; and ``meta``, a JSON record of the function, states,
+       transistors, edge, indexes, checks and second simulations
    * - ``summary.json``
      - the records of all cells, the transistor shares at the middle point and the groups of runs
    * - ``report.md``
@@ -367,14 +611,13 @@ Special cases
 -------------
 
 ``--sensitivities-from FOLDER`` runs no simulation. It writes the sigma tables and default arcs of an
-earlier build again from the sensitivity arrays stored there and the constants of now. The two
-mismatch faults rebuild this way, because a changed constant moves the refinement of the index, and
-the probes of a differently refined index give other windows, so a full rerun would miss the cache.
+earlier build again from the derivatives stored there and the constants of now, on the indexes stored
+there. The two mismatch faults rebuild this way, because a changed constant moves the refinement of the
+indexes, and runs at other points would miss the cache.
 
 ``--states`` serves the CI run, which characterises only the states that the CI configuration's
-``lvf_*`` rows judge. The whole step on the three cells cost 4250 s of ngspice time in ``make lib``
-at commit 1b76580, which the 45-minute CI budget on two cores cannot hold beside the other steps and
-the sign-off.
+``lvf_*`` rows judge. Their Liberty indexes are refined for those states alone, so they may differ from
+those of the whole build, while the sensitivity index of a state is the same in both.
 
 The step fails with a message, and writes nothing, on a constants file that is missing or garbled, an
 unknown cell, a cell or state named twice, a state that the cell does not have, an output that is not

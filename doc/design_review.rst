@@ -321,9 +321,8 @@ Faults found while building the cell step
      - Fixed with R5 below. Every edge starts from the DC operating point on a source of its own.
      - R5.
    * - C6
-     - The whole cell step on the three cells, with one refinement, cost 4250 s of ngspice time in
-       ``make lib`` at commit 1b76580, which the CI budget on two cores cannot hold beside the other
-       steps and the sign-off.
+     - The whole cell step on the three cells cost 4334 s of ngspice time in ``make lib`` at commit
+       b492f4f, which the CI budget on two cores cannot hold beside the other steps and the sign-off.
      - serious
      - CI characterises only the states that its ``lvf_*`` rows judge (``--states``), and ``make lib``
        characterises every state.
@@ -344,7 +343,7 @@ Review of the cell step as built
 
 The cell step as first built was measured and reviewed. R4 to R8 are the cases of that review that
 the architecture records. C8 to C10 are further findings of the same review, and C11 to C13 were found
-while the repair was built.
+while the repair was built, C14 while it was measured.
 
 .. list-table::
    :header-rows: 1
@@ -460,3 +459,12 @@ while the repair was built.
      - Up to six runs of one state and edge share a netlist, with loads and sources altered between
        runs, and the probe runs one copy on each edge for each point.
      - ``test_runs_sharing_a_netlist_equal_netlists_of_their_own`` in ``tests/test_cells.py``.
+   * - C14
+     - ngspice 45 solved the ``lvf_*`` benches of 2000 copies with Sparse 1.3, its default. The
+       sign-off of the CI run at commit 77f3542 took 1331 s for its spec check and 1203 s for its faults
+       check, and the run ended after 4061 s, over the hard limit of 60 minutes.
+     - serious
+     - Every ``lvf_*`` bench asks for KLU. Both are direct solvers of the same equations, and on twenty
+       copies a set of the ``sg13g2_nor3_1`` bench they give the same delays and transitions.
+     - ``test_klu_and_sparse_give_the_same_copies`` in ``tests/test_lvf.py`` and the CI run in
+       ``doc/budget.rst``.

@@ -19,7 +19,7 @@ Both create `.venv` on first use and install the pinned Python packages of `pypr
 
 | Tool | Version | Use |
 |---|---|---|
-| ngspice | 45, with OSDI | every simulation |
+| ngspice | 45, with OSDI and KLU | every simulation |
 | IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` | models, cell netlists, Liberty header |
 | OpenSTA (`sta`) | 3.1 | reading the Liberty and timing paths |
 | Yosys | with `abc -liberty` | mapping designs onto the written library |

@@ -1,6 +1,6 @@
 # Mismatch constants
 
-This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md` at commit 1b765806e3af, with 6 workers on 6 cores.
+This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md` at commit b492f4fed509, with 6 workers on 6 cores.
 
 ## Method
 
@@ -16,8 +16,8 @@ The shape set (0.5 × 4, 4 × 0.5 µm) is the project's addition to the design's
 |---|---|
 | Decks simulated | 58 |
 | Decks taken from the cache | 0 |
-| Wall time of the step | 76 s |
-| ngspice time, summed over workers | 416 s |
+| Wall time of the step | 107 s |
+| ngspice time, summed over workers | 578 s |
 
 ## Constants
 
