@@ -8,6 +8,8 @@ SHELL := bash
 CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1
 # the states that the lvf rows of the CI configuration judge; the whole step does not fit the CI budget
 CI_STATES := sg13g2_inv_1:A sg13g2_nand2_1:A.B=1 sg13g2_nor3_1:A.B=0.C=0
+# CI starts each index from those that make lib refined, so that a met index costs one check
+START_INDEXES := benches/cell_indexes.json
 
 $(BIN)/jetty-sigma: pyproject.toml constraints.txt
 	$(PYTHON) -m venv .venv
@@ -20,6 +22,7 @@ lib: $(BIN)/jetty-sigma
 	$(BIN)/jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md
 	$(BIN)/jetty-sigma cells --cells $(CELLS) --out build/cells --report reports/cells.md
 	$(BIN)/python benches/make_lvf_benches.py --check build/cells
+	$(BIN)/python benches/make_cell_indexes.py --check build/cells
 	$(BIN)/python -m jetty_sigma.pending
 	signoff run signoff/sg13g2_sigma.toml | tee build/signoff_main.out
 	tail -n 1 build/signoff_main.out | grep -q '^SIGNOFF PASS'
@@ -28,7 +31,7 @@ check: $(BIN)/jetty-sigma
 	$(BIN)/python -m jetty_sigma.pending
 	$(BIN)/jetty-sigma devices --grid ci --out build/ci/devices
 	$(BIN)/jetty-sigma mismatch --out build/mismatch
-	$(BIN)/jetty-sigma cells --cells $(CELLS) --states $(CI_STATES) --out build/cells
+	$(BIN)/jetty-sigma cells --cells $(CELLS) --states $(CI_STATES) --start-indexes $(START_INDEXES) --out build/cells
 	$(BIN)/python -m pytest -q -rxX
 	signoff run signoff/sg13g2_sigma_ci.toml | tee build/signoff_ci.out
 	tail -n 1 build/signoff_ci.out | grep -q '^SIGNOFF PASS'

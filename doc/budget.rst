@@ -20,6 +20,11 @@ runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit 875bf65, alone on the machine
+     - 2
+     - 3379 s
+     - 28 s for the CI device step, 364 s for the mismatch step, 1113 s for the cell step, 349 s for the
+       tests, 1195 s for sign-off's spec check and 263 s for its faults check
    * - ``make lib`` at commit b492f4f
      - 6
      - 2644 s
@@ -43,19 +48,36 @@ runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``
 
 The step times are those that the steps, pytest and sign-off print. The remainder of each run went to
 creating the virtual environment and installing the pinned packages, which the runs do not time apart.
-Each CI run shared the machine with the ``make lib`` of its commit on the other six cores, the run at
-commit b492f4f for its first 32 minutes. Test runs of ngspice also shared cores 0 and 1 with the CI
-run at commit 77f3542 for about ten minutes of its sign-off.
+The CI runs at commits 77f3542 and b492f4f shared the machine with the ``make lib`` of their commit on
+the other six cores, the run at commit b492f4f for its first 32 minutes. Test runs of ngspice also
+shared cores 0 and 1 with the CI run at commit 77f3542 for about ten minutes of its sign-off.
 
-Both CI runs ended over the 45 minutes, and the run at commit 77f3542 over the hard limit. The
+Every CI run ended over the 45 minutes, and the run at commit 77f3542 over the hard limit. The
 sign-off of that run solved every ``lvf_*`` bench, each of 2000 copies of the cell, with ngspice's
 default solver, Sparse 1.3. From commit b492f4f every bench asks for KLU, which gives the same copies.
 The spec check of the CI configuration took 860 s instead of 1331 s, and that of the main
 configuration 1365 s instead of 1996 s, with the same figures to the last digit. The faults check runs
 the two samples of each fault's row one after the other, both faults at once. At commit b492f4f it ran
 ``lvf_sg13g2_nor3_1_A_B_0_C_0`` and ``lvf_sg13g2_nand2_1_A_B_1``, whose benches cost 5.3 and 3.2
-minutes a sample in the spec check of that ``make lib``. Both faults now name
-``lvf_sg13g2_inv_1_A_light_1ns``, whose bench cost 1.6 minutes a sample there.
+minutes a sample in the spec check of that ``make lib``. From commit 875bf65 both faults name
+``lvf_sg13g2_inv_1_A_light_1ns``, whose bench cost 1.6 minutes a sample there, and the faults check took
+263 s.
+
+The machine ran slower during the CI run at commit 875bf65 than during the earlier ones, although no
+other run shared it. The same cell step on the same three states took 1984 s of ngspice time there
+against 1791 s at commit b492f4f and 1576 s at commit 77f3542, and the same spec check 1195 s against
+860 s at commit b492f4f. Scaled step by step to the speed of the run at commit b492f4f, the run at
+commit 875bf65 comes to about 2740 s, still over the 45 minutes.
+
+From the commit after 875bf65 the CI run starts every index from those of the whole build of ``make
+lib``, committed as ``benches/cell_indexes.json``, and no longer refines them from the kit's axes. A
+trial of the CI cell step on the working tree in that form, on 6 workers while the CI run at commit
+875bf65 held cores 0 and 1, met every index at its first check. It ran 203 sensitivity netlists of
+19 574 copy-runs in one batch, against 263 netlists of 24 151 copy-runs in seven batches, and 1032
+one-copy netlists of 6179 runs in one batch, against 1100 netlists of 6448 runs in nine. Its 22 probes
+of 1626 copies cost more, because every point of the start indexes is probed. The Liberty indexes of
+sg13g2_nor3_1 are those of its three states, 19 × 23 and 24 × 26, against 13 × 14 and 23 × 25 when
+refined for the CI state alone.
 
 Groups of runs
 --------------

@@ -198,9 +198,10 @@ time grid.
 
 A gate source of +δ is a threshold shift of −δ for an NMOS and +δ for a PMOS, and the derivative is
 stored per volt of threshold magnitude. The steps are a quarter of those of the architecture (5 mV, 1 %,
-1 % of W, 2 nm). With the architecture's steps, one-sided differences read the fall transition sigma
-of sg13g2_inv_1 2.0 % below central differences, twice the allowance for finite differences. The error
-halves with the step, and the quarter steps leave it at 0.5 %.
+1 % of W, 2 nm). In a trial of the earlier form of the step with the architecture's steps, one-sided
+differences read the fall transition sigma of sg13g2_inv_1 2.0 % below central differences, twice the
+allowance for finite differences. The error halves with the step, and at the quarter steps the second
+simulations below read 0.28 % to 0.30 %.
 
 One netlist runs up to six points of its state and input edge. Between runs the control block alters
 the loads and the input sources, and each run starts again from its own DC operating point, so it gives
@@ -571,6 +572,8 @@ The step is run as
      - cells of the kit to characterise, each once
    * - ``--states CELL:KEY ...``
      - characterise only these arc states of the cells they name; a cell named in none is whole
+   * - ``--start-indexes FILE``
+     - start each index from the one in FILE, which ``benches/make_cell_indexes.py`` writes
    * - ``--out``
      - output folder, ``build/cells`` by default
    * - ``--constants``
@@ -616,8 +619,17 @@ there. The two mismatch faults rebuild this way, because a changed constant move
 indexes, and runs at other points would miss the cache.
 
 ``--states`` serves the CI run, which characterises only the states that the CI configuration's
-``lvf_*`` rows judge. Their Liberty indexes are refined for those states alone, so they may differ from
-those of the whole build, while the sensitivity index of a state is the same in both.
+``lvf_*`` rows judge.
+
+``--start-indexes FILE`` starts every index from the one that FILE holds instead of the kit's axes,
+and refines it from there by the same rule and limits. The CI run starts from
+``benches/cell_indexes.json``, the indexes of the whole build of ``make lib``, so that an index that
+still meets its allowance costs a single check of its points and centres instead of every round of
+its refinement. ``benches/make_cell_indexes.py`` writes the file from the summary of a whole build and
+must be rerun whenever the step changes its indexes. ``make lib`` runs it with ``--check``, which fails
+when the committed file differs from the indexes of the build. Each start index must rise strictly,
+hold every point of the kit's axes and end where they end, and the step fails on a file that is
+missing or garbled or lacks the index of a state or output edge that it characterises.
 
 The step fails with a message, and writes nothing, on a constants file that is missing or garbled, an
 unknown cell, a cell or state named twice, a state that the cell does not have, an output that is not

@@ -343,7 +343,7 @@ Review of the cell step as built
 
 The cell step as first built was measured and reviewed. R4 to R8 are the cases of that review that
 the architecture records. C8 to C10 are further findings of the same review, and C11 to C13 were found
-while the repair was built, C14 while it was measured.
+while the repair was built, C14 and C15 while it was measured.
 
 .. list-table::
    :header-rows: 1
@@ -468,3 +468,14 @@ while the repair was built, C14 while it was measured.
        copies a set of the ``sg13g2_nor3_1`` bench they give the same delays and transitions.
      - ``test_klu_and_sparse_give_the_same_copies`` in ``tests/test_lvf.py`` and the CI run in
        ``doc/budget.rst``.
+   * - C15
+     - The CI run refined the indexes of its three states from the kit's axes in every run, which cost
+       seven batches of sensitivity netlists and nine of one-copy netlists. With the ``lvf_*`` benches
+       of both input edges, the CI run at commit 875bf65 ended after more than 45 minutes.
+     - serious
+     - CI starts every index from those of the whole build of ``make lib``, committed as
+       ``benches/cell_indexes.json``, so that a met index costs one check. ``make lib`` fails when the
+       committed file differs from its build.
+     - ``test_start_indexes_fail_on_a_missing_or_garbled_file`` and
+       ``test_start_index_point_just_off_the_kit_point`` in ``tests/test_cells.py``,
+       ``tests/test_cell_indexes.py`` and the CI run in ``doc/budget.rst``.

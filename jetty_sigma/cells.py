@@ -928,9 +928,11 @@ def liberty_value(cell, out_edge, point, store, surfaces, sigmas):
     return np.array([rows[row] for row in liberty_rows(cell)])
 
 
-def characterise(cell_list, constants, runner, ledger, progress=None):
+def characterise(cell_list, constants, runner, ledger, progress=None, start=None):
     """Refine each state's sensitivity index, then each cell's Liberty index, in rounds that run
-    every cell's points together."""
+    every cell's points together. Each index starts from the kit's axes, or from start where it
+    names the index."""
+    start = start or {}
     store = Store()
     sigmas = {cell.name: parameter_sigmas(cell, constants) for cell in cell_list}
     cells_by_name = {cell.name: cell for cell in cell_list}
@@ -942,11 +944,11 @@ def characterise(cell_list, constants, runner, ledger, progress=None):
             for input_edge in INPUT_EDGES:
                 judge, detail = sensitivity_judge(sigmas[cell.name], edge_quantities(state, input_edge))
                 name = (cell.name, state.key, input_edge)
+                slews, loads = start.get(name, (cell.slews, cell.kit_loads))
                 values[name] = {}
-                progress_of[name] = refine.Outcome(cell.slews, cell.kit_loads)
-                refinements[name] = refine.refine(cell.slews, cell.kit_loads, values[name], refine.cubic, judge,
-                                                  SENSITIVITY_LIMITS, detail, refine.geometric_midpoint,
-                                                  progress_of[name])
+                progress_of[name] = refine.Outcome(slews, loads)
+                refinements[name] = refine.refine(slews, loads, values[name], refine.cubic, judge, SENSITIVITY_LIMITS,
+                                                  detail, refine.geometric_midpoint, progress_of[name])
 
     # Once an index has been checked, its runs are read between their points for the windows of
     # the next ones, so that only the first round needs probes.
@@ -986,10 +988,11 @@ def characterise(cell_list, constants, runner, ledger, progress=None):
             continue
         for out_edge in OUTPUT_EDGES:
             name = (cell.name, out_edge)
+            slews, loads = start.get(name, (cell.slews, cell.kit_loads))
             liberty_values[name] = {}
             judge, detail = liberty_judge(liberty_rows(cell), out_edge)
-            refinements[name] = refine.refine(cell.slews, cell.kit_loads, liberty_values[name], refine.bilinear,
-                                              judge, LIBERTY_LIMITS, detail)
+            refinements[name] = refine.refine(slews, loads, liberty_values[name], refine.bilinear, judge,
+                                              LIBERTY_LIMITS, detail)
 
     def fill_liberty(wanted):
         counter["liberty"] += 1
@@ -1321,8 +1324,56 @@ def chosen_states(names, words):
     return {cell: tuple(keys) for cell, keys in chosen.items()}
 
 
+def _axis(values, kit_axis, name, where):
+    try:
+        axis = tuple(float(value) for value in values)
+    except (TypeError, ValueError):
+        raise CellError(f"{where}: the {name} axis is not a list of numbers") from None
+    if len(axis) < 2 or not all(math.isfinite(value) for value in axis) or any(
+            high <= low for low, high in zip(axis, axis[1:])):
+        raise CellError(f"{where}: the {name} axis must rise strictly through two or more finite values")
+    missing = [value for value in kit_axis if not any(math.isclose(value, point, rel_tol=1e-9) for point in axis)]
+    if missing or not math.isclose(axis[0], kit_axis[0], rel_tol=1e-9) or not math.isclose(
+            axis[-1], kit_axis[-1], rel_tol=1e-9):
+        raise CellError(f"{where}: the {name} axis must hold every point of the kit's axis and end where it ends"
+                        + (f", and lacks {', '.join(f'{value:g}' for value in missing)}" if missing else ""))
+    return axis
+
+
+def start_indexes(path, cell_list):
+    """The indexes to start from, {(cell, key, input edge) or (cell, output edge): (slews, loads)},
+    for every state and output edge of the cells, read from a file of benches/make_cell_indexes.py."""
+    path = Path(path)
+    try:
+        body = json.loads(path.read_text())
+    except OSError as error:
+        raise CellError(f"the start indexes {path} can't be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise CellError(f"the start indexes {path} are not valid JSON: {error}") from None
+    if not isinstance(body, dict) or not isinstance(body.get("cells"), dict):
+        raise CellError(f"the start indexes {path} hold no cells")
+    found = {}
+    for cell in cell_list:
+        entry = body["cells"].get(cell.name)
+        if not isinstance(entry, dict):
+            raise CellError(f"the start indexes {path} hold no indexes of {cell.name}")
+        wanted = [((cell.name, state.key, input_edge), ("sensitivity", state.key, input_edge))
+                  for state in cell.states() for input_edge in INPUT_EDGES]
+        wanted += [((cell.name, out_edge), ("liberty", out_edge)) for out_edge in OUTPUT_EDGES]
+        for name, keys in wanted:
+            index = entry
+            for key in keys:
+                index = index.get(key) if isinstance(index, dict) else None
+            where = f"{path}: {cell.name} {' '.join(keys)}"
+            if not isinstance(index, dict) or "slews" not in index or "loads" not in index:
+                raise CellError(f"{where}: no index")
+            found[name] = (_axis(index["slews"], cell.slews, "slew", where),
+                           _axis(index["loads"], cell.kit_loads, "load", where))
+    return found
+
+
 def build(names, out, build_root, constants_path, workers=None, progress=None, command="jetty-sigma cells",
-          states=None):
+          states=None, start=None):
     kit.check()
     started = time.monotonic()
     if len(set(names)) != len(names):
@@ -1341,8 +1392,9 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
         cell.function = logic.read_function(result, cell.ports)
         cell.states()
         cell.kit_loads = load_index(cell.name)
+    start_from = start_indexes(start, cell_list) if start else None
 
-    store, outcomes, surfaces, sigmas = characterise(cell_list, constants, runner, ledger, progress)
+    store, outcomes, surfaces, sigmas = characterise(cell_list, constants, runner, ledger, progress, start_from)
     second = {cell.name: second_simulations(cell, store, sigmas[cell.name], runner, ledger, progress)
               for cell in cell_list if (cell.name, "rise") in outcomes["liberty"]}
 
@@ -1362,6 +1414,7 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
                       "cached": sum(group["cached"] for group in ledger.groups),
                       "ngspice_seconds": sum(group["ngspice_seconds"] for group in ledger.groups),
                       "workers": runner.workers, "cores": len(os.sched_getaffinity(0)), "command": command,
+                      "start_indexes": str(start) if start else None,
                       "commit": report.commit()}
     (staging / "summary.json").write_text(json.dumps(summary, indent=1, sort_keys=True, default=_plain) + "\n")
     (staging / "report.md").write_text(cells_report(summary))
@@ -1471,7 +1524,8 @@ def cells_report(summary):
             line = _worst_line(name, out_edge, checks[-1])
             if line:
                 lines.append(line)
-    lines += ["", "Each check of the refinement is given below, the first on the kit's index.", "",
+    first = (f"the indexes of {run['start_indexes']}" if run.get("start_indexes") else "the kit's index")
+    lines += ["", f"Each check of the refinement is given below, the first on {first}.", "",
               "| Cell | Index | Check | Slews × loads | Centres | Missed | Worst over allowance | Added slews | "
               "Added loads |", "|---|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():

@@ -56,7 +56,7 @@ def run_cells(args):
               f"{args.sensitivities_from}")
         return
     summary = cells.build(args.cells, args.out, args.build, Path(args.constants) / "constants.json", args.workers,
-                          _group_progress("cells"), command, args.states)
+                          _group_progress("cells"), command, args.states, args.start_indexes)
     _copy_report(args)
     for name, cell in summary["cells"].items():
         if not cell["interpolation_met"]:
@@ -99,6 +99,8 @@ def main(argv=None):
                       help="characterise only these arc states of the cells they name")
     step.add_argument("--sensitivities-from", metavar="FOLDER",
                       help="run nothing: write the sigma tables again from the sensitivities of an earlier build")
+    step.add_argument("--start-indexes", metavar="FILE",
+                      help="start each index from those of FILE, written by benches/make_cell_indexes.py")
     step.add_argument("--out", default="build/cells")
     step.add_argument("--constants", default="build/mismatch", help="folder of the mismatch step's constants.json")
     step.add_argument("--build", default="build")

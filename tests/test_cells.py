@@ -1050,3 +1050,67 @@ def test_a_state_the_cell_lacks_fails():
     cell = cells.Cell("sg13g2_inv_1", Path("unused.spice"), "", PORTS, [], function=INVERTER, chosen=("A.B=1",))
     with pytest.raises(cells.CellError, match="has no arc state A.B=1"):
         cell.states()
+
+
+# start indexes
+
+KIT_LOADS = (0.001, 0.0122, 0.0312, 0.0648, 0.144, 0.24, 0.3)
+
+
+def start_cell():
+    return cells.Cell("cell_a", None, "", PORTS, [DEVICE], function=INVERTER, kit_loads=KIT_LOADS)
+
+
+def start_body(slews=None, loads=None, drop=None):
+    slews = list(cells.SLEW_INDEX[:3]) + [0.25] + list(cells.SLEW_INDEX[3:]) if slews is None else slews
+    loads = list(KIT_LOADS[:1]) + [0.005] + list(KIT_LOADS[1:]) if loads is None else loads
+    index = {"slews": slews, "loads": loads}
+    entry = {"liberty": {"rise": index, "fall": index}, "sensitivity": {"A": {"rise": index, "fall": index}}}
+    if drop:
+        del entry[drop[0]][drop[1]]
+    return {"cells": {"cell_a": entry}}
+
+
+def test_start_indexes_cover_every_state_and_output_edge(tmp_path):
+    path = tmp_path / "indexes.json"
+    path.write_text(json.dumps(start_body()))
+    found = cells.start_indexes(path, [start_cell()])
+    assert sorted(found) == sorted([("cell_a", "A", "rise"), ("cell_a", "A", "fall"), ("cell_a", "rise"),
+                                    ("cell_a", "fall")])
+    slews, loads = found[("cell_a", "A", "fall")]
+    assert 0.25 in slews and 0.005 in loads and len(slews) == 8 and len(loads) == 8
+
+
+@pytest.mark.parametrize("body, message", [
+    (None, "can't be read"),
+    ("{\"cells\": ", "not valid JSON"),
+    ("[]", "hold no cells"),
+    (json.dumps({"cells": {"cell_b": {}}}), "hold no indexes of cell_a"),
+    (json.dumps(start_body(drop=("sensitivity", "A"))), "cell_a sensitivity A rise: no index"),
+    (json.dumps(start_body(drop=("liberty", "fall"))), "cell_a liberty fall: no index"),
+    (json.dumps(start_body(slews=[0.0186, "fast", 2.5074])), "not a list of numbers"),
+    (json.dumps(start_body(loads=[0.001, 0.3, 0.0648])), "must rise strictly"),
+    (json.dumps(start_body(loads=[0.001, 0.0122, 0.0312, 0.144, 0.24, 0.3])), "lacks 0.0648"),
+    (json.dumps(start_body(slews=list(cells.SLEW_INDEX) + [3.0])), "end where it ends"),
+], ids=["missing", "garbled", "no cells", "other cell", "no state", "no output edge", "not numeric",
+        "not rising", "kit point missing", "past the kit's end"])
+def test_start_indexes_fail_on_a_missing_or_garbled_file(tmp_path, body, message):
+    path = tmp_path / "indexes.json"
+    if body is not None:
+        path.write_text(body)
+    with pytest.raises(cells.CellError, match=message):
+        cells.start_indexes(path, [start_cell()])
+
+
+@pytest.mark.parametrize("share, holds", [(0.5e-9, True), (2e-9, False)], ids=["just inside", "just past"])
+def test_start_index_point_just_off_the_kit_point(tmp_path, share, holds):
+    loads = list(KIT_LOADS)
+    loads[3] *= 1 + share
+    path = tmp_path / "indexes.json"
+    path.write_text(json.dumps(start_body(loads=loads)))
+    if holds:
+        assert cells.start_indexes(path, [start_cell()])[("cell_a", "rise")][1][3] == loads[3]
+    else:
+        with pytest.raises(cells.CellError, match="lacks 0.0648"):
+            cells.start_indexes(path, [start_cell()])
+

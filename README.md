@@ -11,7 +11,7 @@ All simulation goes through one runner, `jetty_sigma.spice`. It gives each worke
 | Command | What it does |
 |---|---|
 | `make lib` | builds the full device tables and writes `reports/devices.md`, builds the mismatch constants with `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md`, characterises every state of the built cells with `jetty-sigma cells --cells ... --out build/cells --report reports/cells.md`, prints the pending list and signs off `signoff/sg13g2_sigma.toml` |
-| `make check` | prints the pending list, builds the CI tables, builds the mismatch constants, characterises the states that the CI configuration's `lvf_*` rows judge, runs the tests and signs off `signoff/sg13g2_sigma_ci.toml` |
+| `make check` | prints the pending list, builds the CI tables, builds the mismatch constants, characterises the states that the CI configuration's `lvf_*` rows judge from the indexes of `make lib` in `benches/cell_indexes.json`, runs the tests and signs off `signoff/sg13g2_sigma_ci.toml` |
 
 Both create `.venv` on first use and install the pinned Python packages of `pyproject.toml` and `constraints.txt` into it. `.ci/run` calls `make check`. A single step can be run alone, for example `.venv/bin/jetty-sigma devices --grid ci --out build/ci/devices`, `.venv/bin/jetty-sigma mismatch --out build/mismatch` or `.venv/bin/jetty-sigma cells --cells sg13g2_inv_1 --out build/cells`.
 
