@@ -20,6 +20,11 @@ runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit 52c7c57, alone on the machine
+     - 2
+     - 3171 s
+     - 34 s for the CI device step, 380 s for the mismatch step, 1046 s for the cell step, 311 s for the
+       tests, 1072 s for sign-off's spec check and 262 s for its faults check
    * - ``.ci/run`` at commit 875bf65, alone on the machine
      - 2
      - 3379 s
@@ -69,7 +74,7 @@ against 1791 s at commit b492f4f and 1576 s at commit 77f3542, and the same spec
 860 s at commit b492f4f. Scaled step by step to the speed of the run at commit b492f4f, the run at
 commit 875bf65 comes to about 2740 s, still over the 45 minutes.
 
-From the commit after 875bf65 the CI run starts every index from those of the whole build of ``make
+From commit 52c7c57 the CI run starts every index from those of the whole build of ``make
 lib``, committed as ``benches/cell_indexes.json``, and no longer refines them from the kit's axes. A
 trial of the CI cell step on the working tree in that form, on 6 workers while the CI run at commit
 875bf65 held cores 0 and 1, met every index at its first check. It ran 203 sensitivity netlists of
@@ -77,7 +82,9 @@ trial of the CI cell step on the working tree in that form, on 6 workers while t
 one-copy netlists of 6179 runs in one batch, against 1100 netlists of 6448 runs in nine. Its 22 probes
 of 1626 copies cost more, because every point of the start indexes is probed. The Liberty indexes of
 sg13g2_nor3_1 are those of its three states, 19 × 23 and 24 × 26, against 13 × 14 and 23 × 25 when
-refined for the CI state alone.
+refined for the CI state alone. In the CI run at commit 52c7c57 the cell step took 1046 s and 1901 s of
+ngspice time, against 1113 s and 1984 s at commit 875bf65, so that the start indexes saved about 6 %
+of the step. That run ended after 3171 s, over the 45 minutes.
 
 Groups of runs
 --------------

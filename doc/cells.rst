@@ -435,17 +435,18 @@ the largest being the rise_transition sigma of sg13g2_inv_1 at the middle point.
 Verification
 ~~~~~~~~~~~~
 
-The sigma tables are judged by the ``lvf_*`` rows of both signoff configurations. Each row has one
-bench of 1000 copies of the cell on each input edge, in one arc state at a slew and load off every
-point and interval midpoint of both Liberty indexes and both sensitivity indexes of the state. Each
-input edge has its own source and starts from the DC operating point, as in the step. signoff runs the
-bench twice, each sample with its own seed under ``mos_tt_mismatch``, and judges the mean of the two
-figures. The window and maximum step follow the step's rule, applied to the step's nominal tables at
-the point and rounded to two significant digits, so that the model and the Monte Carlo see the same
-edges. Each bench asks ngspice for the KLU solver, because its default, Sparse 1.3, takes more than
-twice as long on 2000 copies. ``test_klu_and_sparse_give_the_same_copies`` requires both to give the same
-delays and transitions. The benches are written by ``benches/make_lvf_benches.py`` from
-``benches/lvf_points.csv`` and must never be edited by hand.
+The sigma tables are judged by the ``lvf_*`` rows of both signoff configurations. Each row has one bench
+of 1000 copies of the cell on each input edge, in one arc state at a slew and load off every point and
+interval midpoint of both Liberty indexes and both sensitivity indexes of the state. Each input edge has
+its own source and starts from the DC operating point, as in the step. signoff runs the bench twice,
+each sample with its own seed under ``mos_tt_mismatch``, and judges the mean of the two figures. The
+window and maximum step follow the step's rule, applied to the step's nominal tables at the point and
+rounded to two significant digits, so that the model and the Monte Carlo see the same edges. Each bench
+asks ngspice for the KLU solver, because its default, Sparse 1.3, took 1.5 to 1.8 times as long a sample
+in the spec checks of ``make lib`` at commits 77f3542 and b492f4f.
+``test_klu_and_sparse_give_the_same_copies`` requires both to give the same delays and transitions. The
+benches are written by ``benches/make_lvf_benches.py`` from ``benches/lvf_points.csv`` and must never be
+edited by hand.
 
 The post script ``benches/lvf_error.py`` measures on each copy the delay and transition of its output
 edge and takes the standard deviation of each over the copies. It reads the model sigma from the step's

@@ -32,8 +32,8 @@ DIGITS = 2
 # midpoint, where the step checks interpolation against a direct run, is not an unseen point.
 CLEARANCE = 0.05
 
-# ngspice 45 solves with Sparse 1.3 unless a deck asks for KLU. On a bench of 2000 copies KLU
-# takes less than half the time, and both are direct solvers of the same equations.
+# ngspice 45 solves with Sparse 1.3 unless a deck asks for KLU. On the benches of 2000 copies
+# Sparse 1.3 took 1.5 to 1.8 times as long, and both are direct solvers of the same equations.
 SOLVER = ".option klu"
 
 POINT_COLUMNS = ("bench", "cell", "state", "slew_ns", "load_pf")
