@@ -1326,16 +1326,13 @@ def chosen_states(names, words):
 
 def _axis(values, kit_axis, name, where):
     try:
-        axis = tuple(float(value) for value in values)
-    except (TypeError, ValueError):
-        raise CellError(f"{where}: the {name} axis is not a list of numbers") from None
-    if len(axis) < 2 or not all(math.isfinite(value) for value in axis) or any(
-            high <= low for low, high in zip(axis, axis[1:])):
-        raise CellError(f"{where}: the {name} axis must rise strictly through two or more finite values")
+        axis = tuple(float(value) for value in lookup.index_axis(values, name))
+    except lookup.TableError as error:
+        raise CellError(f"{where}: {error}") from None
     missing = [value for value in kit_axis if not any(math.isclose(value, point, rel_tol=1e-9) for point in axis)]
     if missing or not math.isclose(axis[0], kit_axis[0], rel_tol=1e-9) or not math.isclose(
             axis[-1], kit_axis[-1], rel_tol=1e-9):
-        raise CellError(f"{where}: the {name} axis must hold every point of the kit's axis and end where it ends"
+        raise CellError(f"{where}: the {name} index must hold every point of the kit's axis and end where it ends"
                         + (f", and lacks {', '.join(f'{value:g}' for value in missing)}" if missing else ""))
     return axis
 

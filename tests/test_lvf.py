@@ -822,12 +822,6 @@ def makefile_variable(name):
     return found[0]
 
 
-def ci_cells_command():
-    """The cell step as make check runs it, which a fault's rebuild must repeat from the cache."""
-    return (f".venv/bin/jetty-sigma cells --cells {makefile_variable('CELLS')} --states "
-            f"{makefile_variable('CI_STATES')} --start-indexes {makefile_variable('START_INDEXES')} --out build/cells")
-
-
 def test_ci_states_are_those_of_the_ci_rows():
     states = set(makefile_variable("CI_STATES").split())
     judged = set()
