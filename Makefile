@@ -5,9 +5,10 @@ SHELL := bash
 
 .PHONY: lib check
 
-CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1
+CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2
 # the states that the lvf rows of the CI configuration judge; the whole step does not fit the CI budget
-CI_STATES := sg13g2_inv_1:A sg13g2_nand2_1:A.B=1 sg13g2_nor3_1:A.B=0.C=0
+CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8
+CI_STATES := sg13g2_inv_1:A sg13g2_nand2_1:A.B=1 sg13g2_nor3_1:A.B=0.C=0 sg13g2_buf_8:A
 # CI starts each index from those that make lib refined, so that a met index costs one check
 START_INDEXES := benches/cell_indexes.json
 
@@ -31,7 +32,7 @@ check: $(BIN)/jetty-sigma
 	$(BIN)/python -m jetty_sigma.pending
 	$(BIN)/jetty-sigma devices --grid ci --out build/ci/devices
 	$(BIN)/jetty-sigma mismatch --out build/mismatch
-	$(BIN)/jetty-sigma cells --cells $(CELLS) --states $(CI_STATES) --start-indexes $(START_INDEXES) --out build/cells
+	$(BIN)/jetty-sigma cells --cells $(CI_CELLS) --states $(CI_STATES) --start-indexes $(START_INDEXES) --out build/cells
 	$(BIN)/python -m pytest -q -rxX
 	signoff run signoff/sg13g2_sigma_ci.toml | tee build/signoff_ci.out
 	tail -n 1 build/signoff_ci.out | grep -q '^SIGNOFF PASS'

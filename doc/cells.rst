@@ -43,6 +43,56 @@ index of the step starts from these two axes and gains points where its check be
 Delays are taken between the 50 % points of input and output, and transitions between the 20 % and 80 %
 points of the output, as the kit's Liberty header defines them with a slew derate of 1.
 
+Built cells
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transistors
+     - Arc states
+     - Kit load index (pF)
+     - Copies of a sensitivity netlist
+   * - sg13g2_inv_1
+     - 2
+     - 1
+     - 0.001 to 0.3
+     - 9
+   * - sg13g2_nand2_1
+     - 4
+     - 2
+     - 0.001 to 0.3
+     - 17
+   * - sg13g2_nor3_1
+     - 6
+     - 3
+     - 0.001 to 0.3
+     - 25
+   * - sg13g2_buf_8
+     - 4
+     - 1
+     - 0.001 to 2.4
+     - 17
+   * - sg13g2_mux2_2
+     - 12
+     - 6
+     - 0.001 to 0.6
+     - 49
+
+The devices of sg13g2_buf_8 have several fingers. XN0 and XP0 of the first stage have 3, and XN1 and
+XP1 of the output stage 8, with a total W of 5.92 µm for XN1 and 8.96 µm for XP1. The kit's mismatch
+section draws one value of each parameter for the whole instance, so each device takes the sigma of its
+total W. ``tests/test_fingers.py`` holds this against a second simulation of XN1 alone. 1000 copies of
+the device under ``mos_tt_mismatch`` with seed 7, at VGS = VDS = 0.6 V, give σ(ln ID) = 5.61 %, against
+5.38 % from the fitted constants at the total W and the device's own derivatives, and 13.5 % at the W
+of one finger. The test allows three standard errors of the sample sigma, 6.7 %. For XP1 the same
+comparison gives 2.64 % against 2.75 % at the total W and 5.75 % at the W of one finger.
+
+sg13g2_mux2_2 has two states for each of A0, A1 and S. Each data pin is positive unate. S is
+positive unate with A0 = 0 and A1 = 1 and negative unate with A0 = 1 and A1 = 0, so its pin pair is
+``non_unate``, and its default arc holds the larger of the two states' values at each point.
+
 Input edge
 ~~~~~~~~~~
 
@@ -575,6 +625,8 @@ The step is run as
      - characterise only these arc states of the cells they name; a cell named in none is whole
    * - ``--start-indexes FILE``
      - start each index from the one in FILE, which ``benches/make_cell_indexes.py`` writes
+   * - ``--around SLEW_NS:LOAD_PF``
+     - run only the points of the start indexes that the tables read at one point
    * - ``--out``
      - output folder, ``build/cells`` by default
    * - ``--constants``
@@ -631,6 +683,17 @@ must be rerun whenever the step changes its indexes. ``make lib`` runs it with `
 when the committed file differs from the indexes of the build. Each start index must rise strictly,
 hold every point of the kit's axes and end where they end, and the step fails on a file that is
 missing or garbled or lacks the index of a state or output edge that it characterises.
+
+``--around SLEW_NS:LOAD_PF`` needs ``--start-indexes`` and cuts every start index down to the points
+that the tables read at one point. Each Liberty index keeps the two values on each axis that bracket the
+point. Each sensitivity index keeps the values that bracket both output edges' Liberty brackets, and
+one more on each side where the index has it, because the monotone cubic reads the neighbours of an
+interval for its slopes. The sigma at the point is then that of the whole index, which
+``test_cubic_on_the_cut_index_equals_that_on_the_whole`` holds to 1e-12. The cut indexes are checked
+and refined by the same rule and limits. Such a build runs no second simulation and writes no trace
+table, since the middle and smallest points lie outside its indexes, and its record names the point.
+The fault that edits the netlist copy of sg13g2_buf_8 rebuilds this way, for the state and point that
+its ``lvf_*`` row reads.
 
 The step fails with a message, and writes nothing, on a constants file that is missing or garbled, an
 unknown cell, a cell or state named twice, a state that the cell does not have, an output that is not

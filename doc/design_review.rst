@@ -479,3 +479,64 @@ while the repair was built, C14 and C15 while it was measured.
      - ``test_start_indexes_fail_on_a_missing_or_garbled_file`` and
        ``test_start_index_point_just_off_the_kit_point`` in ``tests/test_cells.py``,
        ``tests/test_cell_indexes.py`` and the CI run in ``doc/budget.rst``.
+
+Faults found while building sg13g2_buf_8 and sg13g2_mux2_2
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One state of sg13g2_mux2_2 costs about 3500 s of ngspice time on the indexes of ``make lib``,
+       since each of its sensitivity netlists holds 49 copies of a two-stage cell. With it the CI run
+       projects far past its 45 minutes on two cores.
+     - serious
+     - sg13g2_mux2_2 is built and signed off by ``make lib`` but stays out of the CI run, and
+       ``signoff/pending`` holds ``unbuilt:ci:sg13g2_mux2_2`` until the cost of the runs is cut. The
+       full run of ``make lib`` shows 4 to 6 of its 12 transistors below 0.1 % of every variance in
+       each state, over the whole sensitivity index, which is the measured ground for leaving their
+       copies out.
+     - ``test_ci_cells_are_the_ci_list`` and ``test_ci_holds_the_swap_arc_row`` in
+       ``tests/test_lvf.py``, both listed misses while the pending row stands, and the projection of the
+       run-time budget.
+   * - D2
+     - The ``lvf_*`` rows of sg13g2_nand2_1 reached no point of the first interval of its refined
+       load index, and those of sg13g2_nor3_1 neither that interval nor the last slew interval, although
+       the rows of the configuration as a whole reached both.
+     - minor
+     - Two rows, ``lvf_sg13g2_nand2_1_A_B_1_light_mid`` and ``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``.
+     - ``test_main_rows_reach_the_end_intervals_of_each_cell`` in ``tests/test_lvf.py``.
+   * - D3
+     - With the length of XN1 of sg13g2_buf_8 doubled in the netlist copy, no ``lvf_*`` row fails. The
+       fault moves the nominal tables far more than the sigma, and the transition sigmas at the row's
+       point lie near the 0.5 ps floor.
+     - minor
+     - The fault waits for the Liberty step, whose ``arcs`` check compares the nominal tables with
+       signoff's own runs of the kit's cell. Its build and its limited rebuild are kept, and
+       ``signoff/pending`` gives the figures that the row showed.
+     - ``test_length_fault_rebuilds_at_the_point_of_its_row`` in ``tests/test_lvf.py`` and
+       ``test_copy_with_one_length_edited_is_a_cache_miss_and_changes_the_delay_table`` in
+       ``tests/test_edited_netlist.py``.
+   * - D4
+     - A deck built from a cell that was prepared before its netlist copy lost the ``l=`` of a device
+       runs without an error, and ngspice takes its default length. The step itself prepares every cell
+       from its copy at the start of each run, so that a run of the step cannot see this.
+     - minor
+     - None yet. A deck could compare the copy with the text that the cell was prepared from.
+     - No test. ``test_copy_with_no_length_on_the_output_nmos_fails_before_any_run`` covers the copy
+       read afresh.
+   * - D5
+     - A rerun of the whole cell step for one cell does not fit a fault of the CI run.
+     - minor
+     - ``--around SLEW_NS:LOAD_PF`` cuts the start indexes down to what the tables read at one point.
+       At 0.23 ns and 0.36 pF on sg13g2_buf_8 such a build gave all eight values of the whole build to
+       the last bit in 31 s on two cores.
+     - ``test_cubic_on_the_cut_index_equals_that_on_the_whole``,
+       ``test_around_keeps_the_bracket_and_its_neighbours`` and
+       ``test_limited_start_covers_the_liberty_brackets_of_both_edges`` in ``tests/test_cells.py``.

@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 import os
@@ -1369,8 +1370,44 @@ def start_indexes(path, cell_list):
     return found
 
 
+def around(axis, low, high, neighbours, where):
+    """The values of an index that interpolation between low and high reads: the two that
+    bracket the range and as many more on each side as neighbours asks, where the index has
+    them. The monotone cubic reads one more on each side, so that its slopes at the bracket are
+    those of the whole index."""
+    axis = tuple(axis)
+    if not axis[0] <= low <= high <= axis[-1]:
+        raise CellError(f"{where}: {low:g} to {high:g} does not lie inside the index {axis[0]:g} to {axis[-1]:g}")
+    first = min(bisect.bisect_right(axis, low) - 1, len(axis) - 2)
+    last = max(bisect.bisect_left(axis, high), first + 1)
+    return axis[max(0, first - neighbours):min(len(axis), last + 1 + neighbours)]
+
+
+def limited(start, cell_list, point):
+    """Start indexes cut down to what the tables read at one point (slew in ns, load in pF): the
+    Liberty values that bracket it, and the sensitivity values from which the cubic gives the
+    sigma at those Liberty values."""
+    slew, load = point
+    found = {}
+    for cell in cell_list:
+        brackets = []
+        for out_edge in OUTPUT_EDGES:
+            slews, loads = start[(cell.name, out_edge)]
+            where = f"{cell.name}, the Liberty index of the {out_edge} tables"
+            found[(cell.name, out_edge)] = (around(slews, slew, slew, 0, where), around(loads, load, load, 0, where))
+            brackets.append(found[(cell.name, out_edge)])
+        span = [(min(pair[axis][0] for pair in brackets), max(pair[axis][-1] for pair in brackets)) for axis in (0, 1)]
+        for state in cell.states():
+            for input_edge in INPUT_EDGES:
+                slews, loads = start[(cell.name, state.key, input_edge)]
+                where = f"{cell.name} {state.key}, the sensitivity index of the {input_edge} input edge"
+                found[(cell.name, state.key, input_edge)] = (around(slews, *span[0], 1, where),
+                                                              around(loads, *span[1], 1, where))
+    return found
+
+
 def build(names, out, build_root, constants_path, workers=None, progress=None, command="jetty-sigma cells",
-          states=None, start=None):
+          states=None, start=None, point=None):
     kit.check()
     started = time.monotonic()
     if len(set(names)) != len(names):
@@ -1391,20 +1428,29 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
         cell.kit_loads = load_index(cell.name)
     start_from = start_indexes(start, cell_list) if start else None
 
+    # a build around one point runs neither the second simulations nor the report's trace, whose
+    # points lie outside its indexes
+    if point is not None:
+        if start_from is None:
+            raise CellError("a build around one point needs the start indexes of a whole build")
+        start_from = limited(start_from, cell_list, point)
+
     store, outcomes, surfaces, sigmas = characterise(cell_list, constants, runner, ledger, progress, start_from)
     second = {cell.name: second_simulations(cell, store, sigmas[cell.name], runner, ledger, progress)
-              for cell in cell_list if (cell.name, "rise") in outcomes["liberty"]}
+              for cell in cell_list if (cell.name, "rise") in outcomes["liberty"] and point is None}
 
     staging = spice.staging_folder(out)
     summary = {"cells": {}, "run": {}}
     for cell in cell_list:
         record = record_of(cell, sigmas[cell.name], outcomes, second.get(cell.name))
+        record["around"] = list(point) if point is not None else None
         entry = dict(record)
         if record["interpolation_met"]:
             states, defaults = tables(cell, store, surfaces[cell.name], sigmas[cell.name])
             write_npz(staging / f"{cell.name}.npz", cell, states, defaults, surfaces[cell.name], sigmas[cell.name],
                       record)
-            entry["trace"] = trace(cell, states, store, sigmas[cell.name])
+            if point is None:
+                entry["trace"] = trace(cell, states, store, sigmas[cell.name])
         summary["cells"][cell.name] = entry
     summary["run"] = {"seconds": time.monotonic() - started, "groups": ledger.groups,
                       "simulated": sum(group["simulated"] for group in ledger.groups),

@@ -56,19 +56,32 @@ def run_cells(args):
               f"{args.sensitivities_from}")
         return
     summary = cells.build(args.cells, args.out, args.build, Path(args.constants) / "constants.json", args.workers,
-                          _group_progress("cells"), command, args.states, args.start_indexes)
+                          _group_progress("cells"), command, args.states, args.start_indexes, args.around)
     _copy_report(args)
     for name, cell in summary["cells"].items():
         if not cell["interpolation_met"]:
             print(f"cells: {name}: LEFT OUT, no tables written: {cell['left_out']}")
             continue
-        second = "met" if cell["second_simulations"]["met"] else "NOT met"
+        if cell["second_simulations"] is None:
+            second = "not run, the build is limited to one point"
+        else:
+            second = "met" if cell["second_simulations"]["met"] else "NOT met"
         sizes = ", ".join(f"{len(index['slews'])} x {len(index['loads'])}" for edges in cell["sensitivity_index"].values()
                           for index in edges.values())
         tables = ", ".join(f"{len(index['slews'])} x {len(index['loads'])}" for index in cell["liberty_index"].values())
         print(f"cells: {name}: {len(cell['states'])} of {len(cell['all_states'])} states, sensitivities on "
               f"{sizes} points, Liberty tables of {tables} points, interpolation met, second simulations {second}")
     print(f"cells: tables written to {args.out} in {summary['run']['seconds']:.0f} s")
+
+
+def _point(word):
+    try:
+        slew, load = (float(part) for part in word.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{word}' is not a point SLEW_NS:LOAD_PF") from None
+    if not (slew > 0 and load > 0):
+        raise argparse.ArgumentTypeError(f"'{word}' is not a point of positive slew and load")
+    return slew, load
 
 
 def _group_progress(step):
@@ -101,6 +114,8 @@ def main(argv=None):
                       help="run nothing: write the sigma tables again from the sensitivities of an earlier build")
     step.add_argument("--start-indexes", metavar="FILE",
                       help="start each index from those of FILE, written by benches/make_cell_indexes.py")
+    step.add_argument("--around", type=_point, metavar="SLEW_NS:LOAD_PF",
+                      help="run only the points of the start indexes that the tables read at this point")
     step.add_argument("--out", default="build/cells")
     step.add_argument("--constants", default="build/mismatch", help="folder of the mismatch step's constants.json")
     step.add_argument("--build", default="build")

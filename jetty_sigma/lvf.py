@@ -263,6 +263,71 @@ def unseen(point, tables):
                   f"the sensitivity index of {point.state} on its {input_edge} input edge", refine.geometric_midpoint)
 
 
+def interval(value, axis):
+    """Which interval of an index holds a value: the first, the last, an inner one, or the only
+    one of an index of two values."""
+    axis = np.asarray(axis, dtype=float)
+    if len(axis) < 2 or not axis[0] <= value <= axis[-1]:
+        raise LvfError(f"{value:g} lies outside the index {', '.join(f'{item:g}' for item in axis)}")
+    row = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+    last = len(axis) - 2
+    if row == 0:
+        return "only" if last == 0 else "first"
+    return "last" if row == last else "inner"
+
+
+@dataclass(frozen=True)
+class SwapFigures:
+    point: Point
+    sigma: dict
+    delay: float
+    transition: float
+
+    @property
+    def figure(self):
+        return max(self.delay, self.transition)
+
+
+def swap_gap(first, second):
+    """How far apart a rise and a fall sigma, both in s, lie in the allowances of an lvf row, as
+    the row of an arc whose two sigmas were swapped would judge the one against the other."""
+    return abs(first - second) / max(SHARE * min(first, second), FLOOR)
+
+
+def swap_figures(point, tables):
+    """The model sigmas of a row at its own point, in s, and the gaps of its delay pair and its
+    transition pair."""
+    if point.cell != tables.cell:
+        raise LvfError(f"{point.bench} is a bench of {point.cell}, not of {tables.cell}")
+    sigma = {}
+    for quantity in QUANTITIES:
+        value = float(tables.at(point.state, f"sigma_{quantity}", point.slew_ns, point.load_pf)) * 1e-9
+        if not math.isfinite(value) or value < 0:
+            raise LvfError(f"{point.bench}: the model sigma of {quantity} is {value:g} s, not a finite value of "
+                           "zero or more")
+        sigma[quantity] = value
+    return SwapFigures(point, sigma, swap_gap(sigma["cell_rise"], sigma["cell_fall"]),
+                       swap_gap(sigma["rise_transition"], sigma["fall_transition"]))
+
+
+def swap_arc(points, tables):
+    """The row of one cell whose model rise and fall sigmas lie furthest apart at its own point,
+    where a writer that swaps them on its arc shows most, and the figures of every row in the
+    order given."""
+    points = list(points)
+    if not points:
+        raise LvfError(f"no rows of {tables.cell} to choose a swap arc from")
+    figures = [swap_figures(point, tables) for point in points]
+    ranked = sorted(figures, key=lambda found: found.figure, reverse=True)
+
+    # math.isclose at its default relative 1e-9 counts as a tie, so that the pick never rests on
+    # the order of the rows
+    if len(ranked) > 1 and math.isclose(ranked[0].figure, ranked[1].figure):
+        raise LvfError(f"{ranked[0].point.bench} and {ranked[1].point.bench} tie at a swap figure of "
+                       f"{ranked[0].figure:.6g}, so no row of {tables.cell} shows a swap most")
+    return ranked[0].point, figures
+
+
 def deck_text(tables, point, copies=COPIES):
     """The bench of one point: copies of the cell on each input edge, each edge on its own
     source and each copy on its own load."""

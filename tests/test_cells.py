@@ -1114,3 +1114,84 @@ def test_start_index_point_just_off_the_kit_point(tmp_path, share, holds):
         with pytest.raises(cells.CellError, match="lacks 0.0648"):
             cells.start_indexes(path, [start_cell()])
 
+
+
+# build around one point
+
+AXIS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+
+
+@pytest.mark.parametrize("low, high, neighbours, expected", [
+    (0.25, 0.25, 0, (0.174, 0.3294)),
+    (0.25, 0.25, 1, (0.0966, 0.174, 0.3294, 0.6408)),
+    (0.05, 0.05, 1, (0.0186, 0.0966, 0.174)),
+    (2.0, 2.0, 1, (0.6408, 1.263, 2.5074)),
+    (0.174, 0.174, 0, (0.174, 0.3294)),
+    (0.1, 0.5, 1, (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263)),
+    (0.0186, 2.5074, 1, AXIS),
+], ids=["bracket", "one more each side", "first interval", "last interval", "on a point", "range", "whole"])
+def test_around_keeps_the_bracket_and_its_neighbours(low, high, neighbours, expected):
+    assert cells.around(AXIS, low, high, neighbours, "axis") == expected
+
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.1), (0.1, 2.6), (0.5, 0.2), (math.nan, 0.1)],
+                         ids=["below", "above", "reversed", "not a number"])
+def test_around_refuses_a_range_off_the_index(low, high):
+    with pytest.raises(cells.CellError, match="does not lie inside the index"):
+        cells.around(AXIS, low, high, 1, "axis")
+
+
+def corner_table(slews, loads):
+    # every corner differs and the cross term is large, so that a cut index that changed a slope
+    # would show
+    x, y = np.meshgrid(np.log(slews), np.log(loads), indexing="ij")
+    return np.sin(1.3 * x) + 0.4 * y ** 2 + 0.7 * x * y + 0.05 * x ** 3
+
+
+@pytest.mark.parametrize("point", [(0.25, 0.05), (2.0, 0.25), (0.03, 0.0015)],
+                         ids=["inner", "last intervals", "first intervals"])
+def test_cubic_on_the_cut_index_equals_that_on_the_whole(point):
+    loads = KIT_LOADS
+    table = corner_table(AXIS, loads)
+    whole = refine.cubic(AXIS, loads, table, point)
+    slews_cut = cells.around(AXIS, point[0], point[0], 1, "slews")
+    loads_cut = cells.around(loads, point[1], point[1], 1, "loads")
+    rows = [AXIS.index(value) for value in slews_cut]
+    columns = [loads.index(value) for value in loads_cut]
+    cut = refine.cubic(slews_cut, loads_cut, table[np.ix_(rows, columns)], point)
+    assert cut == pytest.approx(whole, rel=1e-12, abs=1e-15)
+
+    # two values each side are not enough where the index goes on, which is why one more is kept
+    if len(slews_cut) == 4:
+        bare = cells.around(AXIS, point[0], point[0], 0, "slews")
+        rows = [AXIS.index(value) for value in bare]
+        assert refine.cubic(bare, loads_cut, table[np.ix_(rows, columns)], point) != pytest.approx(whole, rel=1e-6)
+
+
+def test_limited_start_covers_the_liberty_brackets_of_both_edges():
+    cell = start_cell()
+    rise = (AXIS, KIT_LOADS)
+    fall = ((0.0186, 0.0966, 0.174, 0.25, 0.3294, 0.6408, 1.263, 2.5074), KIT_LOADS)
+    start = {("cell_a", "rise"): rise, ("cell_a", "fall"): fall,
+             ("cell_a", "A", "rise"): (AXIS, KIT_LOADS), ("cell_a", "A", "fall"): (AXIS, KIT_LOADS)}
+    found = cells.limited(start, [cell], (0.3, 0.05))
+    assert found[("cell_a", "rise")] == ((0.174, 0.3294), (0.0312, 0.0648))
+    assert found[("cell_a", "fall")] == ((0.25, 0.3294), (0.0312, 0.0648))
+
+    # the sensitivities must give the sigma at 0.174 of the rise tables, with one more slew below
+    for input_edge in ("rise", "fall"):
+        slews, loads = found[("cell_a", "A", input_edge)]
+        assert slews == (0.0966, 0.174, 0.3294, 0.6408)
+        assert loads == (0.0122, 0.0312, 0.0648, 0.144)
+
+
+def test_limited_start_refuses_a_point_off_the_index():
+    start = {("cell_a", edge_name): (AXIS, KIT_LOADS) for edge_name in ("rise", "fall")}
+    start.update({("cell_a", "A", edge_name): (AXIS, KIT_LOADS) for edge_name in ("rise", "fall")})
+    with pytest.raises(cells.CellError, match="cell_a, the Liberty index of the rise tables"):
+        cells.limited(start, [start_cell()], (0.3, 0.5))
+
+
+def test_build_around_a_point_needs_start_indexes(tmp_path):
+    with pytest.raises(cells.CellError, match="needs the start indexes"):
+        cells.build(["sg13g2_inv_1"], tmp_path / "cells", tmp_path, CONSTANTS, 1, point=(0.3, 0.05))

@@ -1,3 +1,4 @@
+import functools
 import importlib.util
 import json
 import math
@@ -19,9 +20,34 @@ PYTHON = ROOT / ".venv" / "bin" / "python"
 BUILT = ROOT / "build" / "cells"
 POINTS = ROOT / "benches" / "lvf_points.csv"
 CONFIGURATIONS = {"ci": ROOT / "signoff" / "sg13g2_sigma_ci.toml", "main": ROOT / "signoff" / "sg13g2_sigma.toml"}
+REPORT = ROOT / "reports" / "lvf_rows.md"
 POST = ".venv/bin/python benches/lvf_error.py build/cells"
-LVF_CELLS = {"sg13g2_inv_1": "!A", "sg13g2_nand2_1": "!A|!B", "sg13g2_nor3_1": "(!A&!B&!C)"}
 KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# the cell whose rise and fall sigma the writer fault swaps on one arc
+SWAP_CELL = "sg13g2_mux2_2"
+
+
+def makefile_variable(name):
+    found = [line.split(":=", 1)[1].strip() for line in (ROOT / "Makefile").read_text().splitlines()
+             if line.startswith(f"{name} :=")]
+    assert len(found) == 1, f"the Makefile sets {name} {len(found)} times"
+    return found[0]
+
+
+# The cells of the lvf rows are those that make lib builds, so that a point of a cell the step
+# leaves out fails, and a built cell without rows fails too. make check builds the CI cells.
+LVF_CELLS = tuple(makefile_variable("CELLS").split())
+CI_CELLS = tuple(makefile_variable("CI_CELLS").split())
+
+# the CI list of the architecture's sign-off section
+CI_LIST = ("sg13g2_mux2_2", "sg13g2_nor3_1", "sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1")
+PENDING = ROOT / "signoff" / "pending"
+
+
+def pending_keys():
+    return {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
 
 # a made-up nand2_1 table file: every table is linear in slew and load, so that bilinear
 # interpolation gives the hand value anywhere on it
@@ -412,6 +438,7 @@ def test_deck_as_signoff_runs_it_parses_alike(tmp_path, cells_lines):
     (2.6, 0.0093, "outside"),
 ], ids=["index value", "slew midpoint", "load midpoint", "below the loads", "past the slews"])
 def test_seen_points_are_refused(tmp_path, slew, load, message):
+    assert cells.load_index("sg13g2_nand2_1") == KIT_LOADS
     sensitivity = ((0.0186, 0.0576) + cells.SLEW_INDEX[1:], KIT_LOADS)
     tables = lvf.CellTables.load(table_file(tmp_path, slews=cells.SLEW_INDEX, loads=KIT_LOADS, sensitivity=sensitivity),
                                  "sg13g2_nand2_1")
@@ -515,6 +542,117 @@ def test_bench_names_may_carry_a_suffix(tmp_path):
     assert [point.bench for point in points] == ["lvf_sg13g2_inv_1_A", "lvf_sg13g2_inv_1_A_light_1ns",
                                                  "lvf_sg13g2_inv_1_A_2", "lvf_sg13g2_nand2_1_A_B_1_slow"]
     assert [(point.cell, point.state) for point in points[1:3]] == [("sg13g2_inv_1", "A")] * 2
+
+
+# swap arc
+
+def swap_tables(folder, sigmas, keys=("A.B=1", "B.A=1")):
+    """Made-up nand2_1 tables whose sigma tables are linear in slew and load by the coefficients,
+    in ns, that sigmas gives by state and quantity."""
+    grid_slews, grid_loads = np.meshgrid(SLEWS, LOADS, indexing="ij")
+    extra = {f"{key}/sigma_{quantity}": linear(coefficients, grid_slews, grid_loads)
+             for key, table in sigmas.items() for quantity, coefficients in table.items()}
+    return lvf.CellTables.load(table_file(folder, keys=keys, extra=extra), "sg13g2_nand2_1")
+
+
+def exchanged(sigmas):
+    """The same sigmas with rise and fall exchanged in both pairs."""
+    other = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+             "fall_transition": "rise_transition"}
+    return {key: {other[quantity]: coefficients for quantity, coefficients in table.items()}
+            for key, table in sigmas.items()}
+
+
+# the floor of 0.5 ps takes over where 0.1 of the smaller sigma falls below it, at 5 ps
+@pytest.mark.parametrize("first, second, expected", [
+    (20e-12, 10e-12, 10.0), (10e-12, 20e-12, 10.0),
+    (6e-12, 5.01e-12, 0.99 / 0.501), (5.01e-12, 6e-12, 0.99 / 0.501),
+    (6e-12, 4.99e-12, 1.01 / 0.5), (4.99e-12, 6e-12, 1.01 / 0.5),
+    (3e-12, 3e-12, 0.0),
+], ids=["rise above", "fall above", "just above the floor", "just above the floor, fall above", "just below the floor",
+        "just below the floor, fall above", "equal"])
+def test_swap_gap_by_hand(first, second, expected):
+    assert lvf.swap_gap(first, second) == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+
+# In ns. A.B=1 has a delay pair of 10 + 1000 load ps against 10 ps and equal transitions, B.A=1
+# equal delays and a transition pair of 50 against 20 ps. The gaps are 5 / 1 = 5 for A.B=1 at
+# 5 fF, 30 / 2 = 15 for B.A=1 at 5 fF and 20 / 1 = 20 for A.B=1 at 20 fF, the row picked.
+WIDEST = {"A.B=1": {"cell_rise": (0.010, 0, 1.0), "cell_fall": (0.010, 0, 0), "rise_transition": (0.030, 0, 0),
+                    "fall_transition": (0.030, 0, 0)},
+          "B.A=1": {"cell_rise": (0.020, 0, 0), "cell_fall": (0.020, 0, 0), "rise_transition": (0.050, 0, 0),
+                    "fall_transition": (0.020, 0, 0)}}
+SWAP_ROWS = (lvf.Point("lvf_sg13g2_nand2_1_A_B_1", "sg13g2_nand2_1", "A.B=1", 0.05, 0.005),
+             lvf.Point("lvf_sg13g2_nand2_1_B_A_1", "sg13g2_nand2_1", "B.A=1", 0.05, 0.005),
+             lvf.Point("lvf_sg13g2_nand2_1_A_B_1_heavy", "sg13g2_nand2_1", "A.B=1", 0.05, 0.02))
+
+
+@pytest.mark.parametrize("flip", [False, True], ids=["rise above", "fall above"])
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)], ids=["listed", "reversed", "rotated"])
+def test_swap_arc_picks_the_widest_row_in_any_order(tmp_path, flip, order):
+    tables = swap_tables(tmp_path, exchanged(WIDEST) if flip else WIDEST)
+    rows = [SWAP_ROWS[index] for index in order]
+    chosen, figures = lvf.swap_arc(rows, tables)
+    assert chosen == SWAP_ROWS[2]
+    gaps = {SWAP_ROWS[0]: (5.0, 0.0), SWAP_ROWS[1]: (0.0, 15.0), SWAP_ROWS[2]: (20.0, 0.0)}
+    assert [found.point for found in figures] == rows
+    for found in figures:
+        assert (found.delay, found.transition) == pytest.approx(gaps[found.point], abs=1e-9)
+        assert found.figure == pytest.approx(max(gaps[found.point]), abs=1e-9)
+
+
+# A.B=1 has a delay gap of (20 - 10) / 1 = 10. B.A=1 has a transition pair of 20 ps against the fall
+# given, in ps: 9.99 gives 10.01 / 0.999 = 10.02, 10.01 gives 9.99 / 1.001 = 9.98, and 10 ties.
+@pytest.mark.parametrize("fall, expected", [(0.00999, "B.A=1"), (0.01001, "A.B=1"), (0.010, None)],
+                         ids=["just past", "just short", "tie"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed", "reversed"])
+def test_swap_arc_just_past_another_row(tmp_path, fall, expected, reverse):
+    sigmas = {"A.B=1": {"cell_rise": (0.020, 0, 0), "cell_fall": (0.010, 0, 0), "rise_transition": (0.030, 0, 0),
+                        "fall_transition": (0.030, 0, 0)},
+              "B.A=1": {"cell_rise": (0.020, 0, 0), "cell_fall": (0.020, 0, 0), "rise_transition": (0.020, 0, 0),
+                        "fall_transition": (fall, 0, 0)}}
+    tables = swap_tables(tmp_path, sigmas)
+    rows = list(SWAP_ROWS[:2])[::-1 if reverse else 1]
+    if expected is None:
+        with pytest.raises(lvf.LvfError, match="tie at a swap figure of 10"):
+            lvf.swap_arc(rows, tables)
+    else:
+        assert lvf.swap_arc(rows, tables)[0].state == expected
+
+
+@pytest.mark.parametrize("rows, sigmas, keys, message", [
+    ((), {}, ("A.B=1", "B.A=1"), "no rows of sg13g2_nand2_1"),
+    ((lvf.Point("lvf_sg13g2_inv_1_A", "sg13g2_inv_1", "A", 0.05, 0.005),), {}, ("A.B=1", "B.A=1"),
+     "lvf_sg13g2_inv_1_A is a bench of sg13g2_inv_1, not of sg13g2_nand2_1"),
+    (SWAP_ROWS, {}, ("A.B=1",), "sg13g2_nand2_1 has no arc state B.A=1"),
+    (SWAP_ROWS, {"B.A=1": {"cell_fall": (math.nan, 0, 0)}}, ("A.B=1", "B.A=1"), "not finite"),
+    (SWAP_ROWS, {"B.A=1": {"cell_fall": (-0.001, 0, 0)}}, ("A.B=1", "B.A=1"),
+     "the model sigma of cell_fall is -1e-12 s, not a finite value of zero or more"),
+    ((lvf.Point("lvf_sg13g2_nand2_1_A_B_1", "sg13g2_nand2_1", "A.B=1", math.nan, 0.005),), {}, ("A.B=1", "B.A=1"),
+     "not finite"),
+], ids=["no rows", "another cell", "missing state", "nan table", "negative sigma", "nan slew"])
+def test_swap_arc_refuses_garbled_rows(tmp_path, rows, sigmas, keys, message):
+    tables = swap_tables(tmp_path, sigmas, keys)
+    with pytest.raises(lvf.LvfError, match=re.escape(message)):
+        lvf.swap_arc(rows, tables)
+
+
+@pytest.mark.parametrize("value, axis, expected", [
+    (0.0121, LIBERTY_LOADS, "first"), (0.0123, LIBERTY_LOADS, "inner"), (0.0233, LIBERTY_LOADS, "inner"),
+    (0.0235, LIBERTY_LOADS, "last"), (0.001, LIBERTY_LOADS, "first"), (0.039, LIBERTY_LOADS, "last"),
+    (0.02, (0.001, 0.039), "only"),
+], ids=["just below the second value", "just above it", "just below the last but one", "just above it",
+        "first value", "last value", "one interval"])
+def test_interval_names_the_end_intervals(value, axis, expected):
+    assert lvf.interval(value, axis) == expected
+
+
+@pytest.mark.parametrize("value, axis", [(0.0009, LIBERTY_LOADS), (0.0391, LIBERTY_LOADS), (math.nan, LIBERTY_LOADS),
+                                         (0.001, (0.001,))],
+                         ids=["below", "above", "nan", "one value"])
+def test_interval_refuses_a_value_off_the_index(value, axis):
+    with pytest.raises(lvf.LvfError, match="outside the index"):
+        lvf.interval(value, axis)
 
 
 # measuring and judging
@@ -712,52 +850,90 @@ def lvf_rows(name):
     return [row for row in configuration(name).get("spec", []) if row["name"].startswith("lvf_")]
 
 
+FUNCTION_LINE = re.compile(r'^\s*function\s*:\s*"([^"]*)"\s*;', re.MULTILINE)
+
+
+@functools.cache
+def kit_function(cell):
+    """The function of the cell's output pin in the kit Liberty, written with & and | as
+    logic.evaluate reads it. Only the function attribute is read, never a table."""
+    text = kit.stdcell_liberty().read_text()
+    starts = {match.group(1): match.start() for match in cells.CELL_LINE.finditer(text)}
+    assert cell in starts, f"{cell} is not a cell of the kit library"
+    found = FUNCTION_LINE.findall(cells._block(text, starts[cell]))
+    assert len(found) == 1, f"{cell} has {len(found)} function attributes in the kit library"
+    return found[0].replace("*", "&").replace("+", "|")
+
+
 def arc_states(cell):
     ports = logic.ports(cell, kit.stdcell_spice().read_text())
-    table = [logic.evaluate(LVF_CELLS[cell], logic.vector(ports.inputs, index))
+    table = [logic.evaluate(kit_function(cell), logic.vector(ports.inputs, index))
              for index in range(2 ** len(ports.inputs))]
     return [state.key for state in logic.Function(ports.inputs, table).states()]
 
 
-# The kit's index is where refinement starts. Its midpoints are not points of the refined indexes,
-# which test_rows_cover_both_end_intervals_of_both_axes and make lib's --check hold every point off;
-# a point of the first refined load interval, below 0.0024 pF, lies within 5 % of the kit's first
-# interval from 0.001 pF.
+# the arc state counts of the cell table of the architecture
+@pytest.mark.parametrize("cell, count", [("sg13g2_inv_1", 1), ("sg13g2_nand2_1", 2), ("sg13g2_nor3_1", 3),
+                                         ("sg13g2_mux2_2", 6), ("sg13g2_buf_8", 1)])
+def test_kit_functions_give_the_arc_states(cell, count):
+    assert len(arc_states(cell)) == count
+
+
+# The kit's index of each cell is where refinement starts. Its midpoints are not points of the
+# refined indexes, which test_rows_cover_both_end_intervals_of_both_axes and make lib's --check
+# hold every point off; on the kit's index that ends at 0.3 pF, a point of the first refined load
+# interval, below 0.0024 pF, lies within 5 % of the kit's first interval from 0.001 pF.
 def test_point_list_is_off_the_kit_index():
     points = lvf.read_points(POINTS)
     for point in points:
         assert point.cell in LVF_CELLS
-        assert cells.load_index(point.cell) == KIT_LOADS
-        for value, axis in ((point.slew_ns, cells.SLEW_INDEX), (point.load_pf, KIT_LOADS)):
+        loads = cells.load_index(point.cell)
+        for value, axis in ((point.slew_ns, cells.SLEW_INDEX), (point.load_pf, loads)):
             assert axis[0] < value < axis[-1], point
             assert min(abs(value - item) for item in axis) > 0.05 * value, point
 
 
-def missing_states(name):
-    """The states that the lvf rows of a configuration judge and that build/cells lacks. A table
-    file that is missing or can't be read gives none, so that the test fails on it."""
+def points_of(name):
+    """The points of the lvf rows of a configuration that the point list holds."""
     points = {point.bench: point for point in lvf.read_points(POINTS)}
-    missing = []
-    for row in lvf_rows(name):
-        point = points.get(row["name"])
-        if point is None:
-            continue
+    return [points[row["name"]] for row in lvf_rows(name) if row["name"] in points]
+
+
+@functools.cache
+def built_keys(cell):
+    return tuple(lvf.CellTables.load(BUILT, cell).keys())
+
+
+def unbuilt(pairs):
+    """The cells and states of pairs of cell and state, or of cell and None for the cell alone,
+    that build/cells lacks. A table file that can't be read, or that is missing for a cell that
+    make check builds, gives none, so that the test fails on it."""
+    lacking = []
+    for cell in sorted({cell for cell, _ in pairs}):
         try:
-            tables = lvf.CellTables.load(BUILT, point.cell)
+            keys = built_keys(cell)
         except lvf.LvfError:
-            return []
-        if point.state not in tables.keys():
-            missing.append(f"{point.cell}:{point.state}")
-    return missing
+            if cell in CI_CELLS or (BUILT / f"{cell}.npz").exists():
+                return []
+            lacking.append(cell)
+            continue
+        lacking += [f"{cell}:{state}" for name, state in sorted(pairs, key=str)
+                    if name == cell and state is not None and state not in keys]
+    return lacking
+
+
+def listed_miss(lacking, why):
+    return [pytest.mark.xfail(reason=f"build/cells lacks {', '.join(lacking)}: {why}", strict=True)] if lacking else []
 
 
 def coverage_cases():
     # make check characterises only the states of the CI rows, so only a whole build can hold the
     # main rows to their indexes
-    missing = missing_states("main")
-    later = pytest.mark.xfail(reason=f"build/cells lacks {', '.join(missing)}: the main rows need the whole cell step "
-                                     "that make lib runs", strict=True)
-    return [pytest.param("ci", id="ci"), pytest.param("main", id="main", marks=[later] if missing else [])]
+    why = {"ci": "the CI rows need cells or states that the cell step does not build yet",
+           "main": "the main rows need the whole cell step that make lib runs"}
+    return [pytest.param(name, id=name, marks=listed_miss(
+                unbuilt({(point.cell, point.state) for point in points_of(name)}), why[name]))
+            for name in ("ci", "main")]
 
 
 @pytest.mark.built
@@ -796,8 +972,50 @@ def test_rows_cover_both_end_intervals_of_both_axes(built_cells, name):
         assert set(states) == {(cell, key) for cell in LVF_CELLS for key in arc_states(cell)}
     else:
         # one state of each cell, as make check characterises
-        assert sorted(cell for cell, _ in set(states)) == sorted(LVF_CELLS)
+        assert sorted(cell for cell, _ in set(states)) == sorted(CI_CELLS)
         assert ("sg13g2_inv_1", "A") in states
+
+
+def end_cases():
+    cases = []
+    for cell in LVF_CELLS:
+        pairs = {(cell, None)} | {(point.cell, point.state) for point in points_of("main") if point.cell == cell}
+        marks = listed_miss(unbuilt(pairs), "the main rows need the whole cell step that make lib runs")
+        cases.append(pytest.param(cell, id=cell, marks=marks))
+    return cases
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("cell", end_cases())
+def test_main_rows_reach_the_end_intervals_of_each_cell(built_cells, cell):
+    chosen = [point for point in points_of("main") if point.cell == cell]
+    assert chosen, f"the main configuration has no row of {cell}"
+    tables = lvf.CellTables.load(built_cells, cell)
+    for out_edge in cells.OUTPUT_EDGES:
+        slews, loads = tables.indexes[out_edge]
+        assert any(point.load_pf < loads[1] for point in chosen), (cell, out_edge, "first load interval")
+        assert any(point.slew_ns > slews[-2] for point in chosen), (cell, out_edge, "last slew interval")
+
+
+def swap_cases():
+    pairs = {(SWAP_CELL, None)} | {(point.cell, point.state) for point in points_of("main") if point.cell == SWAP_CELL}
+    why = f"the swap arc is chosen from the main rows of {SWAP_CELL}, which only the whole cell step of make lib builds"
+    marks = listed_miss(unbuilt(pairs), why)
+    if not marks and f"unbuilt:ci:{SWAP_CELL}" in pending_keys():
+        marks = [pytest.mark.xfail(reason=f"the CI run does not characterise {SWAP_CELL} yet, as signoff/pending says",
+                                   strict=True)]
+    return [pytest.param(SWAP_CELL, id=SWAP_CELL, marks=marks)]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("cell", swap_cases())
+def test_ci_holds_the_swap_arc_row(built_cells, cell):
+    main = [point for point in points_of("main") if point.cell == cell]
+    assert main, f"the main configuration has no row of {cell}"
+    chosen, _ = lvf.swap_arc(main, lvf.CellTables.load(built_cells, cell))
+    ci = [point for point in points_of("ci") if point.cell == cell]
+    assert chosen.bench in [point.bench for point in ci]
+    assert {point.state for point in ci} == {chosen.state}
 
 
 def test_configurations_keep_their_other_parts():
@@ -815,13 +1033,6 @@ def test_configurations_declare_the_chosen_edge():
         assert configuration(name)["models"]["waveform"] == expected
 
 
-def makefile_variable(name):
-    found = [line.split(":=", 1)[1].strip() for line in (ROOT / "Makefile").read_text().splitlines()
-             if line.startswith(f"{name} :=")]
-    assert len(found) == 1, f"the Makefile sets {name} {len(found)} times"
-    return found[0]
-
-
 def test_ci_states_are_those_of_the_ci_rows():
     states = set(makefile_variable("CI_STATES").split())
     judged = set()
@@ -829,7 +1040,24 @@ def test_ci_states_are_those_of_the_ci_rows():
         if point.bench in ci_benches():
             judged.add(f"{point.cell}:{point.state}")
     assert judged == states
-    assert {state.split(":")[0] for state in states} == set(makefile_variable("CELLS").split())
+    assert {state.split(":")[0] for state in states} == set(CI_CELLS)
+    assert set(CI_CELLS) <= set(LVF_CELLS)
+
+
+
+def ci_list_cases():
+    # the miss is listed only while every cell that the CI run lacks has its pending row
+    lacking = sorted(cell for cell in CI_LIST if cell not in CI_CELLS)
+    waiting = [cell for cell in lacking if f"unbuilt:ci:{cell}" in pending_keys()]
+    marks = [pytest.mark.xfail(reason=f"the CI run does not characterise {', '.join(waiting)} yet, as "
+                                      "signoff/pending says", strict=True)] if waiting and waiting == lacking else []
+    return [pytest.param(None, marks=marks, id="ci list")]
+
+
+@pytest.mark.parametrize("unused", ci_list_cases())
+def test_ci_cells_are_the_ci_list(unused):
+    assert sorted(CI_CELLS) == sorted(CI_LIST)
+    assert not [key for key in pending_keys() if key.startswith("unbuilt:ci:")]
 
 
 def test_mismatch_faults_name_an_lvf_row_of_the_ci_configuration():
@@ -838,7 +1066,7 @@ def test_mismatch_faults_name_an_lvf_row_of_the_ci_configuration():
     faults = {Path(fault["patch"]).stem: fault for fault in data.get("fault", []) if "patch" in fault}
     for name in ("threshold_constants_swapped", "pair_to_device_root2_dropped"):
         fault = faults[name]
-        assert fault["build"] == (f".venv/bin/jetty-sigma cells --cells {makefile_variable('CELLS')} "
+        assert fault["build"] == (f".venv/bin/jetty-sigma cells --cells {makefile_variable('CI_CELLS')} "
                                   "--sensitivities-from build/cells --out build/cells")
         assert fault["fails"].startswith("spec:") and fault["fails"][len("spec:"):] in rows
         patch = ROOT / fault["patch"]
@@ -864,19 +1092,71 @@ def test_committed_benches_are_those_of_the_point_list():
     assert committed == sorted(f"{point.bench}.sp" for point in points)
 
 
-def test_generator_writes_beside_itself(tmp_path, monkeypatch):
+def moved_generator(folder, monkeypatch, points=(POINT,)):
+    """The generator with its benches, point list and report in folder, so that the committed
+    files are never rewritten, and its made-up tables."""
     module = generator()
-
-    # HERE is moved so that the committed decks are never rewritten
-    monkeypatch.setattr(module, "HERE", tmp_path)
-    cells_folder = differing_indexes(tmp_path / "cells")
-    monkeypatch.setattr(module, "POINTS", tmp_path / "points.csv")
-    (tmp_path / "points.csv").write_text("bench,cell,state,slew_ns,load_pf\n"
-                                         f"{POINT.bench},{POINT.cell},{POINT.state},{POINT.slew_ns},{POINT.load_pf}\n")
+    monkeypatch.setattr(module, "HERE", folder)
+    monkeypatch.setattr(module, "POINTS", folder / "points.csv")
+    monkeypatch.setattr(module, "REPORT", folder / "reports" / "lvf_rows.md")
     monkeypatch.setattr(module.edge, "CHOSEN", edge.RAMP)
+    (folder / "points.csv").write_text("bench,cell,state,slew_ns,load_pf\n" + "".join(
+        f"{point.bench},{point.cell},{point.state},{point.slew_ns},{point.load_pf}\n" for point in points))
+    return module, differing_indexes(folder / "cells")
+
+
+def test_generator_writes_beside_itself(tmp_path, monkeypatch):
+    module, cells_folder = moved_generator(tmp_path, monkeypatch)
     assert module.main([str(cells_folder)]) == 0
     tables = lvf.CellTables.load(cells_folder, POINT.cell)
     assert (tmp_path / f"{POINT.bench}.sp").read_text() == lvf.deck_text(tables, POINT)
+    report = (tmp_path / "reports" / "lvf_rows.md").read_text()
+    assert report == module.report_text([POINT], {POINT.cell: tables})
+    assert ("written by benches/make_lvf_benches.py from the tables of the cell step and must not be edited"
+            in " ".join(report.splitlines()[:3]))
+
+
+# On the made-up tables of differing_indexes, whose sigma is linear as SIGMA gives it, in ps:
+#   POINT, B.A=1 at 0.0411 ns and 0.0093 pF, first intervals of both axes
+#     cell_rise 0.61 + 3 * 0.0411 + 21 * 0.0093 = 0.9286, cell_fall 0.43 + 0.0822 + 0.1209 = 0.6331
+#     rise_transition 0.52 + 0.0411 + 0.3069 = 0.868, fall_transition 0.39 + 0.0411 + 0.2046 = 0.6357
+#     gaps under the floor, (0.9286 - 0.6331) / 0.5 = 0.591 and (0.868 - 0.6357) / 0.5 = 0.4646
+#   SECOND, A.B=1 at 0.14 ns and 0.028 pF, last intervals of both axes
+#     cell_rise 0.61 + 0.42 + 0.588 = 1.618, cell_fall 0.43 + 0.28 + 0.364 = 1.074
+#     rise_transition 0.52 + 0.14 + 0.924 = 1.584, fall_transition 0.39 + 0.14 + 0.616 = 1.146
+#     gaps (1.618 - 1.074) / 0.5 = 1.088 and (1.584 - 1.146) / 0.5 = 0.876
+SECOND = lvf.Point("lvf_sg13g2_nand2_1_A_B_1", "sg13g2_nand2_1", "A.B=1", 0.14, 0.028)
+
+
+def test_report_by_hand(tmp_path, monkeypatch):
+    module, cells_folder = moved_generator(tmp_path, monkeypatch)
+    tables = {POINT.cell: lvf.CellTables.load(cells_folder, POINT.cell)}
+    lvf.unseen(SECOND, tables[POINT.cell])
+    lines = module.report_text([POINT, SECOND], tables).splitlines()
+    assert ("| lvf_sg13g2_nand2_1_B_A_1 | sg13g2_nand2_1 | B.A=1 | 0.0411 | 0.0093 | first | first | first | first "
+            "| 0.929 | 0.633 | 0.868 | 0.636 |") in lines
+    assert ("| lvf_sg13g2_nand2_1_A_B_1 | sg13g2_nand2_1 | A.B=1 | 0.14 | 0.028 | last | last | last | last "
+            "| 1.62 | 1.07 | 1.58 | 1.15 |") in lines
+    assert "### sg13g2_nand2_1" in lines
+    assert "| lvf_sg13g2_nand2_1_B_A_1 | B.A=1 | 0.591 | 0.465 | 0.591 |" in lines
+    assert "| lvf_sg13g2_nand2_1_A_B_1 | A.B=1 | 1.09 | 0.876 | 1.09 |" in lines
+    assert "The largest figure of sg13g2_nand2_1 is that of lvf_sg13g2_nand2_1_A_B_1, 1.09." in lines
+
+    # the rows of one state alone have no swap table
+    alone = module.report_text([POINT], tables).splitlines()
+    assert "No cell of the point list has rows of more than one arc state." in alone
+    assert not any(line.startswith("### ") for line in alone)
+
+
+@pytest.mark.parametrize("edit", [lambda path: path.write_text(path.read_text().replace("0.929", "0.930")),
+                                  lambda path: path.unlink()], ids=["edited", "missing"])
+def test_generator_check_refuses_a_stale_report(tmp_path, monkeypatch, edit):
+    module, cells_folder = moved_generator(tmp_path, monkeypatch, (POINT, SECOND))
+    assert module.main([str(cells_folder)]) == 0
+    assert module.main(["--check", str(cells_folder)]) == 0
+    edit(tmp_path / "reports" / "lvf_rows.md")
+    with pytest.raises(lvf.LvfError, match="^lvf_rows.md differs from what the tables"):
+        module.main(["--check", str(cells_folder)])
 
 
 def test_generator_holds_points_off_both_indexes(tmp_path, monkeypatch):
@@ -898,11 +1178,12 @@ def test_generator_refuses_tables_of_another_edge(tmp_path, monkeypatch):
 
 @pytest.fixture(scope="module")
 def built_cells():
-    # the cell step runs before the tests; a missing table file is a failure
-    missing = [cell for cell in LVF_CELLS if not (BUILT / f"{cell}.npz").is_file()]
+    # the cell step runs before the tests; a missing table file of a cell that make check builds
+    # is a failure
+    missing = [cell for cell in CI_CELLS if not (BUILT / f"{cell}.npz").is_file()]
     if missing:
         pytest.fail(f"no cell tables for {', '.join(missing)} in {BUILT}: run 'jetty-sigma cells --cells "
-                    f"{' '.join(LVF_CELLS)} --out build/cells' first")
+                    f"{' '.join(CI_CELLS)} --out build/cells' first")
     return BUILT
 
 
@@ -916,8 +1197,14 @@ def ci_points():
 
 # CI characterises only the states of its own rows, so the benches of the other rows are compared by
 # make lib, which runs make_lvf_benches.py --check on the whole build
+def ci_bench_cases():
+    why = "the CI rows need cells or states that the cell step does not build yet"
+    return [pytest.param(point, id=point.bench, marks=listed_miss(unbuilt({(point.cell, point.state)}), why))
+            for point in ci_points()]
+
+
 @pytest.mark.built
-@pytest.mark.parametrize("point", [pytest.param(point, id=point.bench) for point in ci_points()])
+@pytest.mark.parametrize("point", ci_bench_cases())
 def test_bench_equals_the_generator(built_cells, point):
     committed = (ROOT / "benches" / f"{point.bench}.sp").read_text()
     assert generator().bench_text(point, built_cells) == committed
@@ -934,8 +1221,32 @@ def test_generator_check_refuses_a_stale_bench(built_cells, tmp_path, monkeypatc
     module = generator()
     monkeypatch.setattr(module, "HERE", folder)
     monkeypatch.setattr(module, "POINTS", folder / "lvf_points.csv")
-    with pytest.raises(lvf.LvfError, match="differ from what the tables"):
+    monkeypatch.setattr(module, "REPORT", folder / "lvf_rows.md")
+    (folder / "lvf_rows.md").write_text(module.report_text(points, {points[0].cell: module.cell_tables(
+        built_cells, points[0].cell)}))
+    with pytest.raises(lvf.LvfError, match=f"^{points[0].bench}.sp differs from what the tables"):
         module.main(["--check", str(built_cells)])
+
+
+def report_cases():
+    lacking = unbuilt({(point.cell, point.state) for point in lvf.read_points(POINTS)})
+    marks = listed_miss(lacking, "the report needs the whole cell step that make lib runs")
+    if not marks and not REPORT.is_file():
+        marks = [pytest.mark.xfail(reason="reports/lvf_rows.md is not written yet; benches/make_lvf_benches.py "
+                                          "writes it from the tables of a whole build",
+                                   strict=True)]
+    return [pytest.param("report", id="report", marks=marks)]
+
+
+# like the benches of the main rows, the report rests on every state, so make lib's --check
+# compares it on the whole build
+@pytest.mark.built
+@pytest.mark.parametrize("name", report_cases())
+def test_committed_report_equals_the_generator(built_cells, name):
+    module = generator()
+    points = lvf.read_points(POINTS)
+    tables = {cell: module.cell_tables(built_cells, cell) for cell in {point.cell for point in points}}
+    assert REPORT.read_text() == module.report_text(points, tables)
 
 
 SECOND_COPIES = 20
@@ -1029,3 +1340,18 @@ def test_klu_and_sparse_give_the_same_copies(built_cells, tmp_path):
     for quantity in cells.QUANTITIES:
         assert np.max(np.abs(klu[quantity] - sparse[quantity])) < SOLVER_DIFFERENCE, quantity
         assert np.std(klu[quantity], ddof=1) > 0
+
+
+# The length fault of sg13g2_buf_8 waits for the Liberty step, as signoff/pending says, but its
+# build must still rebuild the tables at the point of the row that was measured under it.
+def test_length_fault_rebuilds_at_the_point_of_its_row():
+    script = (ROOT / "tests" / "faults" / "buf_8_length_doubled.sh").read_text()
+    assert "deliberate test bug" in "".join(script.splitlines(keepends=True)[:3])
+    found = [line.split("=", 1)[1] for line in script.splitlines() if line.startswith("point=")]
+    assert len(found) == 1
+    slew, load = (float(word) for word in found[0].split(":"))
+    points = {point.bench: point for point in lvf.read_points(POINTS)}
+    row = points["lvf_sg13g2_buf_8_A"]
+    assert (row.cell, row.state, row.slew_ns, row.load_pf) == ("sg13g2_buf_8", "A", slew, load)
+    assert "--states sg13g2_buf_8:A" in script and "lvf_sg13g2_buf_8_A" in ci_benches()
+    assert "unbuilt:fault:buf_8_length_doubled" in pending_keys()
