@@ -358,9 +358,12 @@ Its record and its measured error stand in the report, and the cell must stand i
 by name with that error until it passes.
 
 In ``make lib`` at commit b492f4f every index of the three cells met its allowance within the limits.
-The sensitivity indexes needed two or three refinements and the Liberty indexes four. The figures
-below are those of ``reports/cells.md`` from that run, which also lists every check, its missed
-centres and the points it added.
+The sensitivity indexes needed two or three refinements and the Liberty indexes four. The cell step of
+sg13g2_buf_8 and sg13g2_mux2_2, run alone at the working tree of commit 96fb995, met every index of both
+cells too, its sensitivity indexes after two refinements at most and its Liberty indexes after five at
+most. The figures below are those of ``reports/cells.md`` from ``make lib`` at commit 41c220d, which took
+every run from the cache of those two runs, and which also lists every check, its missed centres and the
+points it added.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +388,17 @@ centres and the points it added.
      - 19 × 23 and 24 × 26
      - 0.99
      - 0.98
+   * - sg13g2_buf_8
+     - A 7 × 9 and 8 × 8
+     - 9 × 12 and 9 × 12
+     - 0.65
+     - 0.96
+   * - sg13g2_mux2_2
+     - A0.A1=0.S=0 7 × 9 and 7 × 9, A0.A1=1.S=0 7 × 10 and 7 × 8, A1.A0=0.S=1 7 × 9 and 7 × 9,
+       A1.A0=1.S=1 7 × 10 and 7 × 8, S.A0=0.A1=1 7 × 9 and 7 × 8, S.A0=1.A1=0 7 × 8 and 7 × 8
+     - 17 × 22 and 14 × 23
+     - 0.99
+     - 0.84
 
 On the kit's 7 × 7 index the worst Liberty centre stood at 11.1 to 20.4 allowances and the worst
 sensitivity centre at 3.6 to 10.6. Of the 15 loads added to the rising-output index of sg13g2_inv_1,
@@ -604,6 +618,25 @@ cheapest of those that are. A fault runs its row's two samples one after the oth
 PMOS threshold constants exchanged the row must fail, since its falling output is set by XN0 alone and
 its rising output by XP0 alone. With the pair constants used where the per-device ones belong, every
 sigma is √2 too high and the row must fail again.
+
+The Liberty step will plant a fault that swaps the rise and fall sigma of one sg13g2_mux2_2 arc. Its
+row must be the one whose two sigmas lie furthest apart at its point, measured as the row of a swapped
+arc would judge them, |a − b| / max(0.1 min(a, b), 0.5 ps), the larger for the delay pair and the
+transition pair. ``lvf.swap_arc`` finds it among the main rows of the cell, and
+``benches/make_lvf_benches.py`` writes the figures of every row to ``reports/lvf_rows.md``. From the
+tables of ``make lib`` at commit 41c220d it is ``lvf_sg13g2_mux2_2_S_A0_1_A1_0``, at 6.72 on its delay
+pair, ahead of ``lvf_sg13g2_mux2_2_A0_A1_1_S_0`` at 6.13. That row belongs in the CI configuration, which
+does not hold it yet, because the CI run does not characterise sg13g2_mux2_2.
+
+The fault that doubles the length of XN1 in the netlist copy of sg13g2_buf_8 is built as
+``tests/faults/buf_8_length_doubled.sh``. It edits ``build/netlists/sg13g2_buf_8.spice`` after the copy
+exists and reruns the cell step for state A around the point of ``lvf_sg13g2_buf_8_A`` only. Under it
+that row read 0.727, the mean of 0.589 and 0.865, so that it does not fail. Its worst quantity was the
+fall_transition sigma, 1.137 ps in the model against 1.431 ps and 1.569 ps in the two samples, near the
+0.5 ps floor. The nominal tables moved far more, cell_fall by 10.9 % and fall_transition by 17.9 % at
+that point, and cell_rise by 21.5 % at the point of ``lvf_sg13g2_buf_8_A_light_slow``, where the model
+sigma moved by 5.7 % at most. The fault therefore waits for the Liberty step, whose ``arcs`` check
+compares the nominal tables with signoff's own runs of the kit's cell.
 
 Normal operation
 ----------------

@@ -979,8 +979,8 @@ def test_rows_cover_both_end_intervals_of_both_axes(built_cells, name):
 def end_cases():
     cases = []
     for cell in LVF_CELLS:
-        pairs = {(cell, None)} | {(point.cell, point.state) for point in points_of("main") if point.cell == cell}
-        marks = listed_miss(unbuilt(pairs), "the main rows need the whole cell step that make lib runs")
+        # the test reads the Liberty indexes of the cell alone, which every state shares
+        marks = listed_miss(unbuilt({(cell, None)}), "the main rows need the whole cell step that make lib runs")
         cases.append(pytest.param(cell, id=cell, marks=marks))
     return cases
 
