@@ -9,9 +9,9 @@ the runs with more cells are projected. Each figure names the run that made it.
 Measured runs
 -------------
 
-Each run below started in a new ``git clone`` with an empty ``build/``, under ``/usr/bin/time``. The CI
-runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` and ``make lib`` as
-``taskset -c 2-7 make lib``.
+The CI runs below each started in a new ``git clone`` with an empty ``build/``, under
+``/usr/bin/time``, as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``. ``make lib``
+ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,33 @@ runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit 8647f72, with state A of sg13g2_buf_8 added, beside ``make lib`` at
+       commit 41c220d on the other six cores for its first 41 minutes
+     - 2
+     - 3206 s
+     - 31 s for the CI device step, 360 s for the mismatch step, 1117 s for the cell step, 307 s for the
+       tests, 1126 s for sign-off's spec check of 13 rows and 204 s for its faults check
+   * - ``make lib`` at commit 41c220d in the working tree, with ``doc/cells.rst`` edited, every cell
+       run taken from the cache of the cell step below and of ``make lib`` at commit b492f4f
+     - 6
+     - 4573 s
+     - 133 s for the device step, 20 s for the mismatch step, 351 s for the cell step and 4059 s for
+       sign-off's spec check of 32 rows
+   * - the cell step of sg13g2_buf_8 and sg13g2_mux2_2 alone, every state, from a cold cache, in the
+       working tree of commit 96fb995, whose cell step is that of commit 41c220d
+     - 6
+     - 4259 s
+     - 22 527 s of ngspice time, of which 19 646 s for sensitivity netlists and 2274 s for one-copy
+       netlists
+   * - ``.ci/run`` at commit 96fb995, beside that cell step on the other six cores
+     - 2
+     - 2962 s
+     - 40 s for the CI device step, 428 s for the mismatch step, 961 s for the cell step, 298 s for the
+       tests, 962 s for sign-off's spec check and 200 s for its faults check
+   * - the project's CI of commit 96fb995, as the issue tracker reports it
+     - not known
+     - 1482 s
+     - not kept
    * - ``.ci/run`` at commit 52c7c57, alone on the machine
      - 2
      - 3171 s
@@ -30,7 +57,7 @@ runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``
      - 3379 s
      - 28 s for the CI device step, 364 s for the mismatch step, 1113 s for the cell step, 349 s for the
        tests, 1195 s for sign-off's spec check and 263 s for its faults check
-   * - ``make lib`` at commit b492f4f
+   * - ``make lib`` at commit b492f4f, in a new clone
      - 6
      - 2644 s
      - 187 s for the device step, 107 s for the mismatch step, 938 s for the cell step and 1365 s for
@@ -40,7 +67,7 @@ runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``
      - 3167 s
      - 26 s for the CI device step, 299 s for the mismatch step, 1012 s for the cell step, 303 s for the
        tests, 860 s for sign-off's spec check and 610 s for its faults check
-   * - ``make lib`` at commit 77f3542, whose ``lvf_*`` benches were solved by Sparse 1.3
+   * - ``make lib`` at commit 77f3542, in a new clone, whose ``lvf_*`` benches were solved by Sparse 1.3
      - 6
      - 3199 s
      - 172 s for the device step, 100 s for the mismatch step, 892 s for the cell step and 1996 s for
@@ -53,38 +80,19 @@ runs were made as ``env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 .ci/run``
 
 The step times are those that the steps, pytest and sign-off print. The remainder of each run went to
 creating the virtual environment and installing the pinned packages, which the runs do not time apart.
-The CI runs at commits 77f3542 and b492f4f shared the machine with the ``make lib`` of their commit on
-the other six cores, the run at commit b492f4f for its first 32 minutes. Test runs of ngspice also
-shared cores 0 and 1 with the CI run at commit 77f3542 for about ten minutes of its sign-off.
+A CI run that shares the machine with other simulation runs slows down, although it keeps its two
+cores. The same spec check of the CI configuration took 860 s at commit b492f4f, 962 s at commit
+96fb995 and 1195 s at commit 875bf65, and the same CI cell step 1012 s, 961 s and 1113 s. The figures of
+the project's CI at commit 96fb995 name only its whole time, half that of the same commit here, and not
+the number of its cores.
 
-Every CI run ended over the 45 minutes, and the run at commit 77f3542 over the hard limit. The
-sign-off of that run solved every ``lvf_*`` bench, each of 2000 copies of the cell, with ngspice's
-default solver, Sparse 1.3. From commit b492f4f every bench asks for KLU, which gives the same copies.
-The spec check of the CI configuration took 860 s instead of 1331 s, and that of the main
-configuration 1365 s instead of 1996 s, with the same figures to the last digit. The faults check runs
-the two samples of each fault's row one after the other, both faults at once. At commit b492f4f it ran
-``lvf_sg13g2_nor3_1_A_B_0_C_0`` and ``lvf_sg13g2_nand2_1_A_B_1``, whose benches cost 5.3 and 3.2
-minutes a sample in the spec check of that ``make lib``. From commit 875bf65 both faults name
-``lvf_sg13g2_inv_1_A_light_1ns``, whose bench cost 1.6 minutes a sample there, and the faults check took
-263 s.
-
-The machine ran slower during the CI run at commit 875bf65 than during the earlier ones, although no
-other run shared it. The same cell step on the same three states took 1984 s of ngspice time there
-against 1791 s at commit b492f4f and 1576 s at commit 77f3542, and the same spec check 1195 s against
-860 s at commit b492f4f. Scaled step by step to the speed of the run at commit b492f4f, the run at
-commit 875bf65 comes to about 2740 s, still over the 45 minutes.
-
-From commit 52c7c57 the CI run starts every index from those of the whole build of ``make
-lib``, committed as ``benches/cell_indexes.json``, and no longer refines them from the kit's axes. A
-trial of the CI cell step on the working tree in that form, on 6 workers while the CI run at commit
-875bf65 held cores 0 and 1, met every index at its first check. It ran 203 sensitivity netlists of
-19 574 copy-runs in one batch, against 263 netlists of 24 151 copy-runs in seven batches, and 1032
-one-copy netlists of 6179 runs in one batch, against 1100 netlists of 6448 runs in nine. Its 22 probes
-of 1626 copies cost more, because every point of the start indexes is probed. The Liberty indexes of
-sg13g2_nor3_1 are those of its three states, 19 × 23 and 24 × 26, against 13 × 14 and 23 × 25 when
-refined for the CI state alone. In the CI run at commit 52c7c57 the cell step took 1046 s and 1901 s of
-ngspice time, against 1113 s and 1984 s at commit 875bf65, so that the start indexes saved about 6 %
-of the step. That run ended after 3171 s, over the 45 minutes.
+Every CI run here ended over the 45 minutes, the run at commit 77f3542 over the hard limit of 60. From
+commit b492f4f every ``lvf_*`` bench asks for KLU, which gives the copies of Sparse 1.3 to the last
+digit, and the spec check of the CI configuration took 860 s instead of 1331 s. From commit 875bf65 both
+mismatch faults name ``lvf_sg13g2_inv_1_A_light_1ns``, whose bench is the cheapest of those far above the
+0.5 ps floor. From commit 52c7c57 the CI run starts every index from those of the whole build of
+``make lib``, committed as ``benches/cell_indexes.json``, so that a met index costs one check. That
+saved about 6 % of the CI cell step.
 
 Groups of runs
 --------------
@@ -114,6 +122,15 @@ Groups of runs
      - 38 runs
      - 1365 s on 6 cores
      - the same
+   * - cell step of sg13g2_buf_8 and sg13g2_mux2_2, every state, from a cold cache
+     - 2230
+     - 22 527 s of ngspice time summed over the workers, 4259 s of wall time on 6 workers
+     - the cell step alone at the working tree of commit 96fb995
+   * - sign-off's spec check of the main configuration, 8 items of the device and mismatch steps and 24
+       ``lvf_*`` rows, two samples each
+     - 58 runs
+     - 4059 s on 6 cores, of which the six rows of sg13g2_mux2_2 took 632 to 1251 s a sample
+     - ``make lib`` at commit 41c220d
    * - CI device step, 4 slices of each device, the reference device and 200 unseen points of each
        device
      - 30
@@ -177,8 +194,8 @@ commit b492f4f the groups were these.
 The step took 938 s of wall time and 4334 s of ngspice time on 6 workers.
 
 The whole step does not fit the CI budget on two cores beside the other steps and sign-off. CI
-therefore characterises only the three states that the CI configuration's ``lvf_*`` rows judge, given
-as ``--states`` by ``make check``. The two mismatch faults run no simulation of the cell step. Each
+therefore characterises only the states that the CI configuration's ``lvf_*`` rows judge, given as
+``--states`` by ``make check``, one of each cell that the CI run builds. The two mismatch faults run no simulation of the cell step. Each
 runs its row's two Monte Carlo samples again.
 
 Cost per copy-state
@@ -224,31 +241,90 @@ netlist holds that many copies and the Liberty indexes grow with the states.
      - 21
      - 861
 
-The CI list holds sg13g2_mux2_2, sg13g2_nor3_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. The CI
-run at commit b492f4f characterised 51 copy-states, one state of each of the three cells, in
-1012 s on 2 cores, 19.8 s of two-core time per copy-state. ``make lib`` at the same commit
-characterised 118 in 938 s on 6 cores, 47.7 core-seconds per copy-state.
+The CI list holds sg13g2_mux2_2, sg13g2_nor3_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. The rate
+per copy-state differs between cells, because a copy of a larger cell costs more to simulate and a
+two-stage cell at a large load needs a longer window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Copy-states
+     - Cell step
+     - Rate
+   * - ``make lib`` at commit b492f4f, the three first cells
+     - 118
+     - 938 s on 6 cores, 4334 s of ngspice time
+     - 36.7 s of ngspice time a copy-state
+   * - the cell step of sg13g2_buf_8 and sg13g2_mux2_2 alone, at the working tree of commit 96fb995
+     - 311
+     - 4259 s on 6 cores, 22 527 s of ngspice time
+     - 72.4 s of ngspice time a copy-state
+   * - ``.ci/run`` at commit 96fb995, one state of each of the three first cells
+     - 51
+     - 961 s on 2 cores
+     - 18.8 s of two-core time a copy-state
+   * - ``.ci/run`` at commit 8647f72, with state A of sg13g2_buf_8 added
+     - 68
+     - 1117 s on 2 cores
+     - 16.4 s of two-core time a copy-state
+
+The CI run with both cells is projected from these rates. One state of sg13g2_mux2_2 holds 49
+copy-states. Its share of the cell step of the two cells, by the copies that its sensitivity netlists
+run, is about 3500 s of ngspice time on the indexes of ``make lib``, from which the CI run starts, or
+about 1900 s of wall time on two cores. Its ``lvf_*`` row, ``lvf_sg13g2_mux2_2_S_A0_1_A1_0``, took
+1237 s and 1251 s for its two samples in the spec check of ``make lib`` at commit 41c220d, where the
+samples of the other rows of sg13g2_mux2_2 took 632 s to 984 s. State A of sg13g2_buf_8 holds 17
+copy-states. It added about 150 s to the CI cell step, and its row took 215 s a sample in that spec
+check.
 
 .. list-table::
    :header-rows: 1
 
    * - Projected run
      - Copy-states
-     - Cell step
+     - Whole run
      - Against its budget
-   * - CI with one state of each cell of the CI list
+   * - CI with one state of each cell of the CI list, from the CI run at commit 8647f72
      - 117
-     - 2320 s on 2 cores, 1310 s more than now
-     - over the hard limit, since the other steps of the CI run at commit b492f4f took 2155 s, and
-       about 1750 s with the faults check of now
+     - about 6350 s, the state and the row of sg13g2_mux2_2 added to 3206 s
+     - over the hard limit of 60 minutes on this machine, and over the 45 minutes at half the time, as
+       the project's CI ran commit 96fb995
    * - ``make lib`` with all seven cells, on 8 cores
      - 1454
-     - 7220 s, about 120 minutes, at the two-core rate, and 8670 s at the rate of ``make lib`` on 6
-       cores
+     - the 1025 copy-states of sg13g2_xnor2_1 and sg13g2_a221oi_1 at the rate of sg13g2_buf_8 and
+       sg13g2_mux2_2 give 74 200 s of ngspice time, and the whole cell step about 101 000 s, at least
+       3.5 hours on 8 cores
      - over the 45 minutes of the main job by the cell step alone
 
-Both projections hold the rate of the three built cells. Note that the indexes of a larger cell may
-need more refinements than those of the three built cells, which the projection does not count.
+sg13g2_buf_8 therefore joins the CI run from commit 41c220d, and sg13g2_mux2_2 stands in
+``signoff/pending`` as ``unbuilt:ci:sg13g2_mux2_2`` until the cost of the runs is cut. ``make lib``
+builds and signs off both cells.
+
+The full run gives the measured ground for the first cut. In every state of sg13g2_mux2_2, 4 to 6 of
+the 12 transistors stay below 0.1 % of the variance of every quantity at every point of the sensitivity
+index, computed from the derivatives that ``make lib`` at commit 41c220d stored. In each state the side
+inputs hold them, or the branch that they drive, off the path of the edge. Left
+out, their copies would take the state of the swap-arc row from 49 copies to 33. That cut alone does
+not bring the CI run within its 45 minutes on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State of sg13g2_mux2_2
+     - Transistors below 0.1 % of every variance
+   * - A0.A1=0.S=0
+     - XP0, XN0, XN3, XN4
+   * - A0.A1=1.S=0
+     - XP0, XP3, XP4, XN0
+   * - A1.A0=0.S=1
+     - XP0, XN0, XN1, XN2
+   * - A1.A0=1.S=1
+     - XP0, XP1, XP2, XN0
+   * - S.A0=0.A1=1
+     - XP0, XP3, XP4, XN0, XN1, XN2
+   * - S.A0=1.A1=0
+     - XP1, XP2, XN3, XN4
 
 Allowances of the lvf rows
 --------------------------
@@ -272,13 +348,13 @@ The 10 % bound of the ``lvf_*`` rows is shared between four allowances. Each is 
        1 % or 0.05 ps for the written tables
      - every centre of every index met its share, the worst at 0.99 of the sensitivity share and 0.98 of
        the Liberty share
-     - ``reports/cells.md``, ``make lib`` at commit b492f4f
+     - ``reports/cells.md``, ``make lib`` at commit 41c220d
    * - finite differences
      - 1 %
-     - one-sided against central differences, 0.28 % to 0.30 % at the middle point of each cell
+     - one-sided against central differences, 0.28 % to 0.34 % at the middle point of each cell
      - the same
    * - linearity and the model
      - 1 %
-     - the series gate source against ``alter`` of ``delvto``, 0.30 % to 0.34 %, and many copies
+     - the series gate source against ``alter`` of ``delvto``, 0.30 % to 0.49 %, and many copies
        against one copy at a 1 ps step, 0.02 %
      - the same

@@ -494,7 +494,10 @@ In ``make lib`` at commit b492f4f one-sided differences read the sigma 0.28 % to
 differences, and the series gate source read it 0.30 % to 0.34 % below ``alter`` of ``delvto``. The
 many-copy netlist and the single copy at a 1 ps step agreed within 0.02 %. Against the window three
 times as long, the nominal values of every state agreed within 0.001 % and the sigma within 0.12 %,
-the largest being the rise_transition sigma of sg13g2_inv_1 at the middle point.
+the largest being the rise_transition sigma of sg13g2_inv_1 at the middle point. In ``make lib`` at
+commit 41c220d sg13g2_buf_8 and sg13g2_mux2_2 read 0.34 % and 0.31 % below central differences, 0.34 %
+and 0.49 % below ``alter`` of ``delvto``, and within 0.02 % of the single copy. Their settled-edge
+figures stayed below 0.001 % on every state.
 
 Verification
 ~~~~~~~~~~~~
@@ -602,9 +605,64 @@ swapped delay table does.
      - 1.95
      - 0.00785
      - 0.171
+   * - ``lvf_sg13g2_buf_8_A``
+     - both
+     - 0.23
+     - 0.36
+     - 0.221
+   * - ``lvf_sg13g2_nand2_1_A_B_1_light_mid``
+     - main
+     - 0.55
+     - 0.0013
+     - 0.271
+   * - ``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``
+     - main
+     - 2.27
+     - 0.0013
+     - 0.465
+   * - ``lvf_sg13g2_buf_8_A_light_slow``
+     - main
+     - 2.27
+     - 0.0075
+     - 0.372
+   * - ``lvf_sg13g2_mux2_2_A0_A1_0_S_0``
+     - main
+     - 0.2
+     - 0.115
+     - 0.176
+   * - ``lvf_sg13g2_mux2_2_A0_A1_1_S_0``
+     - main
+     - 0.55
+     - 0.0013
+     - 0.112
+   * - ``lvf_sg13g2_mux2_2_A1_A0_0_S_1``
+     - main
+     - 2.27
+     - 0.04
+     - 0.215
+   * - ``lvf_sg13g2_mux2_2_A1_A0_1_S_1``
+     - main
+     - 0.05
+     - 0.23
+     - 0.154
+   * - ``lvf_sg13g2_mux2_2_S_A0_0_A1_1``
+     - main
+     - 0.83
+     - 0.45
+     - 0.201
+   * - ``lvf_sg13g2_mux2_2_S_A0_1_A1_0``
+     - main
+     - 1.04
+     - 0.0105
+     - 0.241
 
-The figures are those of ``make lib`` at commit b492f4f from a cold cache. Across each configuration's
-rows the points cover the first and last intervals of both axes of the refined indexes. The rows with a
+The figures of the rows of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 that existed before are those
+of ``make lib`` at commit b492f4f from a cold cache, and ``make lib`` at commit 41c220d gave them again to
+the third digit. The figures of the other rows are those of ``make lib`` at commit 41c220d, whose spec
+check of 32 rows passed in 4059 s. Across each configuration's
+rows the points cover the first and last intervals of both axes of the refined indexes. The main rows of
+each cell also hold one point in the first load interval and one in the last slew interval of both its
+refined Liberty indexes, and one row for every arc state. The rows with a
 suffix lie in the first interval of the kit's load index, where the earlier index missed most.
 ``_light_1ns`` lies at the points of the review that fall on built cells, that of ``sg13g2_inv_1`` moved
 from 1.143 ns and 6.93 fF to 1.142 ns and 6.88 fF so that it lies clear of a midpoint of the refined
@@ -645,7 +703,8 @@ The step is run as
 
 .. code-block:: sh
 
-   .venv/bin/jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells
+   .venv/bin/jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 \
+       --out build/cells
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Cell arcs and sigma
 
-This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 --out build/cells --report reports/cells.md` at commit b492f4fed509, with 6 workers on 6 cores.
+This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 --out build/cells --report reports/cells.md` at commit 41c220d785b2-dirty, with 6 workers on 6 cores.
 
 ## Method
 
@@ -17,6 +17,8 @@ The sensitivities of each state and input edge are run on their own index and re
 | sg13g2_inv_1 | `!A` | 1 of 1 | A 10 × 13 and 11 × 11 | 19 × 22 and 26 × 27 | 0.93 | 0.95 | yes |
 | sg13g2_nand2_1 | `!A|!B` | 2 of 2 | A.B=1 11 × 12 and 9 × 10; B.A=1 11 × 12 and 10 × 10 | 20 × 21 and 24 × 26 | 0.97 | 0.90 | yes |
 | sg13g2_nor3_1 | `(!A&!B&!C)` | 3 of 3 | A.B=0.C=0 10 × 11 and 8 × 10; B.A=0.C=0 11 × 11 and 10 × 10; C.A=0.B=0 11 × 11 and 9 × 13 | 19 × 23 and 24 × 26 | 0.99 | 0.98 | yes |
+| sg13g2_buf_8 | `A` | 1 of 1 | A 7 × 9 and 8 × 8 | 9 × 12 and 9 × 12 | 0.65 | 0.96 | yes |
+| sg13g2_mux2_2 | `(A0&!S)|(A1&S)` | 6 of 6 | A0.A1=0.S=0 7 × 9 and 7 × 9; A0.A1=1.S=0 7 × 10 and 7 × 8; A1.A0=0.S=1 7 × 9 and 7 × 9; A1.A0=1.S=1 7 × 10 and 7 × 8; S.A0=0.A1=1 7 × 9 and 7 × 8; S.A0=1.A1=0 7 × 8 and 7 × 8 | 17 × 22 and 14 × 23 | 0.99 | 0.84 | yes |
 
 Errors at centres are given as the largest ratio of error to allowance, which is above 1 where interpolation misses. The worst centre of each index after its last check is given below, the error being interpolation less the direct value. For the sensitivities it is the error of the sigma that the interpolated derivatives give, and the last column gives the sigma of the difference between interpolated and direct derivatives, which bounds it.
 
@@ -40,6 +42,24 @@ Errors at centres are given as the largest ratio of error to allowance, which is
 | sg13g2_nor3_1 | sensitivities, C.A=0.B=0, input fall | 0.78 | 0.389021 | 0.0283406 | rise_transition | +0.078 | +1.65% | 0.084 |
 | sg13g2_nor3_1 | Liberty rise tables, B.A=0.C=0 | 0.88 | 0.0381 | 0.0017 | sigma_cell_rise | +0.044 | +3.33% | |
 | sg13g2_nor3_1 | Liberty fall tables, B.A=0.C=0 | 0.98 | 0.0771 | 0.0273 | sigma_fall_transition | +0.049 | +2.10% | |
+| sg13g2_buf_8 | sensitivities, A, input rise | 0.65 | 0.899628 | 0.0973347 | rise_transition | +0.065 | +6.85% | 0.100 |
+| sg13g2_buf_8 | sensitivities, A, input fall | 0.41 | 1.77956 | 0.00369893 | cell_fall | +0.079 | +0.82% | 0.089 |
+| sg13g2_buf_8 | Liberty rise tables, A | 0.96 | 0.9519 | 0.14065 | sigma_cell_rise | -0.084 | -0.96% | |
+| sg13g2_buf_8 | Liberty fall tables, A | 0.74 | 1.8852 | 2.16 | sigma_cell_fall | +0.095 | +0.74% | |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input rise | 0.47 | 0.0423882 | 0.00261554 | cell_rise | +0.047 | +2.26% | 0.057 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input fall | 0.62 | 0.239407 | 0.00261554 | fall_transition | -0.062 | -11.42% | 0.110 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=1.S=0, input rise | 0.72 | 0.899628 | 0.0110638 | rise_transition | -0.072 | -6.34% | 0.098 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=1.S=0, input fall | 0.60 | 0.459434 | 0.017893 | fall_transition | +0.060 | +10.52% | 0.095 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input rise | 0.48 | 0.0423882 | 0.00261554 | cell_rise | +0.048 | +2.31% | 0.057 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input fall | 0.64 | 0.239407 | 0.00261554 | fall_transition | -0.064 | -11.61% | 0.111 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=1.S=1, input rise | 0.72 | 0.899628 | 0.0110638 | rise_transition | -0.072 | -6.33% | 0.098 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=1.S=1, input fall | 0.60 | 0.459434 | 0.017893 | fall_transition | +0.060 | +10.36% | 0.094 |
+| sg13g2_mux2_2 | sensitivities, S.A0=0.A1=1, input rise | 0.41 | 1.77956 | 0.0289377 | cell_rise | +0.217 | +0.82% | 0.218 |
+| sg13g2_mux2_2 | sensitivities, S.A0=0.A1=1, input fall | 0.59 | 0.899628 | 0.017893 | fall_transition | +0.059 | +9.17% | 0.105 |
+| sg13g2_mux2_2 | sensitivities, S.A0=1.A1=0, input rise | 0.48 | 1.77956 | 0.017893 | fall_transition | +0.048 | +6.56% | 0.062 |
+| sg13g2_mux2_2 | sensitivities, S.A0=1.A1=0, input fall | 0.99 | 1.77956 | 0.017893 | rise_transition | +0.099 | +11.11% | 0.105 |
+| sg13g2_mux2_2 | Liberty rise tables, A0.A1=1.S=0 | 0.84 | 1.72965 | 0.001716 | sigma_rise_transition | +0.042 | +3.38% | |
+| sg13g2_mux2_2 | Liberty fall tables, default.A1 | 0.77 | 1.10745 | 0.041075 | sigma_fall_transition | +0.039 | +3.58% | |
 
 Each check of the refinement is given below, the first on the kit's index.
 
@@ -114,6 +134,61 @@ Each check of the refinement is given below, the first on the kit's index.
 | sg13g2_nor3_1 | Liberty, fall tables | 2 | 19 × 19 | 324 | 31 | 2.55 | 0.718575, 0.874125, 1.41855, 1.72965, 2.04075 | 0.0038, 0.0094, 0.015, 0.0206, 0.04545, 0.0702 |
 | sg13g2_nor3_1 | Liberty, fall tables | 3 | 24 × 25 | 552 | 6 | 1.46 | none | 0.0024 |
 | sg13g2_nor3_1 | Liberty, fall tables | 4 | 24 × 26 | 575 | 0 | 0.98 | none | none |
+| sg13g2_buf_8 | sensitivities, A, input rise | 0 | 7 × 7 | 36 | 6 | 3.21 | none | 0.0136821 |
+| sg13g2_buf_8 | sensitivities, A, input rise | 1 | 7 × 8 | 42 | 4 | 2.04 | none | 0.0506092 |
+| sg13g2_buf_8 | sensitivities, A, input rise | 2 | 7 × 9 | 48 | 0 | 0.65 | none | none |
+| sg13g2_buf_8 | sensitivities, A, input fall | 0 | 7 × 7 | 36 | 1 | 1.15 | 0.0423882 | 0.0136821 |
+| sg13g2_buf_8 | sensitivities, A, input fall | 1 | 8 × 8 | 49 | 0 | 0.41 | none | none |
+| sg13g2_buf_8 | Liberty, rise tables | 0 | 7 × 7 | 36 | 6 | 3.81 | 1.8852 | 0.0941, 0.2496 |
+| sg13g2_buf_8 | Liberty, rise tables | 1 | 8 × 9 | 56 | 5 | 2.62 | none | 0.04755 |
+| sg13g2_buf_8 | Liberty, rise tables | 2 | 8 × 10 | 63 | 2 | 1.27 | 0.4851 | 0.024275, 0.070825 |
+| sg13g2_buf_8 | Liberty, rise tables | 3 | 9 × 12 | 88 | 0 | 0.96 | none | none |
+| sg13g2_buf_8 | Liberty, fall tables | 0 | 7 × 7 | 36 | 9 | 1.53 | 0.9519 | 0.0941, 0.2496, 1.152, 1.92 |
+| sg13g2_buf_8 | Liberty, fall tables | 1 | 8 × 11 | 70 | 1 | 1.07 | 0.0576 | 0.04755 |
+| sg13g2_buf_8 | Liberty, fall tables | 2 | 9 × 12 | 88 | 0 | 0.74 | none | none |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input rise | 0 | 7 × 7 | 36 | 4 | 2.23 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input rise | 1 | 7 × 8 | 42 | 1 | 1.23 | none | 0.017893 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input rise | 2 | 7 × 9 | 48 | 0 | 0.47 | none | none |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input fall | 0 | 7 × 7 | 36 | 4 | 2.58 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input fall | 1 | 7 × 8 | 42 | 2 | 2.86 | none | 0.017893 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=0.S=0, input fall | 2 | 7 × 9 | 48 | 0 | 0.62 | none | none |
+| sg13g2_mux2_2 | sensitivities, A0.A1=1.S=0, input rise | 0 | 7 × 7 | 36 | 5 | 2.58 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=1.S=0, input rise | 1 | 7 × 8 | 42 | 3 | 2.97 | none | 0.00261554, 0.017893 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=1.S=0, input rise | 2 | 7 × 10 | 54 | 0 | 0.72 | none | none |
+| sg13g2_mux2_2 | sensitivities, A0.A1=1.S=0, input fall | 0 | 7 × 7 | 36 | 4 | 1.47 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A0.A1=1.S=0, input fall | 1 | 7 × 8 | 42 | 0 | 0.60 | none | none |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input rise | 0 | 7 × 7 | 36 | 4 | 2.23 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input rise | 1 | 7 × 8 | 42 | 1 | 1.23 | none | 0.017893 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input rise | 2 | 7 × 9 | 48 | 0 | 0.48 | none | none |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input fall | 0 | 7 × 7 | 36 | 4 | 2.60 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input fall | 1 | 7 × 8 | 42 | 2 | 2.89 | none | 0.017893 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=0.S=1, input fall | 2 | 7 × 9 | 48 | 0 | 0.64 | none | none |
+| sg13g2_mux2_2 | sensitivities, A1.A0=1.S=1, input rise | 0 | 7 × 7 | 36 | 5 | 2.57 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=1.S=1, input rise | 1 | 7 × 8 | 42 | 3 | 2.95 | none | 0.00261554, 0.017893 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=1.S=1, input rise | 2 | 7 × 10 | 54 | 0 | 0.72 | none | none |
+| sg13g2_mux2_2 | sensitivities, A1.A0=1.S=1, input fall | 0 | 7 × 7 | 36 | 4 | 1.47 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, A1.A0=1.S=1, input fall | 1 | 7 × 8 | 42 | 0 | 0.60 | none | none |
+| sg13g2_mux2_2 | sensitivities, S.A0=0.A1=1, input rise | 0 | 7 × 7 | 36 | 4 | 2.28 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, S.A0=0.A1=1, input rise | 1 | 7 × 8 | 42 | 2 | 1.14 | none | 0.017893 |
+| sg13g2_mux2_2 | sensitivities, S.A0=0.A1=1, input rise | 2 | 7 × 9 | 48 | 0 | 0.41 | none | none |
+| sg13g2_mux2_2 | sensitivities, S.A0=0.A1=1, input fall | 0 | 7 × 7 | 36 | 4 | 1.36 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, S.A0=0.A1=1, input fall | 1 | 7 × 8 | 42 | 0 | 0.59 | none | none |
+| sg13g2_mux2_2 | sensitivities, S.A0=1.A1=0, input rise | 0 | 7 × 7 | 36 | 6 | 1.37 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, S.A0=1.A1=0, input rise | 1 | 7 × 8 | 42 | 0 | 0.48 | none | none |
+| sg13g2_mux2_2 | sensitivities, S.A0=1.A1=0, input fall | 0 | 7 × 7 | 36 | 6 | 2.34 | none | 0.00684105 |
+| sg13g2_mux2_2 | sensitivities, S.A0=1.A1=0, input fall | 1 | 7 × 8 | 42 | 0 | 0.99 | none | none |
+| sg13g2_mux2_2 | Liberty, rise tables | 0 | 7 × 7 | 36 | 27 | 8.36 | 0.0576, 0.1353, 0.2517, 0.4851, 0.9519, 1.8852 | 0.0239, 0.0624, 0.1038, 0.1728, 0.288 |
+| sg13g2_mux2_2 | Liberty, rise tables | 1 | 13 × 12 | 132 | 22 | 6.54 | 0.0381, 1.5741 | 0.01245, 0.03535, 0.0546 |
+| sg13g2_mux2_2 | Liberty, rise tables | 2 | 15 × 15 | 196 | 18 | 2.82 | 2.1963 | 0.006725, 0.018175, 0.029625 |
+| sg13g2_mux2_2 | Liberty, rise tables | 3 | 16 × 18 | 255 | 11 | 2.97 | 0.79635 | 0.003863, 0.009587, 0.026763 |
+| sg13g2_mux2_2 | Liberty, rise tables | 4 | 17 × 21 | 320 | 8 | 1.92 | none | 0.002432 |
+| sg13g2_mux2_2 | Liberty, rise tables | 5 | 17 × 22 | 336 | 0 | 0.84 | none | none |
+| sg13g2_mux2_2 | Liberty, fall tables | 0 | 7 × 7 | 36 | 16 | 6.05 | 0.1353, 0.9519, 1.8852 | 0.0239, 0.0624, 0.1038, 0.1728, 0.288, 0.48 |
+| sg13g2_mux2_2 | Liberty, fall tables | 1 | 10 × 13 | 108 | 17 | 4.43 | 1.5741, 2.1963 | 0.01245, 0.03535, 0.0546, 0.0702, 0.0909 |
+| sg13g2_mux2_2 | Liberty, fall tables | 2 | 12 × 18 | 187 | 17 | 3.02 | 0.4851, 0.79635 | 0.006725, 0.018175, 0.029625 |
+| sg13g2_mux2_2 | Liberty, fall tables | 3 | 14 × 21 | 260 | 8 | 2.24 | none | 0.003863 |
+| sg13g2_mux2_2 | Liberty, fall tables | 4 | 14 × 22 | 273 | 8 | 1.44 | none | 0.002432 |
+| sg13g2_mux2_2 | Liberty, fall tables | 5 | 14 × 23 | 286 | 0 | 0.77 | none | none |
 
 ## Arc states
 
@@ -125,6 +200,13 @@ Each check of the refinement is given below, the first on the kit's index.
 | sg13g2_nor3_1 | A.B=0.C=0 | A | !B&!C | negative_unate |
 | sg13g2_nor3_1 | B.A=0.C=0 | B | !A&!C | negative_unate |
 | sg13g2_nor3_1 | C.A=0.B=0 | C | !A&!B | negative_unate |
+| sg13g2_buf_8 | A | A | (none) | positive_unate |
+| sg13g2_mux2_2 | A0.A1=0.S=0 | A0 | !A1&!S | positive_unate |
+| sg13g2_mux2_2 | A0.A1=1.S=0 | A0 | A1&!S | positive_unate |
+| sg13g2_mux2_2 | A1.A0=0.S=1 | A1 | !A0&S | positive_unate |
+| sg13g2_mux2_2 | A1.A0=1.S=1 | A1 | A0&S | positive_unate |
+| sg13g2_mux2_2 | S.A0=0.A1=1 | S | !A0&A1 | positive_unate |
+| sg13g2_mux2_2 | S.A0=1.A1=0 | S | A0&!A1 | negative_unate |
 
 ## Second simulations
 
@@ -135,6 +217,8 @@ Each figure is the worst relative difference over cell_rise, cell_fall, rise_tra
 | sg13g2_inv_1 | A | 0.3294 | 0.0648 | -0.29% (fall_transition) | -0.30% (cell_rise) | +0.02% (fall_transition) | yes | yes |
 | sg13g2_nand2_1 | A.B=1 | 0.3294 | 0.0648 | -0.28% (fall_transition) | -0.30% (cell_rise) | +0.02% (rise_transition) | yes | yes |
 | sg13g2_nor3_1 | A.B=0.C=0 | 0.3294 | 0.0648 | -0.30% (fall_transition) | -0.34% (cell_rise) | +0.02% (fall_transition) | yes | yes |
+| sg13g2_buf_8 | A | 0.3294 | 0.5184 | -0.34% (fall_transition) | -0.34% (cell_fall) | +0.01% (fall_transition) | yes | yes |
+| sg13g2_mux2_2 | A0.A1=0.S=0 | 0.3294 | 0.1296 | -0.31% (fall_transition) | -0.49% (cell_fall) | +0.02% (fall_transition) | yes | yes |
 
 The window rule is held against a window whose lead and time after the input edge are 3 times as long, at the smallest and the middle point of every state. The nominal values must agree within 0.2% and the sigma within 1%.
 
@@ -152,6 +236,20 @@ The window rule is held against a window whose lead and time after the input edg
 | sg13g2_nor3_1 | B.A=0.C=0 | 0.3294 | 0.0648 | +0.001% (rise_transition) | +0.023% (rise_transition) | yes |
 | sg13g2_nor3_1 | C.A=0.B=0 | 0.0186 | 0.001 | +0.000% (rise_transition) | -0.001% (rise_transition) | yes |
 | sg13g2_nor3_1 | C.A=0.B=0 | 0.3294 | 0.0648 | -0.000% (cell_rise) | +0.001% (rise_transition) | yes |
+| sg13g2_buf_8 | A | 0.0186 | 0.001 | +0.000% (cell_fall) | +0.000% (rise_transition) | yes |
+| sg13g2_buf_8 | A | 0.3294 | 0.5184 | -0.000% (cell_rise) | +0.000% (cell_fall) | yes |
+| sg13g2_mux2_2 | A0.A1=0.S=0 | 0.0186 | 0.001 | -0.000% (rise_transition) | -0.000% (rise_transition) | yes |
+| sg13g2_mux2_2 | A0.A1=0.S=0 | 0.3294 | 0.1296 | +0.000% (cell_fall) | -0.000% (fall_transition) | yes |
+| sg13g2_mux2_2 | A0.A1=1.S=0 | 0.0186 | 0.001 | +0.000% (cell_rise) | -0.000% (rise_transition) | yes |
+| sg13g2_mux2_2 | A0.A1=1.S=0 | 0.3294 | 0.1296 | -0.000% (cell_rise) | +0.000% (fall_transition) | yes |
+| sg13g2_mux2_2 | A1.A0=0.S=1 | 0.0186 | 0.001 | -0.000% (cell_rise) | +0.000% (rise_transition) | yes |
+| sg13g2_mux2_2 | A1.A0=0.S=1 | 0.3294 | 0.1296 | +0.000% (cell_rise) | -0.000% (cell_rise) | yes |
+| sg13g2_mux2_2 | A1.A0=1.S=1 | 0.0186 | 0.001 | +0.000% (cell_fall) | +0.000% (fall_transition) | yes |
+| sg13g2_mux2_2 | A1.A0=1.S=1 | 0.3294 | 0.1296 | +0.000% (cell_fall) | -0.000% (cell_rise) | yes |
+| sg13g2_mux2_2 | S.A0=0.A1=1 | 0.0186 | 0.001 | +0.000% (cell_rise) | -0.000% (rise_transition) | yes |
+| sg13g2_mux2_2 | S.A0=0.A1=1 | 0.3294 | 0.1296 | -0.000% (cell_fall) | +0.000% (rise_transition) | yes |
+| sg13g2_mux2_2 | S.A0=1.A1=0 | 0.0186 | 0.001 | +0.000% (cell_rise) | -0.000% (rise_transition) | yes |
+| sg13g2_mux2_2 | S.A0=1.A1=0 | 0.3294 | 0.1296 | +0.000% (cell_fall) | +0.000% (fall_transition) | yes |
 
 ## Transistor shares of the delay variance
 
@@ -227,30 +325,159 @@ At 0.3294 ns and 0.0648 pF, cell_rise is 748.19 ± 10.317 ps and cell_fall 330.2
 | XN1 | sg13_lv_nmos | 0.77 | 0.13 | 12.3 | 1.6 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
 | XN2 | sg13_lv_nmos | 0.77 | 0.13 | 12.3 | 1.6 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 89.2% | 9.2% | 1.2% | 0.4% |
 
+### sg13g2_buf_8, A
+
+At 0.3294 ns and 0.5184 pF, cell_rise is 331.84 ± 6.025 ps and cell_fall 308.24 ± 3.427 ps. The transition sigmas are 5.762 ps rising and 2.125 ps falling.
+
+| Transistor | Device | W (µm) | L (µm) | σ ΔVT (mV) | σ factuo (%) | σ w (nm) | σ l (nm) | cell_rise ΔVT | cell_rise factuo | cell_rise w | cell_rise l | cell_fall ΔVT | cell_fall factuo | cell_fall w | cell_fall l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XN0 | sg13_lv_nmos | 2.22 | 0.13 | 7.22 | 0.943 | 3.86 | 2.06 | 30.4% | 1.4% | 0.1% | 1.8% | 0.8% | 0.0% | 0.0% | 0.1% |
+| XN1 | sg13_lv_nmos | 5.92 | 0.13 | 4.42 | 0.577 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.4% | 23.4% | 5.0% | 0.1% | 1.1% |
+| XP1 | sg13_lv_pmos | 8.96 | 0.13 | 2.03 | 0.311 | 3.89 | 2.01 | 2.0% | 0.5% | 0.0% | 63.4% | 0.0% | 0.0% | 0.0% | 4.9% |
+| XP0 | sg13_lv_pmos | 3.36 | 0.13 | 3.32 | 0.507 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 19.4% | 1.4% | 0.1% | 43.7% |
+
+### sg13g2_mux2_2, A0.A1=0.S=0
+
+At 0.3294 ns and 0.1296 pF, cell_rise is 390.14 ± 8.241 ps and cell_fall 412.80 ± 6.116 ps. The transition sigmas are 6.109 ps rising and 4.055 ps falling.
+
+| Transistor | Device | W (µm) | L (µm) | σ ΔVT (mV) | σ factuo (%) | σ w (nm) | σ l (nm) | cell_rise ΔVT | cell_rise factuo | cell_rise w | cell_rise l | cell_fall ΔVT | cell_fall factuo | cell_fall w | cell_fall l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XP1 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.5% | 0.4% | 0.2% | 4.1% |
+| XP5 | sg13_lv_pmos | 2.24 | 0.13 | 4.07 | 0.621 | 3.89 | 2.01 | 4.7% | 1.0% | 0.1% | 34.1% | 0.0% | 0.0% | 0.0% | 1.7% |
+| XP4 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.1% | 0.1% | 0.0% | 0.0% | 0.1% |
+| XP0 | sg13_lv_pmos | 0.84 | 0.13 | 6.64 | 1.01 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP3 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP2 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 24.4% | 1.7% | 0.3% | 16.2% |
+| XN4 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN2 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.6% | 0.3% | 0.1% | 0.1% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN5 | sg13_lv_nmos | 1.48 | 0.13 | 8.84 | 1.15 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.2% | 42.5% | 6.9% | 0.3% | 0.1% |
+| XN0 | sg13_lv_nmos | 0.55 | 0.13 | 14.5 | 1.89 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN3 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN1 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 55.0% | 2.4% | 0.3% | 1.0% | 0.6% | 0.0% | 0.0% | 0.0% |
+
+### sg13g2_mux2_2, A0.A1=1.S=0
+
+At 0.3294 ns and 0.1296 pF, cell_rise is 387.46 ± 8.220 ps and cell_fall 408.28 ± 5.956 ps. The transition sigmas are 6.070 ps rising and 4.189 ps falling.
+
+| Transistor | Device | W (µm) | L (µm) | σ ΔVT (mV) | σ factuo (%) | σ w (nm) | σ l (nm) | cell_rise ΔVT | cell_rise factuo | cell_rise w | cell_rise l | cell_fall ΔVT | cell_fall factuo | cell_fall w | cell_fall l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XP1 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.6% | 0.4% | 0.2% | 4.2% |
+| XP5 | sg13_lv_pmos | 2.24 | 0.13 | 4.07 | 0.621 | 3.89 | 2.01 | 5.0% | 1.0% | 0.1% | 34.4% | 0.0% | 0.0% | 0.0% | 1.8% |
+| XP4 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP0 | sg13_lv_pmos | 0.84 | 0.13 | 6.64 | 1.01 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP3 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP2 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.1% | 0.0% | 0.0% | 0.0% | 25.8% | 1.7% | 0.3% | 17.2% |
+| XN4 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN2 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.6% | 0.3% | 0.1% | 0.1% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN5 | sg13_lv_nmos | 1.48 | 0.13 | 8.84 | 1.15 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.2% | 39.3% | 7.0% | 0.3% | 0.2% |
+| XN0 | sg13_lv_nmos | 0.55 | 0.13 | 14.5 | 1.89 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN3 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.2% | 0.0% | 0.0% | 0.0% | 0.3% | 0.0% | 0.0% | 0.1% |
+| XN1 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 54.3% | 2.3% | 0.3% | 1.0% | 0.5% | 0.0% | 0.0% | 0.0% |
+
+### sg13g2_mux2_2, A1.A0=0.S=1
+
+At 0.3294 ns and 0.1296 pF, cell_rise is 390.00 ± 8.241 ps and cell_fall 412.81 ± 6.116 ps. The transition sigmas are 6.110 ps rising and 4.055 ps falling.
+
+| Transistor | Device | W (µm) | L (µm) | σ ΔVT (mV) | σ factuo (%) | σ w (nm) | σ l (nm) | cell_rise ΔVT | cell_rise factuo | cell_rise w | cell_rise l | cell_fall ΔVT | cell_fall factuo | cell_fall w | cell_fall l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XP1 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP5 | sg13_lv_pmos | 2.24 | 0.13 | 4.07 | 0.621 | 3.89 | 2.01 | 4.7% | 1.0% | 0.1% | 34.1% | 0.0% | 0.0% | 0.0% | 1.7% |
+| XP4 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 24.4% | 1.7% | 0.3% | 16.2% |
+| XP0 | sg13_lv_pmos | 0.84 | 0.13 | 6.64 | 1.01 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP3 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.5% | 0.4% | 0.2% | 4.1% |
+| XP2 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.1% | 0.1% | 0.0% | 0.0% | 0.1% |
+| XN4 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.6% | 0.3% | 0.1% | 0.1% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN2 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN5 | sg13_lv_nmos | 1.48 | 0.13 | 8.84 | 1.15 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.2% | 42.5% | 6.9% | 0.3% | 0.1% |
+| XN0 | sg13_lv_nmos | 0.55 | 0.13 | 14.5 | 1.89 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN3 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 55.0% | 2.4% | 0.3% | 1.0% | 0.6% | 0.0% | 0.0% | 0.0% |
+| XN1 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+
+### sg13g2_mux2_2, A1.A0=1.S=1
+
+At 0.3294 ns and 0.1296 pF, cell_rise is 387.46 ± 8.221 ps and cell_fall 408.37 ± 5.956 ps. The transition sigmas are 6.070 ps rising and 4.189 ps falling.
+
+| Transistor | Device | W (µm) | L (µm) | σ ΔVT (mV) | σ factuo (%) | σ w (nm) | σ l (nm) | cell_rise ΔVT | cell_rise factuo | cell_rise w | cell_rise l | cell_fall ΔVT | cell_fall factuo | cell_fall w | cell_fall l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XP1 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP5 | sg13_lv_pmos | 2.24 | 0.13 | 4.07 | 0.621 | 3.89 | 2.01 | 5.0% | 1.0% | 0.1% | 34.4% | 0.0% | 0.0% | 0.0% | 1.8% |
+| XP4 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.1% | 0.0% | 0.0% | 0.0% | 25.8% | 1.7% | 0.3% | 17.2% |
+| XP0 | sg13_lv_pmos | 0.84 | 0.13 | 6.64 | 1.01 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP3 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.6% | 0.4% | 0.2% | 4.2% |
+| XP2 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN4 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.6% | 0.3% | 0.1% | 0.1% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN2 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN5 | sg13_lv_nmos | 1.48 | 0.13 | 8.84 | 1.15 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.2% | 39.3% | 7.0% | 0.3% | 0.2% |
+| XN0 | sg13_lv_nmos | 0.55 | 0.13 | 14.5 | 1.89 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN3 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 54.3% | 2.3% | 0.3% | 1.0% | 0.5% | 0.0% | 0.0% | 0.0% |
+| XN1 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.2% | 0.0% | 0.0% | 0.0% | 0.3% | 0.0% | 0.0% | 0.1% |
+
+### sg13g2_mux2_2, S.A0=0.A1=1
+
+At 0.3294 ns and 0.1296 pF, cell_rise is 387.87 ± 8.505 ps and cell_fall 401.01 ± 6.064 ps. The transition sigmas are 6.108 ps rising and 4.184 ps falling.
+
+| Transistor | Device | W (µm) | L (µm) | σ ΔVT (mV) | σ factuo (%) | σ w (nm) | σ l (nm) | cell_rise ΔVT | cell_rise factuo | cell_rise w | cell_rise l | cell_fall ΔVT | cell_fall factuo | cell_fall w | cell_fall l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XP1 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 28.0% | 2.4% | 0.6% | 18.5% |
+| XP5 | sg13_lv_pmos | 2.24 | 0.13 | 4.07 | 0.621 | 3.89 | 2.01 | 4.4% | 0.9% | 0.1% | 31.4% | 0.0% | 0.0% | 0.0% | 1.4% |
+| XP4 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP0 | sg13_lv_pmos | 0.84 | 0.13 | 6.64 | 1.01 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP3 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP2 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 1.0% | 0.2% | 0.0% | 2.9% |
+| XN4 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 57.6% | 3.0% | 0.4% | 1.1% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN2 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN5 | sg13_lv_nmos | 1.48 | 0.13 | 8.84 | 1.15 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.1% | 37.4% | 6.8% | 0.3% | 0.2% |
+| XN0 | sg13_lv_nmos | 0.55 | 0.13 | 14.5 | 1.89 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN3 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.8% | 0.1% | 0.0% | 0.0% | 0.2% | 0.0% | 0.0% | 0.1% |
+| XN1 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+
+### sg13g2_mux2_2, S.A0=1.A1=0
+
+At 0.3294 ns and 0.1296 pF, cell_rise is 397.31 ± 6.629 ps and cell_fall 411.06 ± 8.183 ps. The transition sigmas are 6.132 ps rising and 4.228 ps falling.
+
+| Transistor | Device | W (µm) | L (µm) | σ ΔVT (mV) | σ factuo (%) | σ w (nm) | σ l (nm) | cell_rise ΔVT | cell_rise factuo | cell_rise w | cell_rise l | cell_fall ΔVT | cell_fall factuo | cell_fall w | cell_fall l |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| XP1 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XP5 | sg13_lv_pmos | 2.24 | 0.13 | 4.07 | 0.621 | 3.89 | 2.01 | 6.8% | 1.5% | 0.2% | 49.9% | 0.0% | 0.0% | 0.0% | 0.5% |
+| XP4 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 1.1% | 0.2% | 0.0% | 2.9% |
+| XP0 | sg13_lv_pmos | 0.84 | 0.13 | 6.64 | 1.01 | 3.89 | 2.01 | 18.5% | 1.0% | 0.2% | 7.3% | 0.2% | 0.0% | 0.0% | 0.0% |
+| XP3 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.4% | 1.4% | 0.4% | 0.1% | 5.3% |
+| XP2 | sg13_lv_pmos | 1 | 0.13 | 6.09 | 0.93 | 3.89 | 2.01 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN4 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN2 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 7.8% | 1.2% | 0.1% | 0.1% | 0.0% | 0.0% | 0.0% | 0.1% |
+| XN5 | sg13_lv_nmos | 1.48 | 0.13 | 8.84 | 1.15 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.1% | 19.1% | 3.7% | 0.2% | 0.1% |
+| XN0 | sg13_lv_nmos | 0.55 | 0.13 | 14.5 | 1.89 | 3.86 | 2.06 | 1.5% | 0.0% | 0.0% | 0.1% | 60.6% | 2.3% | 0.3% | 1.2% |
+| XN3 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| XN1 | sg13_lv_nmos | 0.74 | 0.13 | 12.5 | 1.63 | 3.86 | 2.06 | 2.7% | 0.5% | 0.0% | 0.0% | 0.1% | 0.0% | 0.0% | 0.0% |
+
 ## Run
 
 | Group of runs | Decks | Copies | Simulated | From the cache | ngspice time (s) |
 |---|---|---|---|---|---|
-| functions | 3 | 0 | 3 | 0 | 1 |
-| probes, batch 1 | 18 | 1020 | 18 | 0 | 55 |
-| sensitivity, batch 1 | 180 | 20060 | 180 | 0 | 1013 |
-| sensitivity, batch 2 | 59 | 6414 | 59 | 0 | 350 |
-| sensitivity, batch 3 | 134 | 14985 | 134 | 0 | 665 |
-| sensitivity, batch 4 | 27 | 2684 | 27 | 0 | 156 |
-| sensitivity, batch 5 | 105 | 11551 | 105 | 0 | 552 |
-| sensitivity, batch 6 | 3 | 152 | 3 | 0 | 10 |
-| sensitivity, batch 7 | 26 | 2850 | 26 | 0 | 165 |
-| nominal, batch 1 | 180 | 1020 | 180 | 0 | 92 |
-| nominal, batch 2 | 118 | 695 | 118 | 0 | 61 |
-| nominal, batch 3 | 263 | 1532 | 263 | 0 | 137 |
-| nominal, batch 4 | 164 | 961 | 164 | 0 | 70 |
-| nominal, batch 5 | 641 | 3802 | 641 | 0 | 278 |
-| nominal, batch 6 | 131 | 745 | 131 | 0 | 62 |
-| nominal, batch 7 | 758 | 4528 | 758 | 0 | 368 |
-| nominal, batch 8 | 23 | 104 | 23 | 0 | 11 |
-| nominal, batch 9 | 276 | 1629 | 276 | 0 | 196 |
-| second simulations, sg13g2_inv_1 | 9 | 0 | 9 | 0 | 7 |
-| second simulations, sg13g2_nand2_1 | 13 | 0 | 13 | 0 | 24 |
-| second simulations, sg13g2_nor3_1 | 17 | 0 | 17 | 0 | 60 |
+| functions | 5 | 0 | 0 | 5 | 0 |
+| probes, batch 1 | 39 | 2210 | 0 | 39 | 0 |
+| sensitivity, batch 1 | 390 | 72930 | 0 | 390 | 0 |
+| sensitivity, batch 2 | 102 | 15429 | 0 | 102 | 0 |
+| sensitivity, batch 3 | 174 | 23607 | 0 | 174 | 0 |
+| sensitivity, batch 4 | 35 | 4190 | 0 | 35 | 0 |
+| sensitivity, batch 5 | 135 | 19041 | 0 | 135 | 0 |
+| sensitivity, batch 6 | 3 | 152 | 0 | 3 | 0 |
+| sensitivity, batch 7 | 26 | 2850 | 0 | 26 | 0 |
+| nominal, batch 1 | 390 | 2210 | 0 | 390 | 0 |
+| nominal, batch 2 | 253 | 1451 | 0 | 253 | 0 |
+| nominal, batch 3 | 560 | 3281 | 0 | 560 | 0 |
+| nominal, batch 4 | 275 | 1601 | 0 | 275 | 0 |
+| nominal, batch 5 | 982 | 5819 | 0 | 982 | 0 |
+| nominal, batch 6 | 204 | 1127 | 0 | 204 | 0 |
+| nominal, batch 7 | 1081 | 6427 | 0 | 1081 | 0 |
+| nominal, batch 8 | 59 | 296 | 0 | 59 | 0 |
+| nominal, batch 9 | 480 | 2817 | 0 | 480 | 0 |
+| nominal, batch 10 | 30 | 138 | 0 | 30 | 0 |
+| nominal, batch 11 | 78 | 426 | 0 | 78 | 0 |
+| second simulations, sg13g2_inv_1 | 9 | 0 | 0 | 9 | 0 |
+| second simulations, sg13g2_nand2_1 | 13 | 0 | 0 | 13 | 0 |
+| second simulations, sg13g2_nor3_1 | 17 | 0 | 0 | 17 | 0 |
+| second simulations, sg13g2_buf_8 | 9 | 0 | 0 | 9 | 0 |
+| second simulations, sg13g2_mux2_2 | 29 | 0 | 0 | 29 | 0 |
 
-The step took 938 s of wall time and 4334 s of ngspice time summed over workers.
+The step took 351 s of wall time and 0 s of ngspice time summed over workers.

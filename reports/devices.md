@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit b492f4fed509, with 6 workers on 6 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 41c220d785b2-dirty, with 6 workers on 6 cores.
 
 ## Grid
 
@@ -17,10 +17,10 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 
 | Item | Value |
 |---|---|
-| Decks simulated | 570 |
-| Decks taken from the cache | 0 |
-| Wall time of the step | 187 s |
-| ngspice time, summed over workers | 598 s |
+| Decks simulated | 0 |
+| Decks taken from the cache | 570 |
+| Wall time of the step | 133 s |
+| ngspice time, summed over workers | 0 s |
 
 ## Three-way agreement
 
