@@ -304,9 +304,9 @@ builds and signs off both cells.
 The full run gives the measured ground for the first cut. In every state of sg13g2_mux2_2, 4 to 6 of
 the 12 transistors stay below 0.1 % of the variance of every quantity at every point of the sensitivity
 index, computed from the derivatives that ``make lib`` at commit 41c220d stored. In each state the side
-inputs hold them, or the branch that they drive, off the path of the edge. Left
-out, their copies would take the state of the swap-arc row from 49 copies to 33. That cut alone does
-not bring the CI run within its 45 minutes on this machine.
+inputs hold them, or the branch that they drive, off the path of the edge. Left out, their copies would
+take the state of the swap-arc row from 49 copies to 33, about 600 s less on two cores. That cut alone
+does not bring the CI run within its 45 minutes on this machine.
 
 .. list-table::
    :header-rows: 1
