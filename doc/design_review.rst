@@ -525,12 +525,14 @@ Faults found while building sg13g2_buf_8 and sg13g2_mux2_2
        ``tests/test_edited_netlist.py``.
    * - D4
      - A deck built from a cell that was prepared before its netlist copy lost the ``l=`` of a device
-       runs without an error, and ngspice takes its default length. The step itself prepares every cell
-       from its copy at the start of each run, so that a run of the step cannot see this.
+       ran without an error, and ngspice took its default length. The step itself prepares every cell
+       from its copy at the start of each run, so that a run of the step could not see this.
      - minor
-     - None yet. A deck could compare the copy with the text that the cell was prepared from.
-     - No test. ``test_copy_with_no_length_on_the_output_nmos_fails_before_any_run`` covers the copy
-       read afresh.
+     - Every deck that includes the copy first compares it with the text that the cell was prepared
+       from, and fails where the two differ or the copy is gone.
+     - ``test_deck_of_a_cell_prepared_before_its_copy_changed_fails`` and
+       ``test_copy_with_no_length_on_the_output_nmos_fails_before_any_run`` in
+       ``tests/test_edited_netlist.py``.
    * - D5
      - A rerun of the whole cell step for one cell does not fit a fault of the CI run.
      - minor

@@ -216,6 +216,19 @@ def run_path(netlist):
     return os.path.relpath(netlist, netlist.parent.parent / "runs" / "worker-0")
 
 
+def included(cell):
+    """The netlist copy as a deck includes it. The copy must still hold the text that the cell was
+    prepared from, because the perturbed copies of a deck are written from that text and the
+    nominal copy is read from the file."""
+    try:
+        text = Path(cell.netlist).read_text()
+    except OSError as error:
+        raise CellError(f"{cell.name}: the netlist copy {cell.netlist} can't be read: {error}") from None
+    if text != cell.text:
+        raise CellError(f"{cell.name}: the netlist copy {cell.netlist} changed after the cell was prepared from it")
+    return run_path(cell.netlist)
+
+
 def _instance_path(copy, transistor):
     return f"@n.x{copy}.{transistor.name.lower()}.n{transistor.device}"
 
@@ -417,7 +430,7 @@ def sensitivity_deck(cell, state, slew_ns, load_pf, window, edges=INPUT_EDGES, m
         "cell": cell.name, "state": state.key, "slew": spice.number(slew_ns), "load": spice.number(load_pf),
         "count": len(copies(cell, mode)) * len(edges), "edges": " and ".join(edges), "runs_count": 1 + len(more),
         "library": str(kit.mos_lib()), "section": kit.Corner.section,
-        "netlist": run_path(cell.netlist), "temp": spice.number(kit.Corner.temp),
+        "netlist": included(cell), "temp": spice.number(kit.Corner.temp),
         "vdd": spice.number(vdd), "sources": "\n".join(sources(shape, slew_ns * 1e-9, window, vdd, edges)),
         "variants": "\n".join(variants) if variants else "* none",
         "copies": "\n".join(lines), "alters": "\n".join(alters) if alters else "* none", "runs": "\n".join(runs),
@@ -470,7 +483,7 @@ def probe_deck(cell, state, points, shape=None):
             runs += _measures(copy[input_edge], state, input_edge, window, vdd, input_net(input_edge), result)
             names += measure_names(result, state, input_edge)
     fields = {"cell": cell.name, "state": state.key, "count": len(points), "library": str(kit.mos_lib()),
-              "section": kit.Corner.section, "netlist": run_path(cell.netlist),
+              "section": kit.Corner.section, "netlist": included(cell),
               "temp": spice.number(kit.Corner.temp), "vdd": spice.number(vdd), "copies": "\n".join(lines),
               "runs": "\n".join(runs)}
     first = points[0]

@@ -104,3 +104,25 @@ def test_copy_with_no_length_on_the_output_nmos_fails_before_any_run(tmp_path):
 
     assert not (tmp_path / "runs").exists()
     assert not (tmp_path / "cache").exists()
+
+
+# A cell prepared before its copy was edited would write its perturbed copies from the old text
+# while the deck reads the nominal copy from the new file, and ngspice takes its default length
+# where an l= is gone.
+@pytest.mark.spice
+@pytest.mark.parametrize("edit", ["length gone", "length doubled", "copy removed"])
+def test_deck_of_a_cell_prepared_before_its_copy_changed_fails(tmp_path, edit):
+    runner = spice.Runner(tmp_path, workers=1)
+    cell, state = prepared_buffer(tmp_path, runner)
+    assert cells.probe_deck(cell, state, [(SLEW, 0.1)]).text
+
+    if edit == "copy removed":
+        cell.netlist.unlink()
+        message = "can't be read"
+    else:
+        old, new = (" l=130.00n", "") if edit == "length gone" else ("l=130.00n", "l=260.00n")
+        cell.netlist.write_text(length_edit(cell.netlist.read_text(), old, new))
+        message = "changed after the cell was prepared"
+
+    with pytest.raises(cells.CellError, match=message):
+        cells.probe_deck(cell, state, [(SLEW, 0.1)])
