@@ -20,6 +20,11 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit f8cfd67, alone on the machine
+     - 2
+     - 3490 s
+     - 36 s for the CI device step, 374 s for the mismatch step, 1069 s for the cell step, 329 s for the
+       tests, 1371 s for sign-off's spec check of 13 rows and 240 s for its faults check
    * - ``.ci/run`` at commit 8647f72, with state A of sg13g2_buf_8 added, beside ``make lib`` at
        commit 41c220d on the other six cores for its first 41 minutes
      - 2
@@ -81,12 +86,15 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
 The step times are those that the steps, pytest and sign-off print. The remainder of each run went to
 creating the virtual environment and installing the pinned packages, which the runs do not time apart.
 A CI run that shares the machine with other simulation runs slows down, although it keeps its two
-cores. The same spec check of the CI configuration took 860 s at commit b492f4f, 962 s at commit
-96fb995 and 1195 s at commit 875bf65, and the same CI cell step 1012 s, 961 s and 1113 s. The figures of
+cores, and the machine itself runs faster or slower from day to day. The same spec check of the CI
+configuration took 860 s at commit b492f4f, 962 s at commit 96fb995 and 1195 s at commit 875bf65, and
+the same CI cell step 1012 s, 961 s and 1113 s. The spec check with the row of sg13g2_buf_8 took 1126 s
+at commit 8647f72 and 1371 s at commit f8cfd67, alone on the machine. The figures of
 the project's CI at commit 96fb995 name only its whole time, half that of the same commit here, and not
 the number of its cores.
 
-Every CI run here ended over the 45 minutes, the run at commit 77f3542 over the hard limit of 60. From
+Every CI run here ended over the 45 minutes, the run at commit 77f3542 over the hard limit of 60, and
+the run at commit f8cfd67 within 2 minutes of it. From
 commit b492f4f every ``lvf_*`` bench asks for KLU, which gives the copies of Sparse 1.3 to the last
 digit, and the spec check of the CI configuration took 860 s instead of 1331 s. From commit 875bf65 both
 mismatch faults name ``lvf_sg13g2_inv_1_A_light_1ns``, whose bench is the cheapest of those far above the
