@@ -86,7 +86,7 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
 The step times are those that the steps, pytest and sign-off print. The remainder of each run went to
 creating the virtual environment and installing the pinned packages, which the runs do not time apart.
 A CI run that shares the machine with other simulation runs slows down, although it keeps its two
-cores, and the machine itself runs faster or slower from day to day. The same spec check of the CI
+cores, and the speed of the machine itself varies between runs. The same spec check of the CI
 configuration took 860 s at commit b492f4f, 962 s at commit 96fb995 and 1195 s at commit 875bf65, and
 the same CI cell step 1012 s, 961 s and 1113 s. The spec check with the row of sg13g2_buf_8 took 1126 s
 at commit 8647f72 and 1371 s at commit f8cfd67, alone on the machine. The figures of
