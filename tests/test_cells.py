@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jetty_sigma import cells, edge, kit, logic, mismatch, netlists, refine, spice
+from jetty_sigma import cells, cli, edge, kit, logic, mismatch, netlists, refine, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = Path(os.environ.get("JETTY_SIGMA_CELLS", ROOT / "build" / "cells"))
@@ -1195,3 +1196,26 @@ def test_limited_start_refuses_a_point_off_the_index():
 def test_build_around_a_point_needs_start_indexes(tmp_path):
     with pytest.raises(cells.CellError, match="needs the start indexes"):
         cells.build(["sg13g2_inv_1"], tmp_path / "cells", tmp_path, CONSTANTS, 1, point=(0.3, 0.05))
+
+
+@pytest.mark.parametrize("high, holds", [(AXIS[-1], True), (AXIS[-1] * (1 + 1e-9), False)],
+                         ids=["at the last point", "just past it"])
+def test_around_holds_up_to_the_last_point_and_no_further(high, holds):
+    if holds:
+        assert cells.around(AXIS, 2.0, high, 1, "axis") == AXIS[-3:]
+    else:
+        with pytest.raises(cells.CellError, match="does not lie inside the index"):
+            cells.around(AXIS, 2.0, high, 1, "axis")
+
+
+@pytest.mark.parametrize("word, expected", [("0.23:0.36", (0.23, 0.36)), ("0.23", None), ("a:0.36", None),
+                                            ("0.23:0.36:1", None), ("0:0.36", None), ("0.23:-1e-6", None),
+                                            ("nan:0.36", None)],
+                         ids=["point", "one number", "not a number", "three numbers", "zero slew",
+                              "negative load", "nan"])
+def test_around_point_on_the_command_line(word, expected):
+    if expected is not None:
+        assert cli._point(word) == expected
+    else:
+        with pytest.raises(argparse.ArgumentTypeError):
+            cli._point(word)

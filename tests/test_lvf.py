@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jetty_sigma import cells, edge, kit, logic, lookup, lvf, spice
+from jetty_sigma import cells, edge, kit, logic, lookup, lvf, pending, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = ROOT / ".venv" / "bin" / "python"
@@ -46,7 +46,9 @@ PENDING = ROOT / "signoff" / "pending"
 
 
 def pending_keys():
-    return {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    # the project's own reader, which fails on a garbled row
+    rows = pending.check(PENDING, pending.default_configurations(str(ROOT / "signoff")))
+    return {row.key for row in rows}
 
 
 # a made-up nand2_1 table file: every table is linear in slew and load, so that bilinear
