@@ -5,7 +5,7 @@ SHELL := bash
 
 .PHONY: lib check
 
-CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2
+CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_a221oi_1
 # the states that the lvf rows of the CI configuration judge; the whole step does not fit the CI budget
 CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8
 CI_STATES := sg13g2_inv_1:A sg13g2_nand2_1:A.B=1 sg13g2_nor3_1:A.B=0.C=0 sg13g2_buf_8:A

@@ -31,8 +31,10 @@ LENGTH_STEP = 0.5e-9
 # window and step rule, all counts: each input edge starts from the DC operating point after
 # LEAD_STEPS maximum steps, the window ends SETTLE times the delay plus output slew that the probe
 # found after the input's 50 % point, and the maximum step is the output 20-80 % time over
-# STEPS_PER_EDGE. The input edge needs no such bound, since its corners are breakpoints.
-SETTLE = 2
+# STEPS_PER_EDGE. The input edge needs no such bound, since its corners are breakpoints. The
+# output's last crossing comes about the delay and 0.7 slews after the input's 50 % point, and
+# nothing after it is read, so the window ends a quarter of the delay and slew past that.
+SETTLE = 1.25
 STEPS_PER_EDGE = 25
 LEAD_STEPS = 10
 
@@ -60,6 +62,13 @@ LIBERTY_LIMITS = refine.Limits(rounds=6, points=32)
 
 SECOND_BOUND = 0.01
 FINE_STEP = 1e-12
+
+# A transistor whose gate the switching pin does not drive, and whose share of the variance of
+# the delay and of the transition of one state and input edge stays below LEAVE_OUT_SHARE at every
+# screen point, gets no copies in that edge's sensitivity netlists. The side inputs hold such a
+# transistor, or the branch that it drives, off the path of the edge. Its derivatives are left at
+# zero, which drops less than that share of each variance.
+LEAVE_OUT_SHARE = 1e-3
 
 # Runs of one state and input edge share a netlist up to this count, because loading the models
 # and the copies costs about as much as one run of a 25-copy netlist.
@@ -156,6 +165,8 @@ class Cell:
     chosen: tuple = None
     sensitivity_index: dict = field(default_factory=dict)
     liberty_index: dict = field(default_factory=dict)
+    kept: dict = field(default_factory=dict)
+    screen: dict = field(default_factory=dict)
 
     def states(self):
         """The arc states this run characterises: all of them unless some were chosen."""
@@ -283,10 +294,10 @@ class Timing:
         return replace(self, start=self.start * factor, settle=self.middle + (self.settle - self.middle) * factor)
 
 
-def timing(state, slew_ns, probe, shape=None, edges=INPUT_EDGES):
+def timing(state, slew_ns, probe, shape=None, edges=INPUT_EDGES, settle=SETTLE):
     """The window rule for the input edges of one run, from the probe's delays and slews at the
     point (seconds): the maximum step follows the fastest output edge of the run and the window
-    the slowest."""
+    the slowest, ending settle times its delay and slew after the input's 50 % point."""
     shape = chosen_shape() if shape is None else shape
     if not edges or any(item not in INPUT_EDGES for item in edges) or len(set(edges)) != len(edges):
         raise CellError(f"a run needs one or both input edges, not {edges}")
@@ -300,7 +311,7 @@ def timing(state, slew_ns, probe, shape=None, edges=INPUT_EDGES):
     maximum = min(slews) / STEPS_PER_EDGE
     corners = tuple(time for time, _ in edge.pwl(shape, slew_ns * 1e-9, 0.0, True, 0.0, 1.0))
     middle = (edge.crossing(shape, DELAY_SHARE) - shape[0][0]) * corners[-1] / (shape[-1][0] - shape[0][0])
-    return Timing(LEAD_STEPS * maximum, middle + SETTLE * max(spans), maximum, corners[-1], middle, corners)
+    return Timing(LEAD_STEPS * maximum, middle + settle * max(spans), maximum, corners[-1], middle, corners)
 
 
 def sources(shape, slew, window, vdd, edges=INPUT_EDGES, suffix=""):
@@ -351,15 +362,28 @@ def _variant(cell, index, shift):
     return out + [".ends"]
 
 
-def copies(cell, mode):
-    """(copy, transistor index, parameter) of one sensitivity netlist; the nominal copy first."""
+def _kept(cell, kept):
+    every = tuple(range(len(cell.transistors)))
+    if kept is None:
+        return every
+    kept = tuple(kept)
+    if not kept or any(index not in every for index in kept) or len(set(kept)) != len(kept):
+        raise CellError(f"{cell.name}: the kept transistors {kept} are not distinct indexes of its "
+                        f"{len(every)} transistors")
+    return tuple(sorted(kept))
+
+
+def copies(cell, mode, kept=None):
+    """(copy, transistor index, parameter) of one sensitivity netlist; the nominal copy first.
+    kept names the transistors that get copies, all of them unless given."""
     found = [("nom", None, None)]
     if mode == "single":
         return found
-    for index in range(len(cell.transistors)):
+    kept = _kept(cell, kept)
+    for index in kept:
         found.append((f"g{index}", index, "delvto"))
     for parameter, letter in (("factuo", "f"), ("w", "w"), ("l", "l")):
-        for index in range(len(cell.transistors)):
+        for index in kept:
             found.append((f"{letter}{index}", index, parameter))
     return found
 
@@ -368,9 +392,10 @@ def copy_name(copy, input_edge):
     return f"{copy}_{input_edge}"
 
 
-def run_copies(cell, mode, edges):
+def run_copies(cell, mode, edges, kept=None):
     """(copy name, input edge) of every copy of a run."""
-    return [(copy_name(copy, input_edge), input_edge) for input_edge in edges for copy, _, _ in copies(cell, mode)]
+    return [(copy_name(copy, input_edge), input_edge) for input_edge in edges
+            for copy, _, _ in copies(cell, mode, kept)]
 
 
 def edge_tag(edges):
@@ -378,21 +403,22 @@ def edge_tag(edges):
 
 
 def sensitivity_deck(cell, state, slew_ns, load_pf, window, edges=INPUT_EDGES, mode="one_sided", shape=None,
-                     label="", more=()):
+                     label="", more=(), kept=None):
     """One netlist for one state, with a copy set for each input edge, each set on its own
     source, run at one slew and load. mode is one_sided, central (every step taken the other
     way), delvto (threshold moved by alter of delvto, not by a gate source) or single (the
     nominal copy alone). more holds further (slew, load, window) runs of the same netlist, each
-    with its sources and loads altered and its waveforms in a table of its own."""
+    with its sources and loads altered and its waveforms in a table of its own. kept names the
+    transistors that get copies, all of them unless given."""
     shape = chosen_shape() if shape is None else shape
     vdd = kit.Corner.vdd
     sign = -1.0 if mode == "central" else 1.0
     variants, lines, alters, names, loads = [], [], [], [], []
-    for index in range(len(cell.transistors)):
+    for index in _kept(cell, kept):
         if mode in ("one_sided", "central"):
             variants += _variant(cell, index, sign * GATE_STEP)
     for input_edge in edges:
-        for copy, index, parameter in copies(cell, mode):
+        for copy, index, parameter in copies(cell, mode, kept):
             name = copy_name(copy, input_edge)
             subcircuit = cell.name
             if parameter == "delvto" and mode != "delvto":
@@ -428,7 +454,7 @@ def sensitivity_deck(cell, state, slew_ns, load_pf, window, edges=INPUT_EDGES, m
                  f"wrdata {wave_table(number)} {vectors}"]
     fields = {
         "cell": cell.name, "state": state.key, "slew": spice.number(slew_ns), "load": spice.number(load_pf),
-        "count": len(copies(cell, mode)) * len(edges), "edges": " and ".join(edges), "runs_count": 1 + len(more),
+        "count": len(copies(cell, mode, kept)) * len(edges), "edges": " and ".join(edges), "runs_count": 1 + len(more),
         "library": str(kit.mos_lib()), "section": kit.Corner.section,
         "netlist": included(cell), "temp": spice.number(kit.Corner.temp),
         "vdd": spice.number(vdd), "sources": "\n".join(sources(shape, slew_ns * 1e-9, window, vdd, edges)),
@@ -571,8 +597,8 @@ def measure(columns, run, state, window, where, vdd=None):
     return values
 
 
-def run_values(cell, state, result, window, mode, edges, number=0):
-    return measure(result.tables[wave_table(number)], run_copies(cell, mode, edges), state, window,
+def run_values(cell, state, result, window, mode, edges, number=0, kept=None):
+    return measure(result.tables[wave_table(number)], run_copies(cell, mode, edges, kept), state, window,
                    f"{result.deck.name} run {number}" if number else result.deck.name)
 
 
@@ -612,16 +638,16 @@ def parameter_step(cell, index, parameter):
     raise CellError(f"unknown parameter {parameter}")
 
 
-def derivatives(cell, state, values, where, mode="one_sided", edges=INPUT_EDGES):
+def derivatives(cell, state, values, where, mode="one_sided", edges=INPUT_EDGES, kept=None):
     """Nominal values (s) and derivatives (s per unit) of one sensitivity run, as a dict of the
     quantities that its input edges measure and an array of quantity, transistor and parameter
-    whose other rows are zero."""
+    whose other rows, and the rows of transistors that were not kept, are zero."""
     nominal = read_nominal(values, state, edges, where)
     sign = -1.0 if mode == "central" else 1.0
     result = np.zeros((len(QUANTITIES), len(cell.transistors), len(PARAMETERS)))
     for input_edge in edges:
         quantities = edge_quantities(state, input_edge)
-        for copy, index, parameter in copies(cell, mode)[1:]:
+        for copy, index, parameter in copies(cell, mode, kept)[1:]:
             moved = read_copy(values, copy_name(copy, input_edge), where, quantities)
             step = sign * parameter_step(cell, index, parameter)
             for quantity in quantities:
@@ -701,8 +727,8 @@ class Ledger:
     """Every run of the step, for the report and the budget."""
     groups: list = field(default_factory=list)
 
-    def add(self, name, results, copies=0):
-        self.groups.append({"group": name, "decks": len(results),
+    def add(self, name, results, copies=0, wall=0.0):
+        self.groups.append({"group": name, "decks": len(results), "wall_seconds": wall,
                             "simulated": sum(1 for result in results if not result.cached),
                             "cached": sum(1 for result in results if result.cached),
                             "copies": copies,
@@ -713,14 +739,17 @@ class Ledger:
 def _run(runner, ledger, name, decks, progress, copies=0):
     if not decks:
         return []
-    return ledger.add(name, runner.run(decks, progress(name) if progress else None), copies)
+    started = time.monotonic()
+    results = runner.run(decks, progress(name) if progress else None)
+    return ledger.add(name, results, copies, time.monotonic() - started)
 
 
 @dataclass
 class Store:
-    """Every result of the step by (cell, state key, point): probes, sensitivity runs and
-    one-copy runs."""
+    """Every result of the step by (cell, state key, point): probes, runs of the whole
+    sensitivity netlist at the screen points, sensitivity runs and one-copy runs."""
     probes: dict = field(default_factory=dict)
+    screen: dict = field(default_factory=dict)
     sensitivity: dict = field(default_factory=dict)
     nominal: dict = field(default_factory=dict)
 
@@ -740,10 +769,13 @@ def _probe(wanted, store, runner, ledger, progress, label):
                                                                result.deck.name)
 
 
-def run_sensitivities(wanted, store, runner, ledger, progress, label, estimate=None):
+def run_sensitivities(wanted, store, runner, ledger, progress, label, estimate=None, whole=False):
     """Sensitivity runs at the points of wanted, {(cell, key, input edge): [points]}: one netlist
-    of 4T + 1 copies for each point and input edge. estimate(cell, key, input edge, point) gives
-    the delay and transition that set a window, or None where a probe must find them."""
+    for each point and input edge, with copies of the transistors that the cell keeps for that
+    state and input edge, or of all of them where whole is set, as at the screen points.
+    estimate(cell, key, input edge, point) gives the delay and transition that set a window, or
+    None where a probe must find them."""
+    target = store.screen if whole else store.sensitivity
     probes = {}
     for (cell, key, input_edge), points in wanted.items():
         for point in points:
@@ -755,7 +787,7 @@ def run_sensitivities(wanted, store, runner, ledger, progress, label, estimate=N
         state = cell.state(key)
         runs = []
         for point in sorted(dict.fromkeys(points)):
-            if (cell.name, key, input_edge, point) in store.sensitivity:
+            if (cell.name, key, input_edge, point) in target:
                 continue
             found = estimate(cell.name, key, input_edge, point) if estimate else None
             runs.append((point, timing(state, point[0], found or store.probes[(cell.name, key, point)],
@@ -763,17 +795,84 @@ def run_sensitivities(wanted, store, runner, ledger, progress, label, estimate=N
         for start in range(0, len(runs), RUNS_PER_DECK):
             group = runs[start:start + RUNS_PER_DECK]
             (first, window), rest = group[0], group[1:]
-            decks.append(sensitivity_deck(cell, state, *first, window, (input_edge,),
-                                          more=[(*point, timing) for point, timing in rest]))
+            decks.append(sensitivity_deck(cell, state, *first, window, (input_edge,), label="_whole" if whole else "",
+                                          more=[(*point, timing) for point, timing in rest],
+                                          kept=kept_of(cell, key, input_edge, whole)))
             owners.append((cell, key, input_edge, group))
-    copies_run = sum(len(copies(cell, "one_sided")) * len(group) for cell, _, _, group in owners)
+    copies_run = sum(len(copies(cell, "one_sided", kept_of(cell, key, input_edge, whole))) * len(group)
+                     for cell, key, input_edge, group in owners)
     for result, (cell, key, input_edge, group) in zip(
-            _run(runner, ledger, f"sensitivity, {label}", decks, progress, copies_run), owners):
+            _run(runner, ledger, f"{'screen' if whole else 'sensitivity'}, {label}", decks, progress, copies_run),
+            owners):
+        kept = kept_of(cell, key, input_edge, whole)
         for number, (point, window) in enumerate(group):
-            values = run_values(cell, cell.state(key), result, window, "one_sided", (input_edge,), number)
-            nominal, derivative = derivatives(cell, cell.state(key), values, result.deck.name, edges=(input_edge,))
-            store.sensitivity[(cell.name, key, input_edge, point)] = Measured(
+            values = run_values(cell, cell.state(key), result, window, "one_sided", (input_edge,), number, kept)
+            nominal, derivative = derivatives(cell, cell.state(key), values, result.deck.name, edges=(input_edge,),
+                                              kept=kept)
+            target[(cell.name, key, input_edge, point)] = Measured(
                 nominal, derivative, {input_edge: f"{result.key}/{number}"}, result.seconds / len(group))
+
+
+def kept_of(cell, key, input_edge, whole=False):
+    """The transistors that get copies in the sensitivity netlists of one state and input edge:
+    all of them for a whole netlist, else those that the screen kept."""
+    if whole:
+        return None
+    if (key, input_edge) not in cell.kept:
+        raise CellError(f"{cell.name} {key}, input {input_edge}: no screen has chosen the transistors of its "
+                        "sensitivity netlists")
+    return cell.kept[(key, input_edge)]
+
+
+def screen_points(cell):
+    """The middle and the four corners of the kit's index, where the whole sensitivity netlist of
+    every state and input edge runs before its index."""
+    slews, loads = SLEW_INDEX, cell.kit_loads
+    return [middle_point(cell), (slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]),
+            (slews[-1], loads[-1])]
+
+
+def held_off(parts, sigmas, quantities, candidates=None):
+    """The largest share of each transistor in the variance of each of the quantities over the
+    derivative arrays of parts, and the transistors among candidates, all unless given, whose
+    largest share stays below LEAVE_OUT_SHARE. A quantity without a positive variance fails, since
+    its shares say nothing."""
+    if not parts:
+        raise CellError("the screen has no run to choose the transistors from")
+    rows = [QUANTITIES.index(quantity) for quantity in quantities]
+    largest = None
+    for derivative in parts:
+        derivative = np.asarray(derivative, dtype=float)
+        if derivative.shape[-2:] != np.shape(sigmas):
+            raise CellError(f"{derivative.shape} derivatives against {np.shape(sigmas)} sigmas in the screen")
+        spread = sigma(derivative, sigmas)[rows]
+        if np.any(spread <= 0):
+            raise CellError(f"the screen found no variance of {', '.join(quantities)} to share out")
+        split = shares(derivative, sigmas)[rows].sum(axis=-1).max(axis=0)
+        largest = split if largest is None else np.maximum(largest, split)
+    candidates = range(len(largest)) if candidates is None else candidates
+    return largest, tuple(sorted(int(index) for index in candidates if largest[index] < LEAVE_OUT_SHARE))
+
+
+def screen(cell_list, store, sigmas, runner, ledger, progress):
+    """Runs the whole sensitivity netlist of every state and input edge at the screen points, and
+    keeps for its index the transistors that the switching pin drives and those whose share of a
+    variance reaches LEAVE_OUT_SHARE at any of them."""
+    wanted = {(cell, state.key, input_edge): screen_points(cell) for cell in cell_list for state in cell.states()
+              for input_edge in INPUT_EDGES}
+    run_sensitivities(wanted, store, runner, ledger, progress, "whole netlists", whole=True)
+    for (cell, key, input_edge), points in wanted.items():
+        parts = [store.screen[(cell.name, key, input_edge, point)].derivatives for point in points]
+        pin = cell.state(key).pin
+        candidates = [index for index, transistor in enumerate(cell.transistors) if transistor.gate != pin]
+        largest, left = held_off(parts, sigmas[cell.name], edge_quantities(cell.state(key), input_edge), candidates)
+        cell.kept[(key, input_edge)] = tuple(index for index in range(len(cell.transistors)) if index not in left)
+        cell.screen.setdefault(key, {})[input_edge] = {
+            "points": [list(point) for point in points],
+            "largest_share": {transistor.name: float(share) for transistor, share in zip(cell.transistors, largest)},
+            "left_out": [cell.transistors[index].name for index in left],
+            "copies": len(copies(cell, "one_sided", cell.kept[(key, input_edge)])),
+            "whole_copies": len(copies(cell, "one_sided"))}
 
 
 def both_edges(parts):
@@ -951,6 +1050,7 @@ def characterise(cell_list, constants, runner, ledger, progress=None, start=None
     sigmas = {cell.name: parameter_sigmas(cell, constants) for cell in cell_list}
     cells_by_name = {cell.name: cell for cell in cell_list}
     counter = {"sensitivity": 0, "liberty": 0}
+    screen(cell_list, store, sigmas, runner, ledger, progress)
 
     values, refinements, progress_of = {}, {}, {}
     for cell in cell_list:
@@ -1072,7 +1172,8 @@ def second_simulations(cell, store, sigmas, runner, ledger, progress):
     """One-sided against central differences, the gate source against an alter of delvto, and
     the many-copy nominal against a single copy at a 1 ps maximum step, at the middle point of
     the cell's first state; and, for every state at its smallest and middle point, the window
-    rule against a window three times as long."""
+    rule against a window three times as long, and at its middle point the netlists of the kept
+    transistors against the whole netlist of the screen."""
     state = cell.states()[0]
     point = middle_point(cell)
     probe = store.probes[(cell.name, state.key, point)]
@@ -1080,7 +1181,8 @@ def second_simulations(cell, store, sigmas, runner, ledger, progress):
     for mode in ("central", "delvto"):
         for input_edge in INPUT_EDGES:
             window = timing(state, point[0], probe, edges=(input_edge,))
-            decks.append(sensitivity_deck(cell, state, *point, window, (input_edge,), mode))
+            decks.append(sensitivity_deck(cell, state, *point, window, (input_edge,), mode,
+                                          kept=kept_of(cell, state.key, input_edge)))
             owners.append(("second", state, point, mode, (input_edge,), window))
     rule = timing(state, point[0], probe)
     fine = Timing(rule.start, rule.settle, FINE_STEP, rule.length)
@@ -1091,17 +1193,19 @@ def second_simulations(cell, store, sigmas, runner, ledger, progress):
             for input_edge in INPUT_EDGES:
                 window = timing(other, place[0], store.probes[(cell.name, other.key, place)],
                                 edges=(input_edge,)).longer()
-                decks.append(sensitivity_deck(cell, other, *place, window, (input_edge,), label="_longer"))
+                decks.append(sensitivity_deck(cell, other, *place, window, (input_edge,), label="_longer",
+                                              kept=kept_of(cell, other.key, input_edge)))
                 owners.append(("settled", other, place, "one_sided", (input_edge,), window))
     results = _run(runner, ledger, f"second simulations, {cell.name}", decks, progress)
 
     found = {}
     for result, (kind, owner, place, mode, edges, window) in zip(results, owners):
-        values = run_values(cell, owner, result, window, mode, edges)
+        kept = None if mode == "single" else kept_of(cell, owner.key, edges[0])
+        values = run_values(cell, owner, result, window, mode, edges, kept=kept)
         if mode == "single":
             found[(kind, owner.key, place, mode)] = read_nominal(values, owner, edges, result.deck.name)
             continue
-        nominal, derivative = derivatives(cell, owner, values, result.deck.name, mode, edges)
+        nominal, derivative = derivatives(cell, owner, values, result.deck.name, mode, edges, kept)
         entry = found.setdefault((kind, owner.key, place, mode), [{}, 0.0])
         entry[0].update(nominal)
         entry[1] = entry[1] + derivative
@@ -1118,8 +1222,20 @@ def second_simulations(cell, store, sigmas, runner, ledger, progress):
             settled.append(compare_settled(other.key, place, measured_at(store, cell.name, other.key, place),
                                            Measured(nominal, derivative, {}, 0.0), sigmas))
     record["settled"] = settled
-    record["met"] = record["met"] and all(item["met"] for item in settled)
+    cut = [compare_cut(other.key, point, measured_at(store, cell.name, other.key, point),
+                       both_edges([store.screen[(cell.name, other.key, input_edge, point)] for input_edge in INPUT_EDGES]),
+                       sigmas) for other in cell.states()]
+    record["cut"] = cut
+    record["met"] = record["met"] and all(item["met"] for item in settled + cut)
     return record
+
+
+def compare_cut(key, point, kept, whole, sigmas):
+    """The sigma of the netlists of the kept transistors against that of the whole netlist at one
+    point, within the allowance for finite differences."""
+    spread = _worst_relative(sigma(kept.derivatives, sigmas), sigma(whole.derivatives, sigmas))
+    return {"state": key, "slew_ns": point[0], "load_pf": point[1], "sigma": spread, "bound": SECOND_BOUND,
+            "met": spread["error"] <= SECOND_BOUND}
 
 
 def compare_second(cell, key, point, one_sided, central, altered, single, sigmas):
@@ -1226,6 +1342,7 @@ def record_of(cell, sigmas, outcomes, second):
         "sensitivity_index": index, "sensitivity_checks": checks,
         "liberty_checks": {out_edge: _checks(outcome) for out_edge, outcome in liberty.items()},
         "interpolation_met": met, "left_out": "; ".join(reasons),
+        "screen": cell.screen, "leave_out_share": LEAVE_OUT_SHARE,
         "second_simulations": second,
     }
 
@@ -1629,10 +1746,38 @@ def cells_report(summary):
                          f"{item['nominal']['signed']:+.3%} ({item['nominal']['quantity']}) | "
                          f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
                          f"{'yes' if item['met'] else 'no'} |")
+    lines += ["", "The netlists of the kept transistors are held against the whole netlist of the screen at the "
+                  "middle point of every state, by the sigma of each quantity, within "
+                  f"{SECOND_BOUND:.0%}.", "", "| Cell | State | Slew (ns) | Load (pF) | Sigma | Met |",
+              "|---|---|---|---|---|---|"]
+    for name, cell in summary["cells"].items():
+        second = cell["second_simulations"]
+        for item in (second or {}).get("cut", []):
+            lines.append(f"| {name} | {item['state']} | {item['slew_ns']:g} | {item['load_pf']:g} | "
+                         f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
+                         f"{'yes' if item['met'] else 'no'} |")
+    lines += ["", "## Transistors left out of the sensitivity netlists", "",
+              "Before its index, the whole sensitivity netlist of every state and input edge runs at the middle and "
+              "the four corners of the kit's index. A transistor whose share of the variance of the edge's delay "
+              f"and of its transition stays below {LEAVE_OUT_SHARE:.1%} at all five points gets no copies in the "
+              "netlists of that state and input edge, and its derivatives there are zero. The table gives the "
+              "largest share of each transistor left out, and the smallest largest share of those kept.", "",
+              "| Cell | State | Input edge | Copies of the whole netlist | Copies run | Left out | "
+              "Largest share left out | Smallest share kept |", "|---|---|---|---|---|---|---|---|"]
+    for name, cell in summary["cells"].items():
+        for key, edges in (cell.get("screen") or {}).items():
+            for input_edge, found in edges.items():
+                left = found["left_out"]
+                kept = [share for transistor, share in found["largest_share"].items() if transistor not in left]
+                largest = (", ".join(f"{transistor} {found['largest_share'][transistor]:.3%}" for transistor in left)
+                           or "none")
+                lines.append(f"| {name} | {key} | {input_edge} | {found['whole_copies']} | {found['copies']} | "
+                             f"{', '.join(left) or 'none'} | {largest} | {min(kept):.2%} |")
     lines += ["", "## Transistor shares of the delay variance", "",
               "The tables give, for every arc state at the cell's middle point, each transistor's sigma of each "
               "parameter and its share of the variance of cell_rise and cell_fall. Shares of one edge add up "
-              "to 100 % over the whole table."]
+              "to 100 % over the whole table. A transistor left out of the netlists of the state and input edge "
+              "reads 0.0 % there, and its screened share is given in the table above."]
     for name, cell in summary["cells"].items():
         transistors = cell["transistors"]
         for key, found in cell.get("trace", {}).items():
@@ -1653,11 +1798,11 @@ def cells_report(summary):
                              f"{transistor['l_um']:g} | {_sigma_cells(cell['parameter_sigmas'][index])} | "
                              + " | ".join(f"{value:.1%}" for value in split) + " |")
     lines += ["", "## Run", "",
-              "| Group of runs | Decks | Copies | Simulated | From the cache | ngspice time (s) |",
-              "|---|---|---|---|---|---|"]
+              "| Group of runs | Decks | Copies | Simulated | From the cache | Wall time (s) | ngspice time (s) |",
+              "|---|---|---|---|---|---|---|"]
     for group in run["groups"]:
         lines.append(f"| {group['group']} | {group['decks']} | {group['copies']} | {group['simulated']} | "
-                     f"{group['cached']} | {group['ngspice_seconds']:.0f} |")
+                     f"{group['cached']} | {group['wall_seconds']:.0f} | {group['ngspice_seconds']:.0f} |")
     lines += ["", f"The step took {run['seconds']:.0f} s of wall time and {run['ngspice_seconds']:.0f} s of ngspice "
                   "time summed over workers."]
     return "\n".join(lines) + "\n"

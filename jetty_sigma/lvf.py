@@ -23,6 +23,10 @@ FLOOR = 0.5e-12
 # edges start and at the end of the window.
 SETTLE_BAND = 0.02
 
+# The window of a bench ends two delays and slews after the input's 50 % point, later than that of
+# the cell step, because every one of its mismatched copies must have settled by then.
+BENCH_SETTLE = 2
+
 # The window and maximum step are kept to two significant digits, the step rounded down and the
 # settling time up, so that a rebuild that moves the nominal tables in their last digits writes
 # the same deck.
@@ -224,10 +228,11 @@ def _round(value, up):
 
 def window(tables, state, slew_ns, load_pf):
     """The cell step's window rule for both input edges, with the nominal tables read at the
-    point in place of a probe."""
+    point in place of a probe, and a window that ends BENCH_SETTLE delays and slews after the
+    input's 50 % point."""
     probe = {quantity: tables.at(state.key, quantity, slew_ns, load_pf) * 1e-9 for quantity in QUANTITIES}
     try:
-        rule = cells.timing(state, slew_ns, probe, tables.shape, cells.INPUT_EDGES)
+        rule = cells.timing(state, slew_ns, probe, tables.shape, cells.INPUT_EDGES, BENCH_SETTLE)
     except cells.CellError as error:
         raise LvfError(f"{tables.where} at {slew_ns:g} ns and {load_pf:g} pF: {error}") from None
     maximum = _round(rule.maximum, up=False)

@@ -873,6 +873,25 @@ def test_every_state_has_the_sensitivities_of_both_edges(built):
 
 
 @pytest.mark.built
+def test_transistors_left_out_were_screened_below_their_share(built):
+    for name, (arrays, meta) in built.items():
+        names = [transistor["name"] for transistor in meta["transistors"]]
+        gates = {transistor.name: transistor.gate for transistor in netlists.transistors(name)}
+        for state in meta["states"]:
+            for input_edge in cells.INPUT_EDGES:
+                found = meta["screen"][state["key"]][input_edge]
+                assert len(found["points"]) == 5 and sorted(found["largest_share"]) == sorted(names)
+                assert found["copies"] == 4 * (len(names) - len(found["left_out"])) + 1
+                table = arrays[f"{state['key']}/sensitivity_{input_edge}"]
+                for transistor in found["left_out"]:
+                    assert found["largest_share"][transistor] < meta["leave_out_share"], (name, state["key"])
+                    assert gates[transistor] != state["pin"], (name, state["key"], transistor)
+                    assert np.all(table[:, :, :, names.index(transistor)] == 0), (name, state["key"], transistor)
+                for transistor in set(names) - set(found["left_out"]):
+                    assert np.any(table[:, :, :, names.index(transistor)] != 0), (name, state["key"], transistor)
+
+
+@pytest.mark.built
 def test_every_table_handed_on_met_its_interpolation_bound(built):
     for name, (_, meta) in built.items():
         assert meta["interpolation_met"] and not meta["left_out"], name
@@ -901,6 +920,61 @@ def test_default_arcs_are_the_largest_over_the_states(built):
                                               err_msg=f"{name} {pin} {table}")
 
 
+def whole_cell(cell):
+    """No mark where build/cells holds the cell, else a listed miss: make check does not build it,
+    and make lib, which does, runs these tests on its own build."""
+    if (BUILT / f"{cell}.npz").is_file():
+        return []
+    return [pytest.mark.xfail(reason=f"build/cells lacks {cell}, which make lib builds and tests", strict=True)]
+
+
+def cell_file(cell):
+    path = BUILT / f"{cell}.npz"
+    if not path.is_file():
+        pytest.fail(f"no tables of {cell} in {BUILT}: run 'jetty-sigma cells --cells {cell}' first")
+    with np.load(path) as stored:
+        arrays = {name: stored[name] for name in stored.files}
+    return arrays, json.loads(str(arrays["meta"]))
+
+
+# C1 of sg13g2_a221oi_1 has nine arc states, the most of any pin of the library
+@pytest.mark.built
+@pytest.mark.parametrize("cell", [pytest.param("sg13g2_a221oi_1", marks=whole_cell("sg13g2_a221oi_1"))])
+def test_default_arc_of_the_pin_with_most_states(cell):
+    arrays, meta = cell_file(cell)
+    counts = {pin: sum(state["pin"] == pin for state in meta["states"]) for pin in meta["inputs"]}
+    pin = max(counts, key=counts.get)
+    assert (pin, counts[pin]) == ("C1", 9)
+    keys = [state["key"] for state in meta["states"] if state["pin"] == pin]
+    for table in cells.TABLES:
+        stack = np.array([arrays[f"{key}/{table}"] for key in keys])
+        default = arrays[f"default.{pin}/{table}"]
+        assert default.shape == stack.shape[1:] and default.size > 1
+        for row, column in np.ndindex(default.shape):
+            values = stack[:, row, column]
+            assert default[row, column] == max(values), (table, row, column)
+            assert np.all(values <= default[row, column]), (table, row, column)
+
+        # more than one state is the largest somewhere, else the test would hold a single state
+        assert len(set(np.argmax(stack, axis=0).ravel())) > 1 or np.ptp(stack) == 0, table
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("cell", [pytest.param("sg13g2_xnor2_1", marks=whole_cell("sg13g2_xnor2_1"))])
+def test_senses_of_the_built_states_follow_the_cofactors(cell):
+    _, meta = cell_file(cell)
+    assert len(meta["states"]) == 4 and meta["senses"] == {"A": "non_unate", "B": "non_unate"}
+    for state in meta["states"]:
+        side = dict((name, value) for name, value in state["side"])
+        low = logic.evaluate(meta["function"], {**side, state["pin"]: 0})
+        high = logic.evaluate(meta["function"], {**side, state["pin"]: 1})
+        assert low != high, state["key"]
+        assert state["sense"] == ("positive_unate" if high else "negative_unate"), state["key"]
+    for pin in meta["inputs"]:
+        assert {state["sense"] for state in meta["states"] if state["pin"] == pin} == {
+            "positive_unate", "negative_unate"}, pin
+
+
 @pytest.mark.built
 def test_second_simulations_are_recorded(built):
     for name, (_, meta) in built.items():
@@ -921,6 +995,12 @@ def test_second_simulations_are_recorded(built):
         assert places == {(state["key"], slew, load) for state in meta["states"]
                           for slew, load in ((cells.SLEW_INDEX[0], meta["kit_load_index"][0]),
                                              (cells.SLEW_INDEX[3], meta["kit_load_index"][3]))}, name
+
+        # every state at its middle point, the kept transistors against the whole netlist
+        assert [item["state"] for item in second["cut"]] == [state["key"] for state in meta["states"]], name
+        for item in second["cut"]:
+            assert (item["slew_ns"], item["load_pf"]) == (cells.SLEW_INDEX[3], meta["kit_load_index"][3])
+            assert item["met"] is (item["sigma"]["error"] <= cells.SECOND_BOUND)
 
         # each comparison is an allowance of the lvf rows' budget, so a miss fails CI
         assert second["met"], (name, second["figures"], second["delvto_same_sense"], second["settled"])

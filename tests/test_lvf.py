@@ -302,7 +302,7 @@ def test_window_follows_the_step_rule_rounded(tmp_path, nominal):
 
     # the rule of the cell step itself, unrounded, over both input edges
     probe = {quantity: nominal[quantity][0] * 1e-9 for quantity in cells.QUANTITIES}
-    rule = cells.timing(state, point.slew_ns, probe, edge.RAMP, cells.INPUT_EDGES)
+    rule = cells.timing(state, point.slew_ns, probe, edge.RAMP, cells.INPUT_EDGES, lvf.BENCH_SETTLE)
     assert rule.maximum == pytest.approx(1.748e-12, rel=1e-12)
     assert rule.settle == pytest.approx(0.318e-9, rel=1e-12)
 
