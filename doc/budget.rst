@@ -334,6 +334,71 @@ does not bring the CI run within its 45 minutes on this machine.
    * - S.A0=1.A1=0
      - XP1, XP2, XN3, XN4
 
+The two last cells
+~~~~~~~~~~~~~~~~~~
+
+sg13g2_xnor2_1 and sg13g2_a221oi_1 were projected before they were built, from the rates of the table
+above. The 1025 copy-states of the two cells at 72.4 s of ngspice time each, the rate of sg13g2_buf_8 and
+sg13g2_mux2_2, come to 74 200 s. With the 429 copy-states of the five built cells the cell step of
+``make lib`` comes to about 101 000 s of ngspice time, 3.5 hours on 8 cores. The spec check of
+``make lib`` at commit 41c220d took 4059 s on 6 cores for 24 ``lvf_*`` rows, and the 25 rows of the two
+cells come on top of it. ``make lib`` was therefore projected at about five hours on 8 cores, over its
+45 minutes by the cell step alone, and the cost of the method was cut before the cells were built.
+
+Two cuts were made from commit a8f4993. Neither changes what the step reads off a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Held against the method without it
+     - Gain
+   * - copies left out for the transistors that the side inputs hold off, where the whole netlist at
+       the middle and the four corners of the kit's index gives each a share below 0.1 % of the
+       variance of the edge's delay and transition
+     - at the middle point of every state, by the second simulation of the kept transistors against
+       the whole netlist, within 1 % of the sigma; and by
+       ``test_cut_netlist_against_the_whole_netlist`` on sg13g2_nor3_1 A.B=0.C=0
+     - the library's sensitivity netlists hold 930 copy-states instead of 1454, sg13g2_a221oi_1 511
+       instead of 861, sg13g2_xnor2_1 120 instead of 164 and sg13g2_mux2_2 182 instead of 294
+   * - windows that end 1.25 delays and slews after the input's 50 % point instead of 2
+     - ``test_window_against_the_longer_window`` on sg13g2_nor3_1 A.B=0.C=0 at its slowest and lightest
+       and its fastest and heaviest point, nominal values within 1e-6 and sigma within 0.1 %
+     - 74.7 s against 85.2 s of ngspice time for the whole netlists of sg13g2_a221oi_1
+       A1.A2=1.B1=0.B2=0.C1=0 at the five screen points, one run a netlist, 12 % less
+
+The copy-states of each state and input edge come from the screen of the cell step, which
+``reports/cells.md`` lists. The window figures come from one run of the code below on one core, in a
+build folder of its own with the cache off.
+
+.. code-block:: python
+
+   from pathlib import Path
+
+   from jetty_sigma import cells, logic, spice
+
+   build = Path("/tmp/window_build")
+   cell = cells.prepare("sg13g2_a221oi_1", build)
+   cell.function = logic.read_function(spice.Runner(build, 1).run(
+       [logic.function_deck(cell.name, cell.ports, cell.netlist)])[0], cell.ports)
+   cell.kit_loads = cells.load_index(cell.name)
+   state = cell.state("A1.A2=1.B1=0.B2=0.C1=0")
+   runner = spice.Runner(build, workers=1, cache=False)
+   points = cells.screen_points(cell)
+   probe = runner.run([cells.probe_deck(cell, state, points)])[0]
+   for settle in (cells.SETTLE, 2):
+       decks = [cells.sensitivity_deck(cell, state, *point, cells.timing(
+                    state, point[0], cells.read_probe(probe.values, state, number, "probe"),
+                    edges=(edge,), settle=settle), (edge,), label=f"_{settle:g}")
+                for number, point in enumerate(points) for edge in cells.INPUT_EDGES]
+       print(settle, sum(result.seconds for result in runner.run(decks)))
+
+With both cuts the projection falls to about 56 000 s of ngspice time for the cell step, 1.9 hours on 8
+cores, which is still over the 45 minutes of the main job. A third cut, a coarser sensitivity index, was
+not tried. On the kit's 7 × 7 index the worst sensitivity centre of the five built cells already stood at
+3.6 to 10.6 allowances before refinement, so an index with fewer points would miss further and the
+refinement would add the points back, each round with the centres of its new intervals.
+
 Allowances of the lvf rows
 --------------------------
 

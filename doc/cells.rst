@@ -53,7 +53,7 @@ Built cells
      - Transistors
      - Arc states
      - Kit load index (pF)
-     - Copies of a sensitivity netlist
+     - Copies of a whole sensitivity netlist
    * - sg13g2_inv_1
      - 2
      - 1
@@ -79,6 +79,16 @@ Built cells
      - 6
      - 0.001 to 0.6
      - 49
+   * - sg13g2_xnor2_1
+     - 10
+     - 4
+     - 0.001 to 0.3
+     - 41
+   * - sg13g2_a221oi_1
+     - 10
+     - 21
+     - 0.001 to 0.3
+     - 41
 
 The devices of sg13g2_buf_8 have several fingers. XN0 and XP0 of the first stage have 3, and XN1 and
 XP1 of the output stage 8, with a total W of 5.92 µm for XN1 and 8.96 µm for XP1. The kit's mismatch
@@ -92,6 +102,14 @@ comparison gives 2.64 % against 2.75 % at the total W and 5.75 % at the W of one
 sg13g2_mux2_2 has two states for each of A0, A1 and S. Each data pin is positive unate. S is
 positive unate with A0 = 0 and A1 = 1 and negative unate with A0 = 1 and A1 = 0, so its pin pair is
 ``non_unate``, and its default arc holds the larger of the two states' values at each point.
+
+sg13g2_xnor2_1 has two states for each of its inputs. Each input is positive unate when the other is
+high and negative unate when it is low, so both pin pairs are ``non_unate``.
+
+sg13g2_a221oi_1 computes ``!((A1&A2)|(B1&B2)|C1)`` and has 21 states, all negative unate. A1, A2, B1 and
+B2 each have three, the other input of its own pair high and the other pair not both high. C1 has nine,
+one for each pair of the three values of A1 and A2 and the three of B1 and B2 that do not hold the output
+low, so its default arc holds the largest value over nine states at each point.
 
 Input edge
 ~~~~~~~~~~
@@ -208,8 +226,8 @@ from a DC operating point. The inner nodes of the PMOS stack float while the sta
 leakage, so no window of a pulse is long enough.
 
 The window follows a rule stated in counts. The input edge starts after 10 maximum steps. The window
-ends 2 times the delay plus output slew of the edge after the input's 50 % point, and the maximum step
-is the output's 20 to 80 % time over 25. A run of both input edges takes the larger window and the
+ends 1.25 times the delay plus output slew of the edge after the input's 50 % point, and the maximum
+step is the output's 20 to 80 % time over 25. A run of both input edges takes the larger window and the
 smaller step. The delay and slew that size a window come from a nominal probe on the kit's index, and
 from the nominal copies of runs already made elsewhere, read between their points. The stop time lies a
 third of a step off the grid of whole and halved steps after the last input corner before it, where
@@ -219,6 +237,15 @@ threshold fails the step. No result gets a default.
 A second simulation holds the rule at the smallest and the middle point of every state, against the
 same runs with the lead and the time after the input's 50 % point three times as long. The nominal
 values must agree within 0.2 % and the sigma within 1 %.
+
+The output's last crossing, at 80 % of a rising or 20 % of a falling swing, comes about the delay and
+0.7 output slews after the input's 50 % point, and nothing after it is read. Until commit a8f4993 the
+window ended 2 times the delay and slew after that point. The shorter window was held against it on
+sg13g2_nor3_1 A.B=0.C=0 at the slowest slew and lightest load, where the output follows the input and
+crosses last, and at the fastest slew and largest load, where the delay is largest against the slew.
+``test_window_against_the_longer_window`` requires the nominal values to agree within 1e-6 and every
+sigma within 0.1 %. The ``lvf_*`` benches keep the window of 2 delays and slews, because each of their
+mismatched copies must have settled at its end.
 
 Sensitivity netlists
 ~~~~~~~~~~~~~~~~~~~~
@@ -252,6 +279,32 @@ stored per volt of threshold magnitude. The steps are a quarter of those of the 
 differences read the fall transition sigma of sg13g2_inv_1 2.0 % below central differences, twice the
 allowance for finite differences. The error halves with the step, and at the quarter steps the second
 simulations below read 0.28 % to 0.30 %.
+
+Transistors held off
+^^^^^^^^^^^^^^^^^^^^
+
+In many states the side inputs hold a transistor, or the branch that it drives, off the path of the
+edge. An NMOS whose gate a side input holds low only loads the output with its overlap and junction
+capacitance, and its threshold, mobility, width and length move the edge by a small fraction of what
+the transistors on the path do. The four copies of such a transistor are left out of the sensitivity
+netlists of that state and input edge, and the netlists shrink from 4T + 1 copies by four for each.
+
+Which transistors are left out is decided by measurement. Before its index is run, the whole
+sensitivity netlist of every state and input edge runs at five points, the middle of the kit's index
+(the fourth slew and load) and its four corners. A transistor is left out where the switching pin does
+not drive its gate and its share of the variance of the edge's delay, and of its transition, stays below
+0.1 % at all five points. Its derivatives in that state and input edge are then zero, so that the sigma
+loses less than that share of each variance, at most 0.05 % of the sigma for one transistor. A
+transistor whose gate the switching pin drives is kept whatever its share, because its share changes
+with slew and load. On sg13g2_nor3_1 A.B=0.C=0 at 0.3294 ns and 23.4 fF the PMOS device of A stays
+below 0.1 % on the rising input and its NMOS device on the falling input. The middle point of every state is also a point of its
+index, and a second simulation below holds the kept copies there against the whole netlist.
+
+``test_cut_netlist_against_the_whole_netlist`` runs both netlists of sg13g2_nor3_1 A.B=0.C=0 at
+0.3294 ns and 23.4 fF. The NMOS devices of B and C are left out on both edges and the PMOS device of B
+on the rising input, and the sigma of every quantity must agree with the whole netlist's within the
+1 % of the finite differences. The report of the step lists the transistors left out of each state and
+input edge with their largest screened share.
 
 One netlist runs up to six points of its state and input edge. Between runs the control block alters
 the loads and the input sources, and each run starts again from its own DC operating point, so it gives
@@ -465,8 +518,9 @@ Second simulations
 ~~~~~~~~~~~~~~~~~~
 
 At the middle point of each cell's first state, 0.3294 ns and the fourth load of the kit's index, the
-step makes three more runs, and at the smallest and middle point of every state a fourth. Each figure is
-the worst relative difference over the quantities.
+step makes three more runs, at the smallest and middle point of every state a fourth, and at the middle
+point of every state the screen has run a fifth. Each figure is the worst relative difference over the
+quantities.
 
 .. list-table::
    :header-rows: 1
@@ -486,6 +540,9 @@ the worst relative difference over the quantities.
    * - the window rule against a longer window
      - the lead and the time after the input's 50 % point three times as long
      - 0.2 % nominal, 1 % sigma
+   * - the kept transistors against the whole netlist
+     - the whole netlist of the screen at the middle point of every state
+     - 1 % sigma
 
 The comparison of the sigma printed from the stored derivatives against a hand calculation is
 ``test_sigma_by_hand`` and ``test_stored_sigma_is_the_sum_of_its_stored_sensitivities``.

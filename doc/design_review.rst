@@ -542,3 +542,35 @@ Faults found while building sg13g2_buf_8 and sg13g2_mux2_2
      - ``test_cubic_on_the_cut_index_equals_that_on_the_whole``,
        ``test_around_keeps_the_bracket_and_its_neighbours`` and
        ``test_limited_start_covers_the_liberty_brackets_of_both_edges`` in ``tests/test_cells.py``.
+
+Faults found while building sg13g2_xnor2_1 and sg13g2_a221oi_1
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The library's cell step projected to about 101 000 s of ngspice time, 3.5 hours on 8 cores, of
+       which sg13g2_a221oi_1 with 21 states of 41-copy netlists takes the most.
+     - serious
+     - Two cuts of the method. The copies of a transistor that the side inputs hold off, found by whole
+       netlists at the middle and corners of the kit's index, are left out of that state's netlists,
+       and the cell windows end 1.25 delays and slews after the input's 50 % point instead of 2. The
+       budget page gives the gain of each and the time that remains.
+     - ``test_cut_netlist_against_the_whole_netlist``, ``test_window_against_the_longer_window`` and the
+       cases of ``held_off`` in ``tests/test_cut.py``; the second simulation of the kept transistors
+       against the whole netlist at the middle point of every state, and
+       ``test_transistors_left_out_were_screened_below_their_share`` in ``tests/test_cells.py``.
+   * - E2
+     - A second process that ran ngspice in the same build root shared the worker folders of the cell
+       step. The cell step failed on a waveform file that the other process had cleared away.
+     - minor
+     - The runner holds a lock on the run folders of its build root while it simulates, and a second
+       runner fails at once with a message. A run that only reads the cache needs no hold.
+     - ``test_second_runner_on_one_build_root_fails`` in ``tests/test_spice.py``.

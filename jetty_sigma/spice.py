@@ -1,4 +1,6 @@
 import concurrent.futures
+import contextlib
+import fcntl
 import hashlib
 import json
 import multiprocessing
@@ -308,6 +310,19 @@ def _load(path):
     return values, tables
 
 
+@contextlib.contextmanager
+def _exclusive(runs):
+    """The run folders of a build root, held for one runner at a time. A second process on the same
+    root would share the worker folders, and each would clear or read the other's files."""
+    with open(runs / ".lock", "w") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise SpiceError(f"another run holds the run folders of {runs.parent}: give this run a build root of "
+                             "its own") from None
+        yield
+
+
 class Runner:
     def __init__(self, build, workers=None, cache=True):
         self.build = Path(build)
@@ -352,7 +367,7 @@ class Runner:
             progress(done, len(decks), 0.0)
         if not todo:
             return results
-        with multiprocessing.Manager() as manager, concurrent.futures.ProcessPoolExecutor(
+        with _exclusive(runs), multiprocessing.Manager() as manager, concurrent.futures.ProcessPoolExecutor(
                 self.workers, initializer=_start_worker, initargs=(str(runs), self._slots(manager))) as pool:
             futures = {pool.submit(_simulate, decks[index], spiceinit_text, str(failed)): (index, key)
                        for index, key in todo}

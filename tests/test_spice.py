@@ -1,3 +1,4 @@
+import fcntl
 import os
 import re
 import textwrap
@@ -338,6 +339,24 @@ def test_workers_never_share_a_folder(tmp_path):
     currents = [result.values["id"] for result in results]
     assert all(current > 0 for current in currents)
     assert all(lower < upper for lower, upper in zip(currents, currents[1:]))
+
+
+@pytest.mark.spice
+def test_second_runner_on_one_build_root_fails(tmp_path):
+    divider = deck("divider", DIVIDER, PRINT_VOUT, values=("vout",))
+    (tmp_path / "runs").mkdir()
+    with open(tmp_path / "runs" / ".lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(spice.SpiceError, match="another run holds the run folders"):
+            spice.Runner(tmp_path, workers=1).run([divider])
+        assert not list((tmp_path / "cache").glob("*.npz"))
+    first = spice.Runner(tmp_path, workers=1).run([divider])[0]
+    assert not first.cached
+
+    # a run that only reads the cache touches no run folder and needs no hold
+    with open(tmp_path / "runs" / ".lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        assert spice.Runner(tmp_path, workers=1).run([divider])[0].cached
 
 
 def test_run_settings_give_one_thread():
