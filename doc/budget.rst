@@ -210,7 +210,8 @@ Cost per copy-state
 ~~~~~~~~~~~~~~~~~~~
 
 A copy-state is one copy of a state's sensitivity netlist, so that a state of a cell of T transistors
-counts 4T + 1 copy-states. The cost of the step grows with the copy-states, since every sensitivity
+counts 4T + 1 copy-states. From commit a8f4993 the copies of the transistors that the side inputs hold
+off are left out, and a state counts the mean of the copies that its two input edges keep. The cost of the step grows with the copy-states, since every sensitivity
 netlist holds that many copies and the Liberty indexes grow with the states.
 
 .. list-table::
@@ -393,8 +394,10 @@ build folder of its own with the cache off.
                 for number, point in enumerate(points) for edge in cells.INPUT_EDGES]
        print(settle, sum(result.seconds for result in runner.run(decks)))
 
-With both cuts the projection falls to about 56 000 s of ngspice time for the cell step, 1.9 hours on 8
-cores, which is still over the 45 minutes of the main job. A third cut, a coarser sensitivity index, was
+With both cuts the projection falls to about 57 000 s of ngspice time for the cell step, 101 000 s times
+930/1454 times 74.7/85.2. The screen adds five runs of the whole netlist to each state and input edge,
+about 5 % more, since a state and input edge of ``make lib`` at commit 41c220d ran about 161 times. That
+makes about 60 000 s, 2.1 hours on 8 cores, which is still over the 45 minutes of the main job. A third cut, a coarser sensitivity index, was
 not tried. On the kit's 7 × 7 index the worst sensitivity centre of the five built cells already stood at
 3.6 to 10.6 allowances before refinement, so an index with fewer points would miss further and the
 refinement would add the points back, each round with the centres of its new intervals.

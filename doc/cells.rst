@@ -252,7 +252,8 @@ Sensitivity netlists
 
 A sensitivity netlist serves one arc state and one input edge. It holds a nominal copy of the cell and
 one copy for each transistor and parameter, 4T + 1 copies for a cell of T transistors, on one shared
-time grid.
+time grid. The copies of the transistors that the side inputs hold off are left out, as described
+under Transistors held off below.
 
 .. list-table::
    :header-rows: 1
@@ -293,12 +294,15 @@ Which transistors are left out is decided by measurement. Before its index is ru
 sensitivity netlist of every state and input edge runs at five points, the middle of the kit's index
 (the fourth slew and load) and its four corners. A transistor is left out where the switching pin does
 not drive its gate and its share of the variance of the edge's delay, and of its transition, stays below
-0.1 % at all five points. Its derivatives in that state and input edge are then zero, so that the sigma
-loses less than that share of each variance, at most 0.05 % of the sigma for one transistor. A
-transistor whose gate the switching pin drives is kept whatever its share, because its share changes
-with slew and load. On sg13g2_nor3_1 A.B=0.C=0 at 0.3294 ns and 23.4 fF the PMOS device of A stays
-below 0.1 % on the rising input and its NMOS device on the falling input. The middle point of every state is also a point of its
-index, and a second simulation below holds the kept copies there against the whole netlist.
+0.1 % at all five points. Such transistors are left out in order of rising share while the sum of their
+shares stays below 0.5 %. Their derivatives in that state and input edge are then zero, so that the
+sigma loses less than 0.25 % at the screen points, a quarter of the allowance for linearity and the
+model. A transistor whose gate the switching pin drives is kept whatever its share, because its share
+changes with slew and load. On sg13g2_nor3_1 A.B=0.C=0 at 0.3294 ns and 23.4 fF the PMOS device of A stays
+below 0.1 % on the rising input and its NMOS device on the falling input. A second simulation below
+holds the kept copies against the whole netlist in every state at a point of the kit's index that the
+screen does not run, 1.263 ns and the second load of the kit's index, where a slow input meets a light
+load.
 
 ``test_cut_netlist_against_the_whole_netlist`` runs both netlists of sg13g2_nor3_1 A.B=0.C=0 at
 0.3294 ns and 23.4 fF. The NMOS devices of B and C are left out on both edges and the PMOS device of B
@@ -351,7 +355,7 @@ where their interpolation misses its allowance.
      - Read between points by
    * - sensitivity index
      - state and input edge
-     - 4T + 1 copy runs, the derivatives of the delay and transition of that edge
+     - runs of the kept copies, the derivatives of the delay and transition of that edge
      - the monotone cubic in the logarithm of slew and load
    * - Liberty index
      - cell and output edge
@@ -518,8 +522,8 @@ Second simulations
 ~~~~~~~~~~~~~~~~~~
 
 At the middle point of each cell's first state, 0.3294 ns and the fourth load of the kit's index, the
-step makes three more runs, at the smallest and middle point of every state a fourth, and at the middle
-point of every state the screen has run a fifth. Each figure is the worst relative difference over the
+step makes three more runs, at the smallest and middle point of every state a fourth, and at 1.263 ns
+and the second load of the kit's index in every state a fifth. Each figure is the worst relative difference over the
 quantities.
 
 .. list-table::
@@ -541,7 +545,7 @@ quantities.
      - the lead and the time after the input's 50 % point three times as long
      - 0.2 % nominal, 1 % sigma
    * - the kept transistors against the whole netlist
-     - the whole netlist of the screen at the middle point of every state
+     - the whole netlist at 1.263 ns and the second load of the kit's index, in every state
      - 1 % sigma
 
 The comparison of the sigma printed from the stored derivatives against a hand calculation is

@@ -67,8 +67,11 @@ FINE_STEP = 1e-12
 # the delay and of the transition of one state and input edge stays below LEAVE_OUT_SHARE at every
 # screen point, gets no copies in that edge's sensitivity netlists. The side inputs hold such a
 # transistor, or the branch that it drives, off the path of the edge. Its derivatives are left at
-# zero, which drops less than that share of each variance.
+# zero. Transistors are left out in order of rising share while the sum of their shares stays
+# below LEFT_OUT_TOTAL, so that the sigma they drop stays below 0.25 %, a quarter of the
+# allowance for linearity and the model.
 LEAVE_OUT_SHARE = 1e-3
+LEFT_OUT_TOTAL = 5e-3
 
 # Runs of one state and input edge share a netlist up to this count, because loading the models
 # and the copies costs about as much as one run of a 25-copy netlist.
@@ -167,6 +170,7 @@ class Cell:
     liberty_index: dict = field(default_factory=dict)
     kept: dict = field(default_factory=dict)
     screen: dict = field(default_factory=dict)
+    screen_parts: dict = field(default_factory=dict)
 
     def states(self):
         """The arc states this run characterises: all of them unless some were chosen."""
@@ -301,6 +305,8 @@ def timing(state, slew_ns, probe, shape=None, edges=INPUT_EDGES, settle=SETTLE):
     shape = chosen_shape() if shape is None else shape
     if not edges or any(item not in INPUT_EDGES for item in edges) or len(set(edges)) != len(edges):
         raise CellError(f"a run needs one or both input edges, not {edges}")
+    if not settle >= 1:
+        raise CellError(f"a window must reach at least one delay and slew past the input's 50 % point, not {settle}")
     slews, spans = [], []
     for input_edge in edges:
         delay, transition = (probe[name] for name in edge_quantities(state, input_edge))
@@ -411,6 +417,8 @@ def sensitivity_deck(cell, state, slew_ns, load_pf, window, edges=INPUT_EDGES, m
     with its sources and loads altered and its waveforms in a table of its own. kept names the
     transistors that get copies, all of them unless given."""
     shape = chosen_shape() if shape is None else shape
+    if kept is not None and len(edges) > 1:
+        raise CellError(f"{cell.name} {state.key}: the kept transistors of one input edge can't serve both")
     vdd = kit.Corner.vdd
     sign = -1.0 if mode == "central" else 1.0
     variants, lines, alters, names, loads = [], [], [], [], []
@@ -835,8 +843,9 @@ def screen_points(cell):
 def held_off(parts, sigmas, quantities, candidates=None):
     """The largest share of each transistor in the variance of each of the quantities over the
     derivative arrays of parts, and the transistors among candidates, all unless given, whose
-    largest share stays below LEAVE_OUT_SHARE. A quantity without a positive variance fails, since
-    its shares say nothing."""
+    largest share stays below LEAVE_OUT_SHARE, taken in order of rising share while their sum
+    stays below LEFT_OUT_TOTAL. A quantity without a positive variance fails, since its shares say
+    nothing."""
     if not parts:
         raise CellError("the screen has no run to choose the transistors from")
     rows = [QUANTITIES.index(quantity) for quantity in quantities]
@@ -850,8 +859,18 @@ def held_off(parts, sigmas, quantities, candidates=None):
             raise CellError(f"the screen found no variance of {', '.join(quantities)} to share out")
         split = shares(derivative, sigmas)[rows].sum(axis=-1).max(axis=0)
         largest = split if largest is None else np.maximum(largest, split)
-    candidates = range(len(largest)) if candidates is None else candidates
-    return largest, tuple(sorted(int(index) for index in candidates if largest[index] < LEAVE_OUT_SHARE))
+    every = range(len(largest))
+    candidates = list(every if candidates is None else candidates)
+    if any(index not in every for index in candidates) or len(set(candidates)) != len(candidates):
+        raise CellError(f"the candidates {candidates} are not distinct indexes of {len(largest)} transistors")
+    left, total = [], 0.0
+    for index in sorted((index for index in candidates if largest[index] < LEAVE_OUT_SHARE),
+                        key=lambda index: (largest[index], index)):
+        if total + largest[index] >= LEFT_OUT_TOTAL:
+            break
+        left.append(int(index))
+        total += largest[index]
+    return largest, tuple(sorted(left))
 
 
 def screen(cell_list, store, sigmas, runner, ledger, progress):
@@ -863,16 +882,26 @@ def screen(cell_list, store, sigmas, runner, ledger, progress):
     run_sensitivities(wanted, store, runner, ledger, progress, "whole netlists", whole=True)
     for (cell, key, input_edge), points in wanted.items():
         parts = [store.screen[(cell.name, key, input_edge, point)].derivatives for point in points]
-        pin = cell.state(key).pin
-        candidates = [index for index, transistor in enumerate(cell.transistors) if transistor.gate != pin]
+        candidates = candidates_of(cell, key)
         largest, left = held_off(parts, sigmas[cell.name], edge_quantities(cell.state(key), input_edge), candidates)
         cell.kept[(key, input_edge)] = tuple(index for index in range(len(cell.transistors)) if index not in left)
+        cell.screen_parts[(key, input_edge)] = np.array(parts)
         cell.screen.setdefault(key, {})[input_edge] = {
             "points": [list(point) for point in points],
             "largest_share": {transistor.name: float(share) for transistor, share in zip(cell.transistors, largest)},
             "left_out": [cell.transistors[index].name for index in left],
+            "pin_driven": [transistor.name for index, transistor in enumerate(cell.transistors)
+                           if index not in candidates],
+            "left_out_share": float(sum(largest[index] for index in left)),
             "copies": len(copies(cell, "one_sided", cell.kept[(key, input_edge)])),
             "whole_copies": len(copies(cell, "one_sided"))}
+
+
+def candidates_of(cell, key):
+    """The transistors that may be left out of the netlists of a state: those whose gate the
+    switching pin does not drive."""
+    pin = cell.state(key).pin.lower()
+    return [index for index, transistor in enumerate(cell.transistors) if transistor.gate.lower() != pin]
 
 
 def both_edges(parts):
@@ -1168,12 +1197,18 @@ def smallest_point(cell):
     return (SLEW_INDEX[0], cell.kit_loads[0])
 
 
+def cut_point(cell):
+    """A point of the kit's index that the screen does not run, where the kept transistors are held
+    against the whole netlist: a slow input and a light load, where the output follows the input."""
+    return (SLEW_INDEX[5], cell.kit_loads[1])
+
+
 def second_simulations(cell, store, sigmas, runner, ledger, progress):
     """One-sided against central differences, the gate source against an alter of delvto, and
     the many-copy nominal against a single copy at a 1 ps maximum step, at the middle point of
     the cell's first state; and, for every state at its smallest and middle point, the window
-    rule against a window three times as long, and at its middle point the netlists of the kept
-    transistors against the whole netlist of the screen."""
+    rule against a window three times as long, and at a point of the kit's index that the screen did
+    not run the netlists of the kept transistors against the whole netlist."""
     state = cell.states()[0]
     point = middle_point(cell)
     probe = store.probes[(cell.name, state.key, point)]
@@ -1196,11 +1231,16 @@ def second_simulations(cell, store, sigmas, runner, ledger, progress):
                 decks.append(sensitivity_deck(cell, other, *place, window, (input_edge,), label="_longer",
                                               kept=kept_of(cell, other.key, input_edge)))
                 owners.append(("settled", other, place, "one_sided", (input_edge,), window))
+        place = cut_point(cell)
+        for input_edge in INPUT_EDGES:
+            window = timing(other, place[0], store.probes[(cell.name, other.key, place)], edges=(input_edge,))
+            decks.append(sensitivity_deck(cell, other, *place, window, (input_edge,), label="_whole"))
+            owners.append(("whole", other, place, "one_sided", (input_edge,), window))
     results = _run(runner, ledger, f"second simulations, {cell.name}", decks, progress)
 
     found = {}
     for result, (kind, owner, place, mode, edges, window) in zip(results, owners):
-        kept = None if mode == "single" else kept_of(cell, owner.key, edges[0])
+        kept = None if mode == "single" or kind == "whole" else kept_of(cell, owner.key, edges[0])
         values = run_values(cell, owner, result, window, mode, edges, kept=kept)
         if mode == "single":
             found[(kind, owner.key, place, mode)] = read_nominal(values, owner, edges, result.deck.name)
@@ -1222,9 +1262,12 @@ def second_simulations(cell, store, sigmas, runner, ledger, progress):
             settled.append(compare_settled(other.key, place, measured_at(store, cell.name, other.key, place),
                                            Measured(nominal, derivative, {}, 0.0), sigmas))
     record["settled"] = settled
-    cut = [compare_cut(other.key, point, measured_at(store, cell.name, other.key, point),
-                       both_edges([store.screen[(cell.name, other.key, input_edge, point)] for input_edge in INPUT_EDGES]),
-                       sigmas) for other in cell.states()]
+    place = cut_point(cell)
+    cut = []
+    for other in cell.states():
+        nominal, derivative = found[("whole", other.key, place, "one_sided")]
+        cut.append(compare_cut(other.key, place, measured_at(store, cell.name, other.key, place),
+                               Measured(nominal, derivative, {}, 0.0), sigmas))
     record["cut"] = cut
     record["met"] = record["met"] and all(item["met"] for item in settled + cut)
     return record
@@ -1294,6 +1337,7 @@ def write_npz(path, cell, states, defaults, surfaces, sigmas, record):
             arrays[f"{key}/sensitivity_{input_edge}_load_index"] = np.array(surface.loads)
             arrays[f"{key}/sensitivity_{input_edge}"] = surface.table * 1e9
             arrays[f"{key}/sensitivity_{input_edge}_nominal"] = surface.nominal * 1e9
+            arrays[f"{key}/screen_{input_edge}"] = cell.screen_parts[(key, input_edge)] * 1e9
     for pin, found in defaults.items():
         for name, table in found.items():
             arrays[f"default.{pin}/{name}"] = table * 1e9
@@ -1342,7 +1386,7 @@ def record_of(cell, sigmas, outcomes, second):
         "sensitivity_index": index, "sensitivity_checks": checks,
         "liberty_checks": {out_edge: _checks(outcome) for out_edge, outcome in liberty.items()},
         "interpolation_met": met, "left_out": "; ".join(reasons),
-        "screen": cell.screen, "leave_out_share": LEAVE_OUT_SHARE,
+        "screen": cell.screen, "leave_out_share": LEAVE_OUT_SHARE, "left_out_total": LEFT_OUT_TOTAL,
         "second_simulations": second,
     }
 
@@ -1386,6 +1430,7 @@ def from_sensitivities(names, out, earlier, constants_path, command="jetty-sigma
                 edges[input_edge] = SensitivitySurface(arrays[parts[1]], arrays[parts[2]], arrays[parts[0]] * 1e-9,
                                                        arrays[parts[3]] * 1e-9)
             surface = StateSurface(edges)
+            record.setdefault("over_share", []).extend(rescreen(record, key, arrays, sigmas, path))
             tables = {quantity: arrays[f"{key}/{quantity}"] for quantity in QUANTITIES}
             for out_edge, (slews, loads) in indexes.items():
                 values = np.array([[sigma(surface.at(slew, load), sigmas) for load in loads] for slew in slews]) * 1e9
@@ -1407,6 +1452,31 @@ def from_sensitivities(names, out, earlier, constants_path, command="jetty-sigma
         np.savez(staging / f"{name}.npz", **arrays)
     spice.swap_folder(staging, out)
     return found
+
+
+def rescreen(record, key, arrays, sigmas, path):
+    """The screened shares of one state again with the sigmas of now, and a note for each input
+    edge whose transistors left out under the earlier constants now reach their share or their
+    sum. The stored derivatives hold no copy of them, so a run of the cell step would keep them."""
+    state = next(item for item in record["states"] if item["key"] == key)
+    names = [item["name"] for item in record["transistors"]]
+    notes = []
+    for input_edge in INPUT_EDGES:
+        name = f"{key}/screen_{input_edge}"
+        screened = record.get("screen", {}).get(key, {}).get(input_edge)
+        if name not in arrays or screened is None:
+            raise CellError(f"{path} holds no screen of {key} on its {input_edge} input edge")
+        out = output_edge(logic.ArcState(state["pin"], tuple(tuple(item) for item in state["side"]), state["sense"]),
+                          input_edge)
+        largest, _ = held_off(list(arrays[name] * 1e-9), sigmas, (f"cell_{out}", f"{out}_transition"))
+        left = [names.index(transistor) for transistor in screened["left_out"]]
+        total = float(sum(largest[index] for index in left))
+        screened["largest_share"] = {transistor: float(share) for transistor, share in zip(names, largest)}
+        screened["left_out_share"] = total
+        if any(largest[index] >= LEAVE_OUT_SHARE for index in left) or total >= LEFT_OUT_TOTAL:
+            notes.append(f"{key}, input {input_edge}: the transistors left out reach {total:.3%} of a variance with "
+                         "these constants, and a run of the cell step would keep some of them")
+    return notes
 
 
 def _plain(value):
@@ -1542,6 +1612,8 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     started = time.monotonic()
     if len(set(names)) != len(names):
         raise CellError("a cell is named twice")
+    if point is not None and not start:
+        raise CellError("a build around one point needs the start indexes of a whole build")
     chosen = chosen_states(names, states)
     constants = mismatch.Constants.load(constants_path)
     runner = spice.Runner(Path(build_root), workers)
@@ -1561,8 +1633,6 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     # a build around one point runs neither the second simulations nor the report's trace, whose
     # points lie outside its indexes
     if point is not None:
-        if start_from is None:
-            raise CellError("a build around one point needs the start indexes of a whole build")
         start_from = limited(start_from, cell_list, point)
 
     store, outcomes, surfaces, sigmas = characterise(cell_list, constants, runner, ledger, progress, start_from)
@@ -1620,6 +1690,17 @@ def _worst_line(cell, index, check):
             f"{detail['error_ps']:+.3f} | {detail['share']:+.2%} | {detail['difference_ps']:.3f} |")
 
 
+def screen_line(cell, key, input_edge, found):
+    """One row of the report's table of transistors left out."""
+    left = found["left_out"]
+    kept = [share for transistor, share in found["largest_share"].items()
+            if transistor not in left and transistor not in found["pin_driven"]]
+    largest = ", ".join(f"{transistor} {found['largest_share'][transistor]:.3%}" for transistor in left) or "none"
+    return (f"| {cell} | {key} | {input_edge} | {found['whole_copies']} | {found['copies']} | "
+            f"{', '.join(left) or 'none'} | {largest} | {found['left_out_share']:.3%} | "
+            f"{f'{min(kept):.2%}' if kept else 'none'} |")
+
+
 def cells_report(summary):
     run = summary["run"]
     lines = ["# Cell arcs and sigma", "",
@@ -1630,7 +1711,7 @@ def cells_report(summary):
              "follows that pin. Every measured edge starts from the DC operating point of the cell, with the "
              "input held at its starting level, so that each edge is taken from a settled cell. A sensitivity "
              "netlist serves one state and input edge. It holds a nominal copy of the cell and one copy for "
-             f"each transistor and parameter: a {GATE_STEP * 1e3:g} mV source in series with the gate for the "
+             f"each kept transistor and parameter: a {GATE_STEP * 1e3:g} mV source in series with the gate for the "
              f"threshold, and alters of `factuo` by {FACTUO_STEP:.2%}, `w` by {WIDTH_SHARE:.2%} of W and `l` by "
              f"{LENGTH_STEP * 1e9:g} nm on the PSP instance. It runs up to {RUNS_PER_DECK} slews and loads, "
              "each from its own DC operating point. Delays are taken between the 50 % points and transitions "
@@ -1746,33 +1827,33 @@ def cells_report(summary):
                          f"{item['nominal']['signed']:+.3%} ({item['nominal']['quantity']}) | "
                          f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
                          f"{'yes' if item['met'] else 'no'} |")
-    lines += ["", "The netlists of the kept transistors are held against the whole netlist of the screen at the "
-                  "middle point of every state, by the sigma of each quantity, within "
-                  f"{SECOND_BOUND:.0%}.", "", "| Cell | State | Slew (ns) | Load (pF) | Sigma | Met |",
-              "|---|---|---|---|---|---|"]
-    for name, cell in summary["cells"].items():
-        second = cell["second_simulations"]
-        for item in (second or {}).get("cut", []):
-            lines.append(f"| {name} | {item['state']} | {item['slew_ns']:g} | {item['load_pf']:g} | "
-                         f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
-                         f"{'yes' if item['met'] else 'no'} |")
+    lines += ["", "The netlists of the kept transistors are held against the whole netlist at a point of the kit's "
+                  "index that the screen did not run, the sixth slew and the second load, in every state, by the "
+                  f"sigma of each quantity, within {SECOND_BOUND:.0%}.", "",
+              "| Cell | State | Slew (ns) | Load (pF) | Sigma | Met |", "|---|---|---|---|---|---|"]
+    cut = [(name, item) for name, cell in summary["cells"].items()
+           for item in (cell["second_simulations"] or {}).get("cut", [])]
+    if not cut:
+        lines.append("| none | no second simulation runs in a build around one point | | | | |")
+    for name, item in cut:
+        lines.append(f"| {name} | {item['state']} | {item['slew_ns']:g} | {item['load_pf']:g} | "
+                     f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
+                     f"{'yes' if item['met'] else 'no'} |")
     lines += ["", "## Transistors left out of the sensitivity netlists", "",
               "Before its index, the whole sensitivity netlist of every state and input edge runs at the middle and "
-              "the four corners of the kit's index. A transistor whose share of the variance of the edge's delay "
-              f"and of its transition stays below {LEAVE_OUT_SHARE:.1%} at all five points gets no copies in the "
-              "netlists of that state and input edge, and its derivatives there are zero. The table gives the "
-              "largest share of each transistor left out, and the smallest largest share of those kept.", "",
+              "the four corners of the kit's index. A transistor whose gate the switching pin does not drive, and "
+              "whose share of the variance of the edge's delay and of its transition stays below "
+              f"{LEAVE_OUT_SHARE:.1%} at all five points, gets no copies in the netlists of that state and input "
+              "edge, and its derivatives there are zero. Such transistors are left out in order of rising share "
+              f"while the sum of their shares stays below {LEFT_OUT_TOTAL:.1%}. The table gives the largest share "
+              "of each transistor left out, their sum, and the smallest largest share of the transistors kept "
+              "whose gate the switching pin does not drive.", "",
               "| Cell | State | Input edge | Copies of the whole netlist | Copies run | Left out | "
-              "Largest share left out | Smallest share kept |", "|---|---|---|---|---|---|---|---|"]
+              "Largest share left out | Sum left out | Smallest share kept |", "|---|---|---|---|---|---|---|---|---|"]
     for name, cell in summary["cells"].items():
         for key, edges in (cell.get("screen") or {}).items():
             for input_edge, found in edges.items():
-                left = found["left_out"]
-                kept = [share for transistor, share in found["largest_share"].items() if transistor not in left]
-                largest = (", ".join(f"{transistor} {found['largest_share'][transistor]:.3%}" for transistor in left)
-                           or "none")
-                lines.append(f"| {name} | {key} | {input_edge} | {found['whole_copies']} | {found['copies']} | "
-                             f"{', '.join(left) or 'none'} | {largest} | {min(kept):.2%} |")
+                lines.append(screen_line(name, key, input_edge, found))
     lines += ["", "## Transistor shares of the delay variance", "",
               "The tables give, for every arc state at the cell's middle point, each transistor's sigma of each "
               "parameter and its share of the variance of cell_rise and cell_fall. Shares of one edge add up "

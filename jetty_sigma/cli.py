@@ -1,4 +1,5 @@
 import argparse
+import json
 import shlex
 import shutil
 import sys
@@ -50,8 +51,11 @@ def run_mismatch(args):
 def run_cells(args):
     command = "jetty-sigma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     if args.sensitivities_from:
-        cells.from_sensitivities(args.cells, args.out, args.sensitivities_from,
-                                 Path(args.constants) / "constants.json", command)
+        found = cells.from_sensitivities(args.cells, args.out, args.sensitivities_from,
+                                         Path(args.constants) / "constants.json", command)
+        for name, arrays in found.items():
+            for note in json.loads(str(arrays["meta"])).get("over_share", []):
+                print(f"cells: {name} {note}")
         print(f"cells: sigma tables of {', '.join(args.cells)} written to {args.out} from the sensitivities in "
               f"{args.sensitivities_from}")
         return

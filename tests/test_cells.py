@@ -883,6 +883,9 @@ def test_transistors_left_out_were_screened_below_their_share(built):
                 assert len(found["points"]) == 5 and sorted(found["largest_share"]) == sorted(names)
                 assert found["copies"] == 4 * (len(names) - len(found["left_out"])) + 1
                 table = arrays[f"{state['key']}/sensitivity_{input_edge}"]
+                assert sum(found["largest_share"][transistor] for transistor in found["left_out"]) == pytest.approx(
+                    found["left_out_share"], rel=1e-9, abs=1e-15)
+                assert found["left_out_share"] < cells.LEFT_OUT_TOTAL
                 for transistor in found["left_out"]:
                     assert found["largest_share"][transistor] < meta["leave_out_share"], (name, state["key"])
                     assert gates[transistor] != state["pin"], (name, state["key"], transistor)
@@ -996,10 +999,11 @@ def test_second_simulations_are_recorded(built):
                           for slew, load in ((cells.SLEW_INDEX[0], meta["kit_load_index"][0]),
                                              (cells.SLEW_INDEX[3], meta["kit_load_index"][3]))}, name
 
-        # every state at its middle point, the kept transistors against the whole netlist
+        # every state at a point of the kit's index off the screen, the kept transistors against the
+        # whole netlist
         assert [item["state"] for item in second["cut"]] == [state["key"] for state in meta["states"]], name
         for item in second["cut"]:
-            assert (item["slew_ns"], item["load_pf"]) == (cells.SLEW_INDEX[3], meta["kit_load_index"][3])
+            assert (item["slew_ns"], item["load_pf"]) == (cells.SLEW_INDEX[5], meta["kit_load_index"][1])
             assert item["met"] is (item["sigma"]["error"] <= cells.SECOND_BOUND)
 
         # each comparison is an allowance of the lvf rows' budget, so a miss fails CI

@@ -236,3 +236,151 @@ def test_window_against_the_longer_window(tmp_path, point):
         assert short.nominal[quantity] == pytest.approx(value, rel=1e-6), quantity
     compared = cells.compare_cut(state.key, point, short, long, sigmas)
     assert compared["sigma"]["error"] < 0.1 * cells.SECOND_BOUND, compared
+
+
+def even_split(shares):
+    """Derivatives whose variance of cell_fall and of fall_transition is shared as given, the
+    first transistor taking the rest."""
+    derivatives = np.zeros((4, len(shares) + 1, 4))
+    for row in (1, 3):
+        derivatives[row, :, 0] = np.sqrt([1 - sum(shares), *shares])
+    return derivatives
+
+
+@pytest.mark.parametrize("smallest, left", [(0.000499, 6), (0.000501, 5)], ids=["sum just below", "sum just past"])
+def test_sum_of_the_shares_left_out_stays_below_its_bound(smallest, left):
+    shares = [0.0009] * 5 + [smallest]
+    largest, found = cells.held_off([even_split(shares)], np.ones((7, 4)), EDGE)
+    assert len(found) == left
+    assert sum(largest[index] for index in found) < cells.LEFT_OUT_TOTAL
+    assert 6 in found
+
+
+def test_largest_share_is_kept_first_when_the_sum_runs_out_in_both_orders():
+    shares = [0.0009, 0.0009, 0.0009, 0.0009, 0.0009, 0.00095]
+    for order in (shares, shares[::-1]):
+        largest, found = cells.held_off([even_split(order)], np.ones((7, 4)), EDGE)
+        kept = [index for index in range(1, 7) if index not in found]
+        assert len(kept) == 1 and largest[kept[0]] == pytest.approx(0.00095, rel=1e-9)
+
+
+@pytest.mark.parametrize("candidates", [[-1], [2, 2], [3]], ids=["negative", "twice", "past the end"])
+def test_garbled_candidates_fail(candidates):
+    with pytest.raises(cells.CellError, match="not distinct indexes"):
+        cells.held_off([split(0.5e-3)], SIGMAS, EDGE, candidates)
+
+
+def test_cut_takes_the_larger_of_two_unequal_errors_in_both_orders():
+    whole = np.ones((4, 1, 4)) * 1e-9
+    sigmas = np.ones((1, 4)) * 1e-3
+    for first, second, worst in ((1.003, 0.994, "rise_transition"), (0.994, 1.003, "cell_rise")):
+        kept = whole.copy()
+        kept[0] *= first
+        kept[2] *= second
+        found = cells.compare_cut("A", (1.263, 0.0234), cells.Measured({}, kept, {}, 0.0),
+                                  cells.Measured({}, whole, {}, 0.0), sigmas)["sigma"]
+        assert found["quantity"] == worst and found["error"] == pytest.approx(0.006, rel=1e-6)
+
+
+def test_cut_against_a_whole_netlist_without_sigma_fails():
+    with pytest.raises(cells.CellError, match="no positive reference"):
+        cells.compare_cut("A", (1.263, 0.0234), cells.Measured({}, np.ones((4, 1, 4)), {}, 0.0),
+                          cells.Measured({}, np.zeros((4, 1, 4)), {}, 0.0), np.ones((1, 4)))
+
+
+@pytest.mark.parametrize("settle, fails", [(1.0, False), (0.999, True), (float("nan"), True)],
+                         ids=["one", "just below one", "not a number"])
+def test_window_reaches_one_delay_and_slew_at_least(settle, fails):
+    state = logic.ArcState("A", (), logic.NEGATIVE)
+    probe = {"cell_rise": 50 * PS, "cell_fall": 40 * PS, "rise_transition": 80 * PS, "fall_transition": 60 * PS}
+    if fails:
+        with pytest.raises(cells.CellError, match="at least one delay and slew"):
+            cells.timing(state, 0.3294, probe, settle=settle)
+    else:
+        assert cells.timing(state, 0.3294, probe, settle=settle).settle > 130 * PS
+
+
+def test_kept_transistors_serve_one_input_edge_alone(tmp_path):
+    cell = cells.prepare("sg13g2_nor3_1", tmp_path)
+    cell.function = NOR3
+    window = cells.Timing(50 * PS, 500 * PS, 2 * PS, 300 * PS)
+    with pytest.raises(cells.CellError, match="can't serve both"):
+        cells.sensitivity_deck(cell, cell.state("A.B=0.C=0"), 0.3294, 0.0234, window, cells.INPUT_EDGES, kept=(0, 1))
+
+
+def screened_cell():
+    cell = cells.Cell("cell_c", None, "", logic.Ports("cell_c", ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), "Y", "VDD",
+                                                       "VSS"), [
+        netlists.Transistor("XN0", "sg13_lv_nmos", "Y", "A", "net1", "VSS", 0.74e-6, 0.13e-6, 1, 1),
+        netlists.Transistor("XN1", "sg13_lv_nmos", "net1", "B", "VSS", "VSS", 0.74e-6, 0.13e-6, 1, 1),
+        netlists.Transistor("XP0", "sg13_lv_pmos", "Y", "a", "VDD", "VDD", 1.12e-6, 0.13e-6, 1, 1),
+        netlists.Transistor("XP1", "sg13_lv_pmos", "Y", "B", "VDD", "VDD", 1.12e-6, 0.13e-6, 1, 1)])
+    cell.function = logic.Function(("A", "B"), (1, 1, 1, 0))
+    cell.kit_loads = (0.001, 0.002, 0.004, 0.008, 0.3)
+    cell.chosen = ("A.B=1",)
+    return cell
+
+
+def test_screen_keeps_each_input_edge_apart_and_every_transistor_of_the_pin(monkeypatch):
+    cell = screened_cell()
+    state = cell.state("A.B=1")
+
+    # XP0 and XP1 below the share on the rising input, XN1 below it on the falling one; the pin
+    # drives XP0 through its lower-case gate name, so XP0 stays
+    shares = {"rise": [0.7, 0.2994, 0.0003, 0.0003], "fall": [0.7, 0.0004, 0.2, 0.0996]}
+
+    def made_up(wanted, store, runner, ledger, progress, label, estimate=None, whole=False):
+        assert whole
+        for (found, key, input_edge), points in wanted.items():
+            rows = [cells.QUANTITIES.index(quantity) for quantity in cells.edge_quantities(state, input_edge)]
+            for point in points:
+                derivatives = np.zeros((4, 4, 4))
+                for row in rows:
+                    derivatives[row, :, 0] = np.sqrt(shares[input_edge])
+                store.screen[(found.name, key, input_edge, point)] = cells.Measured({}, derivatives, {}, 0.0)
+
+    monkeypatch.setattr(cells, "run_sensitivities", made_up)
+    cells.screen([cell], cells.Store(), {cell.name: np.ones((4, 4))}, None, None, None)
+    assert cell.kept == {("A.B=1", "rise"): (0, 1, 2), ("A.B=1", "fall"): (0, 2, 3)}
+    rise, fall = cell.screen["A.B=1"]["rise"], cell.screen["A.B=1"]["fall"]
+    assert (rise["left_out"], fall["left_out"]) == (["XP1"], ["XN1"])
+    assert rise["pin_driven"] == fall["pin_driven"] == ["XN0", "XP0"]
+    assert (rise["copies"], rise["whole_copies"]) == (13, 17)
+    assert rise["left_out_share"] == pytest.approx(0.0003, rel=1e-9)
+    assert cells.kept_of(cell, "A.B=1", "fall") == (0, 2, 3)
+
+
+@pytest.mark.parametrize("shares, smallest", [
+    ({"XN0": 0.7, "XN1": 0.02, "XP0": 0.0002, "XP1": 0.05}, "2.00%"),
+    ({"XN0": 0.7, "XN1": 0.05, "XP0": 0.0002, "XP1": 0.02}, "2.00%"),
+    ({"XN0": 0.7, "XN1": 0.0001, "XP0": 0.0002, "XP1": 0.0004}, "none"),
+], ids=["first smaller", "second smaller", "none kept"])
+def test_report_line_takes_the_smallest_share_kept_off_the_pin(shares, smallest):
+    left = [name for name, share in shares.items() if name in ("XN1", "XP1") and share < 0.001]
+    found = {"left_out": left, "largest_share": shares, "pin_driven": ["XN0", "XP0"],
+             "left_out_share": sum(shares[name] for name in left), "copies": 17 - 4 * len(left), "whole_copies": 17}
+    line = cells.screen_line("cell_c", "A.B=1", "rise", found)
+    assert line.endswith(f"| {smallest} |")
+    assert "XP0" not in line.split("|")[6]
+
+
+def test_rebuild_notes_a_transistor_left_out_that_new_constants_raise():
+    cell = screened_cell()
+    record = {"states": [{"key": "A.B=1", "pin": "A", "side": [["B", 1]], "sense": "negative_unate"}],
+              "transistors": [{"name": transistor.name} for transistor in cell.transistors],
+              "screen": {"A.B=1": {edge: {"left_out": ["XP1"], "largest_share": {}} for edge in cells.INPUT_EDGES}}}
+    derivatives = np.zeros((5, 4, 4, 4))
+    derivatives[:, :, :, 0] = np.sqrt([0.7, 0.2996, 0.0002, 0.0002])[None, None, :]
+    arrays = {f"A.B=1/screen_{edge}": derivatives * 1e9 for edge in cells.INPUT_EDGES}
+    sigmas = np.ones((4, 4))
+    assert cells.rescreen(record, "A.B=1", arrays, sigmas, "case") == []
+    assert record["screen"]["A.B=1"]["rise"]["largest_share"]["XP1"] == pytest.approx(0.0002, rel=1e-9)
+
+    # XP1 at six times the sigma takes 0.72 % of the variance
+    sigmas[3] *= 6
+    notes = cells.rescreen(record, "A.B=1", arrays, sigmas, "case")
+    assert len(notes) == 2 and "reach 0.7" in notes[0]
+
+    del arrays["A.B=1/screen_fall"]
+    with pytest.raises(cells.CellError, match="holds no screen of A.B=1 on its fall input edge"):
+        cells.rescreen(record, "A.B=1", arrays, sigmas, "case")
