@@ -875,8 +875,7 @@ def held_off(parts, sigmas, quantities, candidates=None):
 
 def screen(cell_list, store, sigmas, runner, ledger, progress):
     """Runs the whole sensitivity netlist of every state and input edge at the screen points, and
-    keeps for its index the transistors that the switching pin drives and those whose share of a
-    variance reaches LEAVE_OUT_SHARE at any of them."""
+    keeps for its index every transistor that held_off does not leave out."""
     wanted = {(cell, state.key, input_edge): screen_points(cell) for cell in cell_list for state in cell.states()
               for input_edge in INPUT_EDGES}
     run_sensitivities(wanted, store, runner, ledger, progress, "whole netlists", whole=True)
