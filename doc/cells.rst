@@ -408,11 +408,21 @@ again. The refinement is limited by count.
      - 20
    * - Liberty index
      - 6
-     - 32
+     - 48
 
 A cell of which any index still misses at its limit is left out of every table that the step writes.
 Its record and its measured error stand in the report, and the cell must stand in ``signoff/pending``
 by name with that error until it passes.
+
+The Liberty index was limited to 32 points on an axis until sg13g2_xnor2_1 was built. In the cell step
+of the whole library at commit a8f4993 its rising-output index still missed at 30 centres of 24 × 24
+points, and its falling-output index at 18 centres of 28 × 29 points, the worst at 2.31 allowances on
+the fall_transition sigma of the default arc of A, and the next refinement would have passed 32 points.
+Both outputs of the cell switch through an inner stage in some states and directly in others, and the
+default arc of each non_unate pin holds the larger of two states that cross. With 48 points allowed, a
+run of the step on sg13g2_xnor2_1 alone met the rising-output index at 34 × 40 points after four
+refinements and the falling-output index at 42 × 43 points after the sixth, at 0.98 and 0.95 of the
+allowance. The bounds of every check stay as they were.
 
 In ``make lib`` at commit b492f4f every index of the three cells met its allowance within the limits.
 The sensitivity indexes needed two or three refinements and the Liberty indexes four. The cell step of

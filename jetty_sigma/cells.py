@@ -56,9 +56,10 @@ DELAY_BOUND = refine.Bound(0.05, 2e-12)
 SENSITIVITY_BOUND = refine.Bound(0.02, 0.1e-12)
 SIGMA_BOUND = refine.Bound(0.01, 0.05e-12)
 
-# refinement limits, both counts
+# Refinement limits, both counts. The Liberty index of the falling output of sg13g2_xnor2_1 met its
+# allowance at 42 slews and 43 loads, after the sixth refinement.
 SENSITIVITY_LIMITS = refine.Limits(rounds=6, points=20)
-LIBERTY_LIMITS = refine.Limits(rounds=6, points=32)
+LIBERTY_LIMITS = refine.Limits(rounds=6, points=48)
 
 SECOND_BOUND = 0.01
 FINE_STEP = 1e-12
