@@ -17,7 +17,7 @@ RAIL_BAND = 0.1
 # 3^n cubes are searched for prime implicants, which is cheap up to this many inputs.
 MOST_INPUTS = 8
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 
 
 class LogicError(ValueError):
@@ -329,7 +329,8 @@ def _contains(cube, index, count):
 
 
 def evaluate(expression, assignment):
-    """The value of a Liberty expression of !, &, | and parentheses under an assignment of 0 and 1."""
+    """The value of a Liberty expression of !, ^, &, | and parentheses under an assignment of 0 and 1.
+    As in Liberty, inversion binds first, then exclusive or, then and, then or."""
     tokens = []
     position = 0
     text = expression.rstrip()
@@ -358,10 +359,17 @@ def evaluate(expression, assignment):
         return value
 
     def both():
-        value = single()
+        value = exclusive()
         while peek() == "&":
             take("&")
-            value = single() & value
+            value = exclusive() & value
+        return value
+
+    def exclusive():
+        value = single()
+        while peek() == "^":
+            take("^")
+            value = single() ^ value
         return value
 
     def single():
@@ -372,7 +380,7 @@ def evaluate(expression, assignment):
             value = either()
             take(")")
             return value
-        if token in ("&", "|", ")"):
+        if token in ("&", "|", "^", ")"):
             raise LogicError(f"'{expression}': '{token}' where a pin, ! or ( is expected")
         if token not in assignment:
             raise LogicError(f"'{expression}': pin {token} has no value")

@@ -949,6 +949,7 @@ def test_default_arc_of_the_pin_with_most_states(cell):
     pin = max(counts, key=counts.get)
     assert (pin, counts[pin]) == ("C1", 9)
     keys = [state["key"] for state in meta["states"] if state["pin"] == pin]
+    winners = set()
     for table in cells.TABLES:
         stack = np.array([arrays[f"{key}/{table}"] for key in keys])
         default = arrays[f"default.{pin}/{table}"]
@@ -957,9 +958,11 @@ def test_default_arc_of_the_pin_with_most_states(cell):
             values = stack[:, row, column]
             assert default[row, column] == max(values), (table, row, column)
             assert np.all(values <= default[row, column]), (table, row, column)
+        winners |= {keys[index] for index in np.argmax(stack, axis=0).ravel()}
 
-        # more than one state is the largest somewhere, else the test would hold a single state
-        assert len(set(np.argmax(stack, axis=0).ravel())) > 1 or np.ptp(stack) == 0, table
+    # one state is the slowest in every nominal table, but the sigma tables of several states are
+    # the largest somewhere, so that the default arc is no copy of one state
+    assert len(winners) > 1, winners
 
 
 @pytest.mark.built

@@ -246,10 +246,32 @@ def test_liberty_evaluator():
     assert logic.evaluate("!A|B&C", levels) == 0
     assert logic.evaluate("!(A&B)|(B|C)", levels) == 1
     assert logic.evaluate("!!A", levels) == 1
+
     for expression, message in [("A&", "expected more"), ("A B", "unparsed"), ("(A|B", "expected \\)"),
                                 ("A+B", "unparsed"), ("D", "pin D has no value"), ("", "empty")]:
         with pytest.raises(logic.LogicError, match=message):
             logic.evaluate(expression, levels)
+
+
+# Liberty binds inversion first, then exclusive or, then and, then or; the first four cases read
+# otherwise where the two operators bind the other way round
+@pytest.mark.parametrize("expression, levels, value", [
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("A&B^C", {"A": 0, "B": 1, "C": 1}, 0),
+    ("A|B^C", {"A": 1, "B": 1, "C": 1}, 1),
+    ("A^B|C", {"A": 1, "B": 0, "C": 1}, 1),
+    ("!A^B", {"A": 1, "B": 1}, 1),
+    ("!(A^B)", {"A": 1, "B": 1}, 1),
+    ("!(A^B)", {"A": 0, "B": 1}, 0),
+])
+def test_exclusive_or_binds_after_inversion_and_before_and(expression, levels, value):
+    assert logic.evaluate(expression, levels) == value
+
+
+@pytest.mark.parametrize("expression", ["A^", "^A", "A^^B", "A^)"])
+def test_garbled_exclusive_or_fails(expression):
+    with pytest.raises(logic.LogicError):
+        logic.evaluate(expression, {"A": 1, "B": 0})
 
 
 def fake(tmp_path, text, values, cell="cell_a"):

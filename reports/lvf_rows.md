@@ -32,6 +32,31 @@ The interval columns name the interval of the Liberty index of the rise or the f
 | lvf_sg13g2_mux2_2_A1_A0_1_S_1 | sg13g2_mux2_2 | A1.A0=1.S=1 | 0.05 | 0.23 | inner | inner | first | inner | 8.86 | 6.91 | 10.8 | 7.47 |
 | lvf_sg13g2_mux2_2_S_A0_0_A1_1 | sg13g2_mux2_2 | S.A0=0.A1=1 | 0.83 | 0.45 | inner | last | inner | inner | 22.1 | 14.6 | 20.9 | 14.5 |
 | lvf_sg13g2_mux2_2_S_A0_1_A1_0 | sg13g2_mux2_2 | S.A0=1.A1=0 | 1.04 | 0.0105 | inner | inner | inner | inner | 10.1 | 16.8 | 0.620 | 0.583 |
+| lvf_sg13g2_xnor2_1_A_B_0 | sg13g2_xnor2_1 | A.B=0 | 2.38 | 0.0014 | last | first | last | first | 18.7 | 29.6 | 3.30 | 3.48 |
+| lvf_sg13g2_xnor2_1_A_B_1 | sg13g2_xnor2_1 | A.B=1 | 0.024 | 0.28 | first | last | first | last | 21.5 | 29.8 | 28.1 | 36.6 |
+| lvf_sg13g2_xnor2_1_B_A_0 | sg13g2_xnor2_1 | B.A=0 | 0.12 | 0.09 | inner | inner | inner | inner | 10.8 | 10.7 | 13.2 | 12.0 |
+| lvf_sg13g2_xnor2_1_B_A_1 | sg13g2_xnor2_1 | B.A=1 | 0.4 | 0.048 | inner | inner | inner | inner | 8.42 | 7.54 | 4.99 | 6.77 |
+| lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_0_C1_0 | sg13g2_a221oi_1 | A1.A2=1.B1=0.B2=0.C1=0 | 2.38 | 0.0014 | last | first | last | first | 17.7 | 30.8 | 2.46 | 3.80 |
+| lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_1_C1_0 | sg13g2_a221oi_1 | A1.A2=1.B1=0.B2=1.C1=0 | 0.4 | 0.048 | inner | inner | inner | inner | 8.96 | 11.0 | 8.54 | 6.06 |
+| lvf_sg13g2_a221oi_1_A1_A2_1_B1_1_B2_0_C1_0 | sg13g2_a221oi_1 | A1.A2=1.B1=1.B2=0.C1=0 | 0.12 | 0.09 | inner | inner | inner | inner | 13.8 | 11.7 | 16.2 | 12.9 |
+| lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_0_C1_0 | sg13g2_a221oi_1 | A2.A1=1.B1=0.B2=0.C1=0 | 0.0295 | 0.273 | first | last | first | last | 32.2 | 29.9 | 40.1 | 36.5 |
+| lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_1_C1_0 | sg13g2_a221oi_1 | A2.A1=1.B1=0.B2=1.C1=0 | 0.06 | 0.0014 | inner | first | inner | first | 1.96 | 1.97 | 1.08 | 1.000 |
+| lvf_sg13g2_a221oi_1_A2_A1_1_B1_1_B2_0_C1_0 | sg13g2_a221oi_1 | A2.A1=1.B1=1.B2=0.C1=0 | 0.4 | 0.053 | inner | inner | inner | inner | 10.0 | 11.1 | 9.87 | 7.24 |
+| lvf_sg13g2_a221oi_1_B1_A1_0_A2_0_B2_1_C1_0 | sg13g2_a221oi_1 | B1.A1=0.A2=0.B2=1.C1=0 | 0.12 | 0.091 | inner | inner | inner | inner | 11.6 | 11.3 | 13.9 | 12.4 |
+| lvf_sg13g2_a221oi_1_B1_A1_0_A2_1_B2_1_C1_0 | sg13g2_a221oi_1 | B1.A1=0.A2=1.B2=1.C1=0 | 0.556 | 0.0014 | inner | first | inner | first | 4.87 | 8.87 | 0.974 | 1.53 |
+| lvf_sg13g2_a221oi_1_B1_A1_1_A2_0_B2_1_C1_0 | sg13g2_a221oi_1 | B1.A1=1.A2=0.B2=1.C1=0 | 0.4 | 0.0525 | inner | inner | inner | inner | 9.38 | 11.1 | 9.45 | 6.52 |
+| lvf_sg13g2_a221oi_1_B2_A1_0_A2_0_B1_1_C1_0 | sg13g2_a221oi_1 | B2.A1=0.A2=0.B1=1.C1=0 | 2.38 | 0.273 | last | last | last | last | 40.6 | 57.2 | 37.9 | 31.0 |
+| lvf_sg13g2_a221oi_1_B2_A1_0_A2_1_B1_1_C1_0 | sg13g2_a221oi_1 | B2.A1=0.A2=1.B1=1.C1=0 | 0.12 | 0.0909 | inner | inner | inner | inner | 13.6 | 11.0 | 16.3 | 12.4 |
+| lvf_sg13g2_a221oi_1_B2_A1_1_A2_0_B1_1_C1_0 | sg13g2_a221oi_1 | B2.A1=1.A2=0.B1=1.C1=0 | 0.4 | 0.0475 | inner | inner | inner | inner | 8.98 | 10.4 | 8.79 | 6.21 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0 | sg13g2_a221oi_1 | C1.A1=0.A2=0.B1=0.B2=0 | 0.06 | 0.0013 | inner | first | inner | first | 0.977 | 1.28 | 0.433 | 0.287 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_1 | sg13g2_a221oi_1 | C1.A1=0.A2=0.B1=0.B2=1 | 0.4 | 0.047 | inner | inner | inner | inner | 7.73 | 9.25 | 6.66 | 3.50 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_1_B2_0 | sg13g2_a221oi_1 | C1.A1=0.A2=0.B1=1.B2=0 | 0.12 | 0.089 | inner | inner | inner | inner | 11.5 | 7.63 | 13.8 | 8.18 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_0 | sg13g2_a221oi_1 | C1.A1=0.A2=1.B1=0.B2=0 | 0.0295 | 0.28 | first | last | first | last | 32.3 | 20.0 | 41.0 | 25.5 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_1 | sg13g2_a221oi_1 | C1.A1=0.A2=1.B1=0.B2=1 | 0.4 | 0.054 | inner | inner | inner | inner | 9.27 | 9.63 | 9.24 | 4.07 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_1_B2_0 | sg13g2_a221oi_1 | C1.A1=0.A2=1.B1=1.B2=0 | 0.12 | 0.0891 | inner | inner | inner | inner | 13.2 | 7.64 | 16.0 | 8.19 |
+| lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_0 | sg13g2_a221oi_1 | C1.A1=1.A2=0.B1=0.B2=0 | 0.55 | 0.0014 | inner | first | inner | first | 4.78 | 8.06 | 1.53 | 1.77 |
+| lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_1 | sg13g2_a221oi_1 | C1.A1=1.A2=0.B1=0.B2=1 | 0.4 | 0.0535 | inner | inner | inner | inner | 9.41 | 9.62 | 9.38 | 4.18 |
+| lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_1_B2_0 | sg13g2_a221oi_1 | C1.A1=1.A2=0.B1=1.B2=0 | 1 | 0.031 | inner | inner | inner | inner | 11.0 | 18.4 | 5.57 | 3.77 |
 
 ## Swap figures
 
@@ -59,7 +84,7 @@ The largest figure of sg13g2_nand2_1 is that of lvf_sg13g2_nand2_1_B_A_1_light_s
 | lvf_sg13g2_nor3_1_C_A_0_B_0 | C.A=0.B=0 | 1.50 | 3.62 | 3.62 |
 | lvf_sg13g2_nor3_1_C_A_0_B_0_light_mid | C.A=0.B=0 | 7.36 | 1.88 | 7.36 |
 | lvf_sg13g2_nor3_1_C_A_0_B_0_light_slow | C.A=0.B=0 | 5.70 | 1.24 | 5.70 |
-| lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow | B.A=0.C=0 | 4.54 | 0.303 | 4.54 |
+| lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow | B.A=0.C=0 | 4.54 | 0.304 | 4.54 |
 
 The largest figure of sg13g2_nor3_1 is that of lvf_sg13g2_nor3_1_B_A_0_C_0, 12.5.
 
@@ -68,10 +93,49 @@ The largest figure of sg13g2_nor3_1 is that of lvf_sg13g2_nor3_1_B_A_0_C_0, 12.5
 | Bench | State | Delay gap | Transition gap | Figure |
 |---|---|---|---|---|
 | lvf_sg13g2_mux2_2_A0_A1_0_S_0 | A0.A1=0.S=0 | 2.37 | 3.65 | 3.65 |
-| lvf_sg13g2_mux2_2_A0_A1_1_S_0 | A0.A1=1.S=0 | 6.13 | 0.793 | 6.13 |
+| lvf_sg13g2_mux2_2_A0_A1_1_S_0 | A0.A1=1.S=0 | 6.12 | 0.793 | 6.12 |
 | lvf_sg13g2_mux2_2_A1_A0_0_S_1 | A1.A0=0.S=1 | 5.27 | 0.511 | 5.27 |
 | lvf_sg13g2_mux2_2_A1_A0_1_S_1 | A1.A0=1.S=1 | 2.83 | 4.42 | 4.42 |
 | lvf_sg13g2_mux2_2_S_A0_0_A1_1 | S.A0=0.A1=1 | 5.08 | 4.40 | 5.08 |
 | lvf_sg13g2_mux2_2_S_A0_1_A1_0 | S.A0=1.A1=0 | 6.72 | 0.0737 | 6.72 |
 
 The largest figure of sg13g2_mux2_2 is that of lvf_sg13g2_mux2_2_S_A0_1_A1_0, 6.72.
+
+### sg13g2_xnor2_1
+
+| Bench | State | Delay gap | Transition gap | Figure |
+|---|---|---|---|---|
+| lvf_sg13g2_xnor2_1_A_B_0 | A.B=0 | 5.83 | 0.370 | 5.83 |
+| lvf_sg13g2_xnor2_1_A_B_1 | A.B=1 | 3.89 | 3.04 | 3.89 |
+| lvf_sg13g2_xnor2_1_B_A_0 | B.A=0 | 0.180 | 0.987 | 0.987 |
+| lvf_sg13g2_xnor2_1_B_A_1 | B.A=1 | 1.16 | 3.57 | 3.57 |
+
+The largest figure of sg13g2_xnor2_1 is that of lvf_sg13g2_xnor2_1_A_B_0, 5.83.
+
+### sg13g2_a221oi_1
+
+| Bench | State | Delay gap | Transition gap | Figure |
+|---|---|---|---|---|
+| lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_0_C1_0 | A1.A2=1.B1=0.B2=0.C1=0 | 7.45 | 2.67 | 7.45 |
+| lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_1_C1_0 | A1.A2=1.B1=0.B2=1.C1=0 | 2.30 | 4.09 | 4.09 |
+| lvf_sg13g2_a221oi_1_A1_A2_1_B1_1_B2_0_C1_0 | A1.A2=1.B1=1.B2=0.C1=0 | 1.78 | 2.56 | 2.56 |
+| lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_0_C1_0 | A2.A1=1.B1=0.B2=0.C1=0 | 0.759 | 0.989 | 0.989 |
+| lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_1_C1_0 | A2.A1=1.B1=0.B2=1.C1=0 | 0.0170 | 0.152 | 0.152 |
+| lvf_sg13g2_a221oi_1_A2_A1_1_B1_1_B2_0_C1_0 | A2.A1=1.B1=1.B2=0.C1=0 | 1.11 | 3.62 | 3.62 |
+| lvf_sg13g2_a221oi_1_B1_A1_0_A2_0_B2_1_C1_0 | B1.A1=0.A2=0.B2=1.C1=0 | 0.258 | 1.14 | 1.14 |
+| lvf_sg13g2_a221oi_1_B1_A1_0_A2_1_B2_1_C1_0 | B1.A1=0.A2=1.B2=1.C1=0 | 7.99 | 1.11 | 7.99 |
+| lvf_sg13g2_a221oi_1_B1_A1_1_A2_0_B2_1_C1_0 | B1.A1=1.A2=0.B2=1.C1=0 | 1.82 | 4.49 | 4.49 |
+| lvf_sg13g2_a221oi_1_B2_A1_0_A2_0_B1_1_C1_0 | B2.A1=0.A2=0.B1=1.C1=0 | 4.10 | 2.23 | 4.10 |
+| lvf_sg13g2_a221oi_1_B2_A1_0_A2_1_B1_1_C1_0 | B2.A1=0.A2=1.B1=1.C1=0 | 2.38 | 3.13 | 3.13 |
+| lvf_sg13g2_a221oi_1_B2_A1_1_A2_0_B1_1_C1_0 | B2.A1=1.A2=0.B1=1.C1=0 | 1.60 | 4.15 | 4.15 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0 | C1.A1=0.A2=0.B1=0.B2=0 | 0.601 | 0.292 | 0.601 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_1 | C1.A1=0.A2=0.B1=0.B2=1 | 1.96 | 6.32 | 6.32 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_1_B2_0 | C1.A1=0.A2=0.B1=1.B2=0 | 5.06 | 6.83 | 6.83 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_0 | C1.A1=0.A2=1.B1=0.B2=0 | 6.18 | 6.03 | 6.18 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_1 | C1.A1=0.A2=1.B1=0.B2=1 | 0.384 | 10.4 | 10.4 |
+| lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_1_B2_0 | C1.A1=0.A2=1.B1=1.B2=0 | 7.23 | 9.55 | 9.55 |
+| lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_0 | C1.A1=1.A2=0.B1=0.B2=0 | 6.57 | 0.482 | 6.57 |
+| lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_1 | C1.A1=1.A2=0.B1=0.B2=1 | 0.222 | 10.4 | 10.4 |
+| lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_1_B2_0 | C1.A1=1.A2=0.B1=1.B2=0 | 6.66 | 3.60 | 6.66 |
+
+The largest figure of sg13g2_a221oi_1 is that of lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_1, 10.4.
