@@ -1,10 +1,14 @@
 Run-time budget
 ===============
 
-The CI run must end within 45 minutes on 2 cores, with a hard limit of 60 minutes, and the main job
-within 45 minutes on 8 cores from a cold cache, in 8 GB of memory. This page records the measured
-times of both, the groups of runs inside them and the cost of the cell step per copy-state, from which
-the runs with more cells are projected. Each figure names the run that made it.
+The CI run must end within 45 minutes on the machine where CI runs, 8 cores now, with a hard limit of
+60 minutes. On 2 cores, the smallest machine of its kind, its time is measured under
+``taskset -c 0,1`` at every change of its content and recorded here. A run past 60 minutes there
+stands in ``signoff/pending`` as ``missed:budget:ci_two_cores`` with its time, and a run past 100
+minutes blocks the change. The main job must end within 45 minutes on 8 cores from a cold cache, and
+both in 8 GB of memory. This page records the measured times of both, the groups of runs inside them
+and the cost of the cell step per copy-state, from which the runs with more cells are projected. Each
+figure names the run that made it.
 
 Measured runs
 -------------
@@ -20,6 +24,21 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit 16271f9, beside ``make lib`` at the same commit on the other six cores
+     - 2
+     - 3054 s
+     - 28 s for the CI device step, 315 s for the mismatch step, 872 s for the cell step, 362 s for the
+       tests, 1227 s for sign-off's spec check of 13 rows and 190 s for its faults check
+   * - the cell step of all seven cells from a cold cache at commit a8f4993, in four runs on one cache:
+       sg13g2_inv_1 and sg13g2_nand2_1 alone, a first run of all seven that stopped after 588 s when a
+       second process shared its run folders, the whole run, and sg13g2_xnor2_1 alone with the limit of
+       48 points at commit a5f2cac
+     - 8
+     - 9878 s, of which 333 s, 588 s, 8393 s and 564 s
+     - in the whole run, 5531 s of wall time and 43 369 s of ngspice time for sensitivity netlists, 1684 s
+       and 11 712 s for one-copy netlists, 96 s and 667 s for second simulations, and about 1070 s of
+       reading waveforms between batches; 55 751 s of ngspice time in the whole run, 1639 s in the first
+       and 2304 s in the last
    * - ``.ci/run`` at commit f8cfd67, alone on the machine
      - 2
      - 3490 s

@@ -428,9 +428,13 @@ In ``make lib`` at commit b492f4f every index of the three cells met its allowan
 The sensitivity indexes needed two or three refinements and the Liberty indexes four. The cell step of
 sg13g2_buf_8 and sg13g2_mux2_2, run alone at the working tree of commit 96fb995, met every index of both
 cells too, its sensitivity indexes after two refinements at most and its Liberty indexes after five at
-most. The figures below are those of ``reports/cells.md`` from ``make lib`` at commit 41c220d, which took
-every run from the cache of those two runs, and which also lists every check, its missed centres and the
-points it added.
+most. The cell step of all seven cells, with the netlists of the kept transistors and the shorter
+windows, ran at commit a8f4993 and, for sg13g2_xnor2_1 with the larger point limit and for the second
+simulation against the whole netlist, at commit a5f2cac. It met every index of every cell, and the five
+cells built before came out on the same indexes as before to the last point. The figures below are
+those of ``reports/cells.md`` from ``make lib`` at commit 16271f9, which took every run of the cell step
+from the cache of those runs, and which also lists every check, its missed centres and the points it
+added.
 
 .. list-table::
    :header-rows: 1
@@ -466,6 +470,16 @@ points it added.
      - 17 × 22 and 14 × 23
      - 0.99
      - 0.84
+   * - sg13g2_xnor2_1
+     - A.B=0 9 × 11 and 8 × 9, A.B=1 7 × 8 and 7 × 10, B.A=0 9 × 12 and 9 × 10, B.A=1 7 × 8 and 7 × 10
+     - 34 × 40 and 42 × 43
+     - 0.85
+     - 0.98
+   * - sg13g2_a221oi_1
+     - 7 × 9 to 12 × 14 over its 42 states and input edges, each given in ``reports/cells.md``
+     - 22 × 28 and 25 × 29
+     - 0.99
+     - 0.94
 
 On the kit's 7 × 7 index the worst Liberty centre stood at 11.1 to 20.4 allowances and the worst
 sensitivity centre at 3.6 to 10.6. Of the 15 loads added to the rising-output index of sg13g2_inv_1,
@@ -569,6 +583,16 @@ the largest being the rise_transition sigma of sg13g2_inv_1 at the middle point.
 commit 41c220d sg13g2_buf_8 and sg13g2_mux2_2 read 0.34 % and 0.31 % below central differences, 0.34 %
 and 0.49 % below ``alter`` of ``delvto``, and within 0.02 % of the single copy. Their settled-edge
 figures stayed below 0.001 % on every state.
+
+In ``make lib`` at commit 16271f9 sg13g2_xnor2_1 and sg13g2_a221oi_1 read 0.30 % below central
+differences, 0.34 % below ``alter`` of ``delvto`` and within 0.01 % of the single copy. Against the
+window three times as long, the nominal values of every state of the library agreed within 0.015 %, and
+the sigma within 0.76 %, the largest being the rise_transition sigma of sg13g2_a221oi_1
+C1.A1=0.A2=1.B1=0.B2=1 at its smallest point, 0.78 ps. The shorter window plays no part in it: run with
+the window of 2 delays and slews, that sigma and its counterpart three times as long came out the same
+to five digits, so the difference lies in the lead before the edge, which the longer run also makes
+three times as long. The kept transistors
+agreed with the whole netlist within 0.014 % of every sigma, in every state of the seven cells.
 
 Verification
 ~~~~~~~~~~~~

@@ -1,15 +1,12 @@
-import math
-
 import numpy as np
 import pytest
 
-from jetty_sigma import cells, logic, mismatch, netlists, spice
+from jetty_sigma import cells, logic, netlists, spice
+from test_cells import made_up_constants
 
 PS = 1e-12
 EDGE = ("cell_fall", "fall_transition")
 NOR3 = logic.Function(("A", "B", "C"), (1, 0, 0, 0, 0, 0, 0, 0))
-MODEL_FILE = {"sg13_lv_nmos": {"delvto_v_um": 3.9e-3, "factuo_um": 5e-3, "w_m": 4e-9, "l_m": 2e-9},
-              "sg13_lv_pmos": {"delvto_v_um": 2.2e-3, "factuo_um": 3.3e-3, "w_m": 4e-9, "l_m": 2e-9}}
 
 
 def three_transistors():
@@ -145,18 +142,6 @@ def test_screen_points_are_the_middle_and_the_corners_of_the_kit_index():
                                          (2.5074, 0.3)]
 
 
-def model_file_constants():
-    """Per-device values of the model file, so that the screen needs no mismatch run."""
-    devices = {}
-    for device, values in MODEL_FILE.items():
-        devices[device] = {"device": device, "per_device": dict(values),
-                           "pair": {key: math.sqrt(2) * value for key, value in values.items()},
-                           "pelgrom_pair": {"a_vt_v_um": math.sqrt(2) * values["delvto_v_um"],
-                                            "a_beta_um": math.sqrt(2) * values["factuo_um"]},
-                           "geometries": []}
-    return mismatch.Constants({"devices": devices}, "made-up constants")
-
-
 # The cut against the whole netlist at one point of sg13g2_nor3_1: with B and C low their NMOS
 # devices are off, and the netlists without them must give the sigma of the whole netlist within
 # the allowance for finite differences.
@@ -166,7 +151,7 @@ def test_cut_netlist_against_the_whole_netlist(tmp_path):
     cell.function = NOR3
     state = cell.state("A.B=0.C=0")
     point = (cells.SLEW_INDEX[3], 0.0234)
-    sigmas = cells.parameter_sigmas(cell, model_file_constants())
+    sigmas = cells.parameter_sigmas(cell, made_up_constants())
     runner = spice.Runner(tmp_path, workers=2)
     probe = runner.run([cells.probe_deck(cell, state, [point])])[0]
     found = cells.read_probe(probe.values, state, 0, probe.deck.name)
@@ -212,7 +197,7 @@ def test_window_against_the_longer_window(tmp_path, point):
     cell = cells.prepare("sg13g2_nor3_1", tmp_path)
     cell.function = NOR3
     state = cell.state("A.B=0.C=0")
-    sigmas = cells.parameter_sigmas(cell, model_file_constants())
+    sigmas = cells.parameter_sigmas(cell, made_up_constants())
     runner = spice.Runner(tmp_path, workers=2)
     probe = runner.run([cells.probe_deck(cell, state, [point])])[0]
     found = cells.read_probe(probe.values, state, 0, probe.deck.name)
