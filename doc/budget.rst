@@ -29,6 +29,11 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - 3054 s
      - 28 s for the CI device step, 315 s for the mismatch step, 872 s for the cell step, 362 s for the
        tests, 1227 s for sign-off's spec check of 13 rows and 190 s for its faults check
+   * - the device step and the mismatch step of ``make lib`` from a cold cache at commit 43d6ac7, whose
+       working tree then differed only in ``jetty_sigma/cells.py``, which neither step reads
+     - 8
+     - 242 s and 133 s
+     - 964 s and 928 s of ngspice time, ``reports/devices.md`` and ``reports/mismatch.md``
    * - the cell step of all seven cells from a cold cache at commit a8f4993, in four runs on one cache:
        sg13g2_inv_1 and sg13g2_nand2_1 alone, a first run of all seven that stopped after 588 s when a
        second process shared its run folders, the whole run, and sg13g2_xnor2_1 alone with the limit of
@@ -230,8 +235,9 @@ Cost per copy-state
 
 A copy-state is one copy of a state's sensitivity netlist, so that a state of a cell of T transistors
 counts 4T + 1 copy-states. From commit a8f4993 the copies of the transistors that the side inputs hold
-off are left out, and a state counts the mean of the copies that its two input edges keep. The cost of the step grows with the copy-states, since every sensitivity
-netlist holds that many copies and the Liberty indexes grow with the states.
+off are left out, and a state counts the mean of the copies that its two input edges keep. The cost of
+the step grows with the copy-states, since every sensitivity netlist holds that many copies and the
+Liberty indexes grow with the states.
 
 .. list-table::
    :header-rows: 1
@@ -376,8 +382,9 @@ Two cuts were made from commit a8f4993. Neither changes what the step reads off 
    * - copies left out for the transistors that the side inputs hold off, where the whole netlist at
        the middle and the four corners of the kit's index gives each a share below 0.1 % of the
        variance of the edge's delay and transition
-     - at the middle point of every state, by the second simulation of the kept transistors against
-       the whole netlist, within 1 % of the sigma; and by
+     - in every state at 1.263 ns and the second load of the kit's index, a point that the screen does
+       not run, by the second simulation of the kept transistors against the whole netlist, within 1 %
+       of the sigma, and at most 0.014 % apart in ``make lib`` at commit 16271f9; and by
        ``test_cut_netlist_against_the_whole_netlist`` on sg13g2_nor3_1 A.B=0.C=0
      - the library's sensitivity netlists hold 930 copy-states instead of 1454, sg13g2_a221oi_1 511
        instead of 861, sg13g2_xnor2_1 120 instead of 164 and sg13g2_mux2_2 182 instead of 294
@@ -416,10 +423,11 @@ build folder of its own with the cache off.
 With both cuts the projection falls to about 57 000 s of ngspice time for the cell step, 101 000 s times
 930/1454 times 74.7/85.2. The screen adds five runs of the whole netlist to each state and input edge,
 about 5 % more, since a state and input edge of ``make lib`` at commit 41c220d ran about 161 times. That
-makes about 60 000 s, 2.1 hours on 8 cores, which is still over the 45 minutes of the main job. A third cut, a coarser sensitivity index, was
-not tried. On the kit's 7 × 7 index the worst sensitivity centre of the five built cells already stood at
-3.6 to 10.6 allowances before refinement, so an index with fewer points would miss further and the
-refinement would add the points back, each round with the centres of its new intervals.
+makes about 60 000 s, 2.1 hours on 8 cores, which is still over the 45 minutes of the main job. A third
+cut, a coarser sensitivity index, was not tried. On the kit's 7 × 7 index the worst sensitivity centre of
+the five built cells already stood at 3.6 to 10.6 allowances before refinement, so an index with fewer
+points would miss further and the refinement would add the points back, each round with the centres of
+its new intervals.
 
 Allowances of the lvf rows
 --------------------------
@@ -443,7 +451,7 @@ The 10 % bound of the ``lvf_*`` rows is shared between four allowances. Each is 
        1 % or 0.05 ps for the written tables
      - every centre of every index met its share, the worst at 0.99 of the sensitivity share and 0.98 of
        the Liberty share
-     - ``reports/cells.md``, ``make lib`` at commit 41c220d
+     - ``reports/cells.md``, ``make lib`` at commit 16271f9, for all seven cells
    * - finite differences
      - 1 %
      - one-sided against central differences, 0.28 % to 0.34 % at the middle point of each cell
@@ -451,5 +459,7 @@ The 10 % bound of the ``lvf_*`` rows is shared between four allowances. Each is 
    * - linearity and the model
      - 1 %
      - the series gate source against ``alter`` of ``delvto``, 0.30 % to 0.49 %, and many copies
-       against one copy at a 1 ps step, 0.02 %
+       against one copy at a 1 ps step, 0.02 %; the transistors left out of the sensitivity netlists
+       at most 0.22 % of a variance at the screen points, and the kept transistors within 0.014 % of
+       the whole netlist at the point of that check
      - the same

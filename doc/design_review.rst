@@ -565,8 +565,9 @@ Faults found while building sg13g2_xnor2_1 and sg13g2_a221oi_1
        budget page gives the gain of each and the time that remains.
      - ``test_cut_netlist_against_the_whole_netlist``, ``test_window_against_the_longer_window`` and the
        cases of ``held_off`` in ``tests/test_cut.py``; the second simulation of the kept transistors
-       against the whole netlist at the middle point of every state, and
-       ``test_transistors_left_out_were_screened_below_their_share`` in ``tests/test_cells.py``.
+       against the whole netlist in every state at a point of the kit's index that the screen does not
+       run, and ``test_transistors_left_out_were_screened_below_their_share`` in
+       ``tests/test_cells.py``.
    * - E2
      - A second process that ran ngspice in the same build root shared the worker folders of the cell
        step. The cell step failed on a waveform file that the other process had cleared away.
@@ -574,3 +575,23 @@ Faults found while building sg13g2_xnor2_1 and sg13g2_a221oi_1
      - The runner holds a lock on the run folders of its build root while it simulates, and a second
        runner fails at once with a message. A run that only reads the cache needs no hold.
      - ``test_second_runner_on_one_build_root_fails`` in ``tests/test_spice.py``.
+   * - E3
+     - The Liberty indexes of sg13g2_xnor2_1 still missed at 30 and 18 centres, by up to 2.31
+       allowances on the sigma of the default arc of A, when the next refinement would have passed 32
+       points on an axis, so the cell was left out of the tables.
+     - minor
+     - The Liberty index may grow to 48 points on an axis. The cell met both indexes at 34 × 40 and
+       42 × 43 points, the second after the sixth and last refinement. No bound changed.
+     - The refinement checks of ``reports/cells.md`` and
+       ``test_every_table_handed_on_met_its_interpolation_bound`` in ``tests/test_cells.py``, which
+       ``make lib`` runs on its whole build.
+   * - E4
+     - The kit's Liberty gives the function of sg13g2_xnor2_1 as ``!(A^B)``. The expression reader of
+       the tests knew no exclusive or, so the test that holds the main rows to every arc state of the
+       kit's functions failed as soon as it ran on a whole build.
+     - minor
+     - ``logic.evaluate`` reads ``^``, bound after inversion and before and, as Liberty binds it.
+     - ``test_exclusive_or_binds_after_inversion_and_before_and`` and
+       ``test_garbled_exclusive_or_fails`` in ``tests/test_logic.py``, and
+       ``test_rows_cover_both_end_intervals_of_both_axes`` in ``tests/test_lvf.py`` on the build of
+       ``make lib``.

@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 41c220d785b2-dirty, with 6 workers on 6 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report /tmp/devices_report.md` at commit 43d6ac70b34c-dirty, with 8 workers on 8 cores.
 
 ## Grid
 
@@ -17,10 +17,10 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 
 | Item | Value |
 |---|---|
-| Decks simulated | 0 |
-| Decks taken from the cache | 570 |
-| Wall time of the step | 133 s |
-| ngspice time, summed over workers | 0 s |
+| Decks simulated | 570 |
+| Decks taken from the cache | 0 |
+| Wall time of the step | 242 s |
+| ngspice time, summed over workers | 964 s |
 
 ## Three-way agreement
 

@@ -1,6 +1,6 @@
 # Mismatch constants
 
-This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md` at commit 41c220d785b2-dirty, with 6 workers on 6 cores.
+This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report /tmp/mismatch_report.md` at commit 43d6ac70b34c-dirty, with 8 workers on 8 cores.
 
 ## Method
 
@@ -14,10 +14,10 @@ The shape set (0.5 × 4, 4 × 0.5 µm) is the project's addition to the design's
 
 | Item | Value |
 |---|---|
-| Decks simulated | 0 |
-| Decks taken from the cache | 58 |
-| Wall time of the step | 20 s |
-| ngspice time, summed over workers | 0 s |
+| Decks simulated | 58 |
+| Decks taken from the cache | 0 |
+| Wall time of the step | 133 s |
+| ngspice time, summed over workers | 928 s |
 
 ## Constants
 
