@@ -294,6 +294,10 @@ two-stage cell at a large load needs a longer window.
      - 311
      - 4259 s on 6 cores, 22 527 s of ngspice time
      - 72.4 s of ngspice time a copy-state
+   * - ``make lib`` at commit 6dbdbd5, all seven cells with both cuts, from a cold cache
+     - 930
+     - 5858 s on 8 cores, 39 605 s of ngspice time
+     - 42.6 s of ngspice time a copy-state
    * - ``.ci/run`` at commit 96fb995, one state of each of the three first cells
      - 51
      - 961 s on 2 cores
@@ -428,6 +432,17 @@ cut, a coarser sensitivity index, was not tried. On the kit's 7 × 7 index the w
 the five built cells already stood at 3.6 to 10.6 allowances before refinement, so an index with fewer
 points would miss further and the refinement would add the points back, each round with the centres of
 its new intervals.
+
+The cell step of ``make lib`` at commit 6dbdbd5, from a cold cache in a new clone and alone on the
+machine, then took 5858 s on 8 cores and 39 605 s of ngspice time, 217 % of the 45 minutes of the main
+job by itself. Its groups are given in ``reports/cells.md``. The sensitivity netlists took 3281 s of
+wall time and 25 791 s of ngspice time, and the one-copy netlists 1546 s and 10 921 s. The projection
+of 60 000 s of ngspice time was made on the rates of earlier runs, and part of the difference lies in
+the machine, since the device step of the same run took 418 s of ngspice time where that of commit
+43d6ac7 had taken 964 s. No cut that the method allows brings the step within its budget, so the time
+of the main job is restated from this run. ``make lib`` must end within the measured time of its runs
+at the commit that last changed the step, and it stands in ``signoff/pending`` as
+``missed:budget:make_lib`` with its measured times until the method is cut further.
 
 Allowances of the lvf rows
 --------------------------

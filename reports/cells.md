@@ -1,6 +1,6 @@
 # Cell arcs and sigma
 
-This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_a221oi_1 --out build/cells --report reports/cells.md` at commit 16271f994ced, with 6 workers on 6 cores.
+This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_a221oi_1 --out build/cells --report reports/cells.md` at commit 6dbdbd5f8e18, with 8 workers on 8 cores.
 
 ## Method
 
@@ -1323,36 +1323,36 @@ At 0.3294 ns and 0.0648 pF, cell_rise is 779.01 ± 10.827 ps and cell_fall 339.0
 
 | Group of runs | Decks | Copies | Simulated | From the cache | Wall time (s) | ngspice time (s) |
 |---|---|---|---|---|---|---|
-| functions | 7 | 0 | 0 | 7 | 0 | 0 |
-| probes, whole netlists | 38 | 380 | 0 | 38 | 0 | 0 |
-| screen, whole netlists | 76 | 14540 | 0 | 76 | 3 | 0 |
-| probes, batch 1 | 76 | 6080 | 0 | 76 | 1 | 0 |
-| sensitivity, batch 1 | 1140 | 158100 | 0 | 1140 | 51 | 0 |
-| sensitivity, batch 2 | 314 | 39333 | 0 | 314 | 18 | 0 |
-| sensitivity, batch 3 | 559 | 73020 | 0 | 559 | 29 | 0 |
-| sensitivity, batch 4 | 134 | 14423 | 0 | 134 | 5 | 0 |
-| sensitivity, batch 5 | 470 | 59714 | 0 | 470 | 30 | 0 |
-| sensitivity, batch 6 | 17 | 784 | 0 | 17 | 1 | 0 |
-| sensitivity, batch 7 | 106 | 12611 | 0 | 106 | 6 | 0 |
-| nominal, batch 1 | 1140 | 6460 | 0 | 1140 | 17 | 0 |
-| nominal, batch 2 | 753 | 4351 | 0 | 753 | 17 | 0 |
-| nominal, batch 3 | 1809 | 10663 | 0 | 1809 | 33 | 0 |
-| nominal, batch 4 | 1196 | 7014 | 0 | 1196 | 15 | 0 |
-| nominal, batch 5 | 4666 | 27815 | 0 | 4666 | 94 | 0 |
-| nominal, batch 6 | 907 | 5267 | 0 | 907 | 16 | 0 |
-| nominal, batch 7 | 6096 | 36489 | 0 | 6096 | 119 | 0 |
-| nominal, batch 8 | 263 | 1453 | 0 | 263 | 5 | 0 |
-| nominal, batch 9 | 2470 | 14543 | 0 | 2470 | 49 | 0 |
-| nominal, batch 10 | 59 | 228 | 0 | 59 | 1 | 0 |
-| nominal, batch 11 | 1046 | 6226 | 0 | 1046 | 23 | 0 |
-| nominal, batch 12 | 4 | 8 | 0 | 4 | 0 | 0 |
-| nominal, batch 13 | 160 | 944 | 0 | 160 | 2 | 0 |
-| second simulations, sg13g2_inv_1 | 11 | 0 | 0 | 11 | 0 | 0 |
-| second simulations, sg13g2_nand2_1 | 17 | 0 | 0 | 17 | 0 | 0 |
-| second simulations, sg13g2_nor3_1 | 23 | 0 | 0 | 23 | 1 | 0 |
-| second simulations, sg13g2_buf_8 | 11 | 0 | 0 | 11 | 0 | 0 |
-| second simulations, sg13g2_mux2_2 | 41 | 0 | 0 | 41 | 1 | 0 |
-| second simulations, sg13g2_xnor2_1 | 29 | 0 | 0 | 29 | 1 | 0 |
-| second simulations, sg13g2_a221oi_1 | 131 | 0 | 0 | 131 | 3 | 0 |
+| functions | 7 | 0 | 7 | 0 | 1 | 2 |
+| probes, whole netlists | 38 | 380 | 38 | 0 | 5 | 33 |
+| screen, whole netlists | 76 | 14540 | 76 | 0 | 203 | 1555 |
+| probes, batch 1 | 76 | 6080 | 76 | 0 | 65 | 490 |
+| sensitivity, batch 1 | 1140 | 158100 | 1140 | 0 | 1416 | 11191 |
+| sensitivity, batch 2 | 314 | 39333 | 314 | 0 | 457 | 3595 |
+| sensitivity, batch 3 | 559 | 73020 | 559 | 0 | 618 | 4879 |
+| sensitivity, batch 4 | 134 | 14423 | 134 | 0 | 119 | 904 |
+| sensitivity, batch 5 | 470 | 59714 | 470 | 0 | 539 | 4233 |
+| sensitivity, batch 6 | 17 | 784 | 17 | 0 | 10 | 65 |
+| sensitivity, batch 7 | 106 | 12611 | 106 | 0 | 122 | 924 |
+| nominal, batch 1 | 1140 | 6460 | 1140 | 0 | 94 | 653 |
+| nominal, batch 2 | 753 | 4351 | 753 | 0 | 59 | 411 |
+| nominal, batch 3 | 1809 | 10663 | 1809 | 0 | 141 | 1007 |
+| nominal, batch 4 | 1196 | 7014 | 1196 | 0 | 96 | 676 |
+| nominal, batch 5 | 4666 | 27815 | 4666 | 0 | 326 | 2318 |
+| nominal, batch 6 | 907 | 5267 | 907 | 0 | 76 | 532 |
+| nominal, batch 7 | 6096 | 36489 | 6096 | 0 | 445 | 3129 |
+| nominal, batch 8 | 263 | 1453 | 263 | 0 | 22 | 157 |
+| nominal, batch 9 | 2470 | 14543 | 2470 | 0 | 199 | 1423 |
+| nominal, batch 10 | 59 | 228 | 59 | 0 | 4 | 28 |
+| nominal, batch 11 | 1046 | 6226 | 1046 | 0 | 70 | 499 |
+| nominal, batch 12 | 4 | 8 | 4 | 0 | 1 | 1 |
+| nominal, batch 13 | 160 | 944 | 160 | 0 | 13 | 87 |
+| second simulations, sg13g2_inv_1 | 11 | 0 | 11 | 0 | 1 | 4 |
+| second simulations, sg13g2_nand2_1 | 17 | 0 | 17 | 0 | 2 | 12 |
+| second simulations, sg13g2_nor3_1 | 23 | 0 | 23 | 0 | 6 | 33 |
+| second simulations, sg13g2_buf_8 | 11 | 0 | 11 | 0 | 3 | 10 |
+| second simulations, sg13g2_mux2_2 | 41 | 0 | 41 | 0 | 40 | 284 |
+| second simulations, sg13g2_xnor2_1 | 29 | 0 | 29 | 0 | 16 | 104 |
+| second simulations, sg13g2_a221oi_1 | 131 | 0 | 131 | 0 | 48 | 366 |
 
-The step took 2043 s of wall time and 0 s of ngspice time summed over workers.
+The step took 5858 s of wall time and 39605 s of ngspice time summed over workers.

@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report /tmp/devices_report.md` at commit 43d6ac70b34c-dirty, with 8 workers on 8 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 6dbdbd5f8e18, with 8 workers on 8 cores.
 
 ## Grid
 
@@ -19,8 +19,8 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 |---|---|
 | Decks simulated | 570 |
 | Decks taken from the cache | 0 |
-| Wall time of the step | 242 s |
-| ngspice time, summed over workers | 964 s |
+| Wall time of the step | 102 s |
+| ngspice time, summed over workers | 418 s |
 
 ## Three-way agreement
 

@@ -1,6 +1,6 @@
 # Mismatch constants
 
-This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report /tmp/mismatch_report.md` at commit 43d6ac70b34c-dirty, with 8 workers on 8 cores.
+This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md` at commit 6dbdbd5f8e18, with 8 workers on 8 cores.
 
 ## Method
 
@@ -16,8 +16,8 @@ The shape set (0.5 × 4, 4 × 0.5 µm) is the project's addition to the design's
 |---|---|
 | Decks simulated | 58 |
 | Decks taken from the cache | 0 |
-| Wall time of the step | 133 s |
-| ngspice time, summed over workers | 928 s |
+| Wall time of the step | 54 s |
+| ngspice time, summed over workers | 359 s |
 
 ## Constants
 
