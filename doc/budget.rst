@@ -6,9 +6,10 @@ The CI run must end within 45 minutes on the machine where CI runs, 8 cores now,
 ``taskset -c 0,1`` at every change of its content and recorded here. A run past 60 minutes there
 stands in ``signoff/pending`` as ``missed:budget:ci_two_cores`` with its time, and a run past 100
 minutes blocks the change. The main job must end within 45 minutes on 8 cores from a cold cache, and
-both in 8 GB of memory. This page records the measured times of both, the groups of runs inside them
-and the cost of the cell step per copy-state, from which the runs with more cells are projected. Each
-figure names the run that made it.
+both in 8 GB of memory. With all seven cells the time of the main job is restated under The two last
+cells, since no cut of the method brings it within 45 minutes. This page records the measured times of
+both, the groups of runs inside them and the cost of the cell step per copy-state, from which the runs
+with more cells are projected. Each figure names the run that made it.
 
 Measured runs
 -------------
@@ -24,6 +25,17 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``make lib`` at commit 6dbdbd5 in a new clone from a cold cache, on all 8 cores, alone on the
+       machine until ``.ci/run`` at commit 72e0462 started on two of them 27 minutes into its spec check
+     - 8
+     - 10 596 s
+     - 102 s for the device step, 54 s for the mismatch step, 5858 s for the cell step, 9 s for the tests
+       of the whole build and 4541 s for sign-off's spec check of 57 rows
+   * - ``.ci/run`` at commit 72e0462, beside the spec check of that ``make lib``
+     - 2
+     - 2614 s
+     - 23 s for the CI device step, 317 s for the mismatch step, 694 s for the cell step, 241 s for the
+       tests, 1147 s for sign-off's spec check of 13 rows and 143 s for its faults check
    * - ``.ci/run`` at commit 16271f9, beside ``make lib`` at the same commit on the other six cores
      - 2
      - 3054 s
@@ -33,7 +45,7 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
        working tree then differed only in ``jetty_sigma/cells.py``, which neither step reads
      - 8
      - 242 s and 133 s
-     - 964 s and 928 s of ngspice time, ``reports/devices.md`` and ``reports/mismatch.md``
+     - 964 s and 928 s of ngspice time
    * - the cell step of all seven cells from a cold cache at commit a8f4993, in four runs on one cache:
        sg13g2_inv_1 and sg13g2_nand2_1 alone, a first run of all seven that stopped after 588 s when a
        second process shared its run folders, the whole run, and sg13g2_xnor2_1 alone with the limit of
@@ -117,8 +129,11 @@ at commit 8647f72 and 1371 s at commit f8cfd67, alone on the machine. The figure
 the project's CI at commit 96fb995 name only its whole time, half that of the same commit here, and not
 the number of its cores.
 
-Every CI run here ended over the 45 minutes, the run at commit 77f3542 over the hard limit of 60, and
-the run at commit f8cfd67 within 2 minutes of it. From
+The CI runs here up to commit 16271f9 ended over the 45 minutes, the run at commit 77f3542 over the hard
+limit of 60, and the run at commit f8cfd67 within 2 minutes of it. The run at commit 72e0462 ended within
+the 45 minutes, in 2614 s, although it shared the machine with the spec check of ``make lib``. Its cell
+step took 694 s against 872 s at commit 16271f9, whose step code is the same, so that the difference lies
+in the machine, as the device step of ``make lib`` on the same day also shows. From
 commit b492f4f every ``lvf_*`` bench asks for KLU, which gives the copies of Sparse 1.3 to the last
 digit, and the spec check of the CI configuration took 860 s instead of 1331 s. From commit 875bf65 both
 mismatch faults name ``lvf_sg13g2_inv_1_A_light_1ns``, whose bench is the cheapest of those far above the
@@ -139,16 +154,16 @@ Groups of runs
    * - device tables, full grid, with the reference device and the unseen points
      - 568
      - 598 s of ngspice time summed over the workers
-     - ``make lib`` at commit b492f4f, ``reports/devices.md``
+     - ``make lib`` at commit b492f4f
    * - mismatch step, one pairs deck of 1000 pairs and one signature deck for each of 16 NMOS and 13
        PMOS geometries
      - 58
      - 578 s of ngspice time summed over the workers
-     - the same, ``reports/mismatch.md``
+     - the same
    * - cell step, whole, on the three cells
      - 3148
      - 4334 s of ngspice time summed over the workers
-     - the same, ``reports/cells.md``
+     - the same
    * - sign-off's spec check of the main configuration, 8 items of the device and mismatch steps and 14
        ``lvf_*`` rows, two samples each
      - 38 runs
@@ -163,6 +178,24 @@ Groups of runs
      - 58 runs
      - 4059 s on 6 cores, of which the six rows of sg13g2_mux2_2 took 632 to 1251 s a sample
      - ``make lib`` at commit 41c220d
+   * - device tables, full grid, from a cold cache
+     - 570
+     - 102 s of wall time and 418 s of ngspice time on 8 workers
+     - ``make lib`` at commit 6dbdbd5, ``reports/devices.md``
+   * - mismatch step, from a cold cache
+     - 58
+     - 54 s of wall time and 359 s of ngspice time on 8 workers
+     - the same, ``reports/mismatch.md``
+   * - cell step of all seven cells, every state, from a cold cache
+     - 23 769
+     - 5858 s of wall time and 39 605 s of ngspice time on 8 workers
+     - the same, ``reports/cells.md``
+   * - sign-off's spec check of the main configuration, 8 items of the device and mismatch steps and 49
+       ``lvf_*`` rows, two samples each
+     - 108 runs
+     - 4541 s on 8 cores, 33 560 s summed over the samples, of which the rows of sg13g2_a221oi_1 took 370
+       to 519 s a sample and ``lvf_sg13g2_mux2_2_S_A0_1_A1_0`` 935 s and 963 s
+     - the same
    * - CI device step, 4 slices of each device, the reference device and 200 unseen points of each
        device
      - 30
@@ -440,9 +473,11 @@ wall time and 25 791 s of ngspice time, and the one-copy netlists 1546 s and 10 
 of 60 000 s of ngspice time was made on the rates of earlier runs, and part of the difference lies in
 the machine, since the device step of the same run took 418 s of ngspice time where that of commit
 43d6ac7 had taken 964 s. No cut that the method allows brings the step within its budget, so the time
-of the main job is restated from this run. ``make lib`` must end within the measured time of its runs
-at the commit that last changed the step, and it stands in ``signoff/pending`` as
-``missed:budget:make_lib`` with its measured times until the method is cut further.
+of the main job is restated from this run. The whole ``make lib`` took 10 596 s, and the main job is
+restated at three hours on 8 cores from a cold cache. Note that the spec check of that run shared two of
+its cores with a CI run for its last 44 minutes, so that the margin of 3 minutes is smaller than the
+machine alone would give. The 45 minutes stand in ``signoff/pending`` as ``missed:budget:make_lib``
+with the measured cell step until the method is cut further.
 
 Allowances of the lvf rows
 --------------------------
@@ -466,7 +501,7 @@ The 10 % bound of the ``lvf_*`` rows is shared between four allowances. Each is 
        1 % or 0.05 ps for the written tables
      - every centre of every index met its share, the worst at 0.99 of the sensitivity share and 0.98 of
        the Liberty share
-     - ``reports/cells.md``, ``make lib`` at commit 16271f9, for all seven cells
+     - ``reports/cells.md``, ``make lib`` at commit 6dbdbd5 from a cold cache, for all seven cells
    * - finite differences
      - 1 %
      - one-sided against central differences, 0.28 % to 0.34 % at the middle point of each cell

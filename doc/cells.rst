@@ -432,9 +432,9 @@ most. The cell step of all seven cells, with the netlists of the kept transistor
 windows, ran at commit a8f4993 and, for sg13g2_xnor2_1 with the larger point limit and for the second
 simulation against the whole netlist, at commit a5f2cac. It met every index of every cell, and the five
 cells built before came out on the same indexes as before to the last point. The figures below are
-those of ``reports/cells.md`` from ``make lib`` at commit 16271f9, which took every run of the cell step
-from the cache of those runs, and which also lists every check, its missed centres and the points it
-added.
+those of ``reports/cells.md`` from ``make lib`` at commit 6dbdbd5, which ran every run of the cell step
+from a cold cache and gave every figure of ``make lib`` at commit 16271f9 again to its last digit. The
+report also lists every check, its missed centres and the points it added.
 
 .. list-table::
    :header-rows: 1
@@ -640,21 +640,16 @@ swapped delay table does.
      - 2.3
      - 0.254
      - 0.322
-   * - ``lvf_sg13g2_nor3_1_A_B_0_C_0``
-     - both
-     - 0.2316
-     - 0.0483
-     - 0.112
-   * - ``lvf_sg13g2_inv_1_A_light_1ns``
-     - both
-     - 1.142
-     - 0.00688
-     - 0.128
    * - ``lvf_sg13g2_nand2_1_B_A_1``
      - main
      - 1.74
      - 0.0147
      - 0.289
+   * - ``lvf_sg13g2_nor3_1_A_B_0_C_0``
+     - both
+     - 0.2316
+     - 0.0483
+     - 0.112
    * - ``lvf_sg13g2_nor3_1_B_A_0_C_0``
      - main
      - 0.52
@@ -665,6 +660,11 @@ swapped delay table does.
      - 0.067
      - 0.0148
      - 0.063
+   * - ``lvf_sg13g2_inv_1_A_light_1ns``
+     - both
+     - 1.142
+     - 0.00688
+     - 0.128
    * - ``lvf_sg13g2_nand2_1_A_B_1_light_1ns``
      - main
      - 0.9891
@@ -699,12 +699,7 @@ swapped delay table does.
      - main
      - 1.95
      - 0.00785
-     - 0.171
-   * - ``lvf_sg13g2_buf_8_A``
-     - both
-     - 0.23
-     - 0.36
-     - 0.221
+     - 0.172
    * - ``lvf_sg13g2_nand2_1_A_B_1_light_mid``
      - main
      - 0.55
@@ -715,6 +710,11 @@ swapped delay table does.
      - 2.27
      - 0.0013
      - 0.465
+   * - ``lvf_sg13g2_buf_8_A``
+     - both
+     - 0.23
+     - 0.36
+     - 0.221
    * - ``lvf_sg13g2_buf_8_A_light_slow``
      - main
      - 2.27
@@ -729,7 +729,7 @@ swapped delay table does.
      - main
      - 0.55
      - 0.0013
-     - 0.112
+     - 0.113
    * - ``lvf_sg13g2_mux2_2_A1_A0_0_S_1``
      - main
      - 2.27
@@ -750,11 +750,137 @@ swapped delay table does.
      - 1.04
      - 0.0105
      - 0.241
+   * - ``lvf_sg13g2_xnor2_1_A_B_0``
+     - main
+     - 2.38
+     - 0.0014
+     - 0.242
+   * - ``lvf_sg13g2_xnor2_1_A_B_1``
+     - main
+     - 0.024
+     - 0.28
+     - 0.385
+   * - ``lvf_sg13g2_xnor2_1_B_A_0``
+     - main
+     - 0.12
+     - 0.09
+     - 0.237
+   * - ``lvf_sg13g2_xnor2_1_B_A_1``
+     - main
+     - 0.4
+     - 0.048
+     - 0.370
+   * - ``lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_0_C1_0``
+     - main
+     - 2.38
+     - 0.0014
+     - 0.258
+   * - ``lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_1_C1_0``
+     - main
+     - 0.4
+     - 0.048
+     - 0.287
+   * - ``lvf_sg13g2_a221oi_1_A1_A2_1_B1_1_B2_0_C1_0``
+     - main
+     - 0.12
+     - 0.09
+     - 0.218
+   * - ``lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_0_C1_0``
+     - main
+     - 0.0295
+     - 0.273
+     - 0.110
+   * - ``lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_1_C1_0``
+     - main
+     - 0.06
+     - 0.0014
+     - 0.106
+   * - ``lvf_sg13g2_a221oi_1_A2_A1_1_B1_1_B2_0_C1_0``
+     - main
+     - 0.4
+     - 0.053
+     - 0.180
+   * - ``lvf_sg13g2_a221oi_1_B1_A1_0_A2_0_B2_1_C1_0``
+     - main
+     - 0.12
+     - 0.091
+     - 0.292
+   * - ``lvf_sg13g2_a221oi_1_B1_A1_0_A2_1_B2_1_C1_0``
+     - main
+     - 0.556
+     - 0.0014
+     - 0.149
+   * - ``lvf_sg13g2_a221oi_1_B1_A1_1_A2_0_B2_1_C1_0``
+     - main
+     - 0.4
+     - 0.0525
+     - 0.300
+   * - ``lvf_sg13g2_a221oi_1_B2_A1_0_A2_0_B1_1_C1_0``
+     - main
+     - 2.38
+     - 0.273
+     - 0.316
+   * - ``lvf_sg13g2_a221oi_1_B2_A1_0_A2_1_B1_1_C1_0``
+     - main
+     - 0.12
+     - 0.0909
+     - 0.295
+   * - ``lvf_sg13g2_a221oi_1_B2_A1_1_A2_0_B1_1_C1_0``
+     - main
+     - 0.4
+     - 0.0475
+     - 0.281
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0``
+     - main
+     - 0.06
+     - 0.0013
+     - 0.070
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_1``
+     - main
+     - 0.4
+     - 0.047
+     - 0.269
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_1_B2_0``
+     - main
+     - 0.12
+     - 0.089
+     - 0.374
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_0``
+     - main
+     - 0.0295
+     - 0.28
+     - 0.339
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_1``
+     - main
+     - 0.4
+     - 0.054
+     - 0.360
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_1_B2_0``
+     - main
+     - 0.12
+     - 0.0891
+     - 0.338
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_0``
+     - main
+     - 0.55
+     - 0.0014
+     - 0.169
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_1``
+     - main
+     - 0.4
+     - 0.0535
+     - 0.315
+   * - ``lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_1_B2_0``
+     - main
+     - 1
+     - 0.031
+     - 0.241
 
-The figures of the rows of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 that existed before are those
-of ``make lib`` at commit b492f4f from a cold cache, and ``make lib`` at commit 41c220d gave them again to
-the third digit. The figures of the other rows are those of ``make lib`` at commit 41c220d, whose spec
-check of 32 rows passed in 4059 s. Across each configuration's
+The figures are those of ``make lib`` at commit 6dbdbd5 from a cold cache, whose spec check of 57 rows
+passed in 4541 s on 8 cores. The 25 rows of sg13g2_xnor2_1 and sg13g2_a221oi_1 read 0.070 to 0.385. The
+24 rows that existed before read within 0.001 of the figures that ``make lib`` at commit 41c220d gave
+them, before the two cuts of the cell step, and the highest of all is still 0.465, that of
+``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``. Across each configuration's
 rows the points cover the first and last intervals of both axes of the refined indexes. The main rows of
 each cell also hold one point in the first load interval and one in the last slew interval of both its
 refined Liberty indexes, and one row for every arc state. The rows with a
@@ -777,8 +903,8 @@ row must be the one whose two sigmas lie furthest apart at its point, measured a
 arc would judge them, |a − b| / max(0.1 min(a, b), 0.5 ps), the larger for the delay pair and the
 transition pair. ``lvf.swap_arc`` finds it among the main rows of the cell, and
 ``benches/make_lvf_benches.py`` writes the figures of every row to ``reports/lvf_rows.md``. From the
-tables of ``make lib`` at commit 41c220d it is ``lvf_sg13g2_mux2_2_S_A0_1_A1_0``, at 6.72 on its delay
-pair, ahead of ``lvf_sg13g2_mux2_2_A0_A1_1_S_0`` at 6.13. That row belongs in the CI configuration, which
+tables of ``make lib`` at commit 6dbdbd5 it is ``lvf_sg13g2_mux2_2_S_A0_1_A1_0``, at 6.72 on its delay
+pair, ahead of ``lvf_sg13g2_mux2_2_A0_A1_1_S_0`` at 6.12. That row belongs in the CI configuration, which
 does not hold it yet, because the CI run does not characterise sg13g2_mux2_2.
 
 The fault that doubles the length of XN1 in the netlist copy of sg13g2_buf_8 is built as
