@@ -878,10 +878,10 @@ swapped delay table does.
 
 The figures are those of ``make lib`` at commit 6dbdbd5 from a cold cache, whose spec check of 57 rows
 passed in 4541 s on 8 cores. The 25 rows of sg13g2_xnor2_1 and sg13g2_a221oi_1 read 0.070 to 0.385. The
-24 rows that existed before read within 0.001 of the figures that ``make lib`` at commit 41c220d gave
-them, before the two cuts of the cell step, and the highest of all is still 0.465, that of
-``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``. Across each configuration's
-rows the points cover the first and last intervals of both axes of the refined indexes. The main rows of
+24 rows that existed before read within 0.001 of the figures that this table gave them from ``make lib``
+at commits b492f4f and 41c220d, before the two cuts of the cell step, and the highest of all is still
+0.465, that of ``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``. Across each configuration's rows the points
+cover the first and last intervals of both axes of the refined indexes. The main rows of
 each cell also hold one point in the first load interval and one in the last slew interval of both its
 refined Liberty indexes, and one row for every arc state. The rows with a
 suffix lie in the first interval of the kit's load index, where the earlier index missed most.
@@ -913,9 +913,13 @@ exists and reruns the cell step for state A around the point of ``lvf_sg13g2_buf
 that row read 0.727, the mean of 0.589 and 0.865, so that it does not fail. Its worst quantity was the
 fall_transition sigma, 1.137 ps in the model against 1.431 ps and 1.569 ps in the two samples, near the
 0.5 ps floor. The nominal tables moved far more, cell_fall by 10.9 % and fall_transition by 17.9 % at
-that point, and cell_rise by 21.5 % at the point of ``lvf_sg13g2_buf_8_A_light_slow``, where the model
-sigma moved by 5.7 % at most. The fault therefore waits for the Liberty step, whose ``arcs`` check
-compares the nominal tables with signoff's own runs of the kit's cell.
+that point. Limited to the point of ``lvf_sg13g2_buf_8_A_light_slow`` instead, the same fault moved
+cell_rise by 21.5 % and the model sigmas by 13.5 % at most, that of rise_transition, and that row read
+0.742 on the two samples of its spec check. The fault therefore waits for the Liberty step, whose
+``arcs`` check compares the nominal tables with signoff's own runs of the kit's cell. These figures come
+from the fault script run on the CI build at commit 72e0462, once at each point, with the post script
+of the rows applied to the samples of the CI run and of ``make lib`` at commit 6dbdbd5. At the point of
+``lvf_sg13g2_buf_8_A`` they equal those of the build at commit 41c220d.
 
 Normal operation
 ----------------
