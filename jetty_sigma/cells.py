@@ -1469,6 +1469,9 @@ def rescreen(record, key, arrays, sigmas, path):
         out = output_edge(logic.ArcState(state["pin"], tuple(tuple(item) for item in state["side"]), state["sense"]),
                           input_edge)
         largest, _ = held_off(list(arrays[name] * 1e-9), sigmas, (f"cell_{out}", f"{out}_transition"))
+        unknown = [transistor for transistor in screened["left_out"] if transistor not in names]
+        if unknown:
+            raise CellError(f"{path} leaves out {', '.join(unknown)} of {key}, which the cell does not hold")
         left = [names.index(transistor) for transistor in screened["left_out"]]
         total = float(sum(largest[index] for index in left))
         screened["largest_share"] = {transistor: float(share) for transistor, share in zip(names, largest)}

@@ -369,3 +369,28 @@ def test_rebuild_notes_a_transistor_left_out_that_new_constants_raise():
     del arrays["A.B=1/screen_fall"]
     with pytest.raises(cells.CellError, match="holds no screen of A.B=1 on its fall input edge"):
         cells.rescreen(record, "A.B=1", arrays, sigmas, "case")
+
+
+def rescreen_case(share):
+    cell = screened_cell()
+    record = {"states": [{"key": "A.B=1", "pin": "A", "side": [["B", 1]], "sense": "negative_unate"}],
+              "transistors": [{"name": transistor.name} for transistor in cell.transistors],
+              "screen": {"A.B=1": {edge: {"left_out": ["XP1"], "largest_share": {}} for edge in cells.INPUT_EDGES}}}
+    derivatives = np.zeros((5, 4, 4, 4))
+    derivatives[:, :, :, 0] = np.sqrt([0.7, 0.3 - share, 0.0, share])[None, None, :]
+    arrays = {f"A.B=1/screen_{edge}": derivatives * 1e9 for edge in cells.INPUT_EDGES}
+    return record, arrays
+
+
+@pytest.mark.parametrize("share, noted", [(0.999e-3, False), (1.001e-3, True)], ids=["just below", "just past"])
+def test_rebuild_notes_a_share_just_past_its_limit(share, noted):
+    record, arrays = rescreen_case(share)
+    notes = cells.rescreen(record, "A.B=1", arrays, np.ones((4, 4)), "case")
+    assert len(notes) == (2 if noted else 0)
+
+
+def test_rebuild_with_an_unknown_transistor_left_out_fails():
+    record, arrays = rescreen_case(0.0002)
+    record["screen"]["A.B=1"]["rise"]["left_out"] = ["XP9"]
+    with pytest.raises(cells.CellError, match="leaves out XP9 of A.B=1, which the cell does not hold"):
+        cells.rescreen(record, "A.B=1", arrays, np.ones((4, 4)), "case")
