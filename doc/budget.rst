@@ -25,6 +25,17 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit b6e70f5, alone on the machine
+     - 2
+     - 1893 s
+     - 15 s for the CI device step, 235 s for the mismatch step, 518 s for the cell step, 209 s for the
+       tests, 754 s for sign-off's spec check of 13 rows and 127 s for its faults check
+   * - ``.ci/run`` at commit b6e70f5 without ``taskset`` and with ``HOME`` alone set empty, in a clone
+       outside the project's folder, where sign-off found no lock to compare
+     - 8
+     - 856 s
+     - 11 s for the CI device step, 68 s for the mismatch step, 177 s for the cell step, 203 s for the
+       tests, 272 s for sign-off's spec check of 13 rows and 78 s for its faults check
    * - ``make lib`` at commit 6dbdbd5 in a new clone from a cold cache, on all 8 cores, alone on the
        machine until ``.ci/run`` at commit 72e0462 started on two of them 27 minutes into its spec check
      - 8
@@ -131,7 +142,8 @@ the number of its cores.
 
 The CI runs here up to commit 16271f9 ended over the 45 minutes, the run at commit 77f3542 over the hard
 limit of 60, and the run at commit f8cfd67 within 2 minutes of it. The run at commit 72e0462 ended within
-the 45 minutes, in 2614 s, although it shared the machine with the spec check of ``make lib``. Its cell
+the 45 minutes, in 2614 s, although it shared the machine with the spec check of ``make lib``, and the
+run at commit b6e70f5, alone on the machine, in 1893 s. Its cell
 step took 694 s against 872 s at commit 16271f9, whose step code is the same, so that the difference lies
 in the machine, as the device step of ``make lib`` on the same day also shows. From
 commit b492f4f every ``lvf_*`` bench asks for KLU, which gives the copies of Sparse 1.3 to the last
