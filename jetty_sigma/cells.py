@@ -1323,8 +1323,8 @@ def _worst_relative(values, reference):
     errors = (values - reference) / reference
     index = int(np.argmax(np.abs(errors)))
     return {"error": float(abs(errors[index])), "signed": float(errors[index]), "quantity": QUANTITIES[index]}
-def write_npz(path, cell, states, defaults, surfaces, sigmas, record):
-    arrays = {"meta": np.array(json.dumps(record, sort_keys=True, default=_plain))}
+def write_npz(path, cell, states, defaults, surfaces, sigmas, record, more=None):
+    arrays = {"meta": np.array(json.dumps(record, sort_keys=True, default=_plain)), **(more or {})}
     for out_edge in OUTPUT_EDGES:
         slews, loads = cell.liberty_index[out_edge]
         arrays[f"{out_edge}_slew_index"] = np.array(slews)
@@ -1642,16 +1642,29 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     second = {cell.name: second_simulations(cell, store, sigmas[cell.name], runner, ledger, progress)
               for cell in cell_list if (cell.name, "rise") in outcomes["liberty"] and point is None}
 
+    # power runs need the windows of met indexes, and a build around one point has none to spare
+    from . import power
+    powered = [cell for cell in cell_list if point is None and record_of(
+        cell, sigmas[cell.name], outcomes, None)["interpolation_met"]]
+    power_arrays, power_records = {}, {}
+    if powered:
+        power_store, arcs, passive = power.characterise(powered, surfaces, runner, ledger, progress)
+        for cell in powered:
+            power_arrays[cell.name], pins = power.arrays_of(cell, power_store, arcs, passive)
+            checks = power.second_simulations(cell, power_store, surfaces, runner, ledger, progress, pins)
+            power_records[cell.name] = dict(power.record_of(cell, power_store, arcs, passive, checks), pins=pins)
+
     staging = spice.staging_folder(out)
     summary = {"cells": {}, "run": {}}
     for cell in cell_list:
         record = record_of(cell, sigmas[cell.name], outcomes, second.get(cell.name))
         record["around"] = list(point) if point is not None else None
+        record["power"] = power_records.get(cell.name)
         entry = dict(record)
         if record["interpolation_met"]:
             states, defaults = tables(cell, store, surfaces[cell.name], sigmas[cell.name])
             write_npz(staging / f"{cell.name}.npz", cell, states, defaults, surfaces[cell.name], sigmas[cell.name],
-                      record)
+                      record, power_arrays.get(cell.name))
             if point is None:
                 entry["trace"] = trace(cell, states, store, sigmas[cell.name])
         summary["cells"][cell.name] = entry
@@ -1842,6 +1855,8 @@ def cells_report(summary):
         lines.append(f"| {name} | {item['state']} | {item['slew_ns']:g} | {item['load_pf']:g} | "
                      f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
                      f"{'yes' if item['met'] else 'no'} |")
+    from . import power
+    lines += power.report_lines(summary)
     lines += ["", "## Transistors left out of the sensitivity netlists", "",
               "Before its index, the whole sensitivity netlist of every state and input edge runs at the middle and "
               "the four corners of the kit's index. A transistor whose gate the switching pin does not drive, and "

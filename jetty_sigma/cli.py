@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import cells, devices, edge, kit, logic, mismatch, netlists, spice
+from . import cells, devices, edge, kit, logic, mismatch, netlists, power, spice
 
 
 def _progress(step, lines=20):
@@ -130,7 +130,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (kit.KitError, spice.SpiceError, devices.DeviceError, mismatch.MismatchError,
-            netlists.NetlistError, cells.CellError, logic.LogicError, edge.EdgeError) as error:
+            netlists.NetlistError, cells.CellError, logic.LogicError, edge.EdgeError, power.PowerError) as error:
         print(f"jetty-sigma: error: {error}", file=sys.stderr)
         return 1
     return 0
