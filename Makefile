@@ -24,6 +24,7 @@ lib: $(BIN)/jetty-sigma
 	$(BIN)/jetty-sigma cells --cells $(CELLS) --out build/cells --report reports/cells.md
 	$(BIN)/python -m pytest -q -rxX -m built -p no:cacheprovider tests/test_cells.py tests/test_lvf.py
 	$(BIN)/python benches/make_lvf_benches.py --check build/cells
+	$(BIN)/python benches/make_power_benches.py --check build/cells
 	$(BIN)/python benches/make_cell_indexes.py --check build/cells
 	$(BIN)/python -m jetty_sigma.pending
 	signoff run signoff/sg13g2_sigma.toml | tee build/signoff_main.out

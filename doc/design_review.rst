@@ -595,3 +595,55 @@ Faults found while building sg13g2_xnor2_1 and sg13g2_a221oi_1
        ``test_garbled_exclusive_or_fails`` in ``tests/test_logic.py``, and
        ``test_rows_cover_both_end_intervals_of_both_axes`` in ``tests/test_lvf.py`` on the build of
        ``make lib``.
+
+Faults found while building the power part of the cell step
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Under the trapezoidal method the supply and input currents of sg13g2_inv_1 kept ringing from
+       point to point, at 10 to 40 nA and changing sign, for nanoseconds after the output had settled
+       to within a microvolt of its rail. The settle check could not tell the ringing from a current
+       that still flows, and failed on a settled run.
+     - serious
+     - The energy decks integrate by Gear's method, under which the same run settles onto the leakage
+       of the final vector (45.08 pA) within 1 ns. The internal energy of the run moved by 0.0001 fJ.
+     - The settle cases of ``tests/test_power.py``, and the noise and window checks of every cell.
+   * - P2
+     - The internal energy of the falling output of sg13g2_inv_1 is negative at a fast input, where
+       the input pushes more charge back into the supply through the PMOS gate than the short circuit
+       draws, and positive at a slow one. A bound of 5 % of each edge's own energy could not be met
+       near the zero between, and the power index grew to 21 × 27 points with two centres still
+       missing.
+     - serious
+     - Each edge's internal energy is held to 5 % of the arc's internal energy over a cycle, the
+       magnitudes of the rising and the falling edge added, or to the floor. The power index of
+       sg13g2_inv_1 then meets its bound at 7 × 8 points.
+     - The cases of ``floor_judge`` in ``tests/test_power.py``, and the ``energy_*`` rows of both
+       configurations.
+   * - P3
+     - The hand check of the pin capacitance of sg13g2_inv_1 against an AC run read 3.369 fF, 11 %
+       below the 3.749 fF of charge over swing, because the AC deck left the cell's ground port on a
+       net with no source.
+     - minor
+     - The AC deck ties the ground port to its own source. The AC run at mid-rail, with the output
+       driven in antiphase, then reads 3.719 fF, 0.8 % below charge over swing.
+     - The hand checks of sg13g2_inv_1 in ``reports/cells.md`` and
+       ``test_power_second_simulations_are_met`` in ``tests/test_cells.py``.
+   * - P4
+     - The off current of the NMOS of sg13g2_inv_1 at VGS = 0 and VDS = VDD is 16.2 pA, while the
+       cell draws 33.9 pA from its supply with the input low, 2.09 times as much. A hand check against
+       the NMOS alone would fail by a factor of 2.
+     - minor
+     - The other 17.7 pA is the gate current of the PMOS at VGS = −VDD, which flows from the cell's
+       supply into the driver of its input and so belongs to the cell's leakage. The hand check adds
+       both single-device currents, which then agree with the cell within 0.01 %.
+     - The hand checks of sg13g2_inv_1 in ``reports/cells.md``.

@@ -73,8 +73,16 @@ def run_cells(args):
         sizes = ", ".join(f"{len(index['slews'])} x {len(index['loads'])}" for edges in cell["sensitivity_index"].values()
                           for index in edges.values())
         tables = ", ".join(f"{len(index['slews'])} x {len(index['loads'])}" for index in cell["liberty_index"].values())
+        found = cell.get("power")
+        if found is None:
+            power_note = "power not run, the build is limited to one point"
+        else:
+            size = f"{len(found['index']['slews'])} x {len(found['index']['loads'])}"
+            power_note = (f"power index of {size} points {'met' if found['met'] else 'NOT met: ' + found['missed']}, "
+                          f"power second simulations {'met' if found['second_simulations']['met'] else 'NOT met'}")
         print(f"cells: {name}: {len(cell['states'])} of {len(cell['all_states'])} states, sensitivities on "
-              f"{sizes} points, Liberty tables of {tables} points, interpolation met, second simulations {second}")
+              f"{sizes} points, Liberty tables of {tables} points, interpolation met, second simulations {second}, "
+              f"{power_note}")
     print(f"cells: tables written to {args.out} in {summary['run']['seconds']:.0f} s")
 
 

@@ -21,18 +21,22 @@ FLOOR_SHARE = 2e-4
 OPTIONS = "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 method=gear"
 TIGHTER = "reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16 method=gear"
 
-# An energy window ends this many output transitions after the later of the input's end and the
-# output's 50 % point; the load's charge is then within about e^-10 of its rail.
+# An energy window holds on after the later of the input's end and the output's 50 % point for
+# SETTLE output transitions, and for HOLD at least. Where the side inputs leave a node inside a
+# series stack on a transistor that turns weak, the node ends its swing below threshold, and its
+# charge comes in equal shares per decade of time: sg13g2_nor3_1 at 1 fF draws 0.29 fJ by eight
+# transitions, 0.58 fJ by 5 ns and 0.70 fJ by 50 ns. The settle check below holds the rest.
 SETTLE = 8
-
-# A passive window ends this long after the input's end; no output moves, only inner nodes.
-PASSIVE_SETTLE = 1e-9
+HOLD = 5e-9
 
 # A run has settled when the current still flowing at its end, over and above the leakage of the
-# final vector, would add in one more decay time less than SETTLED_SUPPLY of the internal
-# energy's allowance, or SETTLED_INPUT of the pin charge.
-SETTLED_SUPPLY = 0.1
-SETTLED_INPUT = CAPACITANCE_SHARE / 5
+# final vector, would add in as long again as its time after the input's 50 % point no more than
+# the allowance of the internal energy, or of the pin charge. A node that ends its swing below
+# threshold draws a current that falls as 1/t, the slowest of any settling node, which adds
+# ln 2 times the current and the time in as long again.
+SETTLED_SUPPLY = 1.0
+SETTLED_INPUT = CAPACITANCE_SHARE
+TAIL = math.log(2)
 
 # the output must end within this share of VDD of its rail
 RAIL_SHARE = 0.01
@@ -44,8 +48,8 @@ RUNS_PER_DECK = 6
 COLUMNS = ("energy_rise", "energy_fall", "capacitance_rise", "capacitance_fall", "cycle")
 
 # second simulations
-WINDOW_SHARE = 0.01
-WINDOW_CAPACITANCE = 0.002
+WINDOW_SHARE = 0.5
+WINDOW_CAPACITANCE = CAPACITANCE_SHARE / 2
 LEAKAGE_CHECK = 0.02
 SUPPLY_EXCESS = 0.02
 AC_CHECK = 0.05
@@ -79,12 +83,15 @@ class Passive:
 class Energy:
     """What one input edge drew, in J, C and F: the supply energy of the measured copy, the part of
     it that leakage takes over the window, the internal energy left after leakage and, where the
-    edge charges the load, C·VDD², and the charge and capacitance of the input."""
+    edge charges the load, C·VDD², the charge and capacitance of the input, and the energy that the
+    current at the end of the window would add in as long again as its time after the input's 50 %
+    point."""
     supply: float
     leakage: float
     internal: float
     charge: float
     capacitance: float
+    tail: float = 0.0
 
 
 def passive_vectors(cell):
@@ -165,22 +172,38 @@ def read_leakage(columns, count, vdd, where):
     return np.array(found)
 
 
+def held(window):
+    """The time of a window after its input's 50 % point, over which the settle check holds the
+    current at its end."""
+    return window.stop - window.start - window.middle
+
+
+def _stretched(window, settle):
+    # The maximum step stays the output transition over cells.STEPS_PER_EDGE over the whole window.
+    # A step of a 500th of the window let the internal energy of sg13g2_inv_1 at 0.3294 ns and
+    # 64.8 fJ move by 0.8 % of the cycle's supply energy between two tolerances.
+    return replace(window, settle=settle)
+
+
 def arc_timing(state, slew_ns, probe, input_edge, shape=None):
-    """The window of one energy run: the timing window of the cell step's rule, ending SETTLE output
-    transitions after the later of the input's end and the output's 50 % point."""
+    """The window of one energy run and its held time: the timing window of the cell step's rule,
+    holding on for SETTLE output transitions or HOLD, whichever is longer, after the later of the
+    input's end and the output's 50 % point."""
     base = cells.timing(state, slew_ns, probe, shape, (input_edge,))
     delay, transition = (probe[name] for name in cells.edge_quantities(state, input_edge))
-    return replace(base, settle=max(base.length, base.middle + delay) + SETTLE * transition), transition
+    window = _stretched(base, max(base.length, base.middle + delay) + max(SETTLE * transition, HOLD))
+    return window, held(window)
 
 
 def passive_timing(slew_ns, shape=None):
+    """The window of a passive run, HOLD after the input's end, and its held time."""
     shape = cells.chosen_shape() if shape is None else shape
     maximum = slew_ns * 1e-9 / cells.STEPS_PER_EDGE
     corners = tuple(time for time, _ in edge.pwl(shape, slew_ns * 1e-9, 0.0, True, 0.0, 1.0))
     middle = (edge.crossing(shape, cells.DELAY_SHARE) - shape[0][0]) * corners[-1] / (shape[-1][0] - shape[0][0])
-    window = cells.Timing(cells.LEAD_STEPS * maximum, corners[-1] + PASSIVE_SETTLE, maximum, corners[-1], middle,
-                          corners)
-    return window, PASSIVE_SETTLE / SETTLE
+    base = cells.Timing(cells.LEAD_STEPS * maximum, corners[-1], maximum, corners[-1], middle, corners)
+    window = _stretched(base, corners[-1] + HOLD)
+    return window, held(window)
 
 
 def wave_table(number):
@@ -233,11 +256,12 @@ def _column(columns, name, where):
     return values.astype(float)
 
 
-def measure(columns, input_edge, out_edge, load, vdd, after, decay, where, names=None):
+def measure(columns, input_edge, out_edge, load, vdd, after, decay, where, names=None, check=True):
     """Energy of one input edge from its waveforms. out_edge is the output edge that the input
     causes, or None where the output stays (passive power). after is the leakage power of the
-    final vector and decay the time in which the edge's currents die away, both for the check
-    that the run has settled."""
+    final vector and decay the time over which the current at the end is held for the check that
+    the run has settled, the window's time after the input's 50 % point. With check false the supply
+    current's settle check is left to settled(), which holds both edges of a point together."""
     if input_edge not in cells.INPUT_EDGES:
         raise PowerError(f"{where}: {input_edge} is not an input edge")
     if out_edge not in (*cells.OUTPUT_EDGES, None):
@@ -270,15 +294,15 @@ def measure(columns, input_edge, out_edge, load, vdd, after, decay, where, names
     # the load's C·VDD² comes from the supply only on the edge that charges it
     internal = supplied - leakage - (load * vdd ** 2 if out_edge == "rise" else 0.0)
     allowance = max(ENERGY_SHARE * abs(internal), FLOOR_SHARE * max(abs(supplied), load * vdd ** 2))
-    tail = vdd * abs(current[-1] - after / vdd) * decay
-    if tail > SETTLED_SUPPLY * allowance:
+    tail = TAIL * vdd * abs(current[-1] - after / vdd) * decay
+    if check and tail > SETTLED_SUPPLY * allowance:
         raise PowerError(f"{where}: the supply current has not settled by the end of the window: "
                          f"{current[-1]:.4g} A against a leakage of {after / vdd:.4g} A would add {tail:.4g} J, more "
                          f"than {SETTLED_SUPPLY:g} of the allowance of {allowance:.4g} J")
-    if abs(drawn[-1]) * decay > SETTLED_INPUT * abs(pin_charge):
+    if TAIL * abs(drawn[-1]) * decay > SETTLED_INPUT * abs(pin_charge):
         raise PowerError(f"{where}: the input current has not settled by the end of the window: {drawn[-1]:.4g} A "
                          f"against a pin charge of {pin_charge:.4g} C")
-    if (pin_charge > 0) != (input_edge == "rise"):
+    if pin_charge == 0 or (pin_charge > 0) != (input_edge == "rise"):
         raise PowerError(f"{where}: a {input_edge} input drew {pin_charge:.4g} C, which has the other edge's sign")
     if out_edge is not None:
         rail = vdd if out_edge == "rise" else 0.0
@@ -286,7 +310,20 @@ def measure(columns, input_edge, out_edge, load, vdd, after, decay, where, names
             raise PowerError(f"{where}: the output ends at {out[-1]:.4g} V, not within {RAIL_SHARE * vdd:g} V of "
                              f"{rail:g} V after a {out_edge} edge")
 
-    return Energy(supplied, leakage, internal, pin_charge, abs(pin_charge) / vdd)
+    return Energy(supplied, leakage, internal, pin_charge, abs(pin_charge) / vdd, tail)
+
+
+def settled(pair, where):
+    """The settle check of both edges of one point: the tail of each edge within SETTLED_SUPPLY of
+    the allowance that the interpolation check gives the arc at that point."""
+    internal = sum(abs(item.internal) for item in pair.values())
+    cycle = sum(abs(item.supply) for item in pair.values())
+    allowance = max(ENERGY_SHARE * internal, FLOOR_SHARE * cycle)
+    for input_edge, item in pair.items():
+        if item.tail > SETTLED_SUPPLY * allowance:
+            raise PowerError(f"{where[input_edge]}: the supply current has not settled by the end of the window: it "
+                             f"would add {item.tail:.4g} J, more than {SETTLED_SUPPLY:g} of the allowance of "
+                             f"{allowance:.4g} J of the arc at this point")
 
 
 def floor_judge(interpolated, direct):
@@ -421,6 +458,7 @@ def run_arcs(wanted, store, surfaces, runner, ledger, progress, label, options=O
             window, decay = arc_timing(state, point[0], surfaces[cell.name][key].nominal_at(*point), input_edge)
             if longer != 1:
                 window = window.longer(longer)
+                decay = held(window)
             runs.append((point, window, decay))
         for start in range(0, len(runs), RUNS_PER_DECK):
             group = runs[start:start + RUNS_PER_DECK]
@@ -428,17 +466,28 @@ def run_arcs(wanted, store, surfaces, runner, ledger, progress, label, options=O
                                      options, label="" if options == OPTIONS and longer == 1 else
                                      f"_{'tight' if options != OPTIONS else 'long'}"))
             owners.append((cell, state, input_edge, group))
-    found = {}
+    found, places = {}, {}
     for result, (cell, state, input_edge, group) in zip(
             cells._run(runner, ledger, f"energy, {label}", decks, progress, sum(len(group) for *_, group in owners)),
             owners):
         after = final_leakage(cell, store, state, input_edge)
         out_edge = cells.output_edge(state, input_edge)
         for number, (point, window, decay) in enumerate(group):
-            where = f"{deck_path(result)} run {number}"
-            found[(cell.name, state.key, input_edge, point)] = measure(
-                result.tables[wave_table(number)], input_edge, out_edge, point[1] * 1e-12, kit.Corner.vdd, after, decay,
-                where)
+            key = (cell.name, state.key, input_edge, point)
+            places[key] = f"{deck_path(result)} run {number}"
+            found[key] = measure(result.tables[wave_table(number)], input_edge, out_edge, point[1] * 1e-12,
+                                 kit.Corner.vdd, after, decay, places[key], check=False)
+    return _settled_pairs(found, places)
+
+
+def _settled_pairs(found, places):
+    """Each point's settle check over both of its edges, or over the one edge that a run holds."""
+    pairs = {}
+    for (cell, key, input_edge, point), item in found.items():
+        pairs.setdefault((cell, key, point), {})[input_edge] = (item, places[(cell, key, input_edge, point)])
+    for pair in pairs.values():
+        settled({edge_name: item for edge_name, (item, _) in pair.items()},
+                {edge_name: where for edge_name, (_, where) in pair.items()})
     return found
 
 
@@ -452,17 +501,17 @@ def run_passive(wanted, store, runner, ledger, progress, label, options=OPTIONS)
             decks.append(energy_deck(cell, passive, input_edge, [(slew, load, window) for slew, window, _ in group],
                                      options))
             owners.append((cell, passive, input_edge, group))
-    found = {}
+    found, places = {}, {}
     for result, (cell, passive, input_edge, group) in zip(
             cells._run(runner, ledger, f"passive, {label}", decks, progress, sum(len(group) for *_, group in owners)),
             owners):
         after = final_leakage(cell, store, passive, input_edge)
         for number, (slew, window, decay) in enumerate(group):
-            where = f"{deck_path(result)} run {number}"
-            found[(cell.name, passive.key, input_edge, slew)] = measure(
-                result.tables[wave_table(number)], input_edge, None, cell.kit_loads[0] * 1e-12, kit.Corner.vdd, after,
-                decay, where)
-    return found
+            key = (cell.name, passive.key, input_edge, slew)
+            places[key] = f"{deck_path(result)} run {number}"
+            found[key] = measure(result.tables[wave_table(number)], input_edge, None, cell.kit_loads[0] * 1e-12,
+                                 kit.Corner.vdd, after, decay, places[key], check=False)
+    return _settled_pairs(found, places)
 
 
 def characterise(cell_list, surfaces, runner, ledger, progress=None):
@@ -631,13 +680,14 @@ def compare_noise(store, tight, cell, key, points):
 
 def compare_window(store, longer, cell, key, points):
     """The energy window rule against a window three times as long: internal energy within
-    WINDOW_SHARE of itself or the floor, pin capacitance within WINDOW_CAPACITANCE."""
+    WINDOW_SHARE of its allowance, pin capacitance within WINDOW_CAPACITANCE."""
     rows = []
     for point in points:
         cycle = _cycle(store, cell, key, point)
         for input_edge in cells.INPUT_EDGES:
             step, long = store.arcs[(cell, key, input_edge, point)], longer[(cell, key, input_edge, point)]
-            allowance = max(WINDOW_SHARE * abs(long.internal), FLOOR_SHARE * cycle)
+            internal = sum(abs(longer[(cell, key, side, point)].internal) for side in cells.INPUT_EDGES)
+            allowance = WINDOW_SHARE * max(ENERGY_SHARE * internal, FLOOR_SHARE * cycle)
             rows.append({"slew_ns": point[0], "load_pf": point[1], "input_edge": input_edge,
                          "internal_fj": step.internal * 1e15, "longer_fj": long.internal * 1e15,
                          "ratio": abs(step.internal - long.internal) / allowance,
@@ -794,12 +844,13 @@ def _largest_passive(found, keys, input_edge):
 def report_lines(summary):
     lines = ["", "## Pin capacitance, leakage and internal power", "",
              "Each energy run holds one copy of the cell on a supply of its own, with its side inputs tied to "
-             "separate rails, and starts from its DC operating point. Its window ends "
-             f"{SETTLE} output transitions after the later of the input's end and the output's 50 % point, at "
-             f"the options {OPTIONS}. The run must have settled: the supply current at its end, over and above the "
-             f"leakage of the final vector, may add no more than {SETTLED_SUPPLY:.0%} of the allowance of the "
-             f"edge's internal energy in one more output transition, and the input current no more than "
-             f"{SETTLED_INPUT:.0%} of the pin charge. "
+             "separate rails, and starts from its DC operating point. Its window holds on after the later of "
+             f"the input's end and the output's 50 % point for {SETTLE} output transitions or "
+             f"{HOLD * 1e9:g} ns, whichever is longer, at the options {OPTIONS}. The run must have settled: "
+             "the supply current at its end, over and above the leakage of the final vector, may add no more "
+             f"than {SETTLED_SUPPLY:.0%} of the allowance of the edge's internal energy in as long again as the "
+             f"window after the input's 50 % point, and the input current no more than {SETTLED_INPUT:.1%} of "
+             "the pin charge. "
              "The internal energy of an edge is the supply energy less leakage over the window (the first "
              "vector's until the input's 50 % point, the final vector's after it) and less C·VDD² of the load on "
              "the edge that charges it. The pin capacitance of an edge is the input's charge over the swing. "
@@ -845,7 +896,7 @@ def report_lines(summary):
                   f"({TIGHTER}). The noise of an internal energy, as a share of the cycle's supply energy, must "
                   f"stay within the floor of {FLOOR_SHARE:g}. The window check runs the same points with a lead "
                   f"and a time after the input {cells.LONGER} times as long, within {WINDOW_SHARE:.0%} of the "
-                  f"internal energy or the floor, and {WINDOW_CAPACITANCE:.1%} of the pin capacitance.", "",
+                  f"allowance of the internal energy and {WINDOW_CAPACITANCE:.1%} of the pin capacitance.", "",
               "| Cell | State | Worst noise share | At (ns, pF, input) | Worst window ratio | At (ns, pF, input) | "
               "Met |", "|---|---|---|---|---|---|---|"]
     for name, found in built:

@@ -1013,6 +1013,38 @@ def test_second_simulations_are_recorded(built):
         assert second["met"], (name, second["figures"], second["delvto_same_sense"], second["settled"])
 
 
+@pytest.mark.built
+def test_power_tables_of_every_state_met_their_bounds(built):
+    for name, (arrays, meta) in built.items():
+        found = meta["power"]
+        assert found is not None, f"{name} has no power record"
+        assert found["met"], (name, found["missed"])
+        shape = (len(arrays["power_slew_index"]), len(arrays["power_load_index"]))
+        assert list(arrays["power_slew_index"]) == found["index"]["slews"], name
+        for state in meta["states"]:
+            for table in ("energy_rise", "energy_fall", "supply_energy_rise", "supply_energy_fall",
+                          "capacitance_rise", "capacitance_fall"):
+                values = arrays[f"{state['key']}/{table}"]
+                assert values.shape == shape and np.all(np.isfinite(values)), (name, state["key"], table)
+            assert np.all(arrays[f"{state['key']}/capacitance_rise"] > 0)
+        assert len(arrays["leakage_pw"]) == 2 ** len(meta["inputs"]) and np.all(arrays["leakage_pw"] > 0)
+        assert found["cell_leakage_power"] == pytest.approx(float(np.mean(arrays["leakage_pw"])), rel=1e-9)
+        for pin, entry in found["pins"].items():
+            for edge in ("rise", "fall"):
+                low, high = entry[f"{edge}_capacitance_range"]
+                assert low <= entry[f"{edge}_capacitance"] <= high, (name, pin, edge)
+
+
+@pytest.mark.built
+def test_power_second_simulations_are_met(built):
+    for name, (_, meta) in built.items():
+        second = meta["power"]["second_simulations"]
+        assert second["noise"]["worst"]["noise"] <= meta["power"]["floor_share"], (name, second["noise"]["worst"])
+        assert second["met"], (name, second)
+        if name == "sg13g2_inv_1":
+            assert second["hand"] is not None and second["hand"]["met"], second["hand"]
+
+
 # the mismatch faults rebuild the sigma tables from the stored sensitivities alone
 @pytest.mark.built
 def test_sigma_tables_again_from_the_sensitivities(tmp_path, monkeypatch):
