@@ -164,13 +164,12 @@ def unseen(point, tables):
     index on both axes."""
     if point.cell != tables.cell:
         raise PowerBenchError(f"{point.bench} is a bench of {point.cell}, not of {tables.cell}")
-    lvf.off_index(point, tables.slews, tables.loads, f"the power index of {tables.cell}", refine.midpoint)
-
-
-@dataclass(frozen=True)
-class Window:
-    timing: cells.Timing
-    decay: dict
+    try:
+        lvf.off_index(point, tables.slews, tables.loads, f"the power index of {tables.cell}", refine.midpoint)
+    except lvf.LvfError as error:
+        reason = str(error).removeprefix(f"{point.bench}: ")
+        raise PowerBenchError(f"benches/{point.bench}.sp at {point.slew_ns:g} ns and {point.load_pf:g} pF: "
+                              f"{reason}") from None
 
 
 def window(tables, state, slew_ns, load_pf):
@@ -179,16 +178,15 @@ def window(tables, state, slew_ns, load_pf):
     settling time, the step rounded down and the settling time up."""
     probe = {quantity: tables.nominal.at(state.key, quantity, slew_ns, load_pf) * 1e-9
              for quantity in cells.QUANTITIES}
-    rules, decay = {}, {}
+    rules = {}
     for input_edge in cells.INPUT_EDGES:
         try:
-            rules[input_edge], decay[input_edge] = power.arc_timing(state, slew_ns, probe, input_edge, tables.shape)
+            rules[input_edge], _ = power.arc_timing(state, slew_ns, probe, input_edge, tables.shape)
         except cells.CellError as error:
             raise PowerBenchError(f"{tables.where} at {slew_ns:g} ns and {load_pf:g} pF: {error}") from None
     maximum = lvf._round(min(rule.maximum for rule in rules.values()), up=False)
     settle = lvf._round(max(rule.settle for rule in rules.values()), up=True)
-    joined = replace(rules["rise"], start=cells.LEAD_STEPS * maximum, settle=settle, maximum=maximum)
-    return Window(joined, decay)
+    return replace(rules["rise"], start=cells.LEAD_STEPS * maximum, settle=settle, maximum=maximum)
 
 
 def copy_names(input_edge):
@@ -218,8 +216,7 @@ def head_lines(title, point, more):
 def arc_text(tables, point):
     state = tables.state(point.state)
     unseen(point, tables)
-    found = window(tables, state, point.slew_ns, point.load_pf)
-    timing = found.timing
+    timing = window(tables, state, point.slew_ns, point.load_pf)
     vdd = spice.number(kit.Corner.vdd)
     title = (f"* {tables.cell} {point.state} {point.kind}, slew {point.slew_ns:g} ns, load {point.load_pf:g} pF, "
              "one copy on each input edge")

@@ -53,21 +53,24 @@ def read_columns(folder, where):
 
 
 def arc_energies(point, tables, columns, where):
-    """The Energy of each input edge's copy, and the window that the deck ran."""
+    """The Energy of each input edge's copy, settled as the cell step holds both edges of a point."""
     state = tables.state(point.state)
-    found = benches.window(tables, state, point.slew_ns, point.load_pf)
+    window = benches.window(tables, state, point.slew_ns, point.load_pf)
     if "time" not in columns:
         raise benches.PowerBenchError(f"{where}: no column time")
     time = np.asarray(columns["time"])
-    if time.dtype.kind == "c" or time.ndim != 1 or len(time) < 4 or time[-1] < found.timing.stop * (1 - 1e-6):
-        raise benches.PowerBenchError(f"{where}: time does not run to the end of the window at "
-                                      f"{found.timing.stop:.4g} s")
-    energies = {}
+    if time.dtype.kind == "c" or time.ndim != 1 or len(time) < 4 or time[-1] < window.stop * (1 - 1e-6):
+        raise benches.PowerBenchError(f"{where}: time does not run to the end of the window at {window.stop:.4g} s")
+
+    # both copies share the window, so each holds the current at its end for the same time
+    energies, places = {}, {}
     for input_edge in cells.INPUT_EDGES:
+        places[input_edge] = f"{where}, copy x_{input_edge}"
         energies[input_edge] = power.measure(columns, input_edge, cells.output_edge(state, input_edge),
                                              point.load_pf * 1e-12, kit.Corner.vdd,
-                                             tables.final_leakage(state, input_edge), found.decay[input_edge],
-                                             f"{where}, copy x_{input_edge}", benches.copy_names(input_edge))
+                                             tables.final_leakage(state, input_edge), power.held(window),
+                                             places[input_edge], benches.copy_names(input_edge), check=False)
+    power.settled(energies, places)
     return state, energies
 
 

@@ -542,6 +542,98 @@ tables holds the largest value over the pin's states at each point. A table that
 state would jump where the slowest state changes, so that no refinement could meet the allowance at that
 interval's centre. The largest value is continuous and never below the sigma of the slowest state.
 
+Pin capacitance, leakage and internal power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power part of the step runs after the delay and sigma tables of a cell have met their
+interpolation bounds, and measures each cell in three ways. Every energy run holds one copy of the cell
+in one state, on a supply source of its own, with its side inputs tied to separate ``vdd`` and ``vss``
+sources and the switching pin on a source of its own. No other copy shares that supply, so no current
+but the measured cell's enters it. Each run starts from its DC operating point, as the timing runs do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+   * - supply energy of an edge
+     - VDD times the charge that the copy's supply delivers over the window
+   * - leakage over the window
+     - the supply power of the first vector until the input's 50 % point and that of the final vector
+       after it
+   * - internal energy of an edge
+     - supply energy less leakage over the window, less C·VDD² of the load where the output rises, the
+       edge on which the supply charges the load
+   * - pin capacitance of an edge
+     - the charge that the input source delivers over the window, over VDD, positive for a rising input
+       and negative for a falling one
+   * - leakage of an input vector
+     - the supply power of a copy at its DC operating point, every vector in one deck with a supply
+       source for each copy
+
+Energy and pin charge are read from windows that run until the currents have settled, not from the
+timing windows. A window holds on after the later of the input's end and the output's 50 % point for
+eight output transitions or 5 ns, whichever is longer. The 5 ns serve the nodes inside a series stack
+that a side input leaves on a transistor turning weak. Such a node ends its swing below threshold and
+draws its charge in equal shares per decade of time. In ``sg13g2_nor3_1`` A.B=0.C=0 at 18.6 ps and
+1 fF, with a rising input, the supply energy read 0.32 fJ after eight output transitions, 0.59 fJ after
+5 ns and 0.71 fJ after 50 ns, in the run that the budget page gives. The maximum step is that of the timing runs, the output transition over 25, over the whole
+window. The energy decks run at ``reltol=1e-4``, ``abstol=1e-13``, ``vntol=1e-7`` and ``chgtol=1e-15``,
+ten times tighter than the ngspice defaults of the timing decks, and integrate by Gear's method. Under
+the trapezoidal method the supply current of ``sg13g2_inv_1`` rang from point to point at 10 to 40 nA
+for nanoseconds after its output had settled, which no settle check can tell from a current that still
+flows.
+
+Every run must have settled. The current at the end of the window, over and above the leakage of the
+final vector, is assumed to fall no faster than 1/t, the way a node below threshold settles, so that in
+as long again as the window's time after the input's 50 % point it adds ln 2 times that current and
+time. The energy so added must stay within the allowance of the arc's internal energy at the point,
+taken over both edges as the interpolation check below takes it, and the charge so added at the input
+within 5 % of the pin charge. A run that misses fails the step with its deck's path.
+
+The internal energies of an arc state are written as ``rise_power`` and ``fall_power`` by output edge,
+in pJ. Each default arc takes the largest value over its pin's states at each point, as its delay and
+sigma tables do. A pin edge that switches no output under a side vector, such as A of
+``sg13g2_nand2_1`` with B low or S of ``sg13g2_mux2_2`` with A0 equal to A1, gets passive power: the
+internal energy of each input edge on the slew index, at the smallest load of the cell's kit index,
+with a group for each such side vector and a default group of the largest over them, as the kit's
+Liberty gives it for the select pin of ``sg13g2_mux2_2``.
+
+Pin capacitance comes from the same runs. Over a settled window the input's charge is the difference
+of the gate charges of the two DC states, so it barely depends on slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Taken from
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - the mean over all side vectors of the pin, the arc states at the middle point of the kit's index
+       (0.3294 ns and its fourth load) and the passive vectors at the middle slew
+   * - ``rise_capacitance_range``, ``fall_capacitance_range``
+     - the least and the greatest value of every run of that input edge of the pin, arc states over the
+       whole power index and passive vectors over their slew index
+   * - ``capacitance``
+     - the mean of ``rise_capacitance`` and ``fall_capacitance``
+
+Leakage is measured in every input vector. ``leakage_power`` has one group for each vector, whose
+``when`` names every input, and ``cell_leakage_power`` is the mean over all vectors, each vector taken
+as equally likely, as in the kit's Liberty. The leakage of a vector includes the gate current that a
+PMOS whose gate is low draws from the supply into the driver of its input.
+
+The energies and capacitances of the arc states are run on a power index of each cell that starts from
+the kit's index and is refined by the rule of the Liberty index. At the centre of every interval pair,
+bilinear interpolation must meet a direct run. The internal energy of each edge is held to 5 % of the
+arc's internal energy over a cycle, the magnitudes of both edges added, or to the floor, whichever is
+larger. Each pin capacitance is held to 5 % of itself. The falling output of ``sg13g2_inv_1`` draws
+less from the supply than its input pushes back through the PMOS gate at a fast input and more at a
+slow one, so its internal energy crosses zero, where no share of itself could hold it. The floor is
+3e-4 of the cycle's supply energy, the magnitudes of both edges added. It stands for the noise of the
+energy, which is a small difference of large supply energies at large loads. The noise check below
+measures it in every build, and the budget page gives the run that set it. The power index is refined
+at most five times to at most 30 points on an axis, and passive side vectors are refined on their slew
+axis alone by the same bound.
+
 Second simulations
 ~~~~~~~~~~~~~~~~~~
 
@@ -970,8 +1062,16 @@ writes a fresh folder and swaps it in, so a failed run leaves the earlier tables
        one-copy run; for each input edge of the state, ``sensitivity_rise`` or ``sensitivity_fall`` over
        slew, load, quantity, transistor and parameter (ns per V, per unit of ``factuo``, per m of ``w``
        and of ``l``), its index and the nominal values of its runs; ``default.PIN/...`` tables of each
-       default arc; ``parameter_sigmas``; and ``meta``, a JSON record of the function, states,
-       transistors, edge, indexes, checks and second simulations
+       default arc; ``parameter_sigmas``; ``power_slew_index`` and ``power_load_index``, the power
+       index (ns, pF), with ``energy_rise``, ``energy_fall``, ``supply_energy_rise`` and
+       ``supply_energy_fall`` of every state by output edge (pJ), ``capacitance_rise`` and
+       ``capacitance_fall`` by input edge (pF), ``default.PIN/energy_rise`` and ``energy_fall``,
+       ``passive.KEY/...`` and ``passive_default.PIN/...`` on their slew indexes, and ``leakage_pw``,
+       the leakage of every input vector, the first input the most significant bit (pW); and
+       ``meta``, a JSON record of the function, states, transistors, edge, indexes, checks and second
+       simulations, whose ``power`` entry holds the power index and its checks, the pin capacitance
+       attributes, ``leakage_power`` with ``when``, ``cell_leakage_power`` and the power part's second
+       simulations
    * - ``summary.json``
      - the records of all cells, the transistor shares at the middle point and the groups of runs
    * - ``report.md``

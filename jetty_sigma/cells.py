@@ -1610,7 +1610,7 @@ def limited(start, cell_list, point):
 
 
 def build(names, out, build_root, constants_path, workers=None, progress=None, command="jetty-sigma cells",
-          states=None, start=None, point=None):
+          states=None, start=None, point=None, power=None):
     kit.check()
     started = time.monotonic()
     if len(set(names)) != len(names):
@@ -1642,17 +1642,13 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     second = {cell.name: second_simulations(cell, store, sigmas[cell.name], runner, ledger, progress)
               for cell in cell_list if (cell.name, "rise") in outcomes["liberty"] and point is None}
 
-    # power runs need the windows of met indexes, and a build around one point has none to spare
-    from . import power
+    # The power part, handed in by the command line, needs the windows of met indexes, and a build
+    # around one point has none to spare.
     powered = [cell for cell in cell_list if point is None and record_of(
         cell, sigmas[cell.name], outcomes, None)["interpolation_met"]]
     power_arrays, power_records = {}, {}
-    if powered:
-        power_store, arcs, passive = power.characterise(powered, surfaces, runner, ledger, progress)
-        for cell in powered:
-            power_arrays[cell.name], pins = power.arrays_of(cell, power_store, arcs, passive)
-            checks = power.second_simulations(cell, power_store, surfaces, runner, ledger, progress, pins)
-            power_records[cell.name] = dict(power.record_of(cell, power_store, arcs, passive, checks), pins=pins)
+    if power is not None and powered:
+        power_arrays, power_records = power.build(powered, surfaces, runner, ledger, progress)
 
     staging = spice.staging_folder(out)
     summary = {"cells": {}, "run": {}}
@@ -1676,7 +1672,7 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
                       "start_indexes": str(start) if start else None,
                       "commit": report.commit()}
     (staging / "summary.json").write_text(json.dumps(summary, indent=1, sort_keys=True, default=_plain) + "\n")
-    (staging / "report.md").write_text(cells_report(summary))
+    (staging / "report.md").write_text(cells_report(summary, power.report_lines if power is not None else None))
     spice.swap_folder(staging, out)
     return summary
 
@@ -1717,7 +1713,7 @@ def screen_line(cell, key, input_edge, found):
             f"{f'{min(kept):.2%}' if kept else 'none'} |")
 
 
-def cells_report(summary):
+def cells_report(summary, power_lines=None):
     run = summary["run"]
     lines = ["# Cell arcs and sigma", "",
              f"This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `{run['command']}` "
@@ -1855,8 +1851,8 @@ def cells_report(summary):
         lines.append(f"| {name} | {item['state']} | {item['slew_ns']:g} | {item['load_pf']:g} | "
                      f"{item['sigma']['signed']:+.3%} ({item['sigma']['quantity']}) | "
                      f"{'yes' if item['met'] else 'no'} |")
-    from . import power
-    lines += power.report_lines(summary)
+    if power_lines is not None:
+        lines += power_lines(summary)
     lines += ["", "## Transistors left out of the sensitivity netlists", "",
               "Before its index, the whole sensitivity netlist of every state and input edge runs at the middle and "
               "the four corners of the kit's index. A transistor whose gate the switching pin does not drive, and "

@@ -60,7 +60,7 @@ def run_cells(args):
               f"{args.sensitivities_from}")
         return
     summary = cells.build(args.cells, args.out, args.build, Path(args.constants) / "constants.json", args.workers,
-                          _group_progress("cells"), command, args.states, args.start_indexes, args.around)
+                          _group_progress("cells"), command, args.states, args.start_indexes, args.around, power)
     _copy_report(args)
     for name, cell in summary["cells"].items():
         if not cell["interpolation_met"]:

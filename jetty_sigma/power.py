@@ -9,10 +9,10 @@ ENERGY_SHARE = 0.05
 CAPACITANCE_SHARE = 0.05
 
 # The floor of an internal energy is this share of the supply energy of a whole cycle at its
-# point, the magnitudes of the rise and the fall edge added. It is the noise that the energy
-# decks show against the same runs at tolerances ten times tighter (the budget page gives the
-# run), and an internal energy that crosses zero can't be held to a share of itself.
-FLOOR_SHARE = 2e-4
+# point, the magnitudes of the rise and the fall edge added. It is the largest noise that the energy
+# decks of the seven cells showed against the same runs at tolerances ten times tighter, 2.5e-4 on
+# sg13g2_mux2_2 at 18.6 ps and 0.6 pF, rounded up; the noise check holds every build to it.
+FLOOR_SHARE = 3e-4
 
 # Energy decks run at tolerances ten times tighter than the ngspice defaults of the timing
 # decks, and the noise runs ten times tighter again. They integrate by Gear's method, because the
@@ -24,8 +24,9 @@ TIGHTER = "reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16 method=gear"
 # An energy window holds on after the later of the input's end and the output's 50 % point for
 # SETTLE output transitions, and for HOLD at least. Where the side inputs leave a node inside a
 # series stack on a transistor that turns weak, the node ends its swing below threshold, and its
-# charge comes in equal shares per decade of time: sg13g2_nor3_1 at 1 fF draws 0.29 fJ by eight
-# transitions, 0.58 fJ by 5 ns and 0.70 fJ by 50 ns. The settle check below holds the rest.
+# charge comes in equal shares per decade of time: sg13g2_nor3_1 A.B=0.C=0 at 18.6 ps and 1 fF draws
+# 0.32 fJ from its supply by eight transitions, 0.59 fJ by 5 ns and 0.71 fJ by 50 ns. The settle
+# check below holds the rest.
 SETTLE = 8
 HOLD = 5e-9
 
@@ -784,6 +785,18 @@ def second_simulations(cell, store, surfaces, runner, ledger, progress, pins):
     record["met"] = (record["noise"]["met"] and record["window"]["met"]
                      and (record["hand"] is None or record["hand"]["met"]))
     return record
+
+
+def build(cell_list, surfaces, runner, ledger, progress=None):
+    """The power part of the cell step for cells whose delay and sigma tables met their bounds: the
+    npz arrays and the record of each."""
+    store, arcs, passive = characterise(cell_list, surfaces, runner, ledger, progress)
+    arrays, records = {}, {}
+    for cell in cell_list:
+        arrays[cell.name], pins = arrays_of(cell, store, arcs, passive)
+        checks = second_simulations(cell, store, surfaces, runner, ledger, progress, pins)
+        records[cell.name] = dict(record_of(cell, store, arcs, passive, checks), pins=pins)
+    return arrays, records
 
 
 def record_of(cell, store, arcs, passive, second):

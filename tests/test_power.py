@@ -449,7 +449,7 @@ def test_floor_judge_holds_each_row_to_its_own_cycle():
     direct = np.concatenate([judge_row(3 * FEMTO, -1 * FEMTO),
                              judge_row(0.01 * FEMTO, -0.02 * FEMTO, cycle=80 * FEMTO)])
     interpolated = direct + np.array([[0.1 * FEMTO, 0.0, 0.0, 0.0, 7 * FEMTO],
-                                      [0.0, 0.008 * FEMTO, 0.0, 0.0, 0.0]])
+                                      [0.0, 0.5 * power.FLOOR_SHARE * 80 * FEMTO, 0.0, 0.0, 0.0]])
     ratio = power.floor_judge(interpolated, direct)
 
     np.testing.assert_allclose(ratio, [[0.5, 0.0, 0.0, 0.0, 0.0], [0.0, 0.5, 0.0, 0.0, 0.0]], rtol=1e-9)

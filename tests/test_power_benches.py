@@ -207,7 +207,7 @@ def report(folder, tables, points, bench):
 def window_stop(tables):
     module = generator()
     found = module.cell_tables(tables, "sg13g2_nand2_1")
-    return module.window(found, found.state("A.B=1"), SLEW, LOAD).timing.stop
+    return module.window(found, found.state("A.B=1"), SLEW, LOAD).stop
 
 
 def arc_run(tmp_path, kind, internal, capacitance, energy_scale=1.0, stop_share=1.0):
@@ -225,9 +225,11 @@ def test_arc_deck_of_a_small_case(tmp_path):
     assert "written by benches/make_power_benches.py" in lines[1] and "never this file" in lines[2]
 
     # input rise gives cell_fall 0.055283 ns and fall_transition 0.071989 ns, input fall cell_rise
-    # 0.072801 ns and rise_transition 0.102402 ns; the smaller step is 0.071989 ns / 25 rounded
-    # down to 2.8 ps, and the longer window that of the falling input, 0.93351 ns up to 0.94 ns
-    maximum, settle = 2.8e-12, 0.94e-9
+    # 0.072801 ns and rise_transition 0.102402 ns. The smaller step is 0.071989 ns / 25 rounded
+    # down to 2.8 ps. Eight transitions are shorter than the held time of 5 ns, so the longer
+    # window is that of the falling input, 0.114293 ns + 5 ns, rounded up to 5.2 ns.
+    assert power.HOLD == 5e-9
+    maximum, settle = 2.8e-12, 5.2e-9
     start = cells.LEAD_STEPS * maximum
     length = edge.pwl(edge.CHOSEN, SLEW * 1e-9, 0.0, True, 0.0, 1.0)[-1][0]
     stop = edge.stop_time(start + length, start + settle, maximum)
@@ -284,7 +286,8 @@ def test_unseen_point_check_at_its_clearance(tmp_path, slew, load, clear):
         module.unseen(found, tables)
         assert module.bench_text(found, tmp_path / "cells", tables)
     else:
-        with pytest.raises(lvf.LvfError, match="^energy_sg13g2_nand2_1_A_B_1: the (slew|load) .* power index"):
+        with pytest.raises(module.PowerBenchError, match=r"^benches/energy_sg13g2_nand2_1_A_B_1\.sp at .* pF: the "
+                                                         "(slew|load) .* power index"):
             module.bench_text(found, tmp_path / "cells", tables)
 
 
@@ -305,7 +308,7 @@ def test_energy_error_picks_the_worse_edge(tmp_path, worse, moves):
     write_columns(folder / generator().TABLE, columns)
     found = figures(report(folder, tables, points, "energy_sg13g2_nand2_1_A_B_1"))
 
-    # both cases hold the cycle at 4.7002 fJ, far above 0.004 of its supply energy of about 18 fJ
+    # both cases hold the cycle at 4.7002 fJ, far above the floor on its supply energy of about 18 fJ
     assert found["energy_cycle_fj"] == pytest.approx(4.7002, rel=1e-6)
     assert found[f"energy_{worse}_error_pct"] == pytest.approx(0.25 / 4.7002 * 100, rel=1e-4)
     assert found[f"energy_{'fall' if worse == 'rise' else 'rise'}_error_pct"] == pytest.approx(
@@ -315,15 +318,15 @@ def test_energy_error_picks_the_worse_edge(tmp_path, worse, moves):
 
 
 def test_energy_error_on_the_floor(tmp_path):
-    # energies a thousand times smaller than those of the tables above, so that the floor of 0.004
-    # of the cycle's supply energy holds each edge
+    # energies a thousand times smaller than those of the tables above, so that the floor on the
+    # cycle's supply energy of 13.4 fJ holds each edge
     step = {out_edge: value * 1e-3 for out_edge, value in STEP.items()}
     run = {"rise": step["rise"] - 0.0025e-15, "fall": step["fall"]}
     folder, tables, points, columns, supplied = arc_run(tmp_path, "energy", {"rise": run["fall"], "fall": run["rise"]},
                                                         CAPACITANCE, energy_scale=1e-3)
     write_columns(folder / generator().TABLE, columns)
     found = figures(report(folder, tables, points, "energy_sg13g2_nand2_1_A_B_1"))
-    floor = 0.004 * (abs(supplied["rise"]) + abs(supplied["fall"]))
+    floor = power.FLOOR_SHARE / power.ENERGY_SHARE * (abs(supplied["rise"]) + abs(supplied["fall"]))
     assert floor > abs(run["rise"]) + abs(run["fall"])
     assert found["energy_floor_fj"] == pytest.approx(floor * 1e15, rel=1e-5)
     assert found["energy_error_pct"] == pytest.approx(0.0025e-15 / floor * 100, rel=1e-3)
