@@ -25,6 +25,11 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit a062363, while ``make lib`` ran on the other six cores
+     - 2
+     - 1393 s
+     - 11 s for the CI device step, 145 s for the mismatch step, 462 s for the cell step with its power
+       part, 135 s for the tests, 516 s for sign-off's spec check of 16 rows and 96 s for its faults check
    * - ``.ci/run`` at commit b6e70f5, alone on the machine
      - 2
      - 1893 s
@@ -490,6 +495,63 @@ restated at three hours on 8 cores from a cold cache. Note that the spec check o
 its cores with a CI run for its last 44 minutes, so that the margin of 3 minutes is smaller than the
 machine alone would give. The 45 minutes stand in ``signoff/pending`` as ``missed:budget:make_lib``
 with the measured cell step until the method is cut further.
+
+The power part
+~~~~~~~~~~~~~~
+
+The power part of the cell step runs one copy a run, with a window of at least 5 ns after the edge at
+the maximum step of the timing runs, on a power index that starts from the kit's 7 × 7 index.
+In the cell step of commit abbe139 on all seven cells, in the build folder of ``make lib`` at commit
+6dbdbd5, the power part ran 1641 decks of 8622 runs. 1302 of the decks were simulated, in 1003 s of
+ngspice time and 150 s of wall time on 8 cores, and the other 339 came from the cache, from runs of the
+same decks on sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 just before. At that rate the whole power
+part costs about 1260 s of ngspice time and 190 s of wall time on 8 cores from a cold cache, 3 % of the
+ngspice time of the cell step. Every power index of the seven cells met its bound on the kit's 7 × 7
+index or, for sg13g2_inv_1, at 7 × 8, so the refinement added few runs. In the CI run at commit a062363
+the power part of the four CI states took 216 decks of 1072 runs, 95 s of ngspice time and 52 s of wall
+time on two cores.
+
+The floor of the internal energy was set from the noise that the noise check of the power part
+measured in every cell, the change of each internal energy between the energy decks' tolerances and
+tolerances ten times tighter, as a share of the cycle's supply energy. The run was the cell step of
+commit abbe139 on all seven cells, in the build folder of ``make lib`` at commit 6dbdbd5, whose cache held
+the delay and sigma runs. The largest noise was 2.5e-4, that of sg13g2_mux2_2 at 18.6 ps and
+0.6 pF with a rising input, and the floor was set at 3e-4. The other six cells read 5.0e-5 to 1.2e-4.
+Every build measures the noise again and fails its second simulations where it passes the floor.
+
+The window of the energy runs holds on for 5 ns at least, because a node inside a series stack that a
+side input leaves on a transistor turning weak ends its swing below threshold and draws its charge in
+equal shares per decade of time. The figures of the reference manual for sg13g2_nor3_1 come from one
+run of the code below on one core, in a build folder of its own with the cache off.
+
+.. code-block:: python
+
+   from dataclasses import replace
+   from pathlib import Path
+
+   from jetty_sigma import cells, logic, power, spice
+
+   build = Path("/tmp/tail_build")
+   cell = cells.prepare("sg13g2_nor3_1", build)
+   runner = spice.Runner(build, workers=1, cache=False)
+   cell.function = logic.read_function(runner.run([logic.function_deck(cell.name, cell.ports, cell.netlist)])[0],
+                                       cell.ports)
+   cell.kit_loads = cells.load_index(cell.name)
+   state = cell.state("A.B=0.C=0")
+   probe = runner.run([cells.probe_deck(cell, state, [(0.0186, 0.001)])])[0]
+   nominal = cells.read_probe(probe.values, state, 0, "probe")
+   window, _ = power.arc_timing(state, 0.0186, nominal, "rise")
+   transition = nominal["fall_transition"]
+   for hold in (power.SETTLE * transition, 5e-9, 50e-9):
+       settle = max(window.length, window.middle + nominal["cell_fall"]) + hold
+       deck = power.energy_deck(cell, state, "rise", [(0.0186, 0.001, replace(window, settle=settle))],
+                                label=f"_{hold:g}")
+       columns = runner.run([deck])[0].tables[power.wave_table(0)]
+       supply = power.measure(columns, "rise", "fall", 1e-15, 1.2, 1e-12, 1e-12, deck.name, check=False).supply
+       print(f"{hold * 1e9:.3g} ns: {supply * 1e15:.3f} fJ")
+
+It printed 0.323 fJ for a hold of eight output transitions, 0.158 ns, 0.586 fJ for 5 ns and 0.705 fJ
+for 50 ns.
 
 Allowances of the lvf rows
 --------------------------

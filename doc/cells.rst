@@ -686,6 +686,55 @@ to five digits, so the difference lies in the lead before the edge, which the lo
 three times as long. The kept transistors
 agreed with the whole netlist within 0.014 % of every sigma, in every state of the seven cells.
 
+The power part makes its own second simulations. At the smallest and middle point of the kit's index
+and at its fastest slew and largest load, the first state of each cell runs again on both input edges,
+once at tolerances ten times tighter again (``reltol=1e-5``, ``abstol=1e-14``, ``vntol=1e-8``,
+``chgtol=1e-16``) and once with a lead and a time after the input three times as long. The change of
+each internal energy under the tighter tolerances, as a share of the cycle's supply energy, is the
+noise, which must stay within the floor. The longer window must move each internal energy by no more
+than half its allowance and each pin capacitance by no more than 2.5 %. In ``make lib`` at commit
+a062363 the noise stood at 5.0e-5 to 1.2e-4 of the cycle's supply energy in six cells and at 2.5e-4 in
+sg13g2_mux2_2, at 18.6 ps and 0.6 pF with a rising input, where the internal energy of 9.67 fJ moved by
+0.22 fJ beside 880 fJ of supply energy. The longer window moved the internal energy by at most 0.41 of
+its allowance, in sg13g2_xnor2_1, and by 0.30 and 0.22 in sg13g2_a221oi_1 and sg13g2_nor3_1, whose
+series stacks hold nodes that end their swing below threshold.
+
+Three hand checks of sg13g2_inv_1 hold one figure of each kind to a second simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second simulation
+     - Step
+     - Second simulation's value
+     - Bound
+   * - leakage with A low
+     - the off current of XN0 at VGS = 0 and VDS = VDD plus the gate current of XP0 at VGS = −VDD
+       and VDS = 0, each a single device at its operating point
+     - 33.88 pA
+     - 16.23 pA and 17.65 pA
+     - 2 %
+   * - supply energy of the rising output at 18.6 ps and 0.3 pF, the fastest slew and largest load
+     - C·VDD² of the load, 432 fJ, which the supply energy must exceed by the cell's own internal share
+       alone
+     - 436.81 fJ, 1.11 % above
+     - 432 fJ
+     - above, by at most 2 %
+   * - pin capacitance of A from charge over swing, the mean of both edges at the middle point
+     - an AC run of the cell at 1 MHz with A at mid-rail and the output held at mid-rail and driven in
+       antiphase, as a full swing of the output follows the input
+     - 3.749 fF
+     - 3.719 fF
+     - 5 %
+
+Note that the NMOS off current alone is 48 % of the cell's leakage with A low, so a check against it
+alone fails by a factor of 2. The gate current of the PMOS flows from the cell's supply into the
+driver of A and belongs to the cell's leakage. A swapped edge fails the second check, since the
+supply energy of the falling output there is −0.69 fJ, and a halved load or a doubled supply energy
+fails it by far more than its bound. The figures are those of ``make lib`` at commit a062363, which
+``reports/cells.md`` gives.
+
 Verification
 ~~~~~~~~~~~~
 
@@ -1012,6 +1061,36 @@ cell_rise by 21.5 % and the model sigmas by 13.5 % at most, that of rise_transit
 from the fault script run on the CI build at commit 72e0462, once at each point, with the post script
 of the rows applied to the samples of the CI run and of ``make lib`` at commit 6dbdbd5. At the point of
 ``lvf_sg13g2_buf_8_A`` they equal those of the build at commit 41c220d.
+
+The power figures are judged by the ``capacitance_*``, ``energy_*`` and ``leakage_*`` rows of both
+configurations, whose limit is 5 %. The CI configuration holds one row of each kind and the main
+configuration one of each kind for every cell. An energy or capacitance bench holds one copy of the
+cell in one arc state on each input edge, each copy on a supply of its own, at a slew and load that lie
+on no point and no interval midpoint of the cell's power index. Each point lies a third or two thirds of
+the way along an interval of the kit's index, clear of every midpoint that a refinement could add. The
+window follows the step's energy rule on the step's nominal tables at the point, rounded to two
+significant digits. A leakage bench holds one copy for each input vector, each on a supply of its own,
+and runs their operating point. The benches are written by ``benches/make_power_benches.py`` from
+``benches/power_points.csv``, and ``make lib`` checks them against its build. The post script
+``benches/power_error.py`` is given the bench's name. It requires the circuit that ran to equal the
+generator's bench for that point, measures each copy as the step does, and prints one figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured
+   * - ``capacitance_error_pct``
+     - the larger over both input edges of |C_step − C_run| / C_run, C_step read bilinearly from the
+       state's capacitance table of that edge
+   * - ``energy_error_pct``
+     - the larger over both output edges of |E_step − E_run| over the arc's internal energy over a
+       cycle, the magnitudes of both edges added, or over the floor energy divided by 5 %, whichever is
+       larger, E_step read bilinearly from the state's table of that output edge
+   * - ``leakage_error_pct``
+     - the largest over the input vectors of |P_step − P_run| / P_run
+
+POWER_ROWS_TABLE
 
 Normal operation
 ----------------

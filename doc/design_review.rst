@@ -608,7 +608,7 @@ Faults found while building the power part of the cell step
      - Severity
      - Fix
      - Covered by
-   * - P1
+   * - W1
      - Under the trapezoidal method the supply and input currents of sg13g2_inv_1 kept ringing from
        point to point, at 10 to 40 nA and changing sign, for nanoseconds after the output had settled
        to within a microvolt of its rail. The settle check could not tell the ringing from a current
@@ -616,8 +616,10 @@ Faults found while building the power part of the cell step
      - serious
      - The energy decks integrate by Gear's method, under which the same run settles onto the leakage
        of the final vector (45.08 pA) within 1 ns. The internal energy of the run moved by 0.0001 fJ.
-     - The settle cases of ``tests/test_power.py``, and the noise and window checks of every cell.
-   * - P2
+     - ``test_supply_settle_limit``, ``test_input_settle_limit`` and
+       ``test_a_supply_current_that_outlasts_the_window_fails`` in ``tests/test_power.py``, and the
+       noise and window checks of every cell.
+   * - W2
      - The internal energy of the falling output of sg13g2_inv_1 is negative at a fast input, where
        the input pushes more charge back into the supply through the PMOS gate than the short circuit
        draws, and positive at a slow one. A bound of 5 % of each edge's own energy could not be met
@@ -627,9 +629,9 @@ Faults found while building the power part of the cell step
      - Each edge's internal energy is held to 5 % of the arc's internal energy over a cycle, the
        magnitudes of the rising and the falling edge added, or to the floor. The power index of
        sg13g2_inv_1 then meets its bound at 7 × 8 points.
-     - The cases of ``floor_judge`` in ``tests/test_power.py``, and the ``energy_*`` rows of both
-       configurations.
-   * - P3
+     - ``test_floor_judge_energy_allowance`` and ``test_floor_judge_holds_each_row_to_its_own_cycle``
+       in ``tests/test_power.py``, and the ``energy_*`` rows of both configurations.
+   * - W3
      - The hand check of the pin capacitance of sg13g2_inv_1 against an AC run read 3.369 fF, 11 %
        below the 3.749 fF of charge over swing, because the AC deck left the cell's ground port on a
        net with no source.
@@ -638,7 +640,18 @@ Faults found while building the power part of the cell step
        driven in antiphase, then reads 3.719 fF, 0.8 % below charge over swing.
      - The hand checks of sg13g2_inv_1 in ``reports/cells.md`` and
        ``test_power_second_simulations_are_met`` in ``tests/test_cells.py``.
-   * - P4
+   * - W4
+     - In sg13g2_nor3_1 A.B=0.C=0 at 18.6 ps and 1 fF a window of eight output transitions after the
+       edge held 0.32 fJ of supply energy, and the run failed its settle check. The node between the
+       PMOS of A and that of B ends its swing below threshold and draws its charge in equal shares per
+       decade of time, 0.59 fJ by 5 ns and 0.71 fJ by 50 ns.
+     - serious
+     - Every energy window holds on for 5 ns at least, and the settle check takes the current at its
+       end to fall as 1/t, the slowest way a node settles, over as long again as the window after the
+       input, against the allowance of the arc's internal energy at the point over both edges.
+     - ``test_supply_settle_limit`` in ``tests/test_power.py``, the window check of every cell, at most
+       0.41 of half the allowance in ``make lib`` at commit a062363, and the run on the budget page.
+   * - W5
      - The off current of the NMOS of sg13g2_inv_1 at VGS = 0 and VDS = VDD is 16.2 pA, while the
        cell draws 33.9 pA from its supply with the input low, 2.09 times as much. A hand check against
        the NMOS alone would fail by a factor of 2.

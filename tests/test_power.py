@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -701,3 +702,599 @@ def test_pin_capacitance_without_passive_vectors_is_the_states_alone():
     assert found["A"]["rise_capacitance"] == pytest.approx(2.55, rel=1e-12)
     assert found["A"]["fall_capacitance"] == pytest.approx(2.25, rel=1e-12)
     assert found["A"]["fall_capacitance_range"] == pytest.approx([2.12, 2.45], rel=1e-12)
+
+
+# settle check over both edges
+
+def arc_energy(internal, capacitance, supply, tail=0.0):
+    """An Energy from values in units of 1e-15: fJ, fF and fJ."""
+    return power.Energy(supply * FEMTO, 0.1 * FEMTO, internal * FEMTO, capacitance * VDD * FEMTO,
+                        capacitance * FEMTO, tail * FEMTO)
+
+
+def energy_place(key, input_edge, point, number=0):
+    return (f"build/cells/runs/worker-0/energy_sg13g2_nand2_1_{cells._tag(key)}_{input_edge}_s{point[0]:g}_"
+            f"c{point[1]:g}_2.sp run {number}")
+
+
+# by input edge: (internal, supply) in fJ. Magnitudes of 4 and -2 fJ give a share allowance of
+# 0.3 fJ against a floor of 0.012 fJ; 0.01 and -0.02 fJ give 1.5e-18 J against the same floor.
+SETTLE_PAIRS = {
+    "share": {"rise": (4.0, 30.0), "fall": (-2.0, -10.0)},
+    "floor": {"rise": (0.01, 30.0), "fall": (-0.02, -10.0)},
+}
+SETTLE_ALLOWANCE = {"share": power.ENERGY_SHARE * 6 * FEMTO, "floor": power.FLOOR_SHARE * 40 * FEMTO}
+SETTLE_POINT = (cells.SLEW_INDEX[0], KIT_LOADS[-1])
+SETTLE_WHERE = {input_edge: energy_place("A", input_edge, SETTLE_POINT) for input_edge in cells.INPUT_EDGES}
+
+
+@pytest.mark.parametrize("allowance", ["share", "floor"])
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_settled_limit_of_each_edge(allowance, input_edge, factor, met):
+    values = SETTLE_PAIRS[allowance]
+    share = power.ENERGY_SHARE * sum(abs(internal) for internal, _ in values.values()) * FEMTO
+    floor = power.FLOOR_SHARE * sum(abs(supply) for _, supply in values.values()) * FEMTO
+    assert SETTLE_ALLOWANCE[allowance] == pytest.approx(max(share, floor), rel=1e-12)
+    assert max(share, floor) > 1.5 * min(share, floor)
+
+    tail = factor * power.SETTLED_SUPPLY * SETTLE_ALLOWANCE[allowance] / FEMTO
+    pair = {name: arc_energy(internal, 1.5, supply, tail if name == input_edge else 0.0)
+            for name, (internal, supply) in values.items()}
+    if met:
+        power.settled(pair, SETTLE_WHERE)
+    else:
+        with pytest.raises(power.PowerError) as raised:
+            power.settled(pair, SETTLE_WHERE)
+        message = str(raised.value)
+        assert message.startswith(f"{SETTLE_WHERE[input_edge]}: the supply current has not settled")
+        other = "fall" if input_edge == "rise" else "rise"
+        assert SETTLE_WHERE[other] not in message
+
+
+def test_settled_holds_a_lone_edge_to_itself():
+    alone = {"rise": arc_energy(4.0, 1.5, 30.0, 0.999 * power.ENERGY_SHARE * 4.0)}
+    power.settled(alone, SETTLE_WHERE)
+
+    alone = {"rise": arc_energy(4.0, 1.5, 30.0, 1.001 * power.ENERGY_SHARE * 4.0)}
+    with pytest.raises(power.PowerError, match="^" + re.escape(SETTLE_WHERE["rise"])):
+        power.settled(alone, SETTLE_WHERE)
+
+
+PAIR_CELL = "sg13g2_nand2_1"
+PAIR_POINTS = ((0.174, 0.0648), (0.3294, 0.0648))
+
+
+def pair_runs(rise_tail=0.0, fall_tail=0.0):
+    """Runs of two points of A.B=1 and one of B.A=1. At the first point the rise edge is faint and
+    the fall strong, so that only the pair's allowance of 0.31 fJ holds the rise tail, not the rise
+    edge's own of 0.01 fJ. The second point is faint on both edges, 0.01 fJ, while B.A=1 at the same
+    point is strong: a check that paired by point alone would let a tail there through."""
+    first, second = PAIR_POINTS
+    found = {
+        (PAIR_CELL, "A.B=1", "rise", first): arc_energy(0.2, 1.5, 1.0, rise_tail),
+        (PAIR_CELL, "A.B=1", "fall", first): arc_energy(6.0, 1.2, 8.0),
+        (PAIR_CELL, "A.B=1", "rise", second): arc_energy(0.1, 1.5, 1.0),
+        (PAIR_CELL, "A.B=1", "fall", second): arc_energy(-0.1, 1.2, 1.0, fall_tail),
+        (PAIR_CELL, "B.A=1", "rise", second): arc_energy(100.0, 1.5, 200.0),
+        (PAIR_CELL, "B.A=1", "fall", second): arc_energy(-100.0, 1.2, -50.0),
+    }
+    places = {key: energy_place(key[1], key[2], key[3], number) for number, key in enumerate(found)}
+    return found, places
+
+
+def test_settled_pairs_hold_both_edges_of_a_point():
+    pair_allowance = power.ENERGY_SHARE * 6.2
+    assert pair_allowance > 10 * power.ENERGY_SHARE * 0.2
+
+    found, places = pair_runs(rise_tail=0.999 * pair_allowance)
+    assert power._settled_pairs(found, places) is found
+
+    found, places = pair_runs(rise_tail=1.001 * pair_allowance)
+    with pytest.raises(power.PowerError) as raised:
+        power._settled_pairs(found, places)
+    assert str(raised.value).startswith(places[(PAIR_CELL, "A.B=1", "rise", PAIR_POINTS[0])] + ": ")
+
+
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_settled_pairs_name_the_deck_of_the_failing_tail(factor, met):
+    faint = max(power.ENERGY_SHARE * 0.2, power.FLOOR_SHARE * 2.0)
+    found, places = pair_runs(fall_tail=factor * faint)
+
+    if met:
+        assert power._settled_pairs(found, places) is found
+    else:
+        with pytest.raises(power.PowerError) as raised:
+            power._settled_pairs(found, places)
+        message = str(raised.value)
+        failing = places[(PAIR_CELL, "A.B=1", "fall", PAIR_POINTS[1])]
+        assert message.startswith(failing + ": the supply current has not settled")
+        assert all(where not in message for where in places.values() if where != failing)
+
+
+# noise and window checks
+
+NOISE_CELL = "sg13g2_inv_1"
+NOISE_POINTS = power.noise_points(inverter())
+# each point's runs are the values below times its scale, so that each has its own cycle
+NOISE_SCALES = (1.0, 2.0, 5.0)
+# by input edge: (internal, capacitance, supply) in units of 1e-15
+STRONG = {"rise": (4.0, 1.5, 30.0), "fall": (-2.0, 1.2, -10.0)}
+FAINT = {"rise": (0.01, 1.5, 30.0), "fall": (-0.02, 1.2, -10.0)}
+
+
+def test_noise_points_of_the_inverter():
+    assert NOISE_POINTS == [(0.0186, 0.001), (0.3294, 0.0648), (0.0186, 0.3)]
+
+
+def second_runs(values=STRONG):
+    found = {}
+    for scale, point in zip(NOISE_SCALES, NOISE_POINTS):
+        for input_edge, (internal, capacitance, supply) in values.items():
+            found[(NOISE_CELL, "A", input_edge, point)] = arc_energy(scale * internal, capacitance, scale * supply)
+    return found
+
+
+def cycle_of(number, values=STRONG):
+    return NOISE_SCALES[number] * sum(abs(supply) for _, _, supply in values.values()) * FEMTO
+
+
+def moved(runs, number, input_edge, internal=0.0, capacitance=1.0):
+    """runs with the internal energy of one edge moved by internal, J, and its capacitance scaled."""
+    key = (NOISE_CELL, "A", input_edge, NOISE_POINTS[number])
+    found = dict(runs)
+    found[key] = replace(runs[key], internal=runs[key].internal + internal,
+                         capacitance=runs[key].capacitance * capacitance)
+    return found
+
+
+def row_at(found, number, input_edge):
+    return found["rows"][2 * number + cells.INPUT_EDGES.index(input_edge)]
+
+
+def noise(step, tight):
+    return power.compare_noise(power.PowerStore(arcs=step), tight, NOISE_CELL, "A", NOISE_POINTS)
+
+
+def window(step, longer):
+    return power.compare_window(power.PowerStore(arcs=step), longer, NOISE_CELL, "A", NOISE_POINTS)
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_noise_floor_limit(input_edge, sign, factor, met):
+    step = second_runs()
+    tight = moved(step, 1, input_edge, internal=sign * factor * power.FLOOR_SHARE * cycle_of(1))
+    found = noise(step, tight)
+
+    assert found["state"] == "A" and len(found["rows"]) == 6
+    row = row_at(found, 1, input_edge)
+    assert (row["slew_ns"], row["load_pf"], row["input_edge"]) == (*NOISE_POINTS[1], input_edge)
+    assert row["noise"] == pytest.approx(factor * power.FLOOR_SHARE, rel=1e-9)
+    assert row["internal_fj"] == pytest.approx(2 * STRONG[input_edge][0], rel=1e-12)
+    assert found["worst"] == row
+    assert found["met"] == met
+    assert all(other["noise"] == 0 and other["capacitance"] == 0 for other in found["rows"] if other is not row)
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_noise_capacitance_limit(input_edge, sign, factor, met):
+    step = second_runs()
+    tight = moved(step, 2, input_edge, capacitance=1 / (1 + sign * factor * power.WINDOW_CAPACITANCE))
+    found = noise(step, tight)
+
+    row = row_at(found, 2, input_edge)
+    assert row["capacitance"] == pytest.approx(factor * power.WINDOW_CAPACITANCE, rel=1e-9)
+    assert row["noise"] == 0
+    assert found["met"] == met
+
+
+@pytest.mark.parametrize("larger", [0, 2], ids=["first point", "last point"])
+def test_noise_reports_the_worst_row(larger):
+    smaller = 2 - larger
+    step = second_runs()
+    tight = moved(step, larger, "rise", internal=0.7 * power.FLOOR_SHARE * cycle_of(larger))
+    tight = moved(tight, smaller, "fall", internal=-0.4 * power.FLOOR_SHARE * cycle_of(smaller))
+    found = noise(step, tight)
+
+    worst = found["worst"]
+    assert (worst["slew_ns"], worst["load_pf"], worst["input_edge"]) == (*NOISE_POINTS[larger], "rise")
+    assert worst["noise"] == pytest.approx(0.7 * power.FLOOR_SHARE, rel=1e-9)
+    assert row_at(found, smaller, "fall")["noise"] == pytest.approx(0.4 * power.FLOOR_SHARE, rel=1e-9)
+    assert found["met"]
+
+
+def window_allowance(values, number):
+    scale = NOISE_SCALES[number]
+    share = power.ENERGY_SHARE * scale * sum(abs(internal) for internal, _, _ in values.values()) * FEMTO
+    floor = power.FLOOR_SHARE * cycle_of(number, values)
+    return share, floor
+
+
+# The step's runs move and the longer ones stay, so that an allowance taken from the step's
+# internal energies rather than the longer ones' would miss the ratio in the share case.
+@pytest.mark.parametrize("values, governs", [(STRONG, "share"), (FAINT, "floor")], ids=["share", "floor"])
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_window_energy_limit(values, governs, input_edge, sign, factor, met):
+    share, floor = window_allowance(values, 1)
+    assert (share > 1.5 * floor) if governs == "share" else (floor > 1.5 * share)
+    allowance = power.WINDOW_SHARE * max(share, floor)
+
+    longer = second_runs(values)
+    step = moved(longer, 1, input_edge, internal=sign * factor * allowance)
+    found = window(step, longer)
+
+    assert found["state"] == "A" and len(found["rows"]) == 6
+    row = row_at(found, 1, input_edge)
+    assert (row["slew_ns"], row["load_pf"], row["input_edge"]) == (*NOISE_POINTS[1], input_edge)
+    assert row["ratio"] == pytest.approx(factor, rel=1e-9)
+    assert row["longer_fj"] == pytest.approx(2 * values[input_edge][0], rel=1e-12)
+    assert found["worst"] == row
+    assert found["met"] == met
+    assert all(other["ratio"] == 0 and other["capacitance"] == 0 for other in found["rows"] if other is not row)
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("factor, met", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_window_capacitance_limit(input_edge, sign, factor, met):
+    step = second_runs()
+    longer = moved(step, 0, input_edge, capacitance=1 / (1 + sign * factor * power.WINDOW_CAPACITANCE))
+    found = window(step, longer)
+
+    row = row_at(found, 0, input_edge)
+    assert row["capacitance"] == pytest.approx(factor * power.WINDOW_CAPACITANCE, rel=1e-9)
+    assert row["ratio"] == 0
+    assert found["met"] == met
+
+
+@pytest.mark.parametrize("larger", [0, 2], ids=["first point", "last point"])
+def test_window_reports_the_worst_row(larger):
+    smaller = 2 - larger
+    longer = second_runs()
+    step = moved(longer, larger, "fall", internal=0.8 * power.WINDOW_SHARE * max(*window_allowance(STRONG, larger)))
+    step = moved(step, smaller, "rise", internal=-0.3 * power.WINDOW_SHARE * max(*window_allowance(STRONG, smaller)))
+    found = window(step, longer)
+
+    worst = found["worst"]
+    assert (worst["slew_ns"], worst["load_pf"], worst["input_edge"]) == (*NOISE_POINTS[larger], "fall")
+    assert worst["ratio"] == pytest.approx(0.8, rel=1e-9)
+    assert row_at(found, smaller, "rise")["ratio"] == pytest.approx(0.3, rel=1e-9)
+    assert found["met"]
+
+
+# hand checks
+
+HAND_POINT = (cells.SLEW_INDEX[0], KIT_LOADS[-1])
+HAND_CV2 = HAND_POINT[1] * 1e-12 * VDD ** 2
+OFF_CURRENT = 30e-12
+GATE_CURRENT = 12e-12
+# pF, as pin_capacitance gives them
+HAND_PINS = {"A": {"rise_capacitance": 0.0021, "fall_capacitance": 0.0017, "capacitance": 0.0019,
+                   "rise_capacitance_range": [0.0019, 0.0023], "fall_capacitance_range": [0.0015, 0.0019]}}
+HAND_SWING = 0.0019e-12
+
+
+def hand(leakage=0.0, excess=0.01, ac=0.0):
+    """compare_hand on an inverter whose leakage with the input low, supply excess of the rising
+    output and charge-over-swing capacitance stand off the single devices, C·VDD² and the AC run by
+    the shares given. The input high, the input rise and a lighter load carry values that would
+    miss, so that a check reading the wrong one fails."""
+    cell = inverter()
+    low = (OFF_CURRENT + GATE_CURRENT) * (1 + leakage) * VDD
+    lighter = (HAND_POINT[0], KIT_LOADS[-2])
+    arcs = {(cell.name, "A", "fall", HAND_POINT): arc_energy(60.0, 1.9, HAND_CV2 * (1 + excess) / FEMTO),
+            (cell.name, "A", "rise", HAND_POINT): arc_energy(-3.0, 1.9, 3 * HAND_CV2 / FEMTO),
+            (cell.name, "A", "fall", lighter): arc_energy(40.0, 1.9, 5 * HAND_CV2 / FEMTO)}
+    store = power.PowerStore(leakage={cell.name: np.array([low, 7 * low])}, arcs=arcs)
+    devices = {"off_current": OFF_CURRENT, "gate_current": GATE_CURRENT}
+    return power.compare_hand(cell, store, devices, {"pin_capacitance": HAND_SWING / (1 + ac)}, HAND_PINS)
+
+
+def test_hand_checks_by_hand():
+    found = hand(leakage=0.01, excess=0.01, ac=-0.02)
+
+    leakage, supply, pin = found["leakage"], found["supply_energy"], found["pin_capacitance"]
+    low = (OFF_CURRENT + GATE_CURRENT) * 1.01
+    assert leakage["cell_pa"] == pytest.approx(low * 1e12, rel=1e-12)
+    assert leakage["nmos_off_pa"] == pytest.approx(30.0, rel=1e-12)
+    assert leakage["pmos_gate_pa"] == pytest.approx(12.0, rel=1e-12)
+    assert leakage["nmos_alone_ratio"] == pytest.approx(low / OFF_CURRENT, rel=1e-12)
+    assert leakage["error"] == pytest.approx(0.01, rel=1e-9)
+    assert (supply["slew_ns"], supply["load_pf"]) == HAND_POINT
+    assert supply["cv2_fj"] == pytest.approx(0.3 * VDD ** 2 * 1e3, rel=1e-12)
+    assert supply["supply_fj"] == pytest.approx(1.01 * 0.3 * VDD ** 2 * 1e3, rel=1e-12)
+    assert supply["excess"] == pytest.approx(0.01, rel=1e-9)
+    assert pin["pin"] == "A"
+    assert pin["charge_ff"] == pytest.approx(1.9, rel=1e-12)
+    assert pin["ac_ff"] == pytest.approx(1.9 / 0.98, rel=1e-12)
+    assert pin["error"] == pytest.approx(0.02, rel=1e-9)
+    assert (leakage["bound"], supply["bound"], pin["bound"]) == (power.LEAKAGE_CHECK, power.SUPPLY_EXCESS,
+                                                                 power.AC_CHECK)
+    assert found["met"] and leakage["met"] and supply["met"] and pin["met"]
+
+
+@pytest.mark.parametrize("leakage, met", [
+    (0.999 * power.LEAKAGE_CHECK, True),
+    (-0.999 * power.LEAKAGE_CHECK, True),
+    (1.001 * power.LEAKAGE_CHECK, False),
+    (-1.001 * power.LEAKAGE_CHECK, False),
+    (1.0, False),
+    (-0.5, False),
+], ids=["above inside", "below inside", "above past", "below past", "twice", "half"])
+def test_hand_leakage_limit(leakage, met):
+    found = hand(leakage=leakage)
+
+    assert found["leakage"]["error"] == pytest.approx(abs(leakage), rel=1e-9)
+    assert found["leakage"]["met"] == met
+    assert found["supply_energy"]["met"] and found["pin_capacitance"]["met"]
+    assert found["met"] == met
+
+
+@pytest.mark.parametrize("excess, met", [
+    (0.0, False),
+    (1e-6, True),
+    (0.999 * power.SUPPLY_EXCESS, True),
+    (1.001 * power.SUPPLY_EXCESS, False),
+    (-1e-3, False),
+    (1.0, False),
+    (-0.5, False),
+], ids=["none", "just above none", "inside", "past", "below cv2", "twice", "half"])
+def test_hand_supply_excess_limit(excess, met):
+    found = hand(excess=excess)
+
+    assert found["supply_energy"]["excess"] == pytest.approx(excess, rel=1e-6, abs=1e-12)
+    assert found["supply_energy"]["met"] == met
+    assert found["leakage"]["met"] and found["pin_capacitance"]["met"]
+    assert found["met"] == met
+
+
+def test_a_supply_of_exactly_cv2_has_no_excess():
+    assert hand(excess=0.0)["supply_energy"]["excess"] == 0.0
+
+
+@pytest.mark.parametrize("ac, met", [
+    (0.999 * power.AC_CHECK, True),
+    (-0.999 * power.AC_CHECK, True),
+    (1.001 * power.AC_CHECK, False),
+    (-1.001 * power.AC_CHECK, False),
+    (1.0, False),
+    (-0.5, False),
+], ids=["above inside", "below inside", "above past", "below past", "twice", "half"])
+def test_hand_ac_limit(ac, met):
+    found = hand(ac=ac)
+
+    assert found["pin_capacitance"]["error"] == pytest.approx(abs(ac), rel=1e-9)
+    assert found["pin_capacitance"]["met"] == met
+    assert found["leakage"]["met"] and found["supply_energy"]["met"]
+    assert found["met"] == met
+
+
+# leakage record
+
+def test_leakage_record_by_hand():
+    cell = nand2()
+    store = power.PowerStore(leakage={cell.name: np.array([120e-12, 300e-12, 48e-12, 812e-12])})
+    found = power.leakage_record(cell, store)
+
+    assert sorted(found) == ["cell_leakage_power", "leakage_power"]
+    assert [item["when"] for item in found["leakage_power"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert all(type(item["when"]) is str and type(item["value"]) is float for item in found["leakage_power"])
+    assert [item["value"] for item in found["leakage_power"]] == pytest.approx([120.0, 300.0, 48.0, 812.0],
+                                                                               rel=1e-12)
+    assert type(found["cell_leakage_power"]) is float
+    assert found["cell_leakage_power"] == pytest.approx(320.0, rel=1e-12)
+
+
+# npz arrays
+
+ARC_INDEX = ((0.174, 0.3294), (0.0648, 0.144))
+
+
+def grid(*values):
+    return np.array(values, float).reshape(2, 2)
+
+
+def filled_arcs(cell, values):
+    """store.arcs on ARC_INDEX from values[(key, input_edge)] = (internal, capacitance, supply), each
+    a 2 × 2 grid by slew and load in units of 1e-15; states not given draw 1 fJ on 2 fF of 10 fJ."""
+    slews, loads = ARC_INDEX
+    plain = (grid(1, 1, 1, 1), grid(2, 2, 2, 2), grid(10, 10, 10, 10))
+    arcs = {}
+    for state in cell.states():
+        for input_edge in cells.INPUT_EDGES:
+            internal, capacitance, supply = values.get((state.key, input_edge), plain)
+            for row, slew in enumerate(slews):
+                for column, load in enumerate(loads):
+                    arcs[(cell.name, state.key, input_edge, (slew, load))] = arc_energy(
+                        internal[row, column], capacitance[row, column], supply[row, column])
+    return arcs
+
+
+def filled_passive(cell, values):
+    """store.passive and the outcomes of each side vector from values[key] = (slews, internal of
+    the input rise, internal of the input fall, capacitance), lists in units of 1e-15; side
+    vectors not given draw 0.5 fJ on 1.8 fF at the kit's slews."""
+    arcs, outcomes = {}, {}
+    for item in power.passive_vectors(cell):
+        slews, rise, fall, capacitance = values.get(item.key, ((0.174, 0.3294), (0.5, 0.5), (0.5, 0.5), (1.8, 1.8)))
+        outcomes[(cell.name, item.key)] = refine.Outcome(tuple(slews), (), met=True)
+        for number, slew in enumerate(slews):
+            for input_edge, internal in (("rise", rise), ("fall", fall)):
+                arcs[(cell.name, item.key, input_edge, slew)] = arc_energy(
+                    internal[number], capacitance[number] + (0.1 if input_edge == "fall" else 0.0), 9.0)
+    return arcs, outcomes
+
+
+def arrays_for(cell, arc_values, passive_values=None):
+    passive, outcomes = filled_passive(cell, passive_values or {})
+    store = power.PowerStore(leakage={cell.name: np.arange(1.0, 2 ** len(cell.ports.inputs) + 1) * 1e-10},
+                             arcs=filled_arcs(cell, arc_values), passive=passive)
+    arcs = {cell.name: refine.Outcome(*ARC_INDEX, met=True)}
+    return power.arrays_of(cell, store, arcs, outcomes), store, arcs, outcomes
+
+
+def pico(values):
+    return np.asarray(values, float) * FEMTO * 1e12
+
+
+# Both states of a nand2 are negative unate: the output rises on the input fall.
+NAND2_ARCS = {
+    ("A.B=1", "rise"): (grid(-1.0, -0.5, -0.8, -0.2), grid(2.0, 2.1, 2.2, 2.3), grid(3.0, 4.0, 5.0, 6.0)),
+    ("A.B=1", "fall"): (grid(5.0, 9.0, 6.0, 11.0), grid(1.6, 1.7, 1.8, 1.9), grid(40.0, 50.0, 60.0, 70.0)),
+    ("B.A=1", "rise"): (grid(-2.0, -1.5, -1.8, -1.2), grid(2.5, 2.6, 2.7, 2.8), grid(2.0, 3.0, 4.0, 5.0)),
+    ("B.A=1", "fall"): (grid(7.0, 12.0, 8.0, 13.0), grid(1.9, 2.0, 2.1, 2.2), grid(41.0, 51.0, 61.0, 71.0)),
+}
+NAND2_PASSIVE = {
+    "A.B=0": ((0.174, 0.3294, 0.6408), (0.3, 0.4, 0.6), (-0.1, -0.2, -0.25), (1.7, 1.75, 1.8)),
+    "B.A=0": ((0.0966, 0.3294), (0.7, 0.9), (-0.3, -0.35), (2.0, 2.2)),
+}
+
+
+def test_arrays_of_a_nand2():
+    cell = nand2()
+    (arrays, pins), store, arcs, outcomes = arrays_for(cell, NAND2_ARCS, NAND2_PASSIVE)
+
+    np.testing.assert_array_equal(arrays["power_slew_index"], ARC_INDEX[0])
+    np.testing.assert_array_equal(arrays["power_load_index"], ARC_INDEX[1])
+    np.testing.assert_allclose(arrays["leakage_pw"], [100.0, 200.0, 300.0, 400.0], rtol=1e-12)
+    for key in ("A.B=1", "B.A=1"):
+        rise, fall = NAND2_ARCS[(key, "rise")], NAND2_ARCS[(key, "fall")]
+        expected = {"energy_rise": fall[0], "energy_fall": rise[0], "supply_energy_rise": fall[2],
+                    "supply_energy_fall": rise[2], "capacitance_rise": rise[1], "capacitance_fall": fall[1]}
+        for name, table in expected.items():
+            assert arrays[f"{key}/{name}"].shape == (2, 2)
+            np.testing.assert_allclose(arrays[f"{key}/{name}"], pico(table), rtol=1e-12, err_msg=f"{key}/{name}")
+    for pin, key in (("A", "A.B=1"), ("B", "B.A=1")):
+        for out_edge in cells.OUTPUT_EDGES:
+            np.testing.assert_array_equal(arrays[f"default.{pin}/energy_{out_edge}"],
+                                          arrays[f"{key}/energy_{out_edge}"])
+    for key, (slews, rise, fall, capacitance) in NAND2_PASSIVE.items():
+        np.testing.assert_array_equal(arrays[f"passive.{key}/slew_index"], slews)
+        np.testing.assert_allclose(arrays[f"passive.{key}/energy_rise"], pico(rise), rtol=1e-12)
+        np.testing.assert_allclose(arrays[f"passive.{key}/energy_fall"], pico(fall), rtol=1e-12)
+        np.testing.assert_allclose(arrays[f"passive.{key}/capacitance_rise"], pico(capacitance), rtol=1e-12)
+        np.testing.assert_allclose(arrays[f"passive.{key}/capacitance_fall"], pico(capacitance) + pico(0.1),
+                                   rtol=1e-12)
+    for pin, key in (("A", "A.B=0"), ("B", "B.A=0")):
+        for name in ("energy_rise", "energy_fall", "slew_index"):
+            np.testing.assert_allclose(arrays[f"passive_default.{pin}/{name}"], arrays[f"passive.{key}/{name}"],
+                                       rtol=1e-12)
+
+    names = {f"{key}/{name}" for key in ("A.B=1", "B.A=1") for name in
+             ("energy_rise", "energy_fall", "supply_energy_rise", "supply_energy_fall", "capacitance_rise",
+              "capacitance_fall")}
+    names |= {f"default.{pin}/energy_{out_edge}" for pin in "AB" for out_edge in cells.OUTPUT_EDGES}
+    names |= {f"passive.{key}/{name}" for key in NAND2_PASSIVE for name in
+              ("slew_index", "energy_rise", "energy_fall", "capacitance_rise", "capacitance_fall")}
+    names |= {f"passive_default.{pin}/{name}" for pin in "AB" for name in ("energy_rise", "energy_fall",
+                                                                            "slew_index")}
+    assert set(arrays) == names | {"power_slew_index", "power_load_index", "leakage_pw"}
+
+    tables, _ = power.arc_tables(cell, store, arcs[cell.name])
+    passive_found = power.passive_tables(cell, store, outcomes)
+    assert pins == power.pin_capacitance(cell, tables, passive_found, (list(ARC_INDEX[0]), list(ARC_INDEX[1])))
+    a_rise = (2.2 + 1.75) / 2 * 1e-3
+    assert pins["A"]["rise_capacitance"] == pytest.approx(a_rise, rel=1e-12)
+    assert pins["B"]["fall_capacitance_range"] == pytest.approx([1.9e-3, 2.3e-3], rel=1e-12)
+
+
+# A.B=0 and B.A=0 of an xor2 are positive unate, A.B=1 and B.A=1 negative: energy_rise of the
+# first comes from the input rise, of the second from the input fall. Each grid pair crosses, so
+# that each state is the larger at two points, and the falls hold negative energies, where the
+# largest is the nearest zero.
+CROSSING = {"rise": (grid(4.0, 1.0, 6.0, 2.0), grid(3.0, 5.0, 2.0, 7.0)),
+            "fall": (grid(-2.0, 0.5, 1.0, -3.0), grid(-1.0, -0.5, 0.5, -1.0))}
+CROSSING_LARGEST = {"rise": grid(4.0, 5.0, 6.0, 7.0), "fall": grid(-1.0, 0.5, 1.0, -1.0)}
+
+
+def xor2_arcs(first, second):
+    """Arc values of an xor2 with energy_rise and energy_fall of pin A's states from the given
+    CROSSING grids, first for A.B=0 and second for A.B=1, and pin B's states the same grids offset."""
+    capacitance, supply = grid(2.0, 2.1, 2.2, 2.3), grid(30.0, 31.0, 32.0, 33.0)
+    values = {}
+    for pin, offset in (("A", 0.0), ("B", 10.0)):
+        positive, negative = (f"{pin}.{'B' if pin == 'A' else 'A'}={value}" for value in (0, 1))
+        values[(positive, "rise")] = (CROSSING["rise"][first] + offset, capacitance, supply)
+        values[(positive, "fall")] = (CROSSING["fall"][first] + offset, capacitance + 0.5, supply)
+        values[(negative, "fall")] = (CROSSING["rise"][second] + offset, capacitance + 0.5, supply)
+        values[(negative, "rise")] = (CROSSING["fall"][second] + offset, capacitance, supply)
+    return values
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)], ids=["positive first", "negative first"])
+def test_default_energies_are_the_largest_over_states(first, second):
+    cell = xor2()
+    assert [(state.key, state.sense) for state in cell.states()] == [
+        ("A.B=0", logic.POSITIVE), ("A.B=1", logic.NEGATIVE), ("B.A=0", logic.POSITIVE), ("B.A=1", logic.NEGATIVE)]
+    (arrays, _), store, arcs, _ = arrays_for(cell, xor2_arcs(first, second))
+
+    for out_edge in cells.OUTPUT_EDGES:
+        np.testing.assert_allclose(arrays[f"A.B=0/energy_{out_edge}"], pico(CROSSING[out_edge][first]), rtol=1e-12)
+        np.testing.assert_allclose(arrays[f"A.B=1/energy_{out_edge}"], pico(CROSSING[out_edge][second]), rtol=1e-12)
+        np.testing.assert_allclose(arrays[f"default.A/energy_{out_edge}"], pico(CROSSING_LARGEST[out_edge]),
+                                   rtol=1e-12)
+        np.testing.assert_allclose(arrays[f"default.B/energy_{out_edge}"], pico(CROSSING_LARGEST[out_edge] + 10.0),
+                                   rtol=1e-12)
+    np.testing.assert_allclose(arrays["A.B=0/capacitance_rise"], pico(grid(2.0, 2.1, 2.2, 2.3)), rtol=1e-12)
+    np.testing.assert_allclose(arrays["A.B=1/capacitance_fall"], pico(grid(2.5, 2.6, 2.7, 2.8)), rtol=1e-12)
+    assert not any(name.startswith("passive") for name in arrays)
+
+    tables, defaults = power.arc_tables(cell, store, arcs[cell.name])
+    assert sorted(tables) == ["A.B=0", "A.B=1", "B.A=0", "B.A=1"]
+    assert sorted(defaults) == ["A", "B"] and sorted(defaults["A"]) == ["energy_fall", "energy_rise"]
+
+
+# S of a mux2 has side vectors refined apart: each is read on the union of both slew axes by a
+# straight line, and each is the larger at two of its four points. A0's two share their axis.
+S_FIRST = ((0.0966, 0.174, 0.6408), (1.0, 4.0, 2.0), (-1.0, -3.0, 0.5), (1.7, 1.8, 1.9))
+S_SECOND = ((0.0966, 0.3294, 0.6408), (3.0, 1.0, 5.0), (-2.0, 0.0, -1.0), (1.6, 1.7, 1.8))
+S_UNION = (0.0966, 0.174, 0.3294, 0.6408)
+ON_FIRST = (0.3294 - 0.174) / (0.6408 - 0.174)
+ON_SECOND = (0.174 - 0.0966) / (0.3294 - 0.0966)
+S_LARGEST = {
+    "rise": (3.0, 4.0, 4.0 + ON_FIRST * (2.0 - 4.0), 5.0),
+    "fall": (-1.0, -2.0 + ON_SECOND * (0.0 + 2.0), 0.0, 0.5),
+}
+A0_FIRST = ((0.174, 0.3294, 0.6408), (2.0, 1.0, 3.0), (-0.5, -0.1, -0.4), (1.5, 1.5, 1.5))
+A0_SECOND = ((0.174, 0.3294, 0.6408), (1.0, 2.0, 2.5), (-0.2, -0.3, -0.6), (1.4, 1.4, 1.4))
+A0_LARGEST = {"rise": (2.0, 2.0, 3.0), "fall": (-0.2, -0.1, -0.4)}
+
+
+def test_the_side_vectors_of_s_cross_on_the_union_of_their_axes():
+    first_rise = (1.0, 4.0, 4.0 + ON_FIRST * (2.0 - 4.0), 2.0)
+    second_rise = (3.0, 3.0 + ON_SECOND * (1.0 - 3.0), 1.0, 5.0)
+    larger = [a > b for a, b in zip(first_rise, second_rise)]
+    assert larger == [False, True, True, False]
+    assert S_LARGEST["rise"] == pytest.approx([max(a, b) for a, b in zip(first_rise, second_rise)], rel=1e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["as listed", "swapped"])
+def test_passive_default_is_the_largest_over_side_vectors(swap):
+    cell = mux2()
+    s_keys, a0_keys = ("S.A0=0.A1=0", "S.A0=1.A1=1"), ("A0.A1=0.S=1", "A0.A1=1.S=1")
+    s_values, a0_values = (S_FIRST, S_SECOND), (A0_FIRST, A0_SECOND)
+    if swap:
+        s_values, a0_values = s_values[::-1], a0_values[::-1]
+    given = {**dict(zip(s_keys, s_values)), **dict(zip(a0_keys, a0_values))}
+    (arrays, pins), store, _, outcomes = arrays_for(cell, {}, given)
+
+    for key, (slews, rise, fall, _) in given.items():
+        np.testing.assert_array_equal(arrays[f"passive.{key}/slew_index"], slews)
+        np.testing.assert_allclose(arrays[f"passive.{key}/energy_rise"], pico(rise), rtol=1e-12)
+        np.testing.assert_allclose(arrays[f"passive.{key}/energy_fall"], pico(fall), rtol=1e-12)
+    np.testing.assert_allclose(arrays["passive_default.S/slew_index"], S_UNION, rtol=0, atol=0)
+    np.testing.assert_array_equal(arrays["passive_default.A0/slew_index"], A0_FIRST[0])
+    for input_edge in cells.INPUT_EDGES:
+        np.testing.assert_allclose(arrays[f"passive_default.S/energy_{input_edge}"], pico(S_LARGEST[input_edge]),
+                                   rtol=1e-12, err_msg=input_edge)
+        np.testing.assert_allclose(arrays[f"passive_default.A0/energy_{input_edge}"],
+                                   pico(A0_LARGEST[input_edge]), rtol=1e-12, err_msg=input_edge)
+    assert sorted(power.passive_tables(cell, store, outcomes)) == sorted(item.key for item in
+                                                                        power.passive_vectors(cell))
+    assert sorted(pins) == ["A0", "A1", "S"]
