@@ -577,12 +577,12 @@ eight output transitions or 5 ns, whichever is longer. The 5 ns serve the nodes 
 that a side input leaves on a transistor turning weak. Such a node ends its swing below threshold and
 draws its charge in equal shares per decade of time. In ``sg13g2_nor3_1`` A.B=0.C=0 at 18.6 ps and
 1 fF, with a rising input, the supply energy read 0.32 fJ after eight output transitions, 0.59 fJ after
-5 ns and 0.71 fJ after 50 ns, in the run that the budget page gives. The maximum step is that of the timing runs, the output transition over 25, over the whole
-window. The energy decks run at ``reltol=1e-4``, ``abstol=1e-13``, ``vntol=1e-7`` and ``chgtol=1e-15``,
-ten times tighter than the ngspice defaults of the timing decks, and integrate by Gear's method. Under
-the trapezoidal method the supply current of ``sg13g2_inv_1`` rang from point to point at 10 to 40 nA
-for nanoseconds after its output had settled, which no settle check can tell from a current that still
-flows.
+5 ns and 0.71 fJ after 50 ns, in the run that the budget page gives. The maximum step is that of the
+timing runs, the output transition over 25, over the whole window. The energy decks run at
+``reltol=1e-4``, ``abstol=1e-13``, ``vntol=1e-7`` and ``chgtol=1e-15``, ten times tighter than the
+ngspice defaults of the timing decks, and integrate by Gear's method. Under the trapezoidal method the
+supply current of ``sg13g2_inv_1`` rang from point to point for nanoseconds after its output had
+settled, which no settle check can tell from a current that still flows.
 
 Every run must have settled. The current at the end of the window, over and above the leakage of the
 final vector, is assumed to fall no faster than 1/t, the way a node below threshold settles, so that in

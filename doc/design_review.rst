@@ -609,13 +609,13 @@ Faults found while building the power part of the cell step
      - Fix
      - Covered by
    * - W1
-     - Under the trapezoidal method the supply and input currents of sg13g2_inv_1 kept ringing from
-       point to point, at 10 to 40 nA and changing sign, for nanoseconds after the output had settled
-       to within a microvolt of its rail. The settle check could not tell the ringing from a current
-       that still flows, and failed on a settled run.
+     - In a run of the cell step on sg13g2_inv_1 under the trapezoidal method, the supply and input
+       currents kept ringing from point to point, changing sign, for nanoseconds after the output had
+       settled at its rail. The settle check could not tell the ringing from a current that still
+       flows, and failed on a settled run.
      - serious
      - The energy decks integrate by Gear's method, under which the same run settles onto the leakage
-       of the final vector (45.08 pA) within 1 ns. The internal energy of the run moved by 0.0001 fJ.
+       of the final vector, and its internal energy stays within the noise of the step.
      - ``test_supply_settle_limit``, ``test_input_settle_limit`` and
        ``test_a_supply_current_that_outlasts_the_window_fails`` in ``tests/test_power.py``, and the
        noise and window checks of every cell.
@@ -623,8 +623,8 @@ Faults found while building the power part of the cell step
      - The internal energy of the falling output of sg13g2_inv_1 is negative at a fast input, where
        the input pushes more charge back into the supply through the PMOS gate than the short circuit
        draws, and positive at a slow one. A bound of 5 % of each edge's own energy could not be met
-       near the zero between, and the power index grew to 21 × 27 points with two centres still
-       missing.
+       near the zero between. In a run of the cell step on sg13g2_inv_1 with that bound the power
+       index grew to 21 × 27 points with two centres still missing.
      - serious
      - Each edge's internal energy is held to 5 % of the arc's internal energy over a cycle, the
        magnitudes of the rising and the falling edge added, or to the floor. The power index of
@@ -632,12 +632,13 @@ Faults found while building the power part of the cell step
      - ``test_floor_judge_energy_allowance`` and ``test_floor_judge_holds_each_row_to_its_own_cycle``
        in ``tests/test_power.py``, and the ``energy_*`` rows of both configurations.
    * - W3
-     - The hand check of the pin capacitance of sg13g2_inv_1 against an AC run read 3.369 fF, 11 %
-       below the 3.749 fF of charge over swing, because the AC deck left the cell's ground port on a
-       net with no source.
+     - In a run of the cell step on sg13g2_inv_1, the hand check of the pin capacitance against an AC
+       run read 3.369 fF, 11 % below the 3.749 fF of charge over swing, because the AC deck left the
+       cell's ground port on a net with no source.
      - minor
      - The AC deck ties the ground port to its own source. The AC run at mid-rail, with the output
-       driven in antiphase, then reads 3.719 fF, 0.8 % below charge over swing.
+       driven in antiphase, then reads 3.719 fF, 0.8 % below charge over swing, in ``make lib`` at
+       commit a062363.
      - The hand checks of sg13g2_inv_1 in ``reports/cells.md`` and
        ``test_power_second_simulations_are_met`` in ``tests/test_cells.py``.
    * - W4
@@ -652,8 +653,9 @@ Faults found while building the power part of the cell step
      - ``test_supply_settle_limit`` in ``tests/test_power.py``, the window check of every cell, at most
        0.41 of half the allowance in ``make lib`` at commit a062363, and the run on the budget page.
    * - W5
-     - The off current of the NMOS of sg13g2_inv_1 at VGS = 0 and VDS = VDD is 16.2 pA, while the
-       cell draws 33.9 pA from its supply with the input low, 2.09 times as much. A hand check against
+     - In ``make lib`` at commit a062363 the off current of the NMOS of sg13g2_inv_1 at VGS = 0 and
+       VDS = VDD is 16.2 pA, while the cell draws 33.9 pA from its supply with the input low, 2.09
+       times as much. A hand check against
        the NMOS alone would fail by a factor of 2.
      - minor
      - The other 17.7 pA is the gate current of the PMOS at VGS = −VDD, which flows from the cell's

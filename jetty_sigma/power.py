@@ -17,7 +17,7 @@ FLOOR_SHARE = 3e-4
 # Energy decks run at tolerances ten times tighter than the ngspice defaults of the timing
 # decks, and the noise runs ten times tighter again. They integrate by Gear's method, because the
 # trapezoidal method leaves a supply current ringing from point to point long after the cell has
-# settled (tens of nA on sg13g2_inv_1), which no settle check can tell from a current that flows.
+# settled, which no settle check can tell from a current that still flows.
 OPTIONS = "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 method=gear"
 TIGHTER = "reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16 method=gear"
 
