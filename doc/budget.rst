@@ -25,6 +25,11 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit cb9c7f3, while ``make lib`` ran on the other six cores
+     - 2
+     - 1432 s
+     - 14 s for the CI device step, 159 s for the mismatch step, 452 s for the cell step with its power
+       part, 139 s for the tests, 535 s for sign-off's spec check of 16 rows and 103 s for its faults check
    * - ``.ci/run`` at commit a062363, while ``make lib`` ran on the other six cores
      - 2
      - 1393 s
@@ -41,6 +46,13 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - 856 s
      - 11 s for the CI device step, 68 s for the mismatch step, 177 s for the cell step, 203 s for the
        tests, 272 s for sign-off's spec check of 13 rows and 78 s for its faults check
+   * - ``make lib`` at commit a062363 under ``taskset -c 2-7``, in the clone of the run below, whose
+       cache held every run of its three steps, the power part's from the cell step of commit abbe139;
+       two runs of ``.ci/run`` held the other two cores for 47 of its minutes
+     - 6
+     - 5020 s
+     - 42 s for the device step, 9 s for the mismatch step, 749 s for the cell step read from the cache,
+       10 s for the tests of the whole build and 4203 s for sign-off's spec check of 78 rows
    * - ``make lib`` at commit 6dbdbd5 in a new clone from a cold cache, on all 8 cores, alone on the
        machine until ``.ci/run`` at commit 72e0462 started on two of them 27 minutes into its spec check
      - 8
@@ -510,6 +522,14 @@ ngspice time of the cell step. Every power index of the seven cells met its boun
 index or, for sg13g2_inv_1, at 7 × 8, so the refinement added few runs. In the CI run at commit a062363
 the power part of the four CI states took 216 decks of 1072 runs, 95 s of ngspice time and 52 s of wall
 time on two cores.
+
+``make lib`` from a cold cache is projected from its run at commit 6dbdbd5, 10 596 s, with about 190 s
+for the power part and the spec time of the 21 power rows on top. Each power row is one or two copies
+of a cell, or one copy a vector, and the spec check of ``make lib`` at commit a062363 took 4203 s on 6
+cores for 78 rows where that of commit 6dbdbd5 had taken 4541 s on 8 cores for 57, so the power rows
+add little beside the ``lvf_*`` rows. The projection therefore comes to about 10 800 s, the three hours
+at which the main job is restated, with no margin left. ``missed:budget:make_lib`` keeps the measured
+cell step.
 
 The floor of the internal energy was set from the noise that the noise check of the power part
 measured in every cell, the change of each internal energy between the energy decks' tolerances and

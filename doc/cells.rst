@@ -594,7 +594,7 @@ within 5 % of the pin charge. A run that misses fails the step with its deck's p
 The internal energies of an arc state are written as ``rise_power`` and ``fall_power`` by output edge,
 in pJ. Each default arc takes the largest value over its pin's states at each point, as its delay and
 sigma tables do. A pin edge that switches no output under a side vector, such as A of
-``sg13g2_nand2_1`` with B low or S of ``sg13g2_mux2_2`` with A0 equal to A1, gets passive power: the
+``sg13g2_nand2_1`` with B low or S of ``sg13g2_mux2_2`` with A0 equal to A1, gets passive power, the
 internal energy of each input edge on the slew index, at the smallest load of the cell's kit index,
 with a group for each such side vector and a default group of the largest over them, as the kit's
 Liberty gives it for the select pin of ``sg13g2_mux2_2``.
@@ -695,8 +695,8 @@ noise, which must stay within the floor. The longer window must move each intern
 than half its allowance and each pin capacitance by no more than 2.5 %. In ``make lib`` at commit
 a062363 the noise stood at 5.0e-5 to 1.2e-4 of the cycle's supply energy in six cells and at 2.5e-4 in
 sg13g2_mux2_2, at 18.6 ps and 0.6 pF with a rising input, where the internal energy of 9.67 fJ moved by
-0.22 fJ beside 880 fJ of supply energy. The longer window moved the internal energy by at most 0.41 of
-its allowance, in sg13g2_xnor2_1, and by 0.30 and 0.22 in sg13g2_a221oi_1 and sg13g2_nor3_1, whose
+0.22 fJ beside 890 fJ of supply energy. The longer window moved the internal energy by at most 0.41 of
+the half allowance that it may take, in sg13g2_xnor2_1, and by 0.30 and 0.22 in sg13g2_a221oi_1 and sg13g2_nor3_1, whose
 series stacks hold nodes that end their swing below threshold.
 
 Three hand checks of sg13g2_inv_1 hold one figure of each kind to a second simulation.
@@ -1090,7 +1090,148 @@ generator's bench for that point, measures each copy as the step does, and print
    * - ``leakage_error_pct``
      - the largest over the input vectors of |P_step − P_run| / P_run
 
-POWER_ROWS_TABLE
+In ``make lib`` at commit a062363 all 21 rows passed. The energy rows read 0.082 % to 0.71 %, the
+largest that of sg13g2_nand2_1 A.B=1 at 1.0556 ns and 0.26 pF, and the capacitance rows 0.0014 % to
+0.042 %, since a settled pin charge barely depends on slew and load. The leakage rows read below
+1e-6 %, because their operating points are those of the step. They hold the vector order, the wiring
+and the separate supplies, and not a model. The CI run at commit cb9c7f3 gave its three rows the same
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Configurations
+     - State
+     - Slew (ns)
+     - Load (pF)
+     - Figure (%)
+   * - ``energy_sg13g2_inv_1_A``
+     - both
+     - A
+     - 0.4332
+     - 0.26
+     - 0.153
+   * - ``capacitance_sg13g2_inv_1_A``
+     - main
+     - A
+     - 0.1224
+     - 0.0286
+     - 0.00702
+   * - ``leakage_sg13g2_inv_1``
+     - main
+     - every vector
+     - (none)
+     - (none)
+     - 9.3e-08
+   * - ``energy_sg13g2_nand2_1_A_B_1``
+     - main
+     - A.B=1
+     - 1.0556
+     - 0.26
+     - 0.71
+   * - ``capacitance_sg13g2_nand2_1_A_B_1``
+     - main
+     - A.B=1
+     - 0.2776
+     - 0.0476
+     - 0.00253
+   * - ``leakage_sg13g2_nand2_1``
+     - both
+     - every vector
+     - (none)
+     - (none)
+     - 1.3e-07
+   * - ``energy_sg13g2_nor3_1_A_B_0_C_0``
+     - main
+     - A.B=0.C=0
+     - 0.2258
+     - 0.22
+     - 0.638
+   * - ``capacitance_sg13g2_nor3_1_A_B_0_C_0``
+     - both
+     - A.B=0.C=0
+     - 0.0446
+     - 0.0159
+     - 0.0415
+   * - ``leakage_sg13g2_nor3_1``
+     - main
+     - every vector
+     - (none)
+     - (none)
+     - 2.9e-07
+   * - ``energy_sg13g2_buf_8_A``
+     - main
+     - A
+     - 0.1482
+     - 2.08
+     - 0.0958
+   * - ``capacitance_sg13g2_buf_8_A``
+     - main
+     - A
+     - 0.8482
+     - 0.2704
+     - 0.00142
+   * - ``leakage_sg13g2_buf_8``
+     - main
+     - every vector
+     - (none)
+     - (none)
+     - 9.2e-08
+   * - ``energy_sg13g2_mux2_2_S_A0_0_A1_1``
+     - main
+     - S.A0=0.A1=1
+     - 0.537
+     - 0.52
+     - 0.0822
+   * - ``capacitance_sg13g2_mux2_2_S_A0_0_A1_1``
+     - main
+     - S.A0=0.A1=1
+     - 1.6778
+     - 0.0676
+     - 0.00297
+   * - ``leakage_sg13g2_mux2_2``
+     - main
+     - every vector
+     - (none)
+     - (none)
+     - 2.3e-07
+   * - ``energy_sg13g2_xnor2_1_A_B_1``
+     - main
+     - A.B=1
+     - 2.0926
+     - 0.22
+     - 0.121
+   * - ``capacitance_sg13g2_xnor2_1_A_B_1``
+     - main
+     - A.B=1
+     - 0.4332
+     - 0.0936
+     - 0.00807
+   * - ``leakage_sg13g2_xnor2_1``
+     - main
+     - every vector
+     - (none)
+     - (none)
+     - 2.6e-07
+   * - ``energy_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0``
+     - main
+     - C1.A1=0.A2=0.B1=0.B2=0
+     - 0.0706
+     - 0.26
+     - 0.173
+   * - ``capacitance_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0``
+     - main
+     - C1.A1=0.A2=0.B1=0.B2=0
+     - 0.537
+     - 0.132
+     - 0.00441
+   * - ``leakage_sg13g2_a221oi_1``
+     - main
+     - every vector
+     - (none)
+     - (none)
+     - 4.4e-07
 
 Normal operation
 ----------------

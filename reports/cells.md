@@ -1,6 +1,6 @@
 # Cell arcs and sigma
 
-This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_a221oi_1 --out build/cells --report reports/cells.md` at commit 6dbdbd5f8e18, with 8 workers on 8 cores.
+This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_a221oi_1 --out build/cells --report reports/cells.md` at commit a06236378d81, with 6 workers on 6 cores.
 
 ## Method
 
@@ -611,6 +611,131 @@ The netlists of the kept transistors are held against the whole netlist at a poi
 | sg13g2_a221oi_1 | C1.A1=1.A2=0.B1=0.B2=0 | 1.263 | 0.0234 | -0.002% (rise_transition) | yes |
 | sg13g2_a221oi_1 | C1.A1=1.A2=0.B1=0.B2=1 | 1.263 | 0.0234 | -0.002% (rise_transition) | yes |
 | sg13g2_a221oi_1 | C1.A1=1.A2=0.B1=1.B2=0 | 1.263 | 0.0234 | -0.001% (rise_transition) | yes |
+
+## Pin capacitance, leakage and internal power
+
+Each energy run holds one copy of the cell on a supply of its own, with its side inputs tied to separate rails, and starts from its DC operating point. Its window holds on after the later of the input's end and the output's 50 % point for 8 output transitions or 5 ns, whichever is longer, at the options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 method=gear. The run must have settled: the supply current at its end, over and above the leakage of the final vector, may add no more than 100% of the allowance of the edge's internal energy in as long again as the window after the input's 50 % point, and the input current no more than 5.0% of the pin charge. The internal energy of an edge is the supply energy less leakage over the window (the first vector's until the input's 50 % point, the final vector's after it) and less C·VDD² of the load on the edge that charges it. The pin capacitance of an edge is the input's charge over the swing. Leakage is the supply power of each input vector at its DC operating point.
+
+Arc states are run on a power index that starts from the kit's index and is refined as the Liberty index is. At the centre of every interval pair, bilinear interpolation must meet a direct run within 5% of the arc's internal energy over a cycle (the magnitudes of the rise and the fall edge added) or 0.0003 of the cycle's supply energy, whichever is larger, and within 5% of the pin capacitance, for every state and default arc. A pin edge that switches no output under a side vector is run on the slew index at the smallest load of the kit's index and refined on that axis alone.
+
+| Cell | Power index | Checks | Worst centre over allowance | Passive side vectors | Worst passive centre | cell_leakage_power (pW) | Met |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 7 × 8 | 2 | 0.61 | 0 | none | 47.38 | yes |
+| sg13g2_nand2_1 | 7 × 7 | 1 | 0.88 | 2 | 0.08 | 58.58 | yes |
+| sg13g2_nor3_1 | 7 × 7 | 1 | 0.74 | 9 | 0.24 | 50.9 | yes |
+| sg13g2_buf_8 | 7 × 7 | 1 | 0.85 | 0 | none | 622.6 | yes |
+| sg13g2_mux2_2 | 7 × 7 | 1 | 0.74 | 6 | 0.26 | 254.6 | yes |
+| sg13g2_xnor2_1 | 7 × 7 | 1 | 0.67 | 0 | none | 144.6 | yes |
+| sg13g2_a221oi_1 | 7 × 7 | 1 | 0.77 | 59 | 0.18 | 94.27 | yes |
+
+Pin capacitances are in fF. Each value is the mean over the pin's side vectors at the middle slew, arc states at the middle load of the kit's index and passive vectors at its smallest, and each range the least and greatest over every run of that edge. capacitance is the mean of the rising and the falling value.
+
+| Cell | Pin | capacitance | rise_capacitance | rise range | fall_capacitance | fall range |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | 3.749 | 3.748 | 3.746 to 3.749 | 3.749 | 3.749 to 3.75 |
+| sg13g2_nand2_1 | A | 3.024 | 2.988 | 2.226 to 3.749 | 3.06 | 2.37 to 3.75 |
+| sg13g2_nand2_1 | B | 3.248 | 3.28 | 2.867 to 3.694 | 3.215 | 2.779 to 3.643 |
+| sg13g2_nor3_1 | A | 3.091 | 3.054 | 2.813 to 3.678 | 3.127 | 2.908 to 3.741 |
+| sg13g2_nor3_1 | B | 2.797 | 2.825 | 2.201 to 3.694 | 2.768 | 2.134 to 3.749 |
+| sg13g2_nor3_1 | C | 2.591 | 2.657 | 2.245 to 3.817 | 2.524 | 2.075 to 3.819 |
+| sg13g2_buf_8 | A | 9.69 | 9.689 | 9.676 to 9.69 | 9.691 | 9.68 to 9.693 |
+| sg13g2_mux2_2 | A0 | 2.785 | 2.786 | 1.978 to 3.524 | 2.784 | 1.865 to 3.525 |
+| sg13g2_mux2_2 | A1 | 2.785 | 2.786 | 1.978 to 3.524 | 2.784 | 1.865 to 3.525 |
+| sg13g2_mux2_2 | S | 5.621 | 5.621 | 5.393 to 6.156 | 5.621 | 5.396 to 6.15 |
+| sg13g2_xnor2_1 | A | 5.782 | 5.794 | 5.709 to 5.862 | 5.77 | 5.74 to 5.818 |
+| sg13g2_xnor2_1 | B | 5.041 | 5.07 | 4.57 to 5.428 | 5.011 | 4.508 to 5.507 |
+| sg13g2_a221oi_1 | A1 | 2.883 | 2.864 | 2.226 to 3.61 | 2.903 | 2.371 to 3.669 |
+| sg13g2_a221oi_1 | A2 | 2.967 | 2.973 | 2.779 to 3.555 | 2.962 | 2.773 to 3.567 |
+| sg13g2_a221oi_1 | B1 | 2.764 | 2.759 | 2.227 to 3.626 | 2.769 | 2.097 to 3.674 |
+| sg13g2_a221oi_1 | B2 | 2.848 | 2.868 | 2.233 to 3.57 | 2.827 | 2.099 to 3.574 |
+| sg13g2_a221oi_1 | C1 | 3.05 | 3.099 | 2.245 to 3.75 | 3.002 | 2.025 to 3.754 |
+
+cell_leakage_power is the mean of the leakage of all input vectors, each vector taken as equally likely.
+
+| Cell | when | leakage_power (pW) |
+|---|---|---|
+| sg13g2_inv_1 | !A | 40.66 |
+| sg13g2_inv_1 | A | 54.09 |
+| sg13g2_nand2_1 | !A&!B | 47.18 |
+| sg13g2_nand2_1 | !A&B | 40.66 |
+| sg13g2_nand2_1 | A&!B | 38.31 |
+| sg13g2_nand2_1 | A&B | 108.2 |
+| sg13g2_nor3_1 | !A&!B&!C | 125 |
+| sg13g2_nor3_1 | !A&!B&C | 96.46 |
+| sg13g2_nor3_1 | !A&B&!C | 66.44 |
+| sg13g2_nor3_1 | !A&B&C | 35.19 |
+| sg13g2_nor3_1 | A&!B&!C | 44.28 |
+| sg13g2_nor3_1 | A&!B&C | 18.26 |
+| sg13g2_nor3_1 | A&B&!C | 13.35 |
+| sg13g2_nor3_1 | A&B&C | 8.146 |
+| sg13g2_buf_8 | !A | 761.7 |
+| sg13g2_buf_8 | A | 483.5 |
+| sg13g2_mux2_2 | !A0&!A1&!S | 293.1 |
+| sg13g2_mux2_2 | !A0&!A1&S | 283.1 |
+| sg13g2_mux2_2 | !A0&A1&!S | 286.7 |
+| sg13g2_mux2_2 | !A0&A1&S | 233.3 |
+| sg13g2_mux2_2 | A0&!A1&!S | 244 |
+| sg13g2_mux2_2 | A0&!A1&S | 276.7 |
+| sg13g2_mux2_2 | A0&A1&!S | 214.7 |
+| sg13g2_mux2_2 | A0&A1&S | 204.7 |
+| sg13g2_xnor2_1 | !A&!B | 111 |
+| sg13g2_xnor2_1 | !A&B | 184.4 |
+| sg13g2_xnor2_1 | A&!B | 156.4 |
+| sg13g2_xnor2_1 | A&B | 126.7 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&!B2&!C1 | 135 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&!B2&C1 | 138.8 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&!C1 | 128.5 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&C1 | 117.6 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&!C1 | 126.1 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&C1 | 117.6 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&B2&!C1 | 131.1 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&B2&C1 | 64.58 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&!C1 | 128.5 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&C1 | 117.6 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&B2&!C1 | 122 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&B2&C1 | 96.46 |
+| sg13g2_a221oi_1 | !A1&A2&B1&!B2&!C1 | 119.6 |
+| sg13g2_a221oi_1 | !A1&A2&B1&!B2&C1 | 96.46 |
+| sg13g2_a221oi_1 | !A1&A2&B1&B2&!C1 | 109.9 |
+| sg13g2_a221oi_1 | !A1&A2&B1&B2&C1 | 43.4 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&!C1 | 126.1 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&C1 | 117.6 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&B2&!C1 | 119.6 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&B2&C1 | 96.46 |
+| sg13g2_a221oi_1 | A1&!A2&B1&!B2&!C1 | 117.3 |
+| sg13g2_a221oi_1 | A1&!A2&B1&!B2&C1 | 96.46 |
+| sg13g2_a221oi_1 | A1&!A2&B1&B2&!C1 | 109.9 |
+| sg13g2_a221oi_1 | A1&!A2&B1&B2&C1 | 43.4 |
+| sg13g2_a221oi_1 | A1&A2&!B1&!B2&!C1 | 87.6 |
+| sg13g2_a221oi_1 | A1&A2&!B1&!B2&C1 | 35.55 |
+| sg13g2_a221oi_1 | A1&A2&!B1&B2&!C1 | 86.75 |
+| sg13g2_a221oi_1 | A1&A2&!B1&B2&C1 | 29.56 |
+| sg13g2_a221oi_1 | A1&A2&B1&!B2&!C1 | 86.75 |
+| sg13g2_a221oi_1 | A1&A2&B1&!B2&C1 | 29.56 |
+| sg13g2_a221oi_1 | A1&A2&B1&B2&!C1 | 26.5 |
+| sg13g2_a221oi_1 | A1&A2&B1&B2&C1 | 14.05 |
+
+The noise check runs the first state at the smallest and middle point of the kit's index and at its fastest slew and largest load again at tolerances ten times tighter (reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16 method=gear). The noise of an internal energy, as a share of the cycle's supply energy, must stay within the floor of 0.0003. The window check runs the same points with a lead and a time after the input 3 times as long, within 50% of the allowance of the internal energy and 2.5% of the pin capacitance.
+
+| Cell | State | Worst noise share | At (ns, pF, input) | Worst window ratio | At (ns, pF, input) | Met |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | 5e-05 | 0.0186, 0.001, fall | 0.01 | 0.3294, 0.0648, fall | yes |
+| sg13g2_nand2_1 | A.B=1 | 6.1e-05 | 0.0186, 0.001, fall | 0.00 | 0.0186, 0.3, fall | yes |
+| sg13g2_nor3_1 | A.B=0.C=0 | 6.8e-05 | 0.0186, 0.001, fall | 0.22 | 0.3294, 0.0648, rise | yes |
+| sg13g2_buf_8 | A | 5.9e-05 | 0.0186, 2.4, rise | 0.01 | 0.0186, 2.4, rise | yes |
+| sg13g2_mux2_2 | A0.A1=0.S=0 | 0.00025 | 0.0186, 0.6, rise | 0.08 | 0.0186, 0.6, rise | yes |
+| sg13g2_xnor2_1 | A.B=0 | 0.00012 | 0.0186, 0.001, rise | 0.41 | 0.0186, 0.3, fall | yes |
+| sg13g2_a221oi_1 | A1.A2=1.B1=0.B2=0.C1=0 | 5.5e-05 | 0.3294, 0.0648, fall | 0.30 | 0.3294, 0.0648, rise | yes |
+
+The hand checks of sg13g2_inv_1 give the following.
+
+| Check | Step | Second simulation | Difference | Bound | Met |
+|---|---|---|---|---|---|
+| leakage current with the input low (pA) | 33.88 | NMOS off 16.23 and PMOS gate 17.65 | 0.00% | 2% | yes |
+| supply energy of the rising output at 0.0186 ns and 0.3 pF (fJ) | 436.81 | C·VDD² 432 | +1.11% | 0 to 2% | yes |
+| pin capacitance of A (fF) | 3.749 | AC at mid-rail 3.719 | 0.81% | 5% | yes |
+
+The NMOS off current alone is 47.9% of the cell's leakage with the input low; the PMOS gate current, which flows from the supply into the input's driver, makes up the rest.
 
 ## Transistors left out of the sensitivity netlists
 
@@ -1323,36 +1448,56 @@ At 0.3294 ns and 0.0648 pF, cell_rise is 779.01 ± 10.827 ps and cell_fall 339.0
 
 | Group of runs | Decks | Copies | Simulated | From the cache | Wall time (s) | ngspice time (s) |
 |---|---|---|---|---|---|---|
-| functions | 7 | 0 | 7 | 0 | 1 | 2 |
-| probes, whole netlists | 38 | 380 | 38 | 0 | 5 | 33 |
-| screen, whole netlists | 76 | 14540 | 76 | 0 | 203 | 1555 |
-| probes, batch 1 | 76 | 6080 | 76 | 0 | 65 | 490 |
-| sensitivity, batch 1 | 1140 | 158100 | 1140 | 0 | 1416 | 11191 |
-| sensitivity, batch 2 | 314 | 39333 | 314 | 0 | 457 | 3595 |
-| sensitivity, batch 3 | 559 | 73020 | 559 | 0 | 618 | 4879 |
-| sensitivity, batch 4 | 134 | 14423 | 134 | 0 | 119 | 904 |
-| sensitivity, batch 5 | 470 | 59714 | 470 | 0 | 539 | 4233 |
-| sensitivity, batch 6 | 17 | 784 | 17 | 0 | 10 | 65 |
-| sensitivity, batch 7 | 106 | 12611 | 106 | 0 | 122 | 924 |
-| nominal, batch 1 | 1140 | 6460 | 1140 | 0 | 94 | 653 |
-| nominal, batch 2 | 753 | 4351 | 753 | 0 | 59 | 411 |
-| nominal, batch 3 | 1809 | 10663 | 1809 | 0 | 141 | 1007 |
-| nominal, batch 4 | 1196 | 7014 | 1196 | 0 | 96 | 676 |
-| nominal, batch 5 | 4666 | 27815 | 4666 | 0 | 326 | 2318 |
-| nominal, batch 6 | 907 | 5267 | 907 | 0 | 76 | 532 |
-| nominal, batch 7 | 6096 | 36489 | 6096 | 0 | 445 | 3129 |
-| nominal, batch 8 | 263 | 1453 | 263 | 0 | 22 | 157 |
-| nominal, batch 9 | 2470 | 14543 | 2470 | 0 | 199 | 1423 |
-| nominal, batch 10 | 59 | 228 | 59 | 0 | 4 | 28 |
-| nominal, batch 11 | 1046 | 6226 | 1046 | 0 | 70 | 499 |
-| nominal, batch 12 | 4 | 8 | 4 | 0 | 1 | 1 |
-| nominal, batch 13 | 160 | 944 | 160 | 0 | 13 | 87 |
-| second simulations, sg13g2_inv_1 | 11 | 0 | 11 | 0 | 1 | 4 |
-| second simulations, sg13g2_nand2_1 | 17 | 0 | 17 | 0 | 2 | 12 |
-| second simulations, sg13g2_nor3_1 | 23 | 0 | 23 | 0 | 6 | 33 |
-| second simulations, sg13g2_buf_8 | 11 | 0 | 11 | 0 | 3 | 10 |
-| second simulations, sg13g2_mux2_2 | 41 | 0 | 41 | 0 | 40 | 284 |
-| second simulations, sg13g2_xnor2_1 | 29 | 0 | 29 | 0 | 16 | 104 |
-| second simulations, sg13g2_a221oi_1 | 131 | 0 | 131 | 0 | 48 | 366 |
+| functions | 7 | 0 | 0 | 7 | 0 | 0 |
+| probes, whole netlists | 38 | 380 | 0 | 38 | 0 | 0 |
+| screen, whole netlists | 76 | 14540 | 0 | 76 | 2 | 0 |
+| probes, batch 1 | 76 | 6080 | 0 | 76 | 0 | 0 |
+| sensitivity, batch 1 | 1140 | 158100 | 0 | 1140 | 26 | 0 |
+| sensitivity, batch 2 | 314 | 39333 | 0 | 314 | 6 | 0 |
+| sensitivity, batch 3 | 559 | 73020 | 0 | 559 | 12 | 0 |
+| sensitivity, batch 4 | 134 | 14423 | 0 | 134 | 3 | 0 |
+| sensitivity, batch 5 | 470 | 59714 | 0 | 470 | 10 | 0 |
+| sensitivity, batch 6 | 17 | 784 | 0 | 17 | 0 | 0 |
+| sensitivity, batch 7 | 106 | 12611 | 0 | 106 | 2 | 0 |
+| nominal, batch 1 | 1140 | 6460 | 0 | 1140 | 9 | 0 |
+| nominal, batch 2 | 753 | 4351 | 0 | 753 | 6 | 0 |
+| nominal, batch 3 | 1809 | 10663 | 0 | 1809 | 14 | 0 |
+| nominal, batch 4 | 1196 | 7014 | 0 | 1196 | 9 | 0 |
+| nominal, batch 5 | 4666 | 27815 | 0 | 4666 | 36 | 0 |
+| nominal, batch 6 | 907 | 5267 | 0 | 907 | 7 | 0 |
+| nominal, batch 7 | 6096 | 36489 | 0 | 6096 | 54 | 0 |
+| nominal, batch 8 | 263 | 1453 | 0 | 263 | 2 | 0 |
+| nominal, batch 9 | 2470 | 14543 | 0 | 2470 | 18 | 0 |
+| nominal, batch 10 | 59 | 228 | 0 | 59 | 0 | 0 |
+| nominal, batch 11 | 1046 | 6226 | 0 | 1046 | 8 | 0 |
+| nominal, batch 12 | 4 | 8 | 0 | 4 | 0 | 0 |
+| nominal, batch 13 | 160 | 944 | 0 | 160 | 1 | 0 |
+| second simulations, sg13g2_inv_1 | 11 | 0 | 0 | 11 | 0 | 0 |
+| second simulations, sg13g2_nand2_1 | 17 | 0 | 0 | 17 | 0 | 0 |
+| second simulations, sg13g2_nor3_1 | 23 | 0 | 0 | 23 | 0 | 0 |
+| second simulations, sg13g2_buf_8 | 11 | 0 | 0 | 11 | 0 | 0 |
+| second simulations, sg13g2_mux2_2 | 41 | 0 | 0 | 41 | 0 | 0 |
+| second simulations, sg13g2_xnor2_1 | 29 | 0 | 0 | 29 | 0 | 0 |
+| second simulations, sg13g2_a221oi_1 | 131 | 0 | 0 | 131 | 1 | 0 |
+| leakage | 7 | 60 | 0 | 7 | 0 | 0 |
+| energy, batch 1 | 1140 | 6460 | 0 | 1140 | 11 | 0 |
+| energy, batch 2 | 2 | 8 | 0 | 2 | 0 | 0 |
+| energy, batch 3 | 6 | 34 | 0 | 6 | 0 | 0 |
+| passive, batch 1 | 456 | 1976 | 0 | 456 | 4 | 0 |
+| energy, tighter, sg13g2_inv_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, longer, sg13g2_inv_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| hand checks, sg13g2_inv_1 | 2 | 0 | 0 | 2 | 0 | 0 |
+| energy, tighter, sg13g2_nand2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, longer, sg13g2_nand2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, tighter, sg13g2_nor3_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, longer, sg13g2_nor3_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, tighter, sg13g2_buf_8 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, longer, sg13g2_buf_8 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, tighter, sg13g2_mux2_2 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, longer, sg13g2_mux2_2 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, tighter, sg13g2_xnor2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, longer, sg13g2_xnor2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, tighter, sg13g2_a221oi_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| energy, longer, sg13g2_a221oi_1 | 2 | 6 | 0 | 2 | 0 | 0 |
 
-The step took 5858 s of wall time and 39605 s of ngspice time summed over workers.
+The step took 749 s of wall time and 0 s of ngspice time summed over workers.
