@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import make_lvf_benches
 from jetty_sigma import cells, edge, kit, logic, lookup, lvf, power, refine, spice
 
 HERE = Path(__file__).resolve().parent
@@ -150,13 +151,7 @@ class PowerTables:
 
 
 def cell_tables(folder, cell):
-    tables = lvf.CellTables.load(folder, cell)
-
-    # tables of another input edge than the one the step now draws are stale
-    if tables.shape != tuple(tuple(float(value) for value in pair) for pair in edge.CHOSEN):
-        raise PowerBenchError(f"{tables.where} was built with another input edge than edge.CHOSEN: rerun the "
-                              "cell step")
-    return PowerTables(tables)
+    return PowerTables(make_lvf_benches.cell_tables(folder, cell))
 
 
 def unseen(point, tables):
@@ -190,10 +185,8 @@ def window(tables, state, slew_ns, load_pf):
 
 
 def copy_names(input_edge):
-    """The wrdata columns of the copy on one input edge: input, output, supply current and input
-    source current."""
-    net = cells.input_net(input_edge)
-    return f"v({net})", f"v(y_{input_edge})", f"i(vcell_{input_edge})", f"i(v{net})"
+    """The wrdata columns of the copy on one input edge, named as the step names those of its one copy."""
+    return power.energy_names(input_edge, input_edge, f"vcell_{input_edge}")
 
 
 def arc_vectors():

@@ -83,8 +83,14 @@ def energy_lines(point, tables, columns, where):
         step[out_edge] = tables.at(state.key, f"energy_{out_edge}", point.slew_ns, point.load_pf) * 1e-12
     cycle = sum(abs(value) for value in run.values())
     floor = power.FLOOR_SHARE * sum(abs(value) for value in supply.values()) / power.ENERGY_SHARE
-    allowance = max(cycle, floor)
-    errors = {out_edge: abs(step[out_edge] - run[out_edge]) / allowance * 100 for out_edge in cells.OUTPUT_EDGES}
+
+    # the step's own check, whose ratio to its allowance is the error in ENERGY_SHARE units
+    capacitances = [energies[input_edge].capacitance for input_edge in cells.INPUT_EDGES]
+    cycle_supply = sum(abs(value) for value in supply.values())
+    ratio = power.floor_judge([step["rise"], step["fall"], *capacitances, cycle_supply],
+                              [run["rise"], run["fall"], *capacitances, cycle_supply])[0]
+    errors = {out_edge: float(ratio[number]) * power.ENERGY_SHARE * 100
+              for number, out_edge in enumerate(cells.OUTPUT_EDGES)}
     lines = [f"slew_ns = {point.slew_ns:g}", f"load_pf = {point.load_pf:g}"]
     for out_edge in cells.OUTPUT_EDGES:
         lines += [f"energy_{out_edge}_step_fj = {step[out_edge] * 1e15:.6g}",

@@ -316,9 +316,16 @@ def timing(state, slew_ns, probe, shape=None, edges=INPUT_EDGES, settle=SETTLE):
         slews.append(transition)
         spans.append(delay + transition)
     maximum = min(slews) / STEPS_PER_EDGE
+    corners, middle = input_times(shape, slew_ns)
+    return Timing(LEAD_STEPS * maximum, middle + settle * max(spans), maximum, corners[-1], middle, corners)
+
+
+def input_times(shape, slew_ns):
+    """The corners of an input edge of the shape at a slew and its 50 % point, as offsets from its
+    start in seconds."""
     corners = tuple(time for time, _ in edge.pwl(shape, slew_ns * 1e-9, 0.0, True, 0.0, 1.0))
     middle = (edge.crossing(shape, DELAY_SHARE) - shape[0][0]) * corners[-1] / (shape[-1][0] - shape[0][0])
-    return Timing(LEAD_STEPS * maximum, middle + settle * max(spans), maximum, corners[-1], middle, corners)
+    return corners, middle
 
 
 def sources(shape, slew, window, vdd, edges=INPUT_EDGES, suffix=""):
@@ -1642,10 +1649,11 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     second = {cell.name: second_simulations(cell, store, sigmas[cell.name], runner, ledger, progress)
               for cell in cell_list if (cell.name, "rise") in outcomes["liberty"] and point is None}
 
+    records = {cell.name: record_of(cell, sigmas[cell.name], outcomes, second.get(cell.name)) for cell in cell_list}
+
     # The power part, handed in by the command line, needs the windows of met indexes, and a build
     # around one point has none to spare.
-    powered = [cell for cell in cell_list if point is None and record_of(
-        cell, sigmas[cell.name], outcomes, None)["interpolation_met"]]
+    powered = [cell for cell in cell_list if point is None and records[cell.name]["interpolation_met"]]
     power_arrays, power_records = {}, {}
     if power is not None and powered:
         power_arrays, power_records = power.build(powered, surfaces, runner, ledger, progress)
@@ -1653,7 +1661,7 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
     staging = spice.staging_folder(out)
     summary = {"cells": {}, "run": {}}
     for cell in cell_list:
-        record = record_of(cell, sigmas[cell.name], outcomes, second.get(cell.name))
+        record = records[cell.name]
         record["around"] = list(point) if point is not None else None
         record["power"] = power_records.get(cell.name)
         entry = dict(record)

@@ -173,6 +173,16 @@ def read_function(result, ports):
     return function
 
 
+def side_key(pin, side):
+    """The key of a pin under side inputs, such as A.B=1."""
+    return pin + "".join(f".{name}={value}" for name, value in side)
+
+
+def side_when(side):
+    """A Liberty condition that holds the inputs of side, (name, value) pairs, at their values."""
+    return "&".join(name if value else f"!{name}" for name, value in side)
+
+
 @dataclass(frozen=True)
 class ArcState:
     pin: str
@@ -191,11 +201,11 @@ class ArcState:
 
     @property
     def key(self):
-        return self.pin + "".join(f".{name}={value}" for name, value in self.side)
+        return side_key(self.pin, self.side)
 
     @property
     def when(self):
-        return "&".join(name if value else f"!{name}" for name, value in self.side)
+        return side_when(self.side)
 
     @property
     def sdf_cond(self):

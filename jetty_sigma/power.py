@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from . import cells, edge, kit, logic, netlists, refine, spice
+from . import cells, kit, logic, netlists, refine, spice
 
 ENERGY_SHARE = 0.05
 CAPACITANCE_SHARE = 0.05
@@ -70,11 +70,11 @@ class Passive:
 
     @property
     def key(self):
-        return self.pin + "".join(f".{name}={value}" for name, value in self.side)
+        return logic.side_key(self.pin, self.side)
 
     @property
     def when(self):
-        return "&".join(name if value else f"!{name}" for name, value in self.side)
+        return logic.side_when(self.side)
 
     def levels(self, pin_value):
         return {self.pin: int(pin_value), **dict(self.side)}
@@ -108,7 +108,7 @@ def passive_vectors(cell):
 
 
 def vector_when(levels):
-    return "&".join(name if value else f"!{name}" for name, value in levels.items())
+    return logic.side_when(levels.items())
 
 
 def vectors(cell):
@@ -179,20 +179,17 @@ def held(window):
     return window.stop - window.start - window.middle
 
 
-def _stretched(window, settle):
-    # The maximum step stays the output transition over cells.STEPS_PER_EDGE over the whole window.
-    # A step of a 500th of the window let the internal energy of sg13g2_inv_1 at 0.3294 ns and
-    # 64.8 fJ move by 0.8 % of the cycle's supply energy between two tolerances.
-    return replace(window, settle=settle)
-
-
 def arc_timing(state, slew_ns, probe, input_edge, shape=None):
     """The window of one energy run and its held time: the timing window of the cell step's rule,
     holding on for SETTLE output transitions or HOLD, whichever is longer, after the later of the
     input's end and the output's 50 % point."""
     base = cells.timing(state, slew_ns, probe, shape, (input_edge,))
     delay, transition = (probe[name] for name in cells.edge_quantities(state, input_edge))
-    window = _stretched(base, max(base.length, base.middle + delay) + max(SETTLE * transition, HOLD))
+
+    # The maximum step stays the timing runs' over the whole window. A step of a 500th of the window
+    # let the internal energy of sg13g2_inv_1 at 0.3294 ns and 64.8 fJ move by 0.8 % of the cycle's
+    # supply energy between two tolerances.
+    window = replace(base, settle=max(base.length, base.middle + delay) + max(SETTLE * transition, HOLD))
     return window, held(window)
 
 
@@ -200,10 +197,8 @@ def passive_timing(slew_ns, shape=None):
     """The window of a passive run, HOLD after the input's end, and its held time."""
     shape = cells.chosen_shape() if shape is None else shape
     maximum = slew_ns * 1e-9 / cells.STEPS_PER_EDGE
-    corners = tuple(time for time, _ in edge.pwl(shape, slew_ns * 1e-9, 0.0, True, 0.0, 1.0))
-    middle = (edge.crossing(shape, cells.DELAY_SHARE) - shape[0][0]) * corners[-1] / (shape[-1][0] - shape[0][0])
-    base = cells.Timing(cells.LEAD_STEPS * maximum, corners[-1], maximum, corners[-1], middle, corners)
-    window = _stretched(base, corners[-1] + HOLD)
+    corners, middle = cells.input_times(shape, slew_ns)
+    window = cells.Timing(cells.LEAD_STEPS * maximum, corners[-1] + HOLD, maximum, corners[-1], middle, corners)
     return window, held(window)
 
 
@@ -349,14 +344,14 @@ def floor_judge(interpolated, direct):
 
 
 def row_of(found, rise_out, fall_out):
-    """A row of COLUMNS from the Energy of each input edge, by the output edge each causes; the
-    capacitances are by input edge."""
-    by_input = {"rise": found["rise"], "fall": found["fall"]}
-    return [found[rise_out].internal, found[fall_out].internal, by_input["rise"].capacitance,
-            by_input["fall"].capacitance, abs(by_input["rise"].supply) + abs(by_input["fall"].supply)]
+    """A row of COLUMNS from the Energy of each input edge, the energies by the output edge that
+    each input edge causes, the capacitances by input edge."""
+    return [found[rise_out].internal, found[fall_out].internal, found["rise"].capacitance,
+            found["fall"].capacitance, abs(found["rise"].supply) + abs(found["fall"].supply)]
 
 
 def arc_rows(cell):
+    """The rows of a power check, those of the Liberty index: every state, then each default arc."""
     return cells.liberty_rows(cell)
 
 
@@ -374,7 +369,7 @@ def arc_value(cell, point, measured):
 
 def passive_value(measured, key, slew):
     found = {input_edge: measured[(key, input_edge, slew)] for input_edge in cells.INPUT_EDGES}
-    return np.array([row_of({"rise": found["rise"], "fall": found["fall"]}, "rise", "fall")])
+    return np.array([row_of(found, "rise", "fall")])
 
 
 def interpolate(axis, values, point):
@@ -448,10 +443,9 @@ def final_leakage(cell, store, state, input_edge):
 
 
 def run_arcs(wanted, store, surfaces, runner, ledger, progress, label, options=OPTIONS, longer=1):
-    """Energy runs of arc states at points, wanted {(cell, key, input edge): [points]}; results go into
-    store.arcs by (cell name, key, input edge, point), or are returned where options or longer
-    differ from those of the step."""
-    decks, owners = [], []
+    """Energy runs of arc states at points, wanted {(cell, key, input edge): [points]}, as a dict by
+    (cell name, key, input edge, point)."""
+    requests = []
     for (cell, key, input_edge), points in wanted.items():
         state = cell.state(key)
         runs = []
@@ -460,23 +454,41 @@ def run_arcs(wanted, store, surfaces, runner, ledger, progress, label, options=O
             if longer != 1:
                 window = window.longer(longer)
                 decay = held(window)
-            runs.append((point, window, decay))
+            runs.append((point, point[0], point[1], window, decay))
+        requests.append((cell, state, input_edge, cells.output_edge(state, input_edge), runs))
+    tag = "" if options == OPTIONS and longer == 1 else f"_{'tight' if options != OPTIONS else 'long'}"
+    return _energies(requests, store, runner, ledger, progress, f"energy, {label}", options, tag)
+
+
+def run_passive(wanted, store, runner, ledger, progress, label, options=OPTIONS):
+    """Energy runs of passive side vectors at the slews of wanted {(cell, passive, input edge):
+    [slews]}, each at the smallest load of the cell's kit index, as a dict by (cell name, key,
+    input edge, slew)."""
+    requests = []
+    for (cell, passive, input_edge), slews in wanted.items():
+        runs = [(slew, slew, cell.kit_loads[0], *passive_timing(slew)) for slew in sorted(dict.fromkeys(slews))]
+        requests.append((cell, passive, input_edge, None, runs))
+    return _energies(requests, store, runner, ledger, progress, f"passive, {label}", options)
+
+
+def _energies(requests, store, runner, ledger, progress, group, options, tag=""):
+    """Run (cell, state, input edge, output edge, [(place, slew, load, window, decay)]) requests, up
+    to RUNS_PER_DECK runs a deck, and measure each run, settled over both edges of its place."""
+    decks, owners = [], []
+    for cell, state, input_edge, out_edge, runs in requests:
         for start in range(0, len(runs), RUNS_PER_DECK):
-            group = runs[start:start + RUNS_PER_DECK]
-            decks.append(energy_deck(cell, state, input_edge, [(*point, window) for point, window, _ in group],
-                                     options, label="" if options == OPTIONS and longer == 1 else
-                                     f"_{'tight' if options != OPTIONS else 'long'}"))
-            owners.append((cell, state, input_edge, group))
+            part = runs[start:start + RUNS_PER_DECK]
+            decks.append(energy_deck(cell, state, input_edge, [(slew, load, window) for _, slew, load, window, _ in part],
+                                     options, label=tag))
+            owners.append((cell, state, input_edge, out_edge, part))
     found, places = {}, {}
-    for result, (cell, state, input_edge, group) in zip(
-            cells._run(runner, ledger, f"energy, {label}", decks, progress, sum(len(group) for *_, group in owners)),
-            owners):
+    for result, (cell, state, input_edge, out_edge, part) in zip(
+            cells._run(runner, ledger, group, decks, progress, sum(len(part) for *_, part in owners)), owners):
         after = final_leakage(cell, store, state, input_edge)
-        out_edge = cells.output_edge(state, input_edge)
-        for number, (point, window, decay) in enumerate(group):
-            key = (cell.name, state.key, input_edge, point)
+        for number, (place, _, load, _, decay) in enumerate(part):
+            key = (cell.name, state.key, input_edge, place)
             places[key] = f"{deck_path(result)} run {number}"
-            found[key] = measure(result.tables[wave_table(number)], input_edge, out_edge, point[1] * 1e-12,
+            found[key] = measure(result.tables[wave_table(number)], input_edge, out_edge, load * 1e-12,
                                  kit.Corner.vdd, after, decay, places[key], check=False)
     return _settled_pairs(found, places)
 
@@ -490,29 +502,6 @@ def _settled_pairs(found, places):
         settled({edge_name: item for edge_name, (item, _) in pair.items()},
                 {edge_name: where for edge_name, (_, where) in pair.items()})
     return found
-
-
-def run_passive(wanted, store, runner, ledger, progress, label, options=OPTIONS):
-    decks, owners = [], []
-    for (cell, passive, input_edge), slews in wanted.items():
-        load = cell.kit_loads[0]
-        runs = [(slew, *passive_timing(slew)) for slew in sorted(dict.fromkeys(slews))]
-        for start in range(0, len(runs), RUNS_PER_DECK):
-            group = runs[start:start + RUNS_PER_DECK]
-            decks.append(energy_deck(cell, passive, input_edge, [(slew, load, window) for slew, window, _ in group],
-                                     options))
-            owners.append((cell, passive, input_edge, group))
-    found, places = {}, {}
-    for result, (cell, passive, input_edge, group) in zip(
-            cells._run(runner, ledger, f"passive, {label}", decks, progress, sum(len(group) for *_, group in owners)),
-            owners):
-        after = final_leakage(cell, store, passive, input_edge)
-        for number, (slew, window, decay) in enumerate(group):
-            key = (cell.name, passive.key, input_edge, slew)
-            places[key] = f"{deck_path(result)} run {number}"
-            found[key] = measure(result.tables[wave_table(number)], input_edge, None, cell.kit_loads[0] * 1e-12,
-                                 kit.Corner.vdd, after, decay, places[key], check=False)
-    return _settled_pairs(found, places)
 
 
 def characterise(cell_list, surfaces, runner, ledger, progress=None):
@@ -647,8 +636,7 @@ def leakage_record(cell, store):
     return {"leakage_power": states, "cell_leakage_power": float(np.mean(values))}
 
 
-def _checks(outcome):
-    return [dict(check, worst=dict(check["worst"])) for check in outcome.checks]
+
 
 
 def noise_points(cell):
@@ -805,9 +793,9 @@ def record_of(cell, store, arcs, passive, second):
     reasons = ([f"power index: {outcome.reason}"] if not outcome.met else []) + [
         f"passive {item.key}: {passive[(cell.name, item.key)].reason}" for item in passive_vectors(cell)
         if not passive[(cell.name, item.key)].met]
-    found = {"index": {"slews": list(outcome.slews), "loads": list(outcome.loads)}, "checks": _checks(outcome),
+    found = {"index": {"slews": list(outcome.slews), "loads": list(outcome.loads)}, "checks": cells._checks(outcome),
              "passive": {item.key: {"when": item.when, "slews": list(passive[(cell.name, item.key)].slews),
-                                    "checks": _checks(passive[(cell.name, item.key)])}
+                                    "checks": cells._checks(passive[(cell.name, item.key)])}
                          for item in passive_vectors(cell)},
              "met": all(kind.met for kind in kinds), "missed": "; ".join(reasons),
              "units": {"energy": "pJ", "capacitance": "pF", "leakage": "pW"},

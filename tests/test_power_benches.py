@@ -47,6 +47,7 @@ def module(name):
 
 
 def generator():
+    module("make_lvf_benches")
     return module("make_power_benches")
 
 
