@@ -345,6 +345,15 @@ def test_capacitance_error(tmp_path):
     assert list(found)[-1] == "capacitance_error_pct"
 
 
+def test_capacitance_error_picks_the_falling_input_where_it_is_worse(tmp_path):
+    folder, tables, points, columns, _ = arc_run(tmp_path, "capacitance", INTERNAL,
+                                                 {"rise": 3.72271e-15 * 1.001, "fall": 3.75e-15 * 0.9})
+    write_columns(folder / generator().TABLE, columns)
+    found = figures(report(folder, tables, points, "capacitance_sg13g2_nand2_1_A_B_1"))
+    assert found["capacitance_rise_error_pct"] == pytest.approx(0.1 / 1.001, rel=1e-3)
+    assert found["capacitance_error_pct"] == pytest.approx(0.1 / 0.9 * 100, rel=1e-3)
+
+
 def leakage_columns(powers_pw):
     return {"vdd": np.array([1.2]), **{f"i(vcell_{index})": np.array([-value * 1e-12 / kit.Corner.vdd])
                                        for index, value in enumerate(powers_pw)}}
@@ -357,6 +366,13 @@ def test_leakage_error(tmp_path):
     assert found["leakage_1_run_pw"] == pytest.approx(50.0)
     assert found["leakage_error_pct"] == pytest.approx(11 / 66 * 100, rel=1e-4)
     assert list(found)[-1] == "leakage_error_pct"
+
+
+def test_leakage_error_of_the_first_vector(tmp_path):
+    # the tables hold 40, 55, 70 and 55 pW, and the first vector is the furthest off
+    folder, tables, points = made_up_run(tmp_path, "leakage", leakage_columns((50.0, 55.5, 70.0, 55.0)))
+    found = figures(report(folder, tables, points, "leakage_sg13g2_nand2_1"))
+    assert found["leakage_error_pct"] == pytest.approx(10 / 50 * 100, rel=1e-4)
 
 
 def test_leakage_case_file(tmp_path):
