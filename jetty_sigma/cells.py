@@ -744,11 +744,8 @@ class Ledger:
     groups: list = field(default_factory=list)
 
     def add(self, name, results, copies=0, wall=0.0):
-        self.groups.append({"group": name, "decks": len(results), "wall_seconds": wall,
-                            "simulated": sum(1 for result in results if not result.cached),
-                            "cached": sum(1 for result in results if result.cached),
-                            "copies": copies,
-                            "ngspice_seconds": sum(result.seconds for result in results)})
+        self.groups.append({"group": name, "decks": len(results), "wall_seconds": wall, "copies": copies,
+                            **spice.cost(results)})
         return results
 
 
@@ -1673,9 +1670,8 @@ def build(names, out, build_root, constants_path, workers=None, progress=None, c
                 entry["trace"] = trace(cell, states, store, sigmas[cell.name])
         summary["cells"][cell.name] = entry
     summary["run"] = {"seconds": time.monotonic() - started, "groups": ledger.groups,
-                      "simulated": sum(group["simulated"] for group in ledger.groups),
-                      "cached": sum(group["cached"] for group in ledger.groups),
-                      "ngspice_seconds": sum(group["ngspice_seconds"] for group in ledger.groups),
+                      **{item: sum(group[item] for group in ledger.groups)
+                         for item in ("simulated", "cached", "ngspice_seconds", "cached_seconds", "unrecorded")},
                       "workers": runner.workers, "cores": len(os.sched_getaffinity(0)), "command": command,
                       "start_indexes": str(start) if start else None,
                       "commit": report.commit()}
@@ -1901,11 +1897,14 @@ def cells_report(summary, power_lines=None):
                              f"{transistor['l_um']:g} | {_sigma_cells(cell['parameter_sigmas'][index])} | "
                              + " | ".join(f"{value:.1%}" for value in split) + " |")
     lines += ["", "## Run", "",
-              "| Group of runs | Decks | Copies | Simulated | From the cache | Wall time (s) | ngspice time (s) |",
-              "|---|---|---|---|---|---|---|"]
+              "| Group of runs | Decks | Copies | Simulated | From the cache | Wall time (s) | ngspice time (s) | "
+              "ngspice time, cached (s) |",
+              "|---|---|---|---|---|---|---|---|"]
     for group in run["groups"]:
         lines.append(f"| {group['group']} | {group['decks']} | {group['copies']} | {group['simulated']} | "
-                     f"{group['cached']} | {group['wall_seconds']:.0f} | {group['ngspice_seconds']:.0f} |")
+                     f"{group['cached']} | {group['wall_seconds']:.0f} | {group['ngspice_seconds']:.0f} | "
+                     f"{report.cached_time(group)} |")
     lines += ["", f"The step took {run['seconds']:.0f} s of wall time and {run['ngspice_seconds']:.0f} s of ngspice "
-                  "time summed over workers."]
+                  f"time summed over workers. The results taken from the cache had cost "
+                  f"{report.cached_time(run)} of ngspice time when they were simulated."]
     return "\n".join(lines) + "\n"

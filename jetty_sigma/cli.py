@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import cells, devices, edge, kit, logic, mismatch, netlists, power, spice
+from . import cells, devices, edge, kit, logic, mismatch, netlists, power, report, spice
 
 
 def _progress(step, lines=20):
@@ -19,8 +19,20 @@ def _progress(step, lines=20):
     return show
 
 
+class ReportError(Exception):
+    pass
+
+
+def _clean_tree(args):
+    # a report in the tree names the commit that wrote it, so it must come from that commit alone
+    if args.report and report.commit().endswith("-dirty"):
+        raise ReportError(f"the tree has changes outside reports/, so no report is written to {args.report}: "
+                          "commit them, or run the step without --report")
+
+
 def _copy_report(args):
     if args.report:
+        _clean_tree(args)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(Path(args.out) / "report.md", args.report)
 
@@ -136,8 +148,9 @@ def main(argv=None):
     step.set_defaults(run=run_cells)
     args = parser.parse_args(argv)
     try:
+        _clean_tree(args)
         args.run(args)
-    except (kit.KitError, spice.SpiceError, devices.DeviceError, mismatch.MismatchError,
+    except (ReportError, kit.KitError, spice.SpiceError, devices.DeviceError, mismatch.MismatchError,
             netlists.NetlistError, cells.CellError, logic.LogicError, edge.EdgeError, power.PowerError) as error:
         print(f"jetty-sigma: error: {error}", file=sys.stderr)
         return 1

@@ -507,9 +507,7 @@ def build(grid, out, build_root, workers=None, progress=None, command="jetty-sig
     run = {
         "grid": grid.name,
         "seconds": seconds,
-        "simulated": sum(1 for result in results if not result.cached),
-        "cached": sum(1 for result in results if result.cached),
-        "ngspice_seconds": sum(result.seconds for result in results),
+        **spice.cost(results),
         "workers": runner.workers,
         "cores": len(os.sched_getaffinity(0)),
     }

@@ -726,10 +726,7 @@ def build(out, build_root, workers=None, progress=None, command="jetty-sigma mis
             arrays[f"{device}/{geometry.name}/vth"] = vth
             arrays[f"{device}/{geometry.name}/beta"] = beta
         body["devices"][device] = analyse(device, measured, cell_geometries_checked(device))
-    run = {"seconds": time.monotonic() - started,
-           "simulated": sum(1 for result in results if not result.cached),
-           "cached": sum(1 for result in results if result.cached),
-           "ngspice_seconds": sum(result.seconds for result in results),
+    run = {"seconds": time.monotonic() - started, **spice.cost(results),
            "workers": runner.workers, "cores": len(os.sched_getaffinity(0)), "command": command,
            "commit": report.commit()}
     body["run"] = run

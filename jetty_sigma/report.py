@@ -18,10 +18,20 @@ def commit():
     return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
 
 
+def cached_time(run):
+    """The ngspice time that the cache kept for the results taken from it, with the count of those
+    whose time it did not keep."""
+    text = f"{run['cached_seconds']:.0f} s"
+    if run["unrecorded"]:
+        text += f", with no time kept for {run['unrecorded']} of the {run['cached']} results"
+    return text
+
+
 def run_section(run):
     return ["## Run", "",
             "| Item | Value |", "|---|---|",
             f"| Decks simulated | {run['simulated']} |",
             f"| Decks taken from the cache | {run['cached']} |",
             f"| Wall time of the step | {run['seconds']:.0f} s |",
-            f"| ngspice time, summed over workers | {run['ngspice_seconds']:.0f} s |", ""]
+            f"| ngspice time of the decks simulated, summed over workers | {run['ngspice_seconds']:.0f} s |",
+            f"| ngspice time of the cached decks when they were simulated | {cached_time(run)} |", ""]

@@ -60,6 +60,7 @@ class Result:
     folder: str = ""
     worker: int = 0
     seconds: float = 0.0
+    recorded: bool = True
 
 
 @dataclass
@@ -291,23 +292,27 @@ def _simulate(deck, spiceinit_text, failed_root):
     return values, tables, str(folder), os.getpid(), seconds
 
 
-def _store(path, values, tables):
+def _store(path, values, tables, seconds):
     tmp = path.with_name(f"{path.stem}.{os.getpid()}.tmp.npz")
     arrays = {f"table/{name}/{column}": data for name, columns in tables.items() for column, data in columns.items()}
     arrays["values"] = np.array(json.dumps(values))
+    arrays["seconds"] = np.array(float(seconds))
     np.savez(tmp, **arrays)
     os.replace(tmp, path)
 
 
 def _load(path):
+    """The values, tables and ngspice seconds of a stored result. A result stored before the cache
+    kept its time gives None for the seconds, which the reports count as not recorded."""
     with np.load(path) as stored:
         values = json.loads(str(stored["values"]))
+        seconds = float(stored["seconds"]) if "seconds" in stored.files else None
         tables = {}
         for item in stored.files:
             if item.startswith("table/"):
                 _, name, column = item.split("/", 2)
                 tables.setdefault(name, {})[column] = stored[item]
-    return values, tables
+    return values, tables, seconds
 
 
 @contextlib.contextmanager
@@ -357,8 +362,9 @@ class Runner:
             key = cache_key(deck, spiceinit_text, runs / "worker-0", hashes)
             stored = cache / f"{key}.npz"
             if self.cache and stored.is_file():
-                values, tables = _load(stored)
-                results[index] = Result(deck, values, tables, key, cached=True)
+                values, tables, seconds = _load(stored)
+                results[index] = Result(deck, values, tables, key, cached=True, seconds=seconds or 0.0,
+                                        recorded=seconds is not None)
             else:
                 todo.append((index, key))
         started = time.monotonic()
@@ -376,7 +382,7 @@ class Runner:
                     index, key = futures[future]
                     values, tables, folder, worker, seconds = future.result()
                     if self.cache:
-                        _store(cache / f"{key}.npz", values, tables)
+                        _store(cache / f"{key}.npz", values, tables, seconds)
                     results[index] = Result(decks[index], values, tables, key, False, folder, worker, seconds)
                     done += 1
                     if progress:
@@ -386,6 +392,18 @@ class Runner:
                     future.cancel()
                 raise
         return results
+
+
+def cost(results):
+    """The decks of results and their ngspice time: that of the runs made now, and that which the
+    cache kept for the results taken from it, with the count of cached results whose time was not
+    kept."""
+    fresh = [result for result in results if not result.cached]
+    cached = [result for result in results if result.cached]
+    return {"simulated": len(fresh), "cached": len(cached),
+            "ngspice_seconds": sum(result.seconds for result in fresh),
+            "cached_seconds": sum(result.seconds for result in cached if result.recorded),
+            "unrecorded": sum(1 for result in cached if not result.recorded)}
 
 
 def staging_folder(out):

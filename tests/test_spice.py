@@ -388,3 +388,33 @@ def test_result_named_like_an_error_passes():
     spice.check_log("offset_error = 1.5e-03\nmeas_failed_count = 0\n", 0, "deck.sp")
     with pytest.raises(spice.SpiceError):
         spice.check_log("offset_error = failed\n", 0, "deck.sp")
+
+
+@pytest.mark.spice
+def test_cache_keeps_the_ngspice_time(tmp_path):
+    item = deck("divider", DIVIDER, PRINT_VOUT, values=("vout",))
+    first = spice.Runner(tmp_path, workers=1).run([item])[0]
+    second = spice.Runner(tmp_path, workers=1).run([item])[0]
+
+    assert not first.cached and first.seconds > 0
+    assert second.cached and second.recorded and second.seconds == pytest.approx(first.seconds)
+    assert spice.cost([first]) == {"simulated": 1, "cached": 0, "ngspice_seconds": first.seconds,
+                                   "cached_seconds": 0, "unrecorded": 0}
+    assert spice.cost([second]) == {"simulated": 0, "cached": 1, "ngspice_seconds": 0,
+                                    "cached_seconds": pytest.approx(first.seconds), "unrecorded": 0}
+
+
+@pytest.mark.spice
+def test_result_cached_without_its_time_counts_as_unrecorded(tmp_path):
+    item = deck("divider", DIVIDER, PRINT_VOUT, values=("vout",))
+    first = spice.Runner(tmp_path, workers=1).run([item])[0]
+    stored = tmp_path / "cache" / f"{first.key}.npz"
+    with np.load(stored) as arrays:
+        kept = {name: arrays[name] for name in arrays.files if name != "seconds"}
+    np.savez(stored, **kept)
+
+    second = spice.Runner(tmp_path, workers=1).run([item])[0]
+
+    assert second.cached and not second.recorded and second.values == first.values
+    assert spice.cost([first, second]) == {"simulated": 1, "cached": 1, "ngspice_seconds": first.seconds,
+                                           "cached_seconds": 0, "unrecorded": 1}
