@@ -175,12 +175,13 @@ def _check_row(row, path, text, names, spec_rows):
         if len(parts) < 2:
             fault(f"the key {key!r} names no part")
 
-        # A pattern or a longer word that could stand for the interpolation part is refused as well,
-        # so that a renamed key can't carry the gate onto the list.
-        category = parts[1].lower()
-        if category.startswith(INTERPOLATION) or _pattern(category).fullmatch(INTERPOLATION):
-            fault("the interpolation of the cell tables is an accuracy gate and can't stand on the pending list, "
-                  "whatever the reason")
+        # Every word after the prefix is checked, and a pattern or a longer word that could stand for
+        # interpolation is refused as well, so that a renamed or nested key can't carry the gate onto
+        # the list.
+        for word in re.split(r"[:/]", ":".join(parts[1:]).lower()):
+            if word.startswith(INTERPOLATION) or _pattern(word).fullmatch(INTERPOLATION):
+                fault("the interpolation of the cell tables is an accuracy gate and can't stand on the pending "
+                      "list, whatever the reason")
 
         if reason.startswith("tool:"):
             fault(f"a 'tool:' reason stands only on a signoff key, not on a {parts[0]}: row")

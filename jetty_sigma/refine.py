@@ -126,6 +126,9 @@ def split_axes(slews, loads, values, read, judge, missed, middle=midpoint):
     rows, columns = set(), set()
     for row, column in missed:
         sides = side_points(slews, loads, row, column, middle)
+        absent = [point for point in sides if point not in values]
+        if absent:
+            raise RefineError(f"no direct value at the side midpoint {absent[0]}")
         along_slew = max(float(np.max(judge(read(slews, loads, table, point), values[point]))) for point in sides[:2])
         along_load = max(float(np.max(judge(read(slews, loads, table, point), values[point]))) for point in sides[2:])
         if along_slew > 1 or along_load <= 1:

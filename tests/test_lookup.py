@@ -1,11 +1,12 @@
 import itertools
+import math
 import zipfile
 
 import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from jetty_sigma import devices, points
+from jetty_sigma import devices, lookup, points, refine
 from jetty_sigma.lookup import PRIMARY, RATIOS, VANISHING, Table, TableError
 
 
@@ -162,6 +163,38 @@ def test_cubic_is_scipy_pchip_on_four_nodes(vgs, vds, vsb):
 
     # with L on a plane and VTH flat only that plane counts, read at the given VGS
     assert relative(table.lookup("VDSAT", LENGTHS[1], vgs, vds, vsb), wanted) < 1e-12
+
+
+# Curvature and a cross term in both logarithms, on indexes of unequal length: the two passes taken
+# in the other order and a bilinear read in the logarithms both miss the monotone cubic by 0.3 %
+# or more at these points.
+CURVED_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408)
+CURVED_LOADS = (0.001, 0.004, 0.02, 0.08)
+
+
+def curved(slew, load):
+    u, v = math.log(slew), math.log(load)
+    return 10 + u + 2 * v + 0.8 * u * u + 0.5 * v * v - u * v
+
+
+def along(index, rows, at):
+    return PchipInterpolator(np.log(index), rows, axis=-1)(math.log(at))
+
+
+@pytest.mark.parametrize("slew, load", [(0.05, 0.01), (0.5, 0.01), (0.05, 0.05), (0.5, 0.05)],
+                         ids=["inside", "last slew interval", "last load interval", "last of both"])
+def test_cubic_reads_curvature_and_a_cross_term(slew, load):
+    table = np.array([[curved(s, l) for l in CURVED_LOADS] for s in CURVED_SLEWS])
+    assert len({table[0, 0], table[0, -1], table[-1, 0], table[-1, -1]}) == 4
+
+    wanted = float(along(CURVED_SLEWS, along(CURVED_LOADS, table, load), slew))
+    assert lookup.cubic(CURVED_SLEWS, CURVED_LOADS, table, slew, load) == pytest.approx(wanted, rel=1e-12)
+    assert refine.cubic(CURVED_SLEWS, CURVED_LOADS, table, (slew, load)) == pytest.approx(wanted, rel=1e-12)
+
+    swapped = float(along(CURVED_LOADS, along(CURVED_SLEWS, table.T, slew), load))
+    straight = lookup.bilinear(np.log(CURVED_SLEWS), np.log(CURVED_LOADS), table, math.log(slew), math.log(load))
+    assert abs(swapped - wanted) > 3e-3 * wanted
+    assert abs(straight - wanted) > 3e-3 * wanted
 
 
 def test_overdrive_alignment_is_exact():

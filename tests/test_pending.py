@@ -130,7 +130,15 @@ def test_missed_interpolation_row_fails(project, key, reason):
     assert ":2:" in str(caught.value)
 
 
-@pytest.mark.parametrize("key", ["missed:cells:sg13g2_inv_1", "missed:cells:sg13g2_nor3_1/interpolation"])
+@pytest.mark.parametrize("key", ["missed:cells:sg13g2_nor3_1/interpolation", "unbuilt:cells:sg13g2_nor3_1/interpolation",
+                                 "missed:cells:sg13g2_inv_1:Interpolation_sigma", "missed:cells:sg13g2_inv_1/interp*",
+                                 "unbuilt:cells:sg13g2_nand2_1/*/rise", "missed:cells:sg13g2_inv_1/typ/interpolation"])
+def test_interpolation_in_a_later_part_fails(project, key):
+    with pytest.raises(PendingError, match="interpolation of the cell tables is an accuracy gate"):
+        run(project, f"{key}  the fall_transition sigma misses by 7.2 % at 0.56295 ns\n")
+
+
+@pytest.mark.parametrize("key", ["missed:cells:sg13g2_inv_1", "missed:cells:sg13g2_nor3_1/interpolate_x"])
 def test_missed_cell_row_with_error_passes(project, key):
     reason = "the fall_transition sigma misses by 7.2 % at 0.56295 ns"
     assert run(project, f"{key}  {reason}\n") == [Row(key, reason, 1)]

@@ -88,6 +88,35 @@ def test_step_stops_at_the_point_limit():
     assert len(outcome.slews) <= 6
 
 
+# The kink meets its bound at 9 slews, after 5 refinements: an axis may reach the point limit but
+# not pass it, and the last refinement may be the one that meets the bound.
+
+@pytest.mark.parametrize("axis", ["slew", "load"])
+@pytest.mark.parametrize("limits, met", [(refine.Limits(5, 9), True), (refine.Limits(10, 8), False),
+                                         (refine.Limits(4, 40), False)],
+                         ids=["at both limits", "one point short", "one round short"])
+def test_kink_at_and_one_past_the_limits(axis, limits, met):
+    if axis == "slew":
+        outcome, _, _ = run(kink, limits=limits)
+        grown, kept = outcome.slews, outcome.loads
+    else:
+        outcome, _, _ = run(lambda load, slew: kink(slew, load), slews=LOADS, loads=SLEWS, limits=limits)
+        grown, kept = outcome.loads, outcome.slews
+    last = outcome.checks[-1]
+
+    assert outcome.met is met
+    assert kept == LOADS
+    if met:
+        assert len(grown) == 9 and len(outcome.checks) == 6 and last["missed"] == 0
+    elif limits.points == 8:
+        assert len(grown) == 8 and last["missed"] == 2
+        assert last[f"added_{axis}s"] == [0.6875]
+        assert outcome.reason == "2 centres miss, and the refinement would take the index past 8 points on an axis"
+    else:
+        assert len(grown) == 8 and len(outcome.checks) == 5
+        assert outcome.reason == "2 centres still miss after 4 refinements"
+
+
 # one bound, the share governing at 100 ps and the floor at 20 ps
 
 @pytest.mark.parametrize("direct, allowed", [(100 * PS, 5 * PS), (20 * PS, 2 * PS)], ids=["share", "floor"])
@@ -102,6 +131,23 @@ def test_centre_just_past_the_bound_misses(direct, allowed, sign, factor, missed
 
     assert (found == [(0, 0)]) is missed
     assert worst["ratio"] == pytest.approx(factor, rel=1e-9)
+
+
+# the allowance is 5 % of the direct value, so a direct value of 100 ps / (1 + 0.05 r) has ratio r
+
+@pytest.mark.parametrize("ratios", [(0.6, 2.0), (2.0, 0.6), (1.5, 3.0), (3.0, 1.5)])
+def test_check_takes_the_worst_centre_in_both_orders(ratios):
+    slews, loads = (1.0, 2.0, 3.0), (1.0, 2.0)
+    values = {point: np.array([100 * PS]) for point in refine.grid_points(slews, loads)}
+    centres = refine.centre_points(slews, loads)
+    for point, ratio in zip(centres, ratios):
+        values[point] = np.array([100 * PS / (1 + 0.05 * ratio)])
+
+    found, worst = refine.check(slews, loads, values, refine.bilinear, absolute(DELAY))
+
+    assert found == [(row, 0) for row, ratio in enumerate(ratios) if ratio > 1]
+    assert worst["ratio"] == pytest.approx(max(ratios), rel=1e-9)
+    assert worst["point"] == centres[ratios.index(max(ratios))]
 
 
 @pytest.mark.parametrize("error, direct", [(3 * PS, 100 * PS), (1.5 * PS, 20 * PS)],
@@ -144,6 +190,23 @@ def test_split_axes(bumped, rows, columns):
     found = refine.split_axes(slews, loads, values, refine.bilinear, absolute(DELAY), [(1, 0)])
 
     assert found == (rows, columns)
+
+
+@pytest.mark.parametrize("side, rows, columns", [(0, {1}, set()), (1, {1}, set()), (2, set(), {0}), (3, set(), {0})],
+                         ids=["slew side at the lower load", "slew side at the upper load",
+                              "load side at the lower slew", "load side at the upper slew"])
+def test_split_axes_with_one_side_alone(side, rows, columns):
+    slews, loads = (0.1, 0.5, 1.0), (0.01, 0.05, 0.1)
+    sides = refine.side_points(slews, loads, 1, 0)
+    values = {}
+    for point in set(refine.grid_points(slews, loads)) | set(sides) | set(refine.centre_points(slews, loads)):
+        values[point] = np.array([plane(*point) + (20 * PS if point == sides[side] else 0.0)])
+
+    assert refine.split_axes(slews, loads, values, refine.bilinear, absolute(DELAY), [(1, 0)]) == (rows, columns)
+
+    del values[sides[side]]
+    with pytest.raises(refine.RefineError, match="no direct value at the side midpoint"):
+        refine.split_axes(slews, loads, values, refine.bilinear, absolute(DELAY), [(1, 0)])
 
 
 # reading
