@@ -1069,6 +1069,9 @@ def liberty_value(cell, out_edge, point, store, surfaces, sigmas):
         spread = sigma(surfaces[state.key].at(*point), sigmas)
         rows[state.key] = [nominal[delay], nominal[transition], spread[QUANTITIES.index(delay)],
                            spread[QUANTITIES.index(transition)]]
+        if not np.all(np.isfinite(rows[state.key])):
+            raise CellError(f"{cell.name} {state.key}: a {out_edge} value at {point[0]:g} ns and {point[1]:g} pF "
+                            f"is not finite")
     for pin, keys in pins_of(cell).items():
         rows[f"default.{pin}"] = list(np.max([rows[key] for key in keys], axis=0))
     return np.array([rows[row] for row in liberty_rows(cell)])
@@ -1346,6 +1349,7 @@ def write_npz(path, cell, states, defaults, surfaces, sigmas, record, more=None)
         for name, table in found.items():
             arrays[f"default.{pin}/{name}"] = table * 1e9
     arrays["parameter_sigmas"] = np.asarray(sigmas)
+    arrays["netlist_copy_equal"] = np.array(bool(record["netlist"]["equal"]))
     np.savez(path, **arrays)
 
 
@@ -1371,6 +1375,7 @@ def record_of(cell, sigmas, outcomes, second):
     return {
         "written_by": "jetty-sigma cells (jetty_sigma/cells.py); rerun the step, never edit this file",
         "cell": cell.name, "function": cell.function.liberty(), "inputs": list(cell.ports.inputs),
+        "netlist": netlists.compare(cell.name, cell.text, cell.netlist).record(),
         "output": cell.ports.output, "ports": list(cell.ports.order), "corner": kit.Corner.name,
         "units": {"time": "ns", "load": "pF", "sensitivity": "ns per V, per unit factuo, per m of w, per m of l"},
         "states": [{"key": state.key, "pin": state.pin, "side": [list(item) for item in state.side],
@@ -1717,6 +1722,29 @@ def screen_line(cell, key, input_edge, found):
             f"{f'{min(kept):.2%}' if kept else 'none'} |")
 
 
+def netlist_lines(summary):
+    """The report's table of netlist copies. A copy newer than the kit file is characterised as it
+    stands, and the tables of one that differs from the kit's text are said to come from it."""
+    kits = sorted({cell["netlist"]["kit"] for cell in summary["cells"].values()})
+    lines = ["## Netlist copies", "",
+             f"Every deck of a cell includes its netlist copy, which the step writes from the cell's subcircuit in "
+             f"{' and '.join(kits)} where the copy is missing or older than that file. A newer copy is used as it "
+             "stands. Below its title comment, each copy is held line by line against the cell's subcircuit text in "
+             "the kit file, trailing blanks aside.", "",
+             "| Cell | Copy | Equals the kit's text | First difference |", "|---|---|---|---|"]
+    edited = []
+    for name, cell in summary["cells"].items():
+        found = netlists.Comparison(**cell["netlist"])
+        difference = found.difference().replace("|", "\\|")
+        lines.append(f"| {name} | {found.copy} | {'yes' if found.equal else 'no'} | {difference} |")
+        if not found.equal:
+            edited.append(f"The tables of {name} come from an edited netlist copy, {found.copy}, and not from the "
+                          "kit's subcircuit text.")
+    if edited:
+        lines += [""] + edited
+    return lines + [""]
+
+
 def cells_report(summary, power_lines=None):
     run = summary["run"]
     lines = ["# Cell arcs and sigma", "",
@@ -1754,6 +1782,7 @@ def cells_report(summary, power_lines=None):
              f"is refined at most {SENSITIVITY_LIMITS.rounds} times to at most {SENSITIVITY_LIMITS.points} "
              f"points on an axis, and a Liberty index at most {LIBERTY_LIMITS.rounds} times to at most "
              f"{LIBERTY_LIMITS.points} points.", "",
+             *netlist_lines(summary),
              "## Cells", "",
              "| Cell | Function | States built | Sensitivity indexes, rising and falling input | Liberty indexes, "
              "rising and falling output | "

@@ -75,6 +75,9 @@ def run_cells(args):
                           _group_progress("cells"), command, args.states, args.start_indexes, args.around, power)
     _copy_report(args)
     for name, cell in summary["cells"].items():
+        if not cell["netlist"]["equal"]:
+            print(f"cells: {name}: tables from an edited netlist copy, {cell['netlist']['copy']}, which differs from "
+                  f"the kit's text at line {cell['netlist']['line']}")
         if not cell["interpolation_met"]:
             print(f"cells: {name}: LEFT OUT, no tables written: {cell['left_out']}")
             continue

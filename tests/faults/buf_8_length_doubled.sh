@@ -1,8 +1,15 @@
 #!/usr/bin/env bash
-# This script is a deliberate test bug, which signoff runs as the build of a fault in a copy of the
-# project and never in the project itself. It doubles the length of XN1, the output NMOS of
-# sg13g2_buf_8, in the netlist copy of the build, and rebuilds that cell's tables around the point of
-# its lvf row from the edited copy.
+# This script is a deliberate test bug. It must be run in a copy of the project tree that holds a
+# build, never in the project itself. It doubles the length of XN1, the output NMOS of sg13g2_buf_8,
+# in the netlist copy of that build and rebuilds the cell's tables around the point of its lvf row
+# from the edited copy. No signoff configuration runs it yet. It is the fault that signoff's arcs
+# check must catch once the Liberty step exists. Until then it serves to measure how far the fault
+# moves the tables and the lvf rows of sg13g2_buf_8.
+#
+# The meta record of the rebuilt tables and the report in build/fault_cells state that they come
+# from an edited netlist copy, and python -m jetty_sigma.netlists --check sg13g2_buf_8 fails on it.
+# The edit stays in the copy, so every later cell step of that tree uses it until the copy is
+# removed.
 set -euo pipefail
 
 copy=build/netlists/sg13g2_buf_8.spice
