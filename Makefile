@@ -22,6 +22,7 @@ lib: $(BIN)/jetty-sigma
 	$(BIN)/jetty-sigma devices --grid full --out build/devices --report reports/devices.md
 	$(BIN)/jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md
 	$(BIN)/jetty-sigma cells --cells $(CELLS) --out build/cells --report reports/cells.md
+	$(BIN)/python -m jetty_sigma.build_checks --cells build/cells --configuration signoff/sg13g2_sigma.toml --whole --ci-configuration signoff/sg13g2_sigma_ci.toml
 	$(BIN)/python -m pytest -q -rxX -m built -p no:cacheprovider tests/test_cells.py tests/test_lvf.py
 	$(BIN)/python benches/make_lvf_benches.py --check build/cells
 	$(BIN)/python benches/make_power_benches.py --check build/cells
@@ -35,6 +36,8 @@ check: $(BIN)/jetty-sigma
 	$(BIN)/jetty-sigma devices --grid ci --out build/ci/devices
 	$(BIN)/jetty-sigma mismatch --out build/mismatch
 	$(BIN)/jetty-sigma cells --cells $(CI_CELLS) --states $(CI_STATES) --start-indexes $(START_INDEXES) --out build/cells
-	$(BIN)/python -m pytest -q -rxX
+	$(BIN)/python -m jetty_sigma.netlists --check $(CI_CELLS)
+	$(BIN)/python -m jetty_sigma.build_checks --cells build/cells --configuration signoff/sg13g2_sigma_ci.toml
+	$(BIN)/python -m pytest -q -rxX -m "not whole"
 	signoff run signoff/sg13g2_sigma_ci.toml | tee build/signoff_ci.out
 	tail -n 1 build/signoff_ci.out | grep -q '^SIGNOFF PASS'

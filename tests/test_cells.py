@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import string
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +13,14 @@ from jetty_sigma import cells, cli, edge, kit, logic, mismatch, netlists, refine
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = Path(os.environ.get("JETTY_SIGMA_CELLS", ROOT / "build" / "cells"))
 CONSTANTS = ROOT / "build" / "mismatch" / "constants.json"
+CASES = ROOT / "tests" / "cases" / "cells"
 
 PS = 1e-12
 MV = 1e-3
 VDD = 1.2
 
 # per-device values of the model file, so that a hand sum needs no mismatch run
-MODEL_FILE = {"sg13_lv_nmos": {"delvto_v_um": 3.9e-3, "factuo_um": 5e-3, "w_m": 4e-9, "l_m": 2e-9},
-              "sg13_lv_pmos": {"delvto_v_um": 2.2e-3, "factuo_um": 3.3e-3, "w_m": 4e-9, "l_m": 2e-9}}
+MODEL_FILE = mismatch.model_file_constants(ROOT / "tests" / "fixtures" / "models" / "sg13g2_moslv_mismatch.lib")
 
 INVERTER = logic.Function(("A",), (1, 0))
 BUFFER = logic.Function(("A",), (0, 1))
@@ -311,46 +312,23 @@ def test_load_index_of_the_kit_cells():
         assert (len(found), found[0], found[-1]) == (7, 0.001, last), name
 
 
-LIBERTY = """\
-library (nokit) {
-  lu_table_template (DELAY_2x2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.1, 1.0");
-    index_2 ("0.01, 0.2");
-  }
-  lu_table_template (DELAY_2x1) {
-    variable_1 : input_net_transition;
-    index_1 ("0.1, 1.0");
-  }
-  cell (cell_a) {
-    pin (Y) {
-      direction : "output";
-      max_capacitance : 0.2;
-      timing () {
-        related_pin : "A";
-        cell_rise (TEMPLATE) {
-          index_1 ("0.1, 1.0");
-          values ("1, 2");
-        }
-      }
-    }
-  }
-}
-"""
+LIBERTY = string.Template((CASES / "load_index.lib").read_text())
+
+
+def liberty(template):
+    return LIBERTY.substitute(template=template)
 
 
 def test_load_index_falls_back_on_the_template():
-    assert cells.load_index("cell_a", LIBERTY.replace("TEMPLATE", "DELAY_2x2")) == (0.01, 0.2)
+    assert cells.load_index("cell_a", liberty("DELAY_2x2")) == (0.01, 0.2)
 
 
 @pytest.mark.parametrize("cell, text, message", [
     ("nokit_inv_1", None, "nokit_inv_1 is not a cell of the kit library"),
-    ("nokit_inv_1", LIBERTY.replace("TEMPLATE", "DELAY_2x2"), "nokit_inv_1 is not a cell"),
-    ("cell_a", LIBERTY.replace("TEMPLATE", "DELAY_2x1"), "template DELAY_2x1 has no index_2"),
-    ("cell_a", LIBERTY.replace("TEMPLATE", "DELAY_9x9"), "template DELAY_9x9 is not defined"),
-    ("cell_a", LIBERTY.replace("TEMPLATE", "DELAY_2x2").replace("0.01, 0.2", "0.01, 0.1"),
-     "ends at 0.1 pF, not at max_capacitance 0.2"),
+    ("nokit_inv_1", liberty("DELAY_2x2"), "nokit_inv_1 is not a cell"),
+    ("cell_a", liberty("DELAY_2x1"), "template DELAY_2x1 has no index_2"),
+    ("cell_a", liberty("DELAY_9x9"), "template DELAY_9x9 is not defined"),
+    ("cell_a", liberty("DELAY_2x2").replace("0.01, 0.2", "0.01, 0.1"), "ends at 0.1 pF, not at max_capacitance 0.2"),
 ], ids=["unknown kit cell", "unknown cell", "no index_2", "no template", "short index"])
 def test_load_index_failures(cell, text, message):
     with pytest.raises(cells.CellError, match=message):
@@ -923,14 +901,6 @@ def test_default_arcs_are_the_largest_over_the_states(built):
                                               err_msg=f"{name} {pin} {table}")
 
 
-def whole_cell(cell):
-    """No mark where build/cells holds the cell, else a listed miss: make check does not build it,
-    and make lib, which does, runs these tests on its own build."""
-    if (BUILT / f"{cell}.npz").is_file():
-        return []
-    return [pytest.mark.xfail(reason=f"build/cells lacks {cell}, which make lib builds and tests", strict=True)]
-
-
 def cell_file(cell):
     path = BUILT / f"{cell}.npz"
     if not path.is_file():
@@ -941,8 +911,11 @@ def cell_file(cell):
 
 
 # C1 of sg13g2_a221oi_1 has nine arc states, the most of any pin of the library
+# make check does not build these cells, so only make lib, which runs the built tests on its
+# whole build, selects the tests marked whole
 @pytest.mark.built
-@pytest.mark.parametrize("cell", [pytest.param("sg13g2_a221oi_1", marks=whole_cell("sg13g2_a221oi_1"))])
+@pytest.mark.whole
+@pytest.mark.parametrize("cell", ["sg13g2_a221oi_1"])
 def test_default_arc_of_the_pin_with_most_states(cell):
     arrays, meta = cell_file(cell)
     counts = {pin: sum(state["pin"] == pin for state in meta["states"]) for pin in meta["inputs"]}
@@ -966,7 +939,8 @@ def test_default_arc_of_the_pin_with_most_states(cell):
 
 
 @pytest.mark.built
-@pytest.mark.parametrize("cell", [pytest.param("sg13g2_xnor2_1", marks=whole_cell("sg13g2_xnor2_1"))])
+@pytest.mark.whole
+@pytest.mark.parametrize("cell", ["sg13g2_xnor2_1"])
 def test_senses_of_the_built_states_follow_the_cofactors(cell):
     _, meta = cell_file(cell)
     assert len(meta["states"]) == 4 and meta["senses"] == {"A": "non_unate", "B": "non_unate"}

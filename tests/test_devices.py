@@ -1,9 +1,9 @@
 import json
 import os
 import shutil
+import string
 import subprocess
 import sys
-import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +14,7 @@ import scipy.io
 from jetty_sigma import devices, kit, lookup, points, spice
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "devices"
 TINY = devices.Grid("tiny", (0.13, 0.15), (0.0, 0.025, 0.05), (0.0, 0.025, 0.05), (0.0, 0.1))
 
 
@@ -91,29 +92,7 @@ def test_ten_micron_device_per_micron(form, nmos_table, tmp_path):
 @pytest.mark.spice
 def test_pmos_magnitudes_equal_a_direct_operating_point(pmos_table, tmp_path):
     # written without the project's deck helpers, in the PMOS's own negative voltages
-    text = textwrap.dedent(f"""\
-        * pmos at VGS = -0.6 V, VDS = -0.45 V, VBS = +0.1 V
-        .lib {kit.mos_lib()} mos_tt
-        .temp 25
-        vs s 0 dc 1.2
-        vg g 0 dc 0.6
-        vd d 0 dc 0.75
-        vb b 0 dc 1.3
-        vm d dd dc 0
-        x1 dd g s b sg13_lv_pmos w=5u l=0.15u ng=1 m=1
-        vgu gu 0 dc 0.599
-        vmu d du dc 0
-        x2 du gu s b sg13_lv_pmos w=5u l=0.15u ng=1 m=1
-        .control
-        op
-        let id = -i(vm)
-        let gm = (i(vm) - i(vmu)) / 1e-3
-        let cgg = @n.x1.nsg13_lv_pmos[cgg] + @n.x1.nsg13_lv_pmos[cgsol] + @n.x1.nsg13_lv_pmos[cgdol]
-        let vth = @n.x1.nsg13_lv_pmos[vth]
-        print id gm cgg vth
-        .endc
-        .end
-        """)
+    text = string.Template((CASES / "pmos_operating_point.sp").read_text()).substitute(library=kit.mos_lib())
     values = spice.Runner(tmp_path, workers=1).run([spice.Deck("pmos", text, values=("id", "gm", "cgg", "vth"))])[0].values
     assert values["id"] > 0
     at = dict(L=0.15, VGS=0.6, VDS=0.45, VSB=0.1)

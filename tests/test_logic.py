@@ -3,6 +3,7 @@ import random
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -29,13 +30,7 @@ LIBERTY = {"sg13g2_mux2_2": "(A0&!S)|(A1&S)", "sg13g2_xnor2_1": "(!A&!B)|(A&B)",
 # is not used here, so that one message is let through and any other fails the run.
 ICARUS_TIMING = re.compile(r"^\S+:\d+: sorry: ifnone with an edge-sensitive path is not supported\.$")
 
-INVERTER = """\
-* made-up cells for the port checks
-.subckt cell_a Y A VDD VSS
-XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
-XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
-.ends
-"""
+INVERTER = (Path(__file__).resolve().parent / "cases" / "logic" / "cell_a.spice").read_text()
 
 
 @pytest.fixture(scope="module")

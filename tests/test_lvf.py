@@ -19,13 +19,14 @@ ROOT = Path(__file__).resolve().parent.parent
 PYTHON = ROOT / ".venv" / "bin" / "python"
 BUILT = ROOT / "build" / "cells"
 POINTS = ROOT / "benches" / "lvf_points.csv"
+CASES = ROOT / "tests" / "cases" / "lvf"
+POINT_LISTS = CASES / "points"
 CONFIGURATIONS = {"ci": ROOT / "signoff" / "sg13g2_sigma_ci.toml", "main": ROOT / "signoff" / "sg13g2_sigma.toml"}
 REPORT = ROOT / "reports" / "lvf_rows.md"
 POST = ".venv/bin/python benches/lvf_error.py build/cells"
 KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 # the cell whose rise and fall sigma the writer fault swaps on one arc
-SWAP_CELL = "sg13g2_mux2_2"
 
 
 def makefile_variable(name):
@@ -417,7 +418,7 @@ def test_garbled_deck_fails(tmp_path, edit, message):
 # cells included or written out, and without the deck's title, comments and .end
 @pytest.mark.parametrize("cells_lines", [
     [".include cells.spice"],
-    [".subckt sg13g2_nand2_1 Y A B VDD VSS", "MN0 net1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "c1 Y VSS 1f", ".ends"],
+    (CASES / "sg13g2_nand2_1_written_out.spice").read_text().splitlines(),
 ], ids=["included", "written out"])
 def test_deck_as_signoff_runs_it_parses_alike(tmp_path, cells_lines):
     tables = lvf.CellTables.load(table_file(tmp_path), "sg13g2_nand2_1")
@@ -504,42 +505,35 @@ def test_unseen_needs_the_sensitivity_index(tmp_path):
         lvf.unseen(POINT, lvf.CellTables.load(folder, "sg13g2_nand2_1"))
 
 
-@pytest.mark.parametrize("text, message", [
-    ("bench,cell,state,slew\n", "header"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.04x,0.01\n", "not a number"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A,sg13g2_inv_1,A,-0.04,0.01\n", "not a positive"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_inv_A,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.04,0.01\n"
-     "lvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.05,0.01\n", "listed twice"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.04\n", "columns"),
-    ("bench,cell,state,slew_ns,load_pf\n", "no points"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_Light,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A__light,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_light_,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_light-1ns,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_Alight,sg13g2_inv_1,A,0.04,0.01\n", "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_nand2_1_A_B_1_slow,sg13g2_nand2_1,B.A=1,2.0,0.01\n",
-     "must be named"),
-    ("bench,cell,state,slew_ns,load_pf\nlvf_sg13g2_inv_1_A_light,sg13g2_inv_1,A,0.04,0.01\n"
-     "lvf_sg13g2_inv_1_A_light,sg13g2_inv_1,A,0.05,0.01\n", "listed twice"),
+@pytest.mark.parametrize("case, message", [
+    ("short_header", "header"),
+    ("garbled_number", "not a number"),
+    ("negative_slew", "not a positive"),
+    ("misnamed_bench", "must be named"),
+    ("point_twice", "listed twice"),
+    ("short_row", "columns"),
+    ("no_points", "no points"),
+    ("upper_case_suffix", "must be named"),
+    ("empty_suffix", "must be named"),
+    ("empty_word", "must be named"),
+    ("trailing_underscore", "must be named"),
+    ("hyphen", "must be named"),
+    ("no_underscore", "must be named"),
+    ("suffix_on_another_state", "must be named"),
+    ("twice_with_a_suffix", "listed twice"),
 ], ids=["header", "number", "negative", "name", "twice", "short row", "empty", "upper-case suffix", "empty suffix",
         "empty word", "trailing underscore", "hyphen", "no underscore", "suffix on another state",
         "twice with a suffix"])
-def test_garbled_point_list_fails(tmp_path, text, message):
+def test_garbled_point_list_fails(tmp_path, case, message):
     path = tmp_path / "points.csv"
-    path.write_text(text)
+    shutil.copyfile(POINT_LISTS / f"{case}.csv", path)
     with pytest.raises(lvf.LvfError, match=message):
         lvf.read_points(path)
 
 
 def test_bench_names_may_carry_a_suffix(tmp_path):
     path = tmp_path / "points.csv"
-    path.write_text("bench,cell,state,slew_ns,load_pf\n"
-                    "lvf_sg13g2_inv_1_A,sg13g2_inv_1,A,0.048,0.0095\n"
-                    "lvf_sg13g2_inv_1_A_light_1ns,sg13g2_inv_1,A,1.02,0.0149\n"
-                    "lvf_sg13g2_inv_1_A_2,sg13g2_inv_1,A,0.233,0.049\n"
-                    "lvf_sg13g2_nand2_1_A_B_1_slow,sg13g2_nand2_1,A.B=1,2.03,0.254\n")
+    shutil.copyfile(POINT_LISTS / "suffixes.csv", path)
     points = lvf.read_points(path)
     assert [point.bench for point in points] == ["lvf_sg13g2_inv_1_A", "lvf_sg13g2_inv_1_A_light_1ns",
                                                  "lvf_sg13g2_inv_1_A_2", "lvf_sg13g2_nand2_1_A_B_1_slow"]
@@ -882,7 +876,7 @@ def test_kit_functions_give_the_arc_states(cell, count):
 
 
 # The kit's index of each cell is where refinement starts. Its midpoints are not points of the
-# refined indexes, which test_rows_cover_both_end_intervals_of_both_axes and make lib's --check
+# refined indexes, which the build checks and make lib's --check
 # hold every point off; on the kit's index that ends at 0.3 pF, a point of the first refined load
 # interval, below 0.0024 pF, lies within 5 % of the kit's first interval from 0.001 pF.
 def test_point_list_is_off_the_kit_index():
@@ -901,123 +895,30 @@ def points_of(name):
     return [points[row["name"]] for row in lvf_rows(name) if row["name"] in points]
 
 
-@functools.cache
-def built_keys(cell):
-    return tuple(lvf.CellTables.load(BUILT, cell).keys())
-
-
-def unbuilt(pairs):
-    """The cells and states of pairs of cell and state, or of cell and None for the cell alone,
-    that build/cells lacks. A table file that can't be read, or that is missing for a cell that
-    make check builds, gives none, so that the test fails on it."""
-    lacking = []
-    for cell in sorted({cell for cell, _ in pairs}):
-        try:
-            keys = built_keys(cell)
-        except lvf.LvfError:
-            if cell in CI_CELLS or (BUILT / f"{cell}.npz").exists():
-                return []
-            lacking.append(cell)
-            continue
-        lacking += [f"{cell}:{state}" for name, state in sorted(pairs, key=str)
-                    if name == cell and state is not None and state not in keys]
-    return lacking
-
-
-def listed_miss(lacking, why):
-    return [pytest.mark.xfail(reason=f"build/cells lacks {', '.join(lacking)}: {why}", strict=True)] if lacking else []
-
-
-def coverage_cases():
-    # make check characterises only the states of the CI rows, so only a whole build can hold the
-    # main rows to their indexes
-    why = {"ci": "the CI rows need cells or states that the cell step does not build yet",
-           "main": "the main rows need the whole cell step that make lib runs"}
-    return [pytest.param(name, id=name, marks=listed_miss(
-                unbuilt({(point.cell, point.state) for point in points_of(name)}), why[name]))
-            for name in ("ci", "main")]
-
-
-@pytest.mark.built
-@pytest.mark.parametrize("name", coverage_cases())
-def test_rows_cover_both_end_intervals_of_both_axes(built_cells, name):
-    points = {point.bench: point for point in lvf.read_points(POINTS)}
+# The rows' reach of the end intervals, the states they judge and the swap arc rest on the tables
+# of a build, so jetty_sigma.build_checks holds them after the cell step of make check and make lib.
+@pytest.mark.parametrize("name", sorted(CONFIGURATIONS))
+def test_lvf_rows_have_their_form(name):
+    points = {point.bench for point in lvf.read_points(POINTS)}
     data = configuration(name)
     benches = {bench["name"]: bench for bench in data["bench"]}
-    chosen = []
     for row in lvf_rows(name):
         bench = row["figure"].split(".")[0]
-        assert row["name"] == bench
+        assert row["name"] == bench and bench in points
         assert (row["figure"], row["max"], row["samples"], row["statistic"]) == (f"{bench}.lvf_error", 1, 2, "mean")
         assert "min" not in row and row["unit"] and row["about"]
         assert benches[bench] == {"name": bench, "deck": f"benches/{bench}.sp", "post": POST}
-        chosen.append(points[bench])
-    tables = {cell: lvf.CellTables.load(built_cells, cell) for cell in {point.cell for point in chosen}}
-
-    # each point is off both refined Liberty indexes of its cell and both sensitivity indexes of its
-    # state, and the rows reach the first and the last interval of both axes of the Liberty index of
-    # each output edge, which OpenSTA reads
-    for point in chosen:
-        lvf.unseen(point, tables[point.cell])
-    for out_edge in cells.OUTPUT_EDGES:
-        slews = [(point.slew_ns, tables[point.cell].indexes[out_edge][0]) for point in chosen]
-        loads = [(point.load_pf, tables[point.cell].indexes[out_edge][1]) for point in chosen]
-        for axis in (slews, loads):
-            assert any(value < index[1] for value, index in axis), (name, out_edge)
-            assert any(value > index[-2] for value, index in axis), (name, out_edge)
-
-    # several rows may judge one state, each at its own point
-    states = [(point.cell, point.state) for point in chosen]
-    places = [(point.cell, point.state, point.slew_ns, point.load_pf) for point in chosen]
-    assert len(set(places)) == len(places)
-    if name == "main":
-        assert set(states) == {(cell, key) for cell in LVF_CELLS for key in arc_states(cell)}
-    else:
-        # one state of each cell, as make check characterises
-        assert sorted(cell for cell, _ in set(states)) == sorted(CI_CELLS)
-        assert ("sg13g2_inv_1", "A") in states
 
 
-def end_cases():
-    cases = []
-    for cell in LVF_CELLS:
-        # the test reads the Liberty indexes of the cell alone, which every state shares
-        marks = listed_miss(unbuilt({(cell, None)}), "the main rows need the whole cell step that make lib runs")
-        cases.append(pytest.param(cell, id=cell, marks=marks))
-    return cases
+def test_main_rows_judge_every_arc_state_of_the_kit_functions():
+    judged = {(point.cell, point.state) for point in points_of("main")}
+    assert judged == {(cell, key) for cell in LVF_CELLS for key in arc_states(cell)}
 
 
-@pytest.mark.built
-@pytest.mark.parametrize("cell", end_cases())
-def test_main_rows_reach_the_end_intervals_of_each_cell(built_cells, cell):
-    chosen = [point for point in points_of("main") if point.cell == cell]
-    assert chosen, f"the main configuration has no row of {cell}"
-    tables = lvf.CellTables.load(built_cells, cell)
-    for out_edge in cells.OUTPUT_EDGES:
-        slews, loads = tables.indexes[out_edge]
-        assert any(point.load_pf < loads[1] for point in chosen), (cell, out_edge, "first load interval")
-        assert any(point.slew_ns > slews[-2] for point in chosen), (cell, out_edge, "last slew interval")
-
-
-def swap_cases():
-    pairs = {(SWAP_CELL, None)} | {(point.cell, point.state) for point in points_of("main") if point.cell == SWAP_CELL}
-    why = f"the swap arc is chosen from the main rows of {SWAP_CELL}, which only the whole cell step of make lib builds"
-    marks = listed_miss(unbuilt(pairs), why)
-    if not marks and f"unbuilt:ci:{SWAP_CELL}" in pending_keys():
-        marks = [pytest.mark.xfail(reason=f"the CI run does not characterise {SWAP_CELL} yet, as signoff/pending says",
-                                   strict=True)]
-    return [pytest.param(SWAP_CELL, id=SWAP_CELL, marks=marks)]
-
-
-@pytest.mark.built
-@pytest.mark.parametrize("cell", swap_cases())
-def test_ci_holds_the_swap_arc_row(built_cells, cell):
-    main = [point for point in points_of("main") if point.cell == cell]
-    assert main, f"the main configuration has no row of {cell}"
-    chosen, _ = lvf.swap_arc(main, lvf.CellTables.load(built_cells, cell))
-    ci = [point for point in points_of("ci") if point.cell == cell]
-    assert chosen.bench in [point.bench for point in ci]
-    assert {point.state for point in ci} == {chosen.state}
+def test_ci_rows_judge_one_state_of_each_ci_cell():
+    states = [(point.cell, point.state) for point in points_of("ci")]
+    assert sorted(cell for cell, _ in set(states)) == sorted(CI_CELLS)
+    assert ("sg13g2_inv_1", "A") in states
 
 
 def test_configurations_keep_their_other_parts():
@@ -1199,14 +1100,8 @@ def ci_points():
 
 # CI characterises only the states of its own rows, so the benches of the other rows are compared by
 # make lib, which runs make_lvf_benches.py --check on the whole build
-def ci_bench_cases():
-    why = "the CI rows need cells or states that the cell step does not build yet"
-    return [pytest.param(point, id=point.bench, marks=listed_miss(unbuilt({(point.cell, point.state)}), why))
-            for point in ci_points()]
-
-
 @pytest.mark.built
-@pytest.mark.parametrize("point", ci_bench_cases())
+@pytest.mark.parametrize("point", ci_points(), ids=lambda point: point.bench)
 def test_bench_equals_the_generator(built_cells, point):
     committed = (ROOT / "benches" / f"{point.bench}.sp").read_text()
     assert generator().bench_text(point, built_cells) == committed
@@ -1230,25 +1125,24 @@ def test_generator_check_refuses_a_stale_bench(built_cells, tmp_path, monkeypatc
         module.main(["--check", str(built_cells)])
 
 
-def report_cases():
-    lacking = unbuilt({(point.cell, point.state) for point in lvf.read_points(POINTS)})
-    marks = listed_miss(lacking, "the report needs the whole cell step that make lib runs")
-    if not marks and not REPORT.is_file():
-        marks = [pytest.mark.xfail(reason="reports/lvf_rows.md is not written yet; benches/make_lvf_benches.py "
-                                          "writes it from the tables of a whole build",
-                                   strict=True)]
-    return [pytest.param("report", id="report", marks=marks)]
-
-
-# like the benches of the main rows, the report rests on every state, so make lib's --check
-# compares it on the whole build
+# make lib's make_lvf_benches.py --check compares the committed report with the whole build
 @pytest.mark.built
-@pytest.mark.parametrize("name", report_cases())
-def test_committed_report_equals_the_generator(built_cells, name):
+def test_generator_check_refuses_a_missing_report(built_cells, tmp_path, monkeypatch):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    points = ci_points()[:1]
+    (folder / "lvf_points.csv").write_text("bench,cell,state,slew_ns,load_pf\n" + "".join(
+        f"{point.bench},{point.cell},{point.state},{point.slew_ns:g},{point.load_pf:g}\n" for point in points))
     module = generator()
-    points = lvf.read_points(POINTS)
-    tables = {cell: module.cell_tables(built_cells, cell) for cell in {point.cell for point in points}}
-    assert REPORT.read_text() == module.report_text(points, tables)
+    (folder / f"{points[0].bench}.sp").write_text(module.bench_text(points[0], built_cells))
+    monkeypatch.setattr(module, "HERE", folder)
+    monkeypatch.setattr(module, "POINTS", folder / "lvf_points.csv")
+    monkeypatch.setattr(module, "REPORT", folder / "lvf_rows.md")
+    with pytest.raises(lvf.LvfError, match="^lvf_rows.md differs from what the tables"):
+        module.main(["--check", str(built_cells)])
+    (folder / "lvf_rows.md").write_text(module.report_text(points, {points[0].cell: module.cell_tables(
+        built_cells, points[0].cell)}))
+    assert module.main(["--check", str(built_cells)]) == 0
 
 
 SECOND_COPIES = 20

@@ -5,8 +5,8 @@ import math
 import os
 import re
 import statistics
+import string
 import subprocess
-import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +17,8 @@ from jetty_sigma import kit, mismatch, spice
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = ROOT / ".venv" / "bin" / "python"
 CONSTANTS = ROOT / "build" / "mismatch" / "constants.json"
+CASES = ROOT / "tests" / "cases" / "mismatch"
+MODEL_EXCERPT = ROOT / "tests" / "fixtures" / "models" / "sg13g2_moslv_mismatch.lib"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 # Signatures of the report's table, ΔVTH in mV and Δβ/β in % for a step of 1 mV of delvto, 1 % of
@@ -275,23 +277,7 @@ def test_truncated_or_missing_constants_fail(tmp_path):
 
 @pytest.mark.spice
 def test_delvto_step_of_one_device_is_its_pair_offset(tmp_path):
-    text = textwrap.dedent(f"""\
-        * two sg13_lv_nmos devices, the delvto of x1 moved by 5 mV
-        .lib {kit.mos_lib()} mos_tt
-        .temp 25
-        vd d 0 dc 0.6
-        vg g 0 dc 0
-        va d na dc 0
-        x1 na g 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-        vb d nb dc 0
-        x2 nb g 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-        .control
-        alter @n.x1.nsg13_lv_nmos[delvto] = 0.005
-        dc vg 0.1 1.2 0.01
-        wrdata pairs.txt i(va) i(vb)
-        .endc
-        .end
-        """)
+    text = string.Template((CASES / "delvto_pair.sp").read_text()).substitute(library=kit.mos_lib())
     result = spice.Runner(tmp_path, workers=1).run([spice.Deck("delvto", text, tables=("pairs.txt",))])[0]
     columns = result.tables["pairs.txt"]
     vth, beta = mismatch.extract(columns["v-sweep"], columns["i(va)"], columns["i(vb)"], "delvto")
@@ -557,6 +543,32 @@ def test_model_file_constants_read_the_kit():
     assert sorted(found) == sorted(kit.DEVICES)
     for device, (a, b, c, d) in ((NMOS, (3.9e-3, 0.5e-2, 4e-9, 2e-9)), (PMOS, (2.2e-3, 0.33e-2, 4e-9, 2e-9))):
         assert found[device] == pytest.approx({"delvto_v_um": a, "factuo_um": b, "w_m": c, "l_m": d}, rel=1e-12)
+
+
+def copied(excerpt, whole):
+    """Whether the lines of excerpt stand in whole byte for byte, one after another."""
+    lines, source = excerpt.splitlines(keepends=True), whole.splitlines(keepends=True)
+    return bool(lines) and any(source[start:start + len(lines)] == lines
+                               for start in range(len(source) - len(lines) + 1))
+
+
+def test_model_excerpt_is_a_copy_of_the_kit_file():
+    assert copied(MODEL_EXCERPT.read_bytes(), kit.mismatch_parameters().read_bytes())
+    assert mismatch.model_file_constants(MODEL_EXCERPT) == mismatch.model_file_constants()
+
+
+def test_copy_check_fails_on_an_edited_or_missing_line():
+    excerpt, whole = MODEL_EXCERPT.read_bytes(), kit.mismatch_parameters().read_bytes()
+    assert not copied(excerpt.replace(b"= 0.0039", b"= 0.0038"), whole)
+    assert not copied(excerpt.replace(b"0.005\n", b"0.005 \n"), whole)
+    assert not copied(excerpt, whole.replace(b".param sg13g2_lv_pmos_dw_mm      = 4e-9\n", b"", 1))
+    assert not copied(b"", whole)
+
+
+def test_excerpt_check_fails_without_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="no IHP SG13G2 PDK"):
+        test_model_excerpt_is_a_copy_of_the_kit_file()
 
 
 @pytest.mark.parametrize("edit, message", [

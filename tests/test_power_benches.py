@@ -469,14 +469,14 @@ def test_script_fails_on_missing_tables(tmp_path):
 
 def test_point_list_refuses_a_point_of_a_leakage_bench(tmp_path):
     path = tmp_path / "power_points.csv"
-    path.write_text("bench,kind,cell,state,slew_ns,load_pf\nleakage_sg13g2_inv_1,leakage,sg13g2_inv_1,,0.2,\n")
+    path.write_text((CASES / "leakage_point_with_a_slew.csv").read_text())
     with pytest.raises(generator().PowerBenchError, match="line 2: a leakage bench"):
         generator().read_points(path)
 
 
 def test_point_list_refuses_a_misnamed_bench(tmp_path):
     path = tmp_path / "power_points.csv"
-    path.write_text("bench,kind,cell,state,slew_ns,load_pf\nenergy_sg13g2_inv_1,energy,sg13g2_inv_1,A,0.2,0.1\n")
+    path.write_text((CASES / "misnamed_energy_bench.csv").read_text())
     with pytest.raises(generator().PowerBenchError, match="must be named energy_sg13g2_inv_1_A"):
         generator().read_points(path)
 
@@ -536,33 +536,6 @@ def test_make_lib_checks_the_benches():
     assert "$(BIN)/python benches/make_power_benches.py --check build/cells" in lib
 
 
-@functools.cache
-def built_keys(cell):
-    return tuple(lvf.CellTables.load(BUILT, cell).keys())
-
-
-def unbuilt(pairs):
-    """The cells and states of pairs of cell and state, or of cell and None for the cell alone,
-    that build/cells lacks. A table file that can't be read, or that is missing for a cell that
-    make check builds, gives none, so that the test fails on it."""
-    lacking = []
-    for cell in sorted({cell for cell, _ in pairs}):
-        try:
-            keys = built_keys(cell)
-        except lvf.LvfError:
-            if cell in CI_CELLS or (BUILT / f"{cell}.npz").exists():
-                return []
-            lacking.append(cell)
-            continue
-        lacking += [f"{cell}:{state}" for name, state in sorted(pairs, key=str)
-                    if name == cell and state is not None and state not in keys]
-    return lacking
-
-
-def listed_miss(lacking, why):
-    return [pytest.mark.xfail(reason=f"build/cells lacks {', '.join(lacking)}: {why}", strict=True)] if lacking else []
-
-
 @pytest.fixture(scope="module")
 def built_cells():
     # the cell step runs before the tests; a missing table file of a cell that make check builds
@@ -581,14 +554,8 @@ def ci_points():
 
 # CI characterises only the states of its own rows, so the benches of the other rows are compared by
 # make lib, which runs make_power_benches.py --check on the whole build
-def ci_bench_cases():
-    why = "the CI rows need cells or states that the cell step does not build yet"
-    return [pytest.param(item, id=item.bench, marks=listed_miss(unbuilt({(item.cell, item.state or None)}), why))
-            for item in ci_points()]
-
-
 @pytest.mark.built
-@pytest.mark.parametrize("item", ci_bench_cases())
+@pytest.mark.parametrize("item", ci_points(), ids=lambda item: item.bench)
 def test_bench_equals_the_generator(built_cells, item):
     committed = (ROOT / "benches" / f"{item.bench}.sp").read_text()
     assert generator().bench_text(item, built_cells) == committed

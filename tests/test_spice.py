@@ -1,6 +1,8 @@
 import fcntl
 import os
 import re
+import shutil
+import string
 import textwrap
 from pathlib import Path
 
@@ -9,11 +11,8 @@ import pytest
 
 from jetty_sigma import kit, spice
 
-DIVIDER = """
-v1 in 0 1.2
-r1 in out 1k
-r2 out 0 1k
-"""
+CASES = Path(__file__).resolve().parent / "cases" / "spice"
+DIVIDER = (CASES / "divider.inc").read_text()
 
 PRINT_VOUT = ("op", "let vout = v(out)", "print vout")
 
@@ -26,12 +25,7 @@ def deck(name, netlist, commands, values=(), tables=()):
 
 
 def nmos(name, vgs):
-    netlist = f"""
-    .lib {kit.mos_lib()} mos_tt
-    vd d 0 1.2
-    vg g 0 {vgs}
-    xm1 d g 0 0 sg13_lv_nmos w=1u l=0.13u
-    """
+    netlist = string.Template((CASES / "nmos.inc").read_text()).substitute(library=kit.mos_lib(), vgs=vgs)
     return deck(name, netlist, ("op", "let id = -i(vd)", "print id"), values=("id",))
 
 
@@ -113,12 +107,7 @@ def test_error_line_in_log_fails(line):
 
 @pytest.mark.spice
 def test_malformed_instance_line_fails(tmp_path):
-    netlist = """
-    v1 in 0 1.2
-    r1 in out 1k
-    r2 out 0
-    """
-    item = deck("dropped", netlist, PRINT_VOUT, values=("vout",))
+    item = deck("dropped", (CASES / "divider_short_line.inc").read_text(), PRINT_VOUT, values=("vout",))
 
     failure(tmp_path, item)
 
@@ -127,12 +116,7 @@ def test_malformed_instance_line_fails(tmp_path):
 def test_nonzero_exit_fails(tmp_path):
     # The kit library is left out, so ngspice cannot expand the device subcircuit
     # and stops before any analysis.
-    netlist = """
-    vd d 0 1.2
-    vg g 0 0.8
-    xm1 d g 0 0 sg13_lv_nmos w=1u l=0.13u
-    """
-    item = deck("nolib", netlist, ("op", "print i(vd)"), values=("i(vd)",))
+    item = deck("nolib", (CASES / "nmos_without_library.inc").read_text(), ("op", "print i(vd)"), values=("i(vd)",))
 
     message = failure(tmp_path, item)
 
@@ -142,12 +126,7 @@ def test_nonzero_exit_fails(tmp_path):
 @pytest.mark.spice
 @pytest.mark.parametrize("level, found", [(0.9, True), (1.01, False)])
 def test_measurement_past_the_final_value_fails(tmp_path, level, found):
-    netlist = """
-    v1 in 0 pulse(0 1 1n 1n 1n 5n 20n)
-    r1 in out 1k
-    c1 out 0 1p
-    """
-    item = deck("crossing", netlist, ("tran 0.1n 10n", f"meas tran tcross when v(out)={level}", "print tcross"),
+    item = deck("crossing", (CASES / "rc_pulse.inc").read_text(), ("tran 0.1n 10n", f"meas tran tcross when v(out)={level}", "print tcross"),
                 values=("tcross",))
 
     if found:
@@ -169,16 +148,16 @@ def test_missing_table_fails(tmp_path):
     assert (kept(tmp_path, item).parent / "out.txt").is_file()
 
 
-@pytest.mark.parametrize("rows, complaint", [
-    (" 0.0  0.0\n 0.5  0.25x\n", "line 3 is not numeric"),
-    (" 0.0  0.0\n 0.5\n", "line 3 has 1 columns, not 2"),
-    (" 0.0  0.0\n 0.5  0.25  0.0\n", "line 3 has 3 columns, not 2"),
-    (" 0.0  0.0\n 0.5  nan\n", "not a finite number"),
-    ("", "has no rows"),
+@pytest.mark.parametrize("case, complaint", [
+    ("not_numeric", "line 3 is not numeric"),
+    ("short_row", "line 3 has 1 columns, not 2"),
+    ("long_row", "line 3 has 3 columns, not 2"),
+    ("nan", "not a finite number"),
+    ("no_rows", "has no rows"),
 ])
-def test_garbled_table_fails(tmp_path, rows, complaint):
+def test_garbled_table_fails(tmp_path, case, complaint):
     path = tmp_path / "dc.txt"
-    path.write_text(" v-sweep  v(out)\n" + rows)
+    shutil.copyfile(CASES / "tables" / f"{case}.txt", path)
 
     with pytest.raises(spice.SpiceError, match=re.escape(complaint)):
         spice.parse_table(path, "deck.sp")
@@ -186,7 +165,7 @@ def test_garbled_table_fails(tmp_path, rows, complaint):
 
 def test_empty_table_fails(tmp_path):
     path = tmp_path / "dc.txt"
-    path.write_text("\n")
+    shutil.copyfile(CASES / "tables" / "empty.txt", path)
 
     with pytest.raises(spice.SpiceError, match="dc.txt is empty"):
         spice.parse_table(path, "deck.sp")
@@ -194,12 +173,7 @@ def test_empty_table_fails(tmp_path):
 
 @pytest.mark.spice
 def test_complex_vector_gives_complex_column(tmp_path):
-    netlist = """
-    v1 in 0 dc 0 ac 1
-    r1 in out 1k
-    c1 out 0 1p
-    """
-    item = deck("lowpass", netlist, ("ac dec 2 1e6 1e9", "wrdata ac.txt v(out) v(in)"), tables=("ac.txt",))
+    item = deck("lowpass", (CASES / "lowpass.inc").read_text(), ("ac dec 2 1e6 1e9", "wrdata ac.txt v(out) v(in)"), tables=("ac.txt",))
     runner = spice.Runner(tmp_path, workers=2)
 
     first = runner.run([item])[0]
@@ -234,11 +208,9 @@ def test_appended_write_concatenates_rows(tmp_path):
 
 
 def netlist_files(root, lower="1k"):
-    write(root / "netlist" / "sub" / "lower.inc", f"r2 out 0 {lower}\n")
-    return write(root / "netlist" / "upper.inc", """
-        r1 in out 1k
-        .include sub/lower.inc
-        """)
+    text = string.Template((CASES / "netlist" / "sub" / "lower.inc").read_text()).substitute(resistance=lower)
+    write(root / "netlist" / "sub" / "lower.inc", text)
+    return write(root / "netlist" / "upper.inc", (CASES / "netlist" / "upper.inc").read_text())
 
 
 def included(upper, supply="1.2"):

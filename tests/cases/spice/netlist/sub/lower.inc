@@ -1,0 +1,1 @@
+r2 out 0 ${resistance}

@@ -1,0 +1,2 @@
+r1 in out 1k
+.include sub/lower.inc
