@@ -20,6 +20,15 @@ The subcircuit of each cell is copied from the kit's ``sg13g2_stdcell.spice`` in
 newer than the kit file is never rewritten, so that an edit made to it after the copy reaches every
 deck. The runner's cache key covers the contents of the copy.
 
+Such a copy is characterised as it stands, and the step records whether it still holds the kit's text.
+Below its title comment, the copy is compared line by line with the cell's subcircuit in the kit file,
+trailing blanks ignored, and the result is stored as ``netlist`` in the cell's meta record and as the
+array ``netlist_copy_equal``. The section Netlist copies of the step's report gives each copy's path,
+whether it equals the kit's text and its first differing line, and says for each cell whose copy
+differs that its tables come from an edited netlist copy. ``make check`` runs
+``python -m jetty_sigma.netlists --check`` on the CI cells after the cell step, and the build checks of
+``make lib`` and ``make check`` fail on tables from an edited copy.
+
 Inputs and the output are found from the transistors: a port seen only at gates is an input, and the
 port seen at a drain or source is the output. The Boolean function comes from one DC run that holds a
 copy of the cell for every input vector. Every output must lie within 10 % of VDD of a rail. The
@@ -93,11 +102,12 @@ Built cells
 The devices of sg13g2_buf_8 have several fingers. XN0 and XP0 of the first stage have 3, and XN1 and
 XP1 of the output stage 8, with a total W of 5.92 µm for XN1 and 8.96 µm for XP1. The kit's mismatch
 section draws one value of each parameter for the whole instance, so each device takes the sigma of its
-total W. ``tests/test_fingers.py`` holds this against a second simulation of XN1 alone. 1000 copies of
-the device under ``mos_tt_mismatch`` with seed 7, at VGS = VDS = 0.6 V, give σ(ln ID) = 5.61 %, against
-5.38 % from the fitted constants at the total W and the device's own derivatives, and 13.5 % at the W
-of one finger. The test allows three standard errors of the sample sigma, 6.7 %. For XP1 the same
-comparison gives 2.64 % against 2.75 % at the total W and 5.75 % at the W of one finger.
+total W. ``tests/test_fingers.py`` holds this against a second simulation of XN1 and of XP1, each
+alone. 1000 copies of the device under ``mos_tt_mismatch``, with seed 7 and on one thread, give
+σ(ln ID) at VGS = VDS = 0.6 V. It must agree within three standard errors of the sample sigma, 6.7 %,
+with the σ(ln ID) that the fitted constants at the total W and the device's own derivatives predict.
+The prediction from the constants at the W of one finger must lie more than three times that
+allowance, 20.1 %, from both. The test asserts these relations and no value of either sigma.
 
 sg13g2_mux2_2 has two states for each of A0, A1 and S. Each data pin is positive unate. S is
 positive unate with A0 = 0 and A1 = 1 and negative unate with A0 = 1 and A1 = 0, so its pin pair is
@@ -119,21 +129,19 @@ driver edge of ``jetty_sigma.edge``, the output edge of sg13g2_inv_1 driven by a
 drives one sg13g2_inv_1 input and a 40 fF capacitor. The output is measured at 51 shares of its swing,
 0.01, then 0.02 to 0.98 in steps of 0.02, and 0.99. The first and last crossings are written as shares
 0 and 1, because the output approaches each rail exponentially and never reaches it. Rising and falling
-outputs are averaged at each share, because signoff takes one waveform for both input edges. Each of
-the two differs from the average by at most 0.15 of its 20 to 80 % time, at the 99 % point. The result
+outputs are averaged at each share, because signoff takes one waveform for both input edges. The result
 is normalised to its 20 to 80 % time and written as the 51 piecewise-linear points of ``edge.DRIVER``.
-A test measures the edge again and requires every point to agree within 0.001 of the 20 to 80 % time.
-Both signoff configurations declare the same points as ``[models] waveform``, and a test requires them
-to equal ``edge.waveform()``.
+``test_driver_constant_matches_its_measurement`` measures the edge again and requires every point to
+agree within 0.001 of the 20 to 80 % time. Both signoff configurations declare the same points as
+``[models] waveform``, and a test requires them to equal ``edge.waveform()``.
 
-The edge was chosen by measurement before the tables were built. On two-stage chains of
+The edge is chosen by measurement before the tables are built. On two-stage chains of
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1, in which the first stage is the same cell as the second
 and carries the same load, the second stage's delay in the chain is compared with the same stage alone
 at the same 20 to 80 % input time and load, driven once by a straight ramp and once by the driver edge.
 The first stage is driven by ramps of 0.0186, 0.3294 and 2.5074 ns, and both stages carry 0.001, 0.0648
-or 0.3 pF. Both output edges of each chain are taken, 54 chains in all. The figures below come from one
-run of ``edge.compare`` and ``edge.choose`` on the working tree with the present driver, in a build
-folder of its own.
+or 0.3 pF. Both output edges of each chain are taken, 54 chains in all. ``edge.compare`` runs the
+chains and ``edge.choose`` takes the edge of the smaller mean absolute error over them.
 
 .. code-block:: python
 
@@ -142,72 +150,17 @@ folder of its own.
    record = edge.compare(spice.Runner("/tmp/edge_build/compare", workers=8), "/tmp/edge_build/compare")
    edge.choose(record)["errors"]
 
-.. list-table::
-   :header-rows: 1
+The driver edge is the one chosen, and ``test_fresh_comparison_picks_the_chosen_edge`` repeats the
+comparison on every chain and requires the same choice.
 
-   * - Edge
-     - Mean absolute error (ps)
-     - Mean absolute error (%)
-     - Worst error (ps)
-     - Worst error (%)
-   * - straight ramp
-     - 40.66
-     - 5.70
-     - −173.2
-     - −11.6
-   * - driver edge
-     - 22.32
-     - 3.80
-     - +137.4
-     - +14.8
-
-The driver edge comes closer, and ``test_fresh_comparison_picks_the_chosen_edge`` repeats the
-comparison and requires the same choice. The ramp reads low at large loads, and its worst error is on
-sg13g2_nand2_1 at 0.3 pF. The driver edge reads high where the driving stage itself had the 2.5074 ns
-input ramp, and its worst errors are on sg13g2_inv_1 at 0.0648 and 0.3 pF. Behind the first-stage ramps
-of 0.0186 and 0.3294 ns its mean error is 9 and 10 ps, against 48 and 46 ps for the ramp.
-
-An earlier driver edge took the same inverter into four sg13g2_inv_1 inputs, measured at ten shares. Its
-run of ``edge.compare`` on the same chains gave a mean absolute error of 29.71 ps and 5.38 %. It was
-replaced because of the transition sensitivities it gave at slow inputs and light loads. There the
+An earlier driver edge took the same inverter into four sg13g2_inv_1 inputs, measured at ten shares. It
+was replaced because of the transition sensitivities it gave at slow inputs and light loads. There the
 output of a cell follows its input, so the sensitivity of the output transition to a threshold shift
-goes as the inverse of the input slope at the 20 % and 80 % crossings. The four loads switched between
-60 % and 70 % of the driver's swing, and their Miller capacitance slowed the edge to a plateau there.
-The slopes of neighbouring segments of the ten-point edge also differed by up to a factor of two. As the
-crossings passed the plateau and the corners, the sensitivities changed too steeply across slew and load
-for the interpolation allowance. Trial runs of the earlier form of the cell step, which drove one pulse
-through each copy and checked sigma tables on the 7 × 7 kit index, were made on sg13g2_inv_1 with each
-edge in build folders of their own. At a slew of 2.1963 ns the fall_transition sigma read 1.87 ps at
-4.5 fF and 4.08 ps at 6.6 fF with the four-input edge, and 1.98 ps and 2.42 ps with a straight ramp.
-With one load input the present driver keeps only a dip of less than 3 % in its slope near 67 % of the
-swing, and between 10 % and 90 % of the swing the slopes of neighbouring segments differ by at most
-15 %. In the same trials its worst centre on the 7 × 7 index stood at 5.6 interpolation allowances,
-against 26.6 with the four-input driver.
-
-Other drivers were tried by runs of ``edge.compare`` on the same chains with their shapes added to
-``edge.SHAPES``. None came as close as the present driver.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Driver of sg13g2_inv_1
-     - Mean absolute error (ps)
-     - Mean absolute error (%)
-   * - four sg13g2_inv_1 inputs, 41 shares
-     - 32.84
-     - 5.70
-   * - 10 fF capacitor alone
-     - 49.97
-     - 6.50
-   * - one sg13g2_inv_1 input and 5 fF
-     - 38.49
-     - 5.42
-   * - one sg13g2_inv_1 input and 10 fF
-     - 37.02
-     - 5.22
-   * - one sg13g2_inv_1 input and 20 fF
-     - 24.86
-     - 4.10
+goes as the inverse of the input slope at the 20 % and 80 % crossings. The four loads switched partway
+through the driver's swing, and their Miller capacitance slowed the edge to a plateau there. As the
+crossings passed the plateau and the corners of the ten-point edge, the sensitivities changed too
+steeply across slew and load for the interpolation allowance. Other drivers can be compared on the same
+chains by adding their shapes to ``edge.SHAPES`` and running ``edge.compare``.
 
 Settled edges and windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,11 +172,9 @@ circuit leaves them after any length of time. A rising and a falling input never
 cell.
 
 An earlier form of the step drove one copy with a pulse, rising first, and took the second output edge
-after a window of four times the delay plus slew of the first. In trial runs of that form at commit
-eeae9d6, on sg13g2_nor3_1 A.B=0.C=0 at 0.0186 ns and 0.001 pF, the rising output of that pulse read
-2.5 % faster with a window three times as long, 4.2 % with nine times and 11.9 % against the same edge
-from a DC operating point. The inner nodes of the PMOS stack float while the stack is off and drain by
-leakage, so no window of a pulse is long enough.
+after a window of four times the delay plus slew of the first. The second edge then depended on how
+long the first had been left to settle. The inner nodes of a PMOS stack float while the stack is off
+and drain by leakage, so no window of a pulse is long enough.
 
 The window follows a rule stated in counts. The input edge starts after 10 maximum steps. The window
 ends 1.25 times the delay plus output slew of the edge after the input's 50 % point, and the maximum
@@ -231,16 +182,16 @@ step is the output's 20 to 80 % time over 25. A run of both input edges takes th
 smaller step. The delay and slew that size a window come from a nominal probe on the kit's index, and
 from the nominal copies of runs already made elsewhere, read between their points. The stop time lies a
 third of a step off the grid of whole and halved steps after the last input corner before it, where
-ngspice would otherwise end on a step of about 1e-23 s and stop. A run whose output does not cross a
+ngspice would otherwise end on a step too small for it and stop. A run whose output does not cross a
 threshold fails the step. No result gets a default.
 
 A second simulation holds the rule at the smallest and the middle point of every state, against the
 same runs with the lead and the time after the input's 50 % point three times as long. The nominal
 values must agree within 0.2 % and the sigma within 1 %.
 
-The output's last crossing, at 80 % of a rising or 20 % of a falling swing, comes about the delay and
-0.7 output slews after the input's 50 % point, and nothing after it is read. Until commit a8f4993 the
-window ended 2 times the delay and slew after that point. The shorter window was held against it on
+The output's last crossing, at 80 % of a rising or 20 % of a falling swing, comes within the window,
+and nothing after it is read. Until commit a8f4993 the window ended 2 times the delay and slew after the
+input's 50 % point. The shorter window was held against it on
 sg13g2_nor3_1 A.B=0.C=0 at the slowest slew and lightest load, where the output follows the input and
 crosses last, and at the fastest slew and largest load, where the delay is largest against the slew.
 ``test_window_against_the_longer_window`` requires the nominal values to agree within 1e-6 and every
@@ -276,10 +227,9 @@ under Transistors held off below.
 
 A gate source of +δ is a threshold shift of −δ for an NMOS and +δ for a PMOS, and the derivative is
 stored per volt of threshold magnitude. The steps are a quarter of those of the architecture (5 mV, 1 %,
-1 % of W, 2 nm). In a trial of the earlier form of the step with the architecture's steps, one-sided
-differences read the fall transition sigma of sg13g2_inv_1 2.0 % below central differences, twice the
-allowance for finite differences. The error halves with the step, and at the quarter steps the second
-simulations below read 0.28 % to 0.30 %.
+1 % of W, 2 nm). The error of one-sided differences halves with the step, and at the quarter steps
+the second simulations of ``reports/cells.md`` read the sigma 0.28 % to 0.34 % below central
+differences over the seven cells, within the 1 % allowance for finite differences.
 
 Transistors held off
 ^^^^^^^^^^^^^^^^^^^^
@@ -298,8 +248,7 @@ not drive its gate and its share of the variance of the edge's delay, and of its
 shares stays below 0.5 %. Their derivatives in that state and input edge are then zero, so that the
 sigma loses less than 0.25 % at the screen points, a quarter of the allowance for linearity and the
 model. A transistor whose gate the switching pin drives is kept whatever its share, because its share
-changes with slew and load. On sg13g2_nor3_1 A.B=0.C=0 at 0.3294 ns and 23.4 fF the PMOS device of A stays
-below 0.1 % on the rising input and its NMOS device on the falling input. A second simulation below
+changes with slew and load. A second simulation below
 holds the kept copies against the whole netlist in every state at a point of the kit's index that the
 screen does not run, 1.263 ns and the second load of the kit's index, where a slow input meets a light
 load.
@@ -313,8 +262,8 @@ input edge with their largest screened share.
 One netlist runs up to six points of its state and input edge. Between runs the control block alters
 the loads and the input sources, and each run starts again from its own DC operating point, so it gives
 what a netlist of its own would give. ``test_runs_sharing_a_netlist_equal_netlists_of_their_own``
-requires that. Loading the models and the copies of a 25-copy netlist of sg13g2_nor3_1 takes about
-0.7 s, as long as a short run.
+requires that. The runs share a netlist so that the models and the copies are loaded once for all of
+them.
 
 Crossings are read from the waveforms on a cubic through the two time points on each side. A straight
 line between two points moves a crossing by a share of the step that changes as a copy's waveform
@@ -414,26 +363,17 @@ A cell of which any index still misses at its limit is left out of every table t
 Its record and its measured error stand in the report, and the cell must stand in ``signoff/pending``
 by name with that error until it passes.
 
-The Liberty index was limited to 32 points on an axis until sg13g2_xnor2_1 was built. In the cell step
-of the whole library at commit a8f4993 its rising-output index still missed at 30 centres of 24 × 24
-points, and its falling-output index at 18 centres of 28 × 29 points, the worst at 2.31 allowances on
-the fall_transition sigma of the default arc of A, and the next refinement would have passed 32 points.
-Both outputs of the cell switch through an inner stage in some states and directly in others, and the
-default arc of each non_unate pin holds the larger of two states that cross. With 48 points allowed, a
-run of the step on sg13g2_xnor2_1 alone met the rising-output index at 34 × 40 points after four
-refinements and the falling-output index at 42 × 43 points after the sixth, at 0.98 and 0.95 of the
-allowance. The bounds of every check stay as they were.
+The Liberty index was limited to 32 points on an axis until sg13g2_xnor2_1 was built. The refinement
+checks of that cell in ``reports/cells.md`` show why. Its rising-output index still misses at 30 centres
+of 24 × 24 points, and its falling-output index at 18 centres of 28 × 29 points, by up to 2.31
+allowances, and the next refinement of each passes 32 points. Both outputs of the cell switch through
+an inner stage in some states and directly in others, and the default arc of each non_unate pin holds
+the larger of two states that cross. With 48 points allowed, the rising-output index meets its
+allowance at 34 × 40 points after four refinements and the falling-output index at 42 × 43 points after
+the sixth, at 0.98 and 0.95 of the allowance. The bounds of every check stay as they were.
 
-In ``make lib`` at commit b492f4f every index of the three cells met its allowance within the limits.
-The sensitivity indexes needed two or three refinements and the Liberty indexes four. The cell step of
-sg13g2_buf_8 and sg13g2_mux2_2, run alone at the working tree of commit 96fb995, met every index of both
-cells too, its sensitivity indexes after two refinements at most and its Liberty indexes after five at
-most. The cell step of all seven cells, with the netlists of the kept transistors and the shorter
-windows, ran at commit a8f4993 and, for sg13g2_xnor2_1 with the larger point limit and for the second
-simulation against the whole netlist, at commit a5f2cac. It met every index of every cell, and the five
-cells built before came out on the same indexes as before to the last point. The figures below are
-those of ``reports/cells.md`` from ``make lib`` at commit 6dbdbd5, which ran every run of the cell step
-from a cold cache and gave every figure of ``make lib`` at commit 16271f9 again to its last digit. The
+The table below gives the indexes of every built cell and the worst centre of each after its last check,
+from ``reports/cells.md``, where every index of every cell meets its allowance within the limits. The
 report also lists every check, its missed centres and the points it added.
 
 .. list-table::
@@ -481,58 +421,13 @@ report also lists every check, its missed centres and the points it added.
      - 0.99
      - 0.94
 
-On the kit's 7 × 7 index the worst Liberty centre stood at 11.1 to 20.4 allowances and the worst
-sensitivity centre at 3.6 to 10.6. Of the 15 loads added to the rising-output index of sg13g2_inv_1,
-9 lie below 0.05 pF. The worst Liberty centres after the last check
-are all on sigma tables, at 0.9 % to 3.3 % of the sigma and within their 0.05 ps.
+.. figure pending: worst centres of all seven cells from reports/cells.md of the next make lib
 
-The cost of both indexes and of the method that they replace is given below. Each ran from a cold cache
-on 6 workers for the new step and 4 for the old. Copy-runs count every copy of the cell in every run.
+Of the 15 loads added to the rising-output index of sg13g2_inv_1 in ``reports/cells.md``, 9 lie below
+0.05 pF.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Method and group
-     - Netlists
-     - Copy-runs
-     - ngspice time summed over workers
-     - Run that made it
-   * - sensitivity indexes, 12 of them
-     - 534
-     - 58 696
-     - 2911 s
-     - ``make lib`` at commit b492f4f
-   * - Liberty indexes, one-copy runs, 6 of them
-     - 2554
-     - 15 016
-     - 1275 s
-     - the same
-   * - probes of the kit's index
-     - 18
-     - 1020
-     - 55 s
-     - the same
-   * - second simulations
-     - 39
-     - not counted by the step
-     - 91 s
-     - the same
-   * - the whole step, every index met
-     - 3148
-     - 74 732 without the second simulations
-     - 4334 s, 938 s of wall time
-     - the same
-   * - the method replaced, one index a state with one refinement, not met
-     - 1932
-     - not counted by that step
-     - 4872 s, 1622 s of wall time
-     - the cell step of commit eeae9d6 run alone, ``jetty-sigma cells --workers 4``, in a clone of its own
-
-The method replaced ran every sensitivity netlist at every point of a single index per state, with one
-pulse for both edges, and still missed by up to 2.6 allowances on its nominal tables and 11.7 on its
-sigma tables. Its one refinement gave 12 × 13 and 13 × 13 points. Its 1861 sensitivity netlists took
-4441 s. The new step spends 34 % less ngspice time on derivatives and gets the density of its Liberty
-indexes from one-copy netlists, which took 0.50 s each against 5.5 s for a sensitivity netlist.
+The netlists, copies and times of each group of runs are given in the run table of ``reports/cells.md``,
+and the run times of whole builds on the budget page.
 
 Default arcs
 ~~~~~~~~~~~~
@@ -574,15 +469,14 @@ but the measured cell's enters it. Each run starts from its DC operating point, 
 Energy and pin charge are read from windows that run until the currents have settled, not from the
 timing windows. A window holds on after the later of the input's end and the output's 50 % point for
 eight output transitions or 5 ns, whichever is longer. The 5 ns serve the nodes inside a series stack
-that a side input leaves on a transistor turning weak. Such a node ends its swing below threshold and
-draws its charge in equal shares per decade of time. In ``sg13g2_nor3_1`` A.B=0.C=0 at 18.6 ps and
-1 fF, with a rising input, the supply energy read 0.32 fJ after eight output transitions, 0.59 fJ after
-5 ns and 0.71 fJ after 50 ns, in the run that the budget page gives. The maximum step is that of the
-timing runs, the output transition over 25, over the whole window. The energy decks run at
-``reltol=1e-4``, ``abstol=1e-13``, ``vntol=1e-7`` and ``chgtol=1e-15``, ten times tighter than the
-ngspice defaults of the timing decks, and integrate by Gear's method. Under the trapezoidal method the
-supply current of ``sg13g2_inv_1`` rang from point to point for nanoseconds after its output had
-settled, which no settle check can tell from a current that still flows.
+that a side input leaves on a transistor turning weak, such as the node between the PMOS devices of A
+and B in ``sg13g2_nor3_1`` A.B=0.C=0. Such a node ends its swing below threshold and draws its charge in
+equal shares per decade of time. The maximum step is that of the timing runs, the output transition
+over 25, over the whole window. The energy decks run at ``reltol=1e-4``, ``abstol=1e-13``,
+``vntol=1e-7`` and ``chgtol=1e-15``, ten times tighter than the ngspice defaults of the timing decks,
+and integrate by Gear's method. Under the trapezoidal method the supply current of ``sg13g2_inv_1``
+rang from point to point for nanoseconds after its output had settled, which no settle check can tell
+from a current that still flows.
 
 Every run must have settled. The current at the end of the window, over and above the leakage of the
 final vector, is assumed to fall no faster than 1/t, the way a node below threshold settles, so that in
@@ -667,24 +561,13 @@ quantities.
 The comparison of the sigma printed from the stored derivatives against a hand calculation is
 ``test_sigma_by_hand`` and ``test_stored_sigma_is_the_sum_of_its_stored_sensitivities``.
 
-In ``make lib`` at commit b492f4f one-sided differences read the sigma 0.28 % to 0.30 % below central
-differences, and the series gate source read it 0.30 % to 0.34 % below ``alter`` of ``delvto``. The
-many-copy netlist and the single copy at a 1 ps step agreed within 0.02 %. Against the window three
-times as long, the nominal values of every state agreed within 0.001 % and the sigma within 0.12 %,
-the largest being the rise_transition sigma of sg13g2_inv_1 at the middle point. In ``make lib`` at
-commit 41c220d sg13g2_buf_8 and sg13g2_mux2_2 read 0.34 % and 0.31 % below central differences, 0.34 %
-and 0.49 % below ``alter`` of ``delvto``, and within 0.02 % of the single copy. Their settled-edge
-figures stayed below 0.001 % on every state.
-
-In ``make lib`` at commit 16271f9 sg13g2_xnor2_1 and sg13g2_a221oi_1 read 0.30 % below central
-differences, 0.34 % below ``alter`` of ``delvto`` and within 0.01 % of the single copy. Against the
-window three times as long, the nominal values of every state of the library agreed within 0.015 %, and
-the sigma within 0.76 %, the largest being the rise_transition sigma of sg13g2_a221oi_1
-C1.A1=0.A2=1.B1=0.B2=1 at its smallest point, 0.78 ps. The shorter window plays no part in it: run with
-the window of 2 delays and slews, that sigma and its counterpart three times as long came out the same
-to five digits, so the difference lies in the lead before the edge, which the longer run also makes
-three times as long. The kept transistors
-agreed with the whole netlist within 0.014 % of every sigma, in every state of the seven cells.
+In the second simulations of ``reports/cells.md``, one-sided differences read the sigma 0.28 % to
+0.34 % below central differences over the seven cells, and the series gate source read it 0.30 % to
+0.49 % below ``alter`` of ``delvto``. The many-copy netlist and the single copy at a 1 ps step agreed
+within 0.02 %. Against the window three times as long, the nominal values of every state agreed within
+0.015 % and the sigma within 0.76 %, the largest being the rise_transition sigma of sg13g2_a221oi_1
+C1.A1=0.A2=1.B1=0.B2=1 at its smallest point. The kept transistors agreed with the whole netlist within
+0.014 % of every sigma, in every state of the seven cells.
 
 The power part makes its own second simulations. At the smallest and middle point of the kit's index
 and at its fastest slew and largest load, the first state of each cell runs again on both input edges,
@@ -692,12 +575,11 @@ once at tolerances ten times tighter again (``reltol=1e-5``, ``abstol=1e-14``, `
 ``chgtol=1e-16``) and once with a lead and a time after the input three times as long. The change of
 each internal energy under the tighter tolerances, as a share of the cycle's supply energy, is the
 noise, which must stay within the floor. The longer window must move each internal energy by no more
-than half its allowance and each pin capacitance by no more than 2.5 %. In ``make lib`` at commit
-a062363 the noise stood at 5.0e-5 to 1.2e-4 of the cycle's supply energy in six cells and at 2.5e-4 in
-sg13g2_mux2_2, at 18.6 ps and 0.6 pF with a rising input, where the internal energy of 9.67 fJ moved by
-0.22 fJ beside 890 fJ of supply energy. The longer window moved the internal energy by at most 0.41 of
-the half allowance that it may take, in sg13g2_xnor2_1, and by 0.30 and 0.22 in sg13g2_a221oi_1 and sg13g2_nor3_1, whose
-series stacks hold nodes that end their swing below threshold.
+than half its allowance and each pin capacitance by no more than 2.5 %. In ``reports/cells.md`` the
+noise stands at 5.0e-5 to 1.2e-4 of the cycle's supply energy in six cells and at 2.5e-4 in
+sg13g2_mux2_2, at 18.6 ps and 0.6 pF with a rising input. The longer window moves the internal energy
+by at most 0.41 of the half allowance that it may take, in sg13g2_xnor2_1, and by 0.30 and 0.22 in
+sg13g2_a221oi_1 and sg13g2_nor3_1, whose series stacks hold nodes that end their swing below threshold.
 
 Three hand checks of sg13g2_inv_1 hold one figure of each kind to a second simulation.
 
@@ -730,10 +612,10 @@ Three hand checks of sg13g2_inv_1 hold one figure of each kind to a second simul
 
 Note that the NMOS off current alone is 48 % of the cell's leakage with A low, so a check against it
 alone fails by a factor of 2. The gate current of the PMOS flows from the cell's supply into the
-driver of A and belongs to the cell's leakage. A swapped edge fails the second check, since the
-supply energy of the falling output there is −0.69 fJ, and a halved load or a doubled supply energy
-fails it by far more than its bound. The figures are those of ``make lib`` at commit a062363, which
-``reports/cells.md`` gives.
+driver of A and belongs to the cell's leakage. A swapped edge fails the second check, since the supply
+does not charge the load on the falling output, and a halved load or a doubled supply energy fails it by
+far more than its bound. The figures of the table and the share of 48 % are those of the hand checks in
+``reports/cells.md``.
 
 Verification
 ~~~~~~~~~~~~
@@ -745,8 +627,8 @@ its own source and starts from the DC operating point, as in the step. signoff r
 each sample with its own seed under ``mos_tt_mismatch``, and judges the mean of the two figures. The
 window and maximum step follow the step's rule, applied to the step's nominal tables at the point and
 rounded to two significant digits, so that the model and the Monte Carlo see the same edges. Each bench
-asks ngspice for the KLU solver, because its default, Sparse 1.3, took 1.5 to 1.8 times as long a sample
-in the spec checks of ``make lib`` at commits 77f3542 and b492f4f.
+asks ngspice for the KLU solver, because a sample took longer under its default, Sparse 1.3, in the
+spec checks that the budget page records.
 ``test_klu_and_sparse_give_the_same_copies`` requires both to give the same delays and transitions. The
 benches are written by ``benches/make_lvf_benches.py`` from ``benches/lvf_points.csv`` and must never be
 edited by hand.
@@ -770,261 +652,209 @@ swapped delay table does.
      - Configurations
      - Slew (ns)
      - Load (pF)
-     - Figure, mean of 2 samples
    * - ``lvf_sg13g2_inv_1_A``
      - both
      - 0.03
      - 0.0019
-     - 0.048
    * - ``lvf_sg13g2_nand2_1_A_B_1``
      - both
      - 2.3
      - 0.254
-     - 0.322
    * - ``lvf_sg13g2_nand2_1_B_A_1``
      - main
      - 1.74
      - 0.0147
-     - 0.289
    * - ``lvf_sg13g2_nor3_1_A_B_0_C_0``
      - both
      - 0.2316
      - 0.0483
-     - 0.112
    * - ``lvf_sg13g2_nor3_1_B_A_0_C_0``
      - main
      - 0.52
      - 0.223
-     - 0.254
    * - ``lvf_sg13g2_nor3_1_C_A_0_B_0``
      - main
      - 0.067
      - 0.0148
-     - 0.063
    * - ``lvf_sg13g2_inv_1_A_light_1ns``
      - both
      - 1.142
      - 0.00688
-     - 0.128
    * - ``lvf_sg13g2_nand2_1_A_B_1_light_1ns``
      - main
      - 0.9891
      - 0.00683
-     - 0.254
    * - ``lvf_sg13g2_inv_1_A_light_mid``
      - main
      - 0.596
      - 0.0055
-     - 0.110
    * - ``lvf_sg13g2_inv_1_A_light_slow``
      - main
      - 2.223
      - 0.0029
-     - 0.198
    * - ``lvf_sg13g2_nand2_1_B_A_1_light_mid``
      - main
      - 0.4419
      - 0.0113
-     - 0.201
    * - ``lvf_sg13g2_nand2_1_B_A_1_light_slow``
      - main
      - 1.6
      - 0.017
-     - 0.274
    * - ``lvf_sg13g2_nor3_1_C_A_0_B_0_light_mid``
      - main
      - 0.7265
      - 0.0166
-     - 0.152
    * - ``lvf_sg13g2_nor3_1_C_A_0_B_0_light_slow``
      - main
      - 1.95
      - 0.00785
-     - 0.172
    * - ``lvf_sg13g2_nand2_1_A_B_1_light_mid``
      - main
      - 0.55
      - 0.0013
-     - 0.271
    * - ``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``
      - main
      - 2.27
      - 0.0013
-     - 0.465
    * - ``lvf_sg13g2_buf_8_A``
      - both
      - 0.23
      - 0.36
-     - 0.221
    * - ``lvf_sg13g2_buf_8_A_light_slow``
      - main
      - 2.27
      - 0.0075
-     - 0.372
    * - ``lvf_sg13g2_mux2_2_A0_A1_0_S_0``
      - main
      - 0.2
      - 0.115
-     - 0.176
    * - ``lvf_sg13g2_mux2_2_A0_A1_1_S_0``
      - main
      - 0.55
      - 0.0013
-     - 0.113
    * - ``lvf_sg13g2_mux2_2_A1_A0_0_S_1``
      - main
      - 2.27
      - 0.04
-     - 0.215
    * - ``lvf_sg13g2_mux2_2_A1_A0_1_S_1``
      - main
      - 0.05
      - 0.23
-     - 0.154
    * - ``lvf_sg13g2_mux2_2_S_A0_0_A1_1``
      - main
      - 0.83
      - 0.45
-     - 0.201
    * - ``lvf_sg13g2_mux2_2_S_A0_1_A1_0``
      - main
      - 1.04
      - 0.0105
-     - 0.241
    * - ``lvf_sg13g2_xnor2_1_A_B_0``
      - main
      - 2.38
      - 0.0014
-     - 0.242
    * - ``lvf_sg13g2_xnor2_1_A_B_1``
      - main
      - 0.024
      - 0.28
-     - 0.385
    * - ``lvf_sg13g2_xnor2_1_B_A_0``
      - main
      - 0.12
      - 0.09
-     - 0.237
    * - ``lvf_sg13g2_xnor2_1_B_A_1``
      - main
      - 0.4
      - 0.048
-     - 0.370
    * - ``lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_0_C1_0``
      - main
      - 2.38
      - 0.0014
-     - 0.258
    * - ``lvf_sg13g2_a221oi_1_A1_A2_1_B1_0_B2_1_C1_0``
      - main
      - 0.4
      - 0.048
-     - 0.287
    * - ``lvf_sg13g2_a221oi_1_A1_A2_1_B1_1_B2_0_C1_0``
      - main
      - 0.12
      - 0.09
-     - 0.218
    * - ``lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_0_C1_0``
      - main
      - 0.0295
      - 0.273
-     - 0.110
    * - ``lvf_sg13g2_a221oi_1_A2_A1_1_B1_0_B2_1_C1_0``
      - main
      - 0.06
      - 0.0014
-     - 0.106
    * - ``lvf_sg13g2_a221oi_1_A2_A1_1_B1_1_B2_0_C1_0``
      - main
      - 0.4
      - 0.053
-     - 0.180
    * - ``lvf_sg13g2_a221oi_1_B1_A1_0_A2_0_B2_1_C1_0``
      - main
      - 0.12
      - 0.091
-     - 0.292
    * - ``lvf_sg13g2_a221oi_1_B1_A1_0_A2_1_B2_1_C1_0``
      - main
      - 0.556
      - 0.0014
-     - 0.149
    * - ``lvf_sg13g2_a221oi_1_B1_A1_1_A2_0_B2_1_C1_0``
      - main
      - 0.4
      - 0.0525
-     - 0.300
    * - ``lvf_sg13g2_a221oi_1_B2_A1_0_A2_0_B1_1_C1_0``
      - main
      - 2.38
      - 0.273
-     - 0.316
    * - ``lvf_sg13g2_a221oi_1_B2_A1_0_A2_1_B1_1_C1_0``
      - main
      - 0.12
      - 0.0909
-     - 0.295
    * - ``lvf_sg13g2_a221oi_1_B2_A1_1_A2_0_B1_1_C1_0``
      - main
      - 0.4
      - 0.0475
-     - 0.281
    * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0``
      - main
      - 0.06
      - 0.0013
-     - 0.070
    * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_1``
      - main
      - 0.4
      - 0.047
-     - 0.269
    * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_1_B2_0``
      - main
      - 0.12
      - 0.089
-     - 0.374
    * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_0``
      - main
      - 0.0295
      - 0.28
-     - 0.339
    * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_0_B2_1``
      - main
      - 0.4
      - 0.054
-     - 0.360
    * - ``lvf_sg13g2_a221oi_1_C1_A1_0_A2_1_B1_1_B2_0``
      - main
      - 0.12
      - 0.0891
-     - 0.338
    * - ``lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_0``
      - main
      - 0.55
      - 0.0014
-     - 0.169
    * - ``lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_0_B2_1``
      - main
      - 0.4
      - 0.0535
-     - 0.315
    * - ``lvf_sg13g2_a221oi_1_C1_A1_1_A2_0_B1_1_B2_0``
      - main
      - 1
      - 0.031
-     - 0.241
 
-The figures are those of ``make lib`` at commit 6dbdbd5 from a cold cache, whose spec check of 57 rows
-passed in 4541 s on 8 cores. The 25 rows of sg13g2_xnor2_1 and sg13g2_a221oi_1 read 0.070 to 0.385. The
-24 rows that existed before read within 0.001 of the figures that this table gave them from ``make lib``
-at commits b492f4f and 41c220d, before the two cuts of the cell step, and the highest of all is still
-0.465, that of ``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``. Across each configuration's rows the points
-cover the first and last intervals of both axes of the refined indexes. The main rows of
-each cell also hold one point in the first load interval and one in the last slew interval of both its
-refined Liberty indexes, and one row for every arc state. The rows with a
+Across each configuration's rows the points cover the first and last intervals of both axes of the
+refined indexes. The main rows of each cell also hold one point in the first load interval and one in
+the last slew interval of both its refined Liberty indexes, and one row for every arc state. The build
+checks of ``jetty_sigma.build_checks`` hold this on every build, and on the whole build of ``make lib``
+a cell whose rows miss either of its other two ends must be named in the pending row
+``unbuilt:rows:lvf_end_intervals``. The rows with a
 suffix lie in the first interval of the kit's load index, where the earlier index missed most.
 ``_light_1ns`` lies at the points of the review that fall on built cells, that of ``sg13g2_inv_1`` moved
 from 1.143 ns and 6.93 fF to 1.142 ns and 6.88 fF so that it lies clear of a midpoint of the refined
@@ -1033,7 +863,8 @@ interval of the slew index, 1.263 to 2.5074 ns.
 
 Two faults of the CI configuration plant deliberate bugs in ``mismatch.Constants.sigma`` and rebuild
 the tables from the stored sensitivities. Both name ``lvf_sg13g2_inv_1_A_light_1ns``, whose delay
-sigmas of 9.3 ps rising and 15.7 ps falling are far above the 0.5 ps floor and whose bench is the
+sigmas of 9.3 ps rising and 15.7 ps falling in ``reports/lvf_rows.md`` are far above the 0.5 ps floor
+and whose bench is the
 cheapest of those that are. A fault runs its row's two samples one after the other. With the NMOS and
 PMOS threshold constants exchanged the row must fail, since its falling output is set by XN0 alone and
 its rising output by XP0 alone. With the pair constants used where the per-device ones belong, every
@@ -1043,24 +874,20 @@ The Liberty step will plant a fault that swaps the rise and fall sigma of one sg
 row must be the one whose two sigmas lie furthest apart at its point, measured as the row of a swapped
 arc would judge them, |a − b| / max(0.1 min(a, b), 0.5 ps), the larger for the delay pair and the
 transition pair. ``lvf.swap_arc`` finds it among the main rows of the cell, and
-``benches/make_lvf_benches.py`` writes the figures of every row to ``reports/lvf_rows.md``. From the
-tables of ``make lib`` at commit 6dbdbd5 it is ``lvf_sg13g2_mux2_2_S_A0_1_A1_0``, at 6.72 on its delay
-pair, ahead of ``lvf_sg13g2_mux2_2_A0_A1_1_S_0`` at 6.12. That row belongs in the CI configuration, which
+``benches/make_lvf_benches.py`` writes the figures of every row to ``reports/lvf_rows.md``. There it is
+``lvf_sg13g2_mux2_2_S_A0_1_A1_0``, at 6.72 on its delay pair, ahead of ``lvf_sg13g2_mux2_2_A0_A1_1_S_0``
+at 6.12. That row belongs in the CI configuration, which
 does not hold it yet, because the CI run does not characterise sg13g2_mux2_2.
 
 The fault that doubles the length of XN1 in the netlist copy of sg13g2_buf_8 is built as
 ``tests/faults/buf_8_length_doubled.sh``. It edits ``build/netlists/sg13g2_buf_8.spice`` after the copy
-exists and reruns the cell step for state A around the point of ``lvf_sg13g2_buf_8_A`` only. Under it
-that row read 0.727, the mean of 0.589 and 0.865, so that it does not fail. Its worst quantity was the
-fall_transition sigma, 1.137 ps in the model against 1.431 ps and 1.569 ps in the two samples, near the
-0.5 ps floor. The nominal tables moved far more, cell_fall by 10.9 % and fall_transition by 17.9 % at
-that point. Limited to the point of ``lvf_sg13g2_buf_8_A_light_slow`` instead, the same fault moved
-cell_rise by 21.5 % and the model sigmas by 13.5 % at most, that of rise_transition, and that row read
-0.742 on the two samples of its spec check. The fault therefore waits for the Liberty step, whose
-``arcs`` check compares the nominal tables with signoff's own runs of the kit's cell. These figures come
-from the fault script run on the CI build at commit 72e0462, once at each point, with the post script
-of the rows applied to the samples of the CI run and of ``make lib`` at commit 6dbdbd5. At the point of
-``lvf_sg13g2_buf_8_A`` they equal those of the build at commit 41c220d.
+exists and reruns the cell step from the edited copy for state A around the point of
+``lvf_sg13g2_buf_8_A`` only, as ``test_length_fault_rebuilds_at_the_point_of_its_row`` requires. No
+signoff configuration runs it yet, and the netlist check, ``python -m jetty_sigma.netlists --check
+sg13g2_buf_8``, fails on the tree that it leaves. The fault waits for the Liberty step, whose ``arcs``
+check compares the nominal tables with signoff's own runs of the kit's cell and must fail on it. The
+``lvf_*`` rows judge the sigma tables alone, so none of them is relied on to catch a fault of the
+nominal tables.
 
 The power figures are judged by the ``capacitance_*``, ``energy_*`` and ``leakage_*`` rows of both
 configurations, whose limit is 5 %. The CI configuration holds one row of each kind and the main
@@ -1090,12 +917,8 @@ generator's bench for that point, measures each copy as the step does, and print
    * - ``leakage_error_pct``
      - the largest over the input vectors of |P_step − P_run| / P_run
 
-In ``make lib`` at commit a062363 all 21 rows passed. The energy rows read 0.082 % to 0.71 %, the
-largest that of sg13g2_nand2_1 A.B=1 at 1.0556 ns and 0.26 pF, and the capacitance rows 0.0014 % to
-0.042 %, since a settled pin charge barely depends on slew and load. The leakage rows read below
-1e-6 %, because their operating points are those of the step. They hold the vector order, the wiring
-and the separate supplies, and not a model. The CI run at commit cb9c7f3 gave its three rows the same
-figures.
+The operating points of a leakage bench are those of the step, so its row holds the vector order, the
+wiring and the separate supplies, and not a model. The points of the rows are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1105,133 +928,111 @@ figures.
      - State
      - Slew (ns)
      - Load (pF)
-     - Figure (%)
    * - ``energy_sg13g2_inv_1_A``
      - both
      - A
      - 0.4332
      - 0.26
-     - 0.153
    * - ``capacitance_sg13g2_inv_1_A``
      - main
      - A
      - 0.1224
      - 0.0286
-     - 0.00702
    * - ``leakage_sg13g2_inv_1``
      - main
      - every vector
      - (none)
      - (none)
-     - 9.3e-08
    * - ``energy_sg13g2_nand2_1_A_B_1``
      - main
      - A.B=1
      - 1.0556
      - 0.26
-     - 0.71
    * - ``capacitance_sg13g2_nand2_1_A_B_1``
      - main
      - A.B=1
      - 0.2776
      - 0.0476
-     - 0.00253
    * - ``leakage_sg13g2_nand2_1``
      - both
      - every vector
      - (none)
      - (none)
-     - 1.3e-07
    * - ``energy_sg13g2_nor3_1_A_B_0_C_0``
      - main
      - A.B=0.C=0
      - 0.2258
      - 0.22
-     - 0.638
    * - ``capacitance_sg13g2_nor3_1_A_B_0_C_0``
      - both
      - A.B=0.C=0
      - 0.0446
      - 0.0159
-     - 0.0415
    * - ``leakage_sg13g2_nor3_1``
      - main
      - every vector
      - (none)
      - (none)
-     - 2.9e-07
    * - ``energy_sg13g2_buf_8_A``
      - main
      - A
      - 0.1482
      - 2.08
-     - 0.0958
    * - ``capacitance_sg13g2_buf_8_A``
      - main
      - A
      - 0.8482
      - 0.2704
-     - 0.00142
    * - ``leakage_sg13g2_buf_8``
      - main
      - every vector
      - (none)
      - (none)
-     - 9.2e-08
    * - ``energy_sg13g2_mux2_2_S_A0_0_A1_1``
      - main
      - S.A0=0.A1=1
      - 0.537
      - 0.52
-     - 0.0822
    * - ``capacitance_sg13g2_mux2_2_S_A0_0_A1_1``
      - main
      - S.A0=0.A1=1
      - 1.6778
      - 0.0676
-     - 0.00297
    * - ``leakage_sg13g2_mux2_2``
      - main
      - every vector
      - (none)
      - (none)
-     - 2.3e-07
    * - ``energy_sg13g2_xnor2_1_A_B_1``
      - main
      - A.B=1
      - 2.0926
      - 0.22
-     - 0.121
    * - ``capacitance_sg13g2_xnor2_1_A_B_1``
      - main
      - A.B=1
      - 0.4332
      - 0.0936
-     - 0.00807
    * - ``leakage_sg13g2_xnor2_1``
      - main
      - every vector
      - (none)
      - (none)
-     - 2.6e-07
    * - ``energy_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0``
      - main
      - C1.A1=0.A2=0.B1=0.B2=0
      - 0.0706
      - 0.26
-     - 0.173
    * - ``capacitance_sg13g2_a221oi_1_C1_A1_0_A2_0_B1_0_B2_0``
      - main
      - C1.A1=0.A2=0.B1=0.B2=0
      - 0.537
      - 0.132
-     - 0.00441
    * - ``leakage_sg13g2_a221oi_1``
      - main
      - every vector
      - (none)
      - (none)
-     - 4.4e-07
 
 Normal operation
 ----------------

@@ -19,8 +19,8 @@ Findings of the design review
      - Fix
      - Covered by
    * - 1
-     - Independent sigmas of the fitted ΔVTH and Δβ/β misstate the sigma of a cell, by about 25 % on
-       PMOS-driven arcs, because the chapter's extraction mixes the kit's four random parameters.
+     - Independent sigmas of the fitted ΔVTH and Δβ/β misstate the sigma of a cell, because the
+       chapter's extraction mixes the kit's four random parameters.
      - serious
      - The cell step works in the model's own basis (``delvto``, ``factuo``, ``w``, ``l``), and the
        mismatch step fits their constants through the signature of each parameter on the extraction.
@@ -79,7 +79,7 @@ Findings of the design review
        ``tests/test_cells.py``, and the ``lvf_*`` rows, which cover the first and last intervals of both
        axes of the refined Liberty indexes.
    * - 8
-     - Interpolating log ID fails at VDS = 0 and misses by 5.8 % at 37.5 mV.
+     - Interpolating log ID fails at VDS = 0 and misses just above it.
      - serious
      - ID, gm and gmb are interpolated as q/VDS below 0.1 V, with their slopes at VDS = 0 stored from
        the operating point's gds and its central differences over gate and bulk voltage. A ratio at
@@ -88,7 +88,7 @@ Findings of the design review
        ``test_real_table_close_to_fresh_run`` in ``tests/test_lookup.py``, and the ``table_nmos`` and
        ``table_pmos`` rows of both configurations.
    * - 9
-     - Gate tunnelling reads the ramp Cgg about 0.9 % high at high VGS and would flood the flag list.
+     - Gate tunnelling reads the ramp Cgg high at high VGS and would flood the flag list.
      - minor
      - A rising and a falling ramp, with half their difference taken, so that the tunnelling current
        cancels.
@@ -107,7 +107,7 @@ Findings of the design review
      - The Liberty step: a writer test on ``sg13g2_buf_8``.
    * - 12
      - A path sigma of the form σ_D + k·σ_S assumes that delay and slew deviations are fully
-       correlated, and reads about 7 % high.
+       correlated, and reads high.
      - minor
      - The path sigma is propagated to first order from the sensitivity vectors through all
        downstream slews.
@@ -148,9 +148,9 @@ in ``signoff/pending``.
      - serious
      - The gated path figure is one that a user of the written Liberty can reproduce: a slew-aware
        sum of the stage sigmas read from the Liberty through OpenSTA's Tcl API, held to 10 % of the
-       replay by the ``path_sigma_lib_*`` rows. OpenSTA's own ``variation`` adds stage variances, which
-       the jetty-sigma architecture (Step 5: path view) gives as 25 % low on a six-stage chain, so the path report prints it beside the
-       replay with its error rather than gating it. The transistor-level figure of the
+       replay by the ``path_sigma_lib_*`` rows. OpenSTA's own ``variation`` adds stage variances and
+       leaves out the slew that a slow stage hands on, so the path report prints it beside the replay
+       with its error rather than gating it. The transistor-level figure of the
        ``path_sigma_spice_*`` rows explains any difference.
      - The path view. Its rows and the printed OpenSTA figure stand in ``signoff/pending``.
    * - R2
@@ -164,8 +164,8 @@ in ``signoff/pending``.
        ``test_worst_is_the_largest_magnitude_in_either_order`` and
        ``test_sigma_equals_that_of_ngspice_measures`` in ``tests/test_lvf.py``.
    * - R3
-     - Stages driven by an ideal ramp read up to 12 ps faster than the same stages driven by a real
-       cell at equal 20–80 % slew and load, because a ramp has no tail.
+     - Stages driven by an ideal ramp read faster than the same stages driven by a real cell at equal
+       20–80 % slew and load, because a ramp has no tail.
      - serious
      - Before the tables are built, the cell step compares a straight ramp with a driver edge on
        two-stage chains, uses the edge that comes closer and declares it to signoff as
@@ -188,8 +188,8 @@ Faults found while building the device step
      - Covered by
    * - P1
      - Interpolation that is linear in VGS and VDS missed the main configuration's ``table_pmos`` row
-       (gm/gds of a 4 µm PMOS in weak inversion), and blends at equal VGS in log L missed
-       near-threshold currents between 0.18 and 0.25 µm.
+       (gm/gds of a long PMOS in weak inversion), and blends at equal VGS in log L missed
+       near-threshold currents at short lengths.
      - serious
      - Monotone cubic interpolation along log L, VGS and VDS, with neighbouring lengths read at equal
        overdrive and the capacitances interpolated as logarithms.
@@ -202,7 +202,10 @@ Faults found while building the device step
      - The tables are documented as describing devices made of 5 µm fingers. The per-µm check uses
        two parallel 5 µm devices.
      - ``test_ten_micron_device_per_micron`` in ``tests/test_devices.py``, whose single-finger and
-       two-finger cases are listed misses in ``signoff/pending``.
+       two-finger cases are listed misses in ``signoff/pending``, and
+       ``test_finger_figures_are_those_measured``, which requires the figures of this row, of the
+       device manual and of those two pending rows to equal the deviations of the same two decks,
+       rounded to the digits written.
    * - P3
      - ngspice drops a malformed instance line with a warning and exits 0, so the run passed with a
        wrong circuit.
@@ -232,9 +235,7 @@ Faults found while building the mismatch step
    * - M1
      - On a square device a ``factuo`` draw and a ``w`` draw both give a Δβ/β variance in 1/W², so the
        chapter set cannot tell the two constants apart, and at L = 0.13 µm the PMOS Δβ/β is ruled by
-       the ``l`` draw. A trial run of the step on the chapter, cell and check sets alone, on the working
-       tree before commit de8538a, fitted the PMOS b as 0 ± 0.13 %·µm and c as 5.2 ± 0.7 nm, where the model file holds
-       0.33 %·µm and 4 nm.
+       the ``l`` draw.
      - serious
      - A shape set of one narrow, long and one wide, short rectangle (0.5 × 4 and 4 × 0.5 µm) joins
        the fit.
@@ -283,30 +284,31 @@ Faults found while building the cell step
      - Covered by
    * - C1
      - With the architecture's steps (5 mV, 1 %, 1 % of W, 2 nm), one-sided differences read the
-       fall transition sigma of ``sg13g2_inv_1`` and ``sg13g2_nor3_1`` 2.0 % below central differences at
-       the middle point, twice the allowance for finite differences. The error halves with the step.
+       fall transition sigma below central differences at the middle point by more than the allowance
+       for finite differences. The error halves with the step.
      - serious
-     - Steps of a quarter of those, which leave 0.5 %.
+     - Steps of a quarter of those, which leave 0.28 % to 0.34 % over the seven cells in the second
+       simulations of ``reports/cells.md``.
      - The one-sided against central figure of every cell in ``reports/cells.md``.
    * - C2
      - Crossings read on a straight line between time points move with a copy's waveform by a share
-       of the step, an error of the first order in the step on every difference between copies. At 50
-       steps per 20 to 80 % time the sigma still moved by 1.7 % against 100 steps.
+       of the step, an error of the first order in the step on every difference between copies, so the
+       sigma moved with the number of steps per 20 to 80 % time.
      - serious
-     - Crossings are read on a cubic through the two time points on each side, which leaves 0.4 % at
-       25 steps.
+     - Crossings are read on a cubic through the two time points on each side.
      - ``test_shift_of_a_tenth_of_a_step_moves_the_crossing_by_that_shift`` and
        ``test_inverter_point_against_ngspice_meas_and_a_hand_sum`` in ``tests/test_cells.py``.
    * - C3
      - A maximum step tied to the input slew made a point with an 18.6 ps input and a 0.3 pF load
-       take about 150 000 steps, and a single probe of over a thousand points ran for minutes.
+       take far more steps than its output needs, and a single probe of over a thousand points ran for
+       minutes.
      - minor
      - The maximum step follows the output 20 to 80 % times alone, the input's corners being
        breakpoints, and probes hold at most 40 points.
      - The groups of runs in ``reports/cells.md``.
    * - C4
      - A stop time on ngspice's grid of whole and halved steps after the last input corner ended
-       some runs on a step of about 1e-23 s, which ngspice rejects as a timestep too small.
+       some runs on a step that ngspice rejects as a timestep too small.
      - serious
      - The stop time lies a third of a step off that grid, counted from the last input corner before
        the end of the window.
@@ -315,14 +317,14 @@ Faults found while building the cell step
    * - C5
      - The second output edge of a pulse depends on how long the first was left to settle. For
        ``sg13g2_nor3_1`` at 0.0186 ns and 0.001 pF, a window of 4 times the delay plus slew after each
-       edge read the nominal values up to 2.4 % and the sigma up to 4.3 % away from a window of 12
-       times at twice the steps, because the inner nodes of the PMOS stack settle slowly.
+       edge read the nominal values and the sigma away from a longer window, because the inner nodes of
+       the PMOS stack settle slowly.
      - serious
      - Fixed with R5 below. Every edge starts from the DC operating point on a source of its own.
      - R5.
    * - C6
-     - The whole cell step on the three cells cost 4334 s of ngspice time in ``make lib`` at commit
-       b492f4f, which the CI budget on two cores cannot hold beside the other steps and the sign-off.
+     - The whole cell step on the three cells cost more ngspice time than the CI budget on two cores
+       can hold beside the other steps and the sign-off, as the budget page records.
      - serious
      - CI characterises only the states that its ``lvf_*`` rows judge (``--states``), and ``make lib``
        characterises every state.
@@ -355,11 +357,11 @@ while the repair was built, C14 and C15 while it was measured.
      - Fix
      - Covered by
    * - R4
-     - After one refinement a third of the interval centres missed. The fall_transition sigma of
-       ``sg13g2_inv_1`` read −41 % at 0.56 ns and 6.6 fF, and the sigma has valleys where a signed
-       sensitivity crosses zero. At twelve points drawn afresh, 4 of 48 sigma figures exceeded 1, all in
-       the first load interval with a slow input, while the method itself, run directly there, held.
-       These misses stood in ``signoff/pending``, which may hold no accuracy miss.
+     - After one refinement many interval centres missed, the worst on transition sigmas of
+       ``sg13g2_inv_1``, and the sigma has valleys where a signed sensitivity crosses zero. At points
+       drawn afresh, sigma figures exceeded 1 in the first load interval with a slow input, while the
+       method itself, run directly there, held. These misses stood in ``signoff/pending``, which may
+       hold no accuracy miss.
      - serious
      - Sensitivities on their own index, interpolated in signed form by the monotone cubic, and
        nominal tables from one-copy runs on the Liberty index. Both indexes are refined in rounds until
@@ -369,7 +371,7 @@ while the repair was built, C14 and C15 while it was measured.
        ``test_centre_just_past_each_allowance_misses`` in ``tests/test_cells.py``,
        ``test_missed_interpolation_row_fails`` in ``tests/test_pending.py``, and the ``lvf_*`` rows in the
        first load interval, among them ``lvf_sg13g2_inv_1_A_light_1ns`` and
-       ``lvf_sg13g2_nand2_1_A_B_1_light_1ns`` near the two points of the twelve that lie on built cells.
+       ``lvf_sg13g2_nand2_1_A_B_1_light_1ns`` near the points of that draw that lie on built cells.
    * - R5
      - The second edge of a pulse was not taken from a settled cell (C5), and the ``lvf_*`` benches
        copied the pulse, so no row could see the error.
@@ -397,7 +399,7 @@ while the repair was built, C14 and C15 while it was measured.
        1 % or 0.05 ps for the written table.
      - The two centre checks of ``reports/cells.md`` and ``test_centre_just_past_each_allowance_misses``.
    * - R8
-     - At about 14 s of two-core time per copy-state, CI with more cells and ``make lib`` with the
+     - At the cost per copy-state of the first build, CI with more cells and ``make lib`` with the
        whole library would not fit their budgets.
      - serious
      - Costs measured and projected in ``doc/budget.rst`` before cells are added. Runs of one state and
@@ -421,8 +423,9 @@ while the repair was built, C14 and C15 while it was measured.
        against the refined indexes of the built tables.
      - ``test_window_of_each_edge_and_of_both`` in ``tests/test_cells.py``,
        ``test_window_follows_the_step_rule_rounded``, ``test_bilinear_with_a_cross_term_by_hand`` and
-       ``test_rows_cover_both_end_intervals_of_both_axes`` in ``tests/test_lvf.py``, and
-       ``test_bilinear_is_exact_on_a_cross_term`` in ``tests/test_refine.py``.
+       ``test_bilinear_is_exact_on_a_cross_term`` in ``tests/test_refine.py``, and
+       ``jetty_sigma.build_checks``, which holds the end intervals that the rows reach against the
+       refined indexes of every build (``tests/test_build_checks.py``).
    * - C10
      - Documents gave figures that no run held: a step time read from another run's report, lvf
        figures from before a change of every bench, fault comments with shares and sigmas of no report,
@@ -433,19 +436,17 @@ while the repair was built, C14 and C15 while it was measured.
      - ``doc/budget.rst``, ``test_bench_run_needs_the_corner_supply`` in ``tests/test_lvf.py`` and
        ``test_tiny_grid_builds_whole_tables`` in ``tests/test_devices.py``.
    * - C11
-     - The driver edge into four inverter inputs slowed to a plateau between 60 % and 70 % of its
-       swing, and its ten points differed in slope by up to a factor of two. At slow inputs and light
-       loads the transition sensitivities changed too steeply across slew and load for any index to
-       meet the allowance.
+     - The driver edge into four inverter inputs slowed to a plateau partway through its swing, and
+       its ten points differed widely in slope. At slow inputs and light loads the transition
+       sensitivities changed too steeply across slew and load for any index to meet the allowance.
      - serious
-     - The driver drives one inverter input and 40 fF, measured at 51 shares. It also comes closer to
-       the chains, 22.32 ps against 29.71 ps in the mean.
+     - The driver drives one inverter input and 40 fF, measured at 51 shares.
      - ``Input edge`` in ``doc/cells.rst``, ``test_fresh_comparison_picks_the_chosen_edge`` and
        ``test_driver_constant_matches_its_measurement`` in ``tests/test_edge.py``.
    * - C12
      - Held on the sigma of the difference between interpolated and direct derivatives, the
        sensitivity check adds up the small errors of every one of the 4T terms. On
-       ``sg13g2_nor3_1`` B.A=0.C=0 it still missed at 1.01 to 1.2 allowances after six refinements, at a
+       ``sg13g2_nor3_1`` B.A=0.C=0 it still missed just past its allowance after six refinements, at a
        new centre each round, while the sigma itself met its allowance.
      - minor
      - The check is held on the sigma that the interpolated derivatives give, which the 2 % share of
@@ -453,16 +454,15 @@ while the repair was built, C14 and C15 while it was measured.
      - ``test_sensitivity_judge_holds_the_sigma_not_each_term`` in ``tests/test_cells.py`` and the
        worst centres of ``reports/cells.md``.
    * - C13
-     - Loading the models and 25 copies of ``sg13g2_nor3_1`` took about 0.7 s a netlist, as long as a
-       run, and a probe of 40 points in one netlist stepped all 80 copies at the step of the slowest.
+     - Loading the models and 25 copies of ``sg13g2_nor3_1`` took as long as a run, and a probe of 40
+       points in one netlist stepped all 80 copies at the step of the slowest.
      - minor
      - Up to six runs of one state and edge share a netlist, with loads and sources altered between
        runs, and the probe runs one copy on each edge for each point.
      - ``test_runs_sharing_a_netlist_equal_netlists_of_their_own`` in ``tests/test_cells.py``.
    * - C14
-     - ngspice 45 solved the ``lvf_*`` benches of 2000 copies with Sparse 1.3, its default. The
-       sign-off of the CI run at commit 77f3542 took 1331 s for its spec check and 1203 s for its faults
-       check, and the run ended after 4061 s, over the hard limit of 60 minutes.
+     - ngspice 45 solved the ``lvf_*`` benches of 2000 copies with Sparse 1.3, its default, and the
+       CI run at commit 77f3542 ended over the hard limit of 60 minutes, as the budget page records.
      - serious
      - Every ``lvf_*`` bench asks for KLU. Both are direct solvers of the same equations, and on twenty
        copies a set of the ``sg13g2_nor3_1`` bench they give the same delays and transitions.
@@ -470,8 +470,8 @@ while the repair was built, C14 and C15 while it was measured.
        ``doc/budget.rst``.
    * - C15
      - The CI run refined the indexes of its three states from the kit's axes in every run, which cost
-       seven batches of sensitivity netlists and nine of one-copy netlists. With the ``lvf_*`` benches
-       of both input edges, the CI run at commit 875bf65 ended after more than 45 minutes.
+       every round of their refinement. With the ``lvf_*`` benches of both input edges, the CI run at
+       commit 875bf65 ended past its budget, as the budget page records.
      - serious
      - CI starts every index from those of the whole build of ``make lib``, committed as
        ``benches/cell_indexes.json``, so that a met index costs one check. ``make lib`` fails when the
@@ -481,7 +481,7 @@ while the repair was built, C14 and C15 while it was measured.
        ``tests/test_cell_indexes.py`` and the CI run in ``doc/budget.rst``.
 
 Faults found while building sg13g2_buf_8 and sg13g2_mux2_2
----------------------------------------------------------
+----------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -493,33 +493,37 @@ Faults found while building sg13g2_buf_8 and sg13g2_mux2_2
      - Fix
      - Covered by
    * - D1
-     - One state of sg13g2_mux2_2 costs about 3500 s of ngspice time on the indexes of ``make lib``,
-       since each of its sensitivity netlists holds 49 copies of a two-stage cell. With it the CI run
-       projects far past its 45 minutes on two cores.
+     - One state of sg13g2_mux2_2 costs far more ngspice time on the indexes of ``make lib`` than a
+       state of the other CI cells, since each of its whole sensitivity netlists holds 49 copies of a
+       two-stage cell. With it the CI run projects past its budget on two cores.
      - serious
      - sg13g2_mux2_2 is built and signed off by ``make lib`` but stays out of the CI run, and
        ``signoff/pending`` holds ``unbuilt:ci:sg13g2_mux2_2`` until the cost of the runs is cut. The
-       full run of ``make lib`` shows 4 to 6 of its 12 transistors below 0.1 % of every variance in
-       each state, over the whole sensitivity index, which is the measured ground for leaving their
-       copies out.
-     - ``test_ci_cells_are_the_ci_list`` and ``test_ci_holds_the_swap_arc_row`` in
-       ``tests/test_lvf.py``, both listed misses while the pending row stands, and the projection of the
-       run-time budget.
+       screen of ``reports/cells.md`` leaves 2 to 6 of its 12 transistors out of each state and input
+       edge, each below 0.1 % of every variance at the five screen points.
+     - ``test_ci_cells_are_the_ci_list`` in ``tests/test_lvf.py``; ``jetty_sigma.build_checks``, which
+       on the whole build of ``make lib`` requires the CI configuration to hold the swap arc of
+       sg13g2_mux2_2 as its one row of that cell, or the pending row ``unbuilt:ci:sg13g2_mux2_2`` to
+       name it (``test_ci_without_the_cell_needs_a_pending_row_naming_the_swap_arc`` in
+       ``tests/test_build_checks.py``); and the projection of the run-time budget.
    * - D2
      - The ``lvf_*`` rows of sg13g2_nand2_1 reached no point of the first interval of its refined
        load index, and those of sg13g2_nor3_1 neither that interval nor the last slew interval, although
        the rows of the configuration as a whole reached both.
      - minor
      - Two rows, ``lvf_sg13g2_nand2_1_A_B_1_light_mid`` and ``lvf_sg13g2_nor3_1_B_A_0_C_0_light_slow``.
-     - ``test_main_rows_reach_the_end_intervals_of_each_cell`` in ``tests/test_lvf.py``.
+     - ``jetty_sigma.build_checks``, which on the whole build of ``make lib`` requires the main rows of
+       every cell to reach the first load interval and the last slew interval of both its Liberty
+       indexes, and a cell whose rows miss either of the other two ends to be named in the pending row
+       ``unbuilt:rows:lvf_end_intervals``, with its cases in ``tests/test_build_checks.py``.
    * - D3
-     - With the length of XN1 of sg13g2_buf_8 doubled in the netlist copy, no ``lvf_*`` row fails. The
-       fault moves the nominal tables far more than the sigma, and the transition sigmas at the row's
-       point lie near the 0.5 ps floor.
+     - A fault that doubles the length of XN1 of sg13g2_buf_8 in the netlist copy moves the nominal
+       tables, which no ``lvf_*`` row judges, since the rows judge the sigma tables alone.
      - minor
      - The fault waits for the Liberty step, whose ``arcs`` check compares the nominal tables with
-       signoff's own runs of the kit's cell. Its build and its limited rebuild are kept, and
-       ``signoff/pending`` gives the figures that the row showed.
+       signoff's own runs of the kit's cell and must fail on it. Its build and its limited rebuild
+       are kept, no signoff configuration runs it yet, and ``signoff/pending`` holds it as
+       ``unbuilt:fault:buf_8_length_doubled``. The netlist check fails on the tree that it leaves.
      - ``test_length_fault_rebuilds_at_the_point_of_its_row`` in ``tests/test_lvf.py`` and
        ``test_copy_with_one_length_edited_is_a_cache_miss_and_changes_the_delay_table`` in
        ``tests/test_edited_netlist.py``.
@@ -536,9 +540,8 @@ Faults found while building sg13g2_buf_8 and sg13g2_mux2_2
    * - D5
      - A rerun of the whole cell step for one cell does not fit a fault of the CI run.
      - minor
-     - ``--around SLEW_NS:LOAD_PF`` cuts the start indexes down to what the tables read at one point.
-       At 0.23 ns and 0.36 pF on sg13g2_buf_8 such a build gave all eight values of the whole build to
-       the last bit in 31 s on two cores.
+     - ``--around SLEW_NS:LOAD_PF`` cuts the start indexes down to what the tables read at one point,
+       where the monotone cubic on the cut index gives the value of the whole index within 1e-12.
      - ``test_cubic_on_the_cut_index_equals_that_on_the_whole``,
        ``test_around_keeps_the_bracket_and_its_neighbours`` and
        ``test_limited_start_covers_the_liberty_brackets_of_both_edges`` in ``tests/test_cells.py``.
@@ -556,8 +559,8 @@ Faults found while building sg13g2_xnor2_1 and sg13g2_a221oi_1
      - Fix
      - Covered by
    * - E1
-     - The library's cell step projected to about 101 000 s of ngspice time, 3.5 hours on 8 cores, of
-       which sg13g2_a221oi_1 with 21 states of 41-copy netlists takes the most.
+     - The library's cell step projected far past the budget of ``make lib``, and sg13g2_a221oi_1,
+       with 21 states of 41-copy netlists, took the most of it.
      - serious
      - Two cuts of the method. The copies of a transistor that the side inputs hold off, found by whole
        netlists at the middle and corners of the kit's index, are left out of that state's netlists,
@@ -577,11 +580,12 @@ Faults found while building sg13g2_xnor2_1 and sg13g2_a221oi_1
      - ``test_second_runner_on_one_build_root_fails`` in ``tests/test_spice.py``.
    * - E3
      - The Liberty indexes of sg13g2_xnor2_1 still missed at 30 and 18 centres, by up to 2.31
-       allowances on the sigma of the default arc of A, when the next refinement would have passed 32
-       points on an axis, so the cell was left out of the tables.
+       allowances, when the next refinement would have passed 32 points on an axis, so the cell was left
+       out of the tables. The refinement checks of ``reports/cells.md`` give these centres.
      - minor
-     - The Liberty index may grow to 48 points on an axis. The cell met both indexes at 34 × 40 and
-       42 × 43 points, the second after the sixth and last refinement. No bound changed.
+     - The Liberty index may grow to 48 points on an axis. The cell meets both indexes at 34 × 40 and
+       42 × 43 points in ``reports/cells.md``, the second after the sixth and last refinement. No bound
+       changed.
      - The refinement checks of ``reports/cells.md`` and
        ``test_every_table_handed_on_met_its_interpolation_bound`` in ``tests/test_cells.py``, which
        ``make lib`` runs on its whole build.
@@ -592,9 +596,10 @@ Faults found while building sg13g2_xnor2_1 and sg13g2_a221oi_1
      - minor
      - ``logic.evaluate`` reads ``^``, bound after inversion and before and, as Liberty binds it.
      - ``test_exclusive_or_binds_after_inversion_and_before_and`` and
-       ``test_garbled_exclusive_or_fails`` in ``tests/test_logic.py``, and
-       ``test_rows_cover_both_end_intervals_of_both_axes`` in ``tests/test_lvf.py`` on the build of
-       ``make lib``.
+       ``test_garbled_exclusive_or_fails`` in ``tests/test_logic.py``,
+       ``test_senses_of_the_built_states_follow_the_cofactors`` in ``tests/test_cells.py`` on the build
+       of ``make lib``, and ``jetty_sigma.build_checks``, which on that build requires a row for every
+       arc state of every cell.
 
 Faults found while building the power part of the cell step
 -----------------------------------------------------------
@@ -623,42 +628,173 @@ Faults found while building the power part of the cell step
      - The internal energy of the falling output of sg13g2_inv_1 is negative at a fast input, where
        the input pushes more charge back into the supply through the PMOS gate than the short circuit
        draws, and positive at a slow one. A bound of 5 % of each edge's own energy could not be met
-       near the zero between. In a run of the cell step on sg13g2_inv_1 with that bound the power
-       index grew to 21 × 27 points with two centres still missing.
+       near the zero between.
      - serious
      - Each edge's internal energy is held to 5 % of the arc's internal energy over a cycle, the
        magnitudes of the rising and the falling edge added, or to the floor. The power index of
-       sg13g2_inv_1 then meets its bound at 7 × 8 points.
+       sg13g2_inv_1 then meets its bound at 7 × 8 points in ``reports/cells.md``.
      - ``test_floor_judge_energy_allowance`` and ``test_floor_judge_holds_each_row_to_its_own_cycle``
        in ``tests/test_power.py``, and the ``energy_*`` rows of both configurations.
    * - W3
      - In a run of the cell step on sg13g2_inv_1, the hand check of the pin capacitance against an AC
-       run read 3.369 fF, 11 % below the 3.749 fF of charge over swing, because the AC deck left the
-       cell's ground port on a net with no source.
+       run read far below the charge over swing, because the AC deck left the cell's ground port on a
+       net with no source.
      - minor
      - The AC deck ties the ground port to its own source. The AC run at mid-rail, with the output
-       driven in antiphase, then reads 3.719 fF, 0.8 % below charge over swing, in ``make lib`` at
-       commit a062363.
+       driven in antiphase, then reads 3.719 fF against 3.749 fF of charge over swing, 0.81 % below, in
+       the hand checks of ``reports/cells.md``.
      - The hand checks of sg13g2_inv_1 in ``reports/cells.md`` and
        ``test_power_second_simulations_are_met`` in ``tests/test_cells.py``.
    * - W4
      - In sg13g2_nor3_1 A.B=0.C=0 at 18.6 ps and 1 fF a window of eight output transitions after the
-       edge held 0.32 fJ of supply energy, and the run failed its settle check. The node between the
-       PMOS of A and that of B ends its swing below threshold and draws its charge in equal shares per
-       decade of time, 0.59 fJ by 5 ns and 0.71 fJ by 50 ns.
+       edge ended before the supply current had settled, and the run failed its settle check. The node
+       between the PMOS of A and that of B ends its swing below threshold and draws its charge in equal
+       shares per decade of time.
      - serious
      - Every energy window holds on for 5 ns at least, and the settle check takes the current at its
        end to fall as 1/t, the slowest way a node settles, over as long again as the window after the
        input, against the allowance of the arc's internal energy at the point over both edges.
-     - ``test_supply_settle_limit`` in ``tests/test_power.py``, the window check of every cell, at most
-       0.41 of half the allowance in ``make lib`` at commit a062363, and the run on the budget page.
+     - ``test_supply_settle_limit`` in ``tests/test_power.py`` and the window check of every cell, at
+       most 0.41 of half the allowance in ``reports/cells.md``.
    * - W5
-     - In ``make lib`` at commit a062363 the off current of the NMOS of sg13g2_inv_1 at VGS = 0 and
-       VDS = VDD is 16.2 pA, while the cell draws 33.9 pA from its supply with the input low, 2.09
-       times as much. A hand check against
-       the NMOS alone would fail by a factor of 2.
+     - In the hand checks of ``reports/cells.md`` the off current of the NMOS of sg13g2_inv_1 at
+       VGS = 0 and VDS = VDD is 16.23 pA, while the cell draws 33.88 pA from its supply with the input
+       low, 2.09 times as much. A hand check against the NMOS alone would fail by a factor of 2.
      - minor
-     - The other 17.7 pA is the gate current of the PMOS at VGS = −VDD, which flows from the cell's
+     - The other 17.65 pA is the gate current of the PMOS at VGS = −VDD, which flows from the cell's
        supply into the driver of its input and so belongs to the cell's leakage. The hand check adds
        both single-device currents, which then agree with the cell within 0.01 %.
      - The hand checks of sg13g2_inv_1 in ``reports/cells.md``.
+
+Findings of the review of the landed cell and power steps
+---------------------------------------------------------
+
+The cell step of the seven cells and its power part were reviewed once they had landed. G1 to G7 are the
+findings of that review. R9 to R13 are the further cases that the design review of the architecture
+records for the cell step as built. A row whose part comes later names the step that will carry it, and
+the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ``make lib`` could not fail on the cell step's own checks. A missed second simulation, window
+       check, cut check or power check was written to the report and the build went on.
+     - serious
+     - ``jetty_sigma.build_checks`` runs after the cell step, in ``make lib`` with ``--whole`` and the
+       CI configuration for the swap arc, and in ``make check`` on the CI configuration. It fails on a
+       missed second simulation, window check, cut check or power check, on tables of an edited netlist
+       copy, and on a cell left out of the tables without a ``missed:`` row of ``signoff/pending`` that
+       names it.
+     - ``tests/test_build_checks.py`` with its cases in ``tests/cases/build_checks``, and
+       ``test_build_checks_fail_on_a_planted_second_simulation_miss``, which applies
+       ``tests/cases/planted/second_simulation_read_high.patch`` to a copy of the package, runs the cell
+       step of ``make check`` from its cache and requires the build checks to fail on every CI cell.
+   * - G2
+     - Tests never reached a verdict. Checks over the whole build stood as strict expected failures
+       that CI cannot decide, or as tests that the CI build could not feed.
+     - serious
+     - ``jetty_sigma.build_checks`` holds the reach of the rows to the end intervals, over a
+       configuration and, for each cell, the first load interval and the last slew interval, and it
+       requires the pending row ``unbuilt:rows:lvf_end_intervals`` to name each cell whose rows miss
+       either of the other two ends. It also holds the states that the rows judge and the swap arc. The
+       strict expected failures are gone. The two tests of sg13g2_a221oi_1 and sg13g2_xnor2_1 carry the
+       marker ``whole`` and run in the pytest of ``make lib`` only. A missing ``reports/lvf_rows.md``
+       fails ``benches/make_lvf_benches.py --check``.
+     - ``tests/test_build_checks.py``, ``test_lvf_rows_have_their_form`` and
+       ``test_generator_check_refuses_a_missing_report`` in ``tests/test_lvf.py``.
+   * - G3
+     - An edited or stale netlist copy was used without a word, and its tables could reach a library
+       as the kit's cell.
+     - serious
+     - ``netlists.compare`` and ``python -m jetty_sigma.netlists --check`` hold each copy against the
+       kit's text. Each cell records the result as ``netlist`` in its meta record and as the array
+       ``netlist_copy_equal``, and the cell report gives it in its section Netlist copies. ``make check``
+       runs the check on the CI cells, and ``jetty_sigma.build_checks`` fails on tables from an edited
+       copy.
+     - ``tests/test_netlists.py``.
+   * - G4
+     - Reports and the budget page cited runs that no file held.
+     - minor
+     - The cache keeps the ngspice time of each result (``spice.cost``, ``report.cached_time``), and
+       the reports give the time of cached results beside that of fresh runs. A step refuses
+       ``--report`` from a tree with changes outside ``reports/`` (``cli._clean_tree``). Every figure of
+       ``doc/``, ``reports/`` and ``signoff/pending`` names the report or test that holds it, and the
+       budget is restated as the architecture's Budgets give it.
+     - ``test_cache_keeps_the_ngspice_time`` and
+       ``test_result_cached_without_its_time_counts_as_unrecorded`` in ``tests/test_spice.py``,
+       ``tests/test_report.py``, ``test_finger_figures_are_those_measured`` in ``tests/test_devices.py``,
+       and ``test_copies_follow_the_prediction_at_total_width`` and
+       ``test_prediction_at_finger_width_lies_far_outside`` for XN1 and XP1 in ``tests/test_fingers.py``.
+   * - G5
+     - Test cases were missing at the limits and in both orders of a worst, least or greatest.
+     - minor
+     - The cases were added. They found that ``refine.split_axes`` took a missing side value without
+       complaint and that ``cells.liberty_value`` accepted a value that is not finite. The first now
+       raises ``RefineError`` and the second refuses the value.
+     - ``tests/test_limits.py``, ``test_kink_at_and_one_past_the_limits``,
+       ``test_check_takes_the_worst_centre_in_both_orders`` and
+       ``test_split_axes_with_one_side_alone`` in ``tests/test_refine.py``, and
+       ``test_cubic_reads_curvature_and_a_cross_term`` in ``tests/test_lookup.py``.
+   * - G6
+     - The tests kept their inputs beside the code, with no ``tests/cases`` or ``tests/fixtures``.
+     - minor
+     - The inputs are in ``tests/cases/TOPIC/``, and the kit excerpt
+       ``tests/fixtures/models/sg13g2_moslv_mismatch.lib`` has a README that names the kit file and its
+       version.
+     - ``test_model_excerpt_is_a_copy_of_the_kit_file`` in ``tests/test_mismatch.py``.
+   * - G7
+     - ``jetty_sigma.pending`` checked only the second part of a key for ``interpolation``, so the
+       accuracy gate could stand on the list under a longer key.
+     - serious
+     - Every part of the key after its prefix is checked.
+     - ``test_interpolation_in_a_later_part_fails`` in ``tests/test_pending.py``.
+   * - R9
+     - CI on two cores cannot hold sg13g2_mux2_2 and its swap fault beside the other steps, since a
+       fault reruns its row's two samples one after the other.
+     - serious
+     - The CI budget is that of the machine where CI runs. The two-core time is measured at every
+       change of the run's content and recorded on the budget page, a run past 60 minutes stands in
+       ``signoff/pending`` with its time, and one past 100 minutes blocks the change. sg13g2_mux2_2 and
+       its swap row join the CI run with the swap fault of the Liberty step.
+     - The measured runs of the budget page, the pending rows ``unbuilt:ci:sg13g2_mux2_2`` and
+       ``unbuilt:fault:mux2_rise_fall_sigma_swapped``, and the swap check of
+       ``jetty_sigma.build_checks``.
+   * - R10
+     - A library of one state of each CI cell cannot time a path. Where a pin has no arc, OpenSTA
+       finds no path through it and reports a wrong arrival with no warning.
+     - serious
+     - The library of all built cells is committed under ``liberty/``, held to the build of
+       ``make lib`` by signoff's ``rebuilt`` check, and the path view reads it. The Liberty step and the
+       path view carry it, and both stand in ``signoff/pending`` as
+       ``unbuilt:liberty:sg13g2_sigma_typ_1p20V_25C`` and ``unbuilt:step:path``.
+     - The ``rebuilt`` check and the path rows, with those steps.
+   * - R11
+     - With the whole library written only under ``build/``, nothing tied the CI library to the
+       product, and ``rebuilt`` on the CI library would only compare one CI output with an earlier one.
+     - serious
+     - The committed whole library is the input of a test that holds every timing group of the CI
+       library to it within 1 % or 0.5 ps, in CI. The Liberty step carries it, and it stands in
+       ``signoff/pending`` as ``unbuilt:liberty:sg13g2_sigma_typ_1p20V_25C``.
+     - That test, with the Liberty step.
+   * - R12
+     - The projection of ``make lib`` left out its largest term, the spec check of its Monte Carlo
+       rows.
+     - serious
+     - Every projection of ``make lib`` includes its spec check.
+     - The projections of the budget page and the pending row ``missed:budget:make_lib``.
+   * - R13
+     - A timing window ends soon after the output's last crossing, while the charge of a large load
+       still flows, so the internal energy read from it falls far outside signoff's factor of 1.35.
+     - serious
+     - Energy and pin charge come from windows that run until the supply current has settled, and the
+       settle check and the window check of three times the length hold them.
+     - ``test_supply_settle_limit`` and ``test_a_supply_current_that_outlasts_the_window_fails`` in
+       ``tests/test_power.py``, the window check of every cell in ``reports/cells.md``, and the
+       ``energy_*`` rows of both configurations.

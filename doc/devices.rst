@@ -102,7 +102,8 @@ terminal currents keep their signs. The PMOS test compares the tables with a PMO
 negative voltages, which catches a sign error in either.
 
 Cdd includes the gate-drain overlap and the drain junction, so that it equals the AC drain
-capacitance. At the reference device the two agree within 0.2 %.
+capacitance. At the reference device of ``reports/devices.md`` the two agree within 0.2 %, and
+``test_reference_device_three_ways`` holds them within 0.5 % on the CI tables.
 
 Three-way agreement
 -------------------
@@ -209,8 +210,11 @@ single 10 µm finger carries 19 % more current per µm than the tables give. A d
 fingers carries the same current per µm, but its overlap capacitances grow by less than its width
 and its two fingers share one drain junction, so its Cgg per µm is 12 % lower and its Cdd per µm 26 %
 lower. These figures are operating points of an sg13_lv_nmos at L = 0.13 µm, VGS = VDS = 0.6 V and
-VSB = 0.1 V, the point of ``test_ten_micron_device_per_micron``. Both are listed in
-``signoff/pending``.
+VSB = 0.1 V, the point of ``test_ten_micron_device_per_micron``, whose two cases of fingers are strict
+expected failures. Both limits are listed in ``signoff/pending`` with their figures to a tenth of a
+per cent. ``test_finger_figures_are_those_measured`` in ``tests/test_devices.py`` runs the same two
+decks and requires every figure of this section and of those two rows to equal the deviation from the
+tables rounded to the digits it is written with.
 
 Errors
 ------

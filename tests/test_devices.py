@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import string
 import subprocess
@@ -11,7 +12,7 @@ import pygmid
 import pytest
 import scipy.io
 
-from jetty_sigma import devices, kit, lookup, points, spice
+from jetty_sigma import devices, kit, lookup, pending, points, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "devices"
@@ -69,16 +70,20 @@ def width_deck(form):
     return point, text
 
 
+REASONS = {
+    "two 5 um fingers": ("the kit's model gives a two-finger device 12 % less Cgg, 16 % less Cgd and 26 % less Cdd "
+                         "per um than one 5 um finger, because its overlap capacitances grow by less than its width "
+                         "and its two fingers share one drain junction, while its currents agree"),
+    "one 10 um finger": ("the kit's model gives a single 10 um finger 19 % more ID per um than a 5 um finger, with "
+                         "VTH 3.9 % lower, so the tables describe devices made of 5 um fingers only"),
+}
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("form", [
     "two parallel 5 um devices",
-    pytest.param("two 5 um fingers", marks=pytest.mark.xfail(strict=True, reason=(
-        "the kit's model gives a two-finger device 12 % less Cgg, 16 % less Cgd and 26 % less Cdd per um "
-        "than one 5 um finger, because its overlap capacitances grow by less than its width and its "
-        "two fingers share one drain junction, while its currents agree"))),
-    pytest.param("one 10 um finger", marks=pytest.mark.xfail(strict=True, reason=(
-        "the kit's model gives a single 10 um finger 19 % more ID per um than a 5 um finger, with "
-        "VTH 3.9 % lower, so the tables describe devices made of 5 um fingers only"))),
+    pytest.param("two 5 um fingers", marks=pytest.mark.xfail(strict=True, reason=REASONS["two 5 um fingers"])),
+    pytest.param("one 10 um finger", marks=pytest.mark.xfail(strict=True, reason=REASONS["one 10 um finger"])),
 ])
 def test_ten_micron_device_per_micron(form, nmos_table, tmp_path):
     point, text = width_deck(form)
@@ -87,6 +92,98 @@ def test_ten_micron_device_per_micron(form, nmos_table, tmp_path):
     for name in ("ID_W", "GM_W", "GDS_W", "GMB_W", "CGG_W", "CGS_W", "CGD_W", "CDD_W", "VTH", "VDSAT"):
         table = nmos_table.lookup(name, point.length, point.vgs, point.vds, point.vsb)
         assert table == pytest.approx(fresh[name], rel=0.01, abs=0), name
+
+
+# Each figure quoted for the finger width: where it stands (a pending key, a document or the reason
+# of the expected failure of its form), the pattern that reads it there, the form that measures it and
+# the sign of its deviation from the tables. A sign of 0 marks a bound on the magnitude.
+FINGER_FIGURES = [
+    ("missed:table:single_finger_10um", r"{} % more ID per um", "one 10 um finger", "ID_W", 1),
+    ("missed:table:single_finger_10um", r"{} % lower VTH", "one 10 um finger", "VTH", -1),
+    ("missed:table:two_finger_capacitance", r"{} % less Cgg", "two 5 um fingers", "CGG_W", -1),
+    ("missed:table:two_finger_capacitance", r"{} % less Cgd", "two 5 um fingers", "CGD_W", -1),
+    ("missed:table:two_finger_capacitance", r"{} % less Cdd", "two 5 um fingers", "CDD_W", -1),
+    ("missed:table:two_finger_capacitance", r"ID per um agrees with them within {} %", "two 5 um fingers", "ID_W", 0),
+    ("doc/devices.rst", r"finger carries {} % more current per µm", "one 10 um finger", "ID_W", 1),
+    ("doc/devices.rst", r"its Cgg per µm is {} % lower", "two 5 um fingers", "CGG_W", -1),
+    ("doc/devices.rst", r"its Cdd per µm {} % lower", "two 5 um fingers", "CDD_W", -1),
+    ("doc/design_review.rst", r"finger carries {} % more current per µm", "one 10 um finger", "ID_W", 1),
+    ("doc/design_review.rst", r"device has {} % less Cgg per µm", "two 5 um fingers", "CGG_W", -1),
+    ("reason", r"{} % more ID per um", "one 10 um finger", "ID_W", 1),
+    ("reason", r"VTH {} % lower", "one 10 um finger", "VTH", -1),
+    ("reason", r"{} % less Cgg", "two 5 um fingers", "CGG_W", -1),
+    ("reason", r"{} % less Cgd", "two 5 um fingers", "CGD_W", -1),
+    ("reason", r"{} % less Cdd", "two 5 um fingers", "CDD_W", -1),
+]
+
+
+def figure_source(source, form):
+    if source == "reason":
+        return REASONS[form]
+    if source.startswith("missed:"):
+        rows = pending.check(ROOT / "signoff" / "pending", pending.default_configurations(str(ROOT / "signoff")))
+        reasons = [row.reason for row in rows if row.key == source]
+        if len(reasons) != 1:
+            pytest.fail(f"signoff/pending holds {len(reasons)} rows {source}, not one")
+        return reasons[0]
+    return " ".join((ROOT / source).read_text(encoding="utf-8").split())
+
+
+def written_figure(text, pattern, where):
+    found = re.findall(pattern.format(r"(\d+(?:\.\d+)?)"), text)
+    if len(found) != 1:
+        pytest.fail(f"{where} gives {len(found)} figures matching {pattern!r}, not one")
+    return found[0]
+
+
+def rounds_to(measured, written):
+    """Whether a figure written with its digits is the measurement rounded to those digits."""
+    digits = len(written.partition(".")[2])
+    return abs(measured - float(written)) <= 0.5 * 10 ** -digits
+
+
+@pytest.fixture(scope="module")
+def finger_deviations(nmos_table, tmp_path_factory):
+    """Per cent deviation of each quantity of the two finger forms from the 5 um finger tables."""
+    forms = ("two 5 um fingers", "one 10 um finger")
+    decks = [width_deck(form) for form in forms]
+    results = spice.Runner(tmp_path_factory.mktemp("fingers"), workers=1).run(
+        [spice.Deck(f"width_{number}", text, tables=("points.txt",)) for number, (_, text) in enumerate(decks)])
+    deviations = {}
+    for form, (point, _), result in zip(forms, decks, results):
+        fresh = points.read(result.tables["points.txt"], "sg13_lv_nmos", 1, 10.0)[0]
+        for name in ("ID_W", "VTH", "CGG_W", "CGD_W", "CDD_W"):
+            table = nmos_table.lookup(name, point.length, point.vgs, point.vds, point.vsb)
+            deviations[form, name] = 100 * (fresh[name] / table - 1)
+    return deviations
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("source, pattern, form, name, sign", FINGER_FIGURES,
+                         ids=[f"{source} {form} {pattern.format('x')}" for source, pattern, form, *_ in FINGER_FIGURES])
+def test_finger_figures_are_those_measured(source, pattern, form, name, sign, finger_deviations):
+    written = written_figure(figure_source(source, form), pattern, source)
+    measured = finger_deviations[form, name]
+    if sign == 0:
+        assert abs(measured) <= float(written), (source, written, measured)
+    else:
+        assert rounds_to(sign * measured, written), (source, written, measured)
+
+
+@pytest.mark.parametrize("measured, written, held", [
+    (19.2499, "19.2", True), (19.2501, "19.2", False), (19.1501, "19.2", True), (19.1499, "19.2", False),
+    (26.049, "26.0", True), (26.049, "26", True), (26.51, "26", False), (25.49, "26", False),
+], ids=["inside above", "past above", "inside below", "past below", "tenths", "whole", "whole past above",
+        "whole past below"])
+def test_rounding_judge_at_its_edges(measured, written, held):
+    assert rounds_to(measured, written) is held
+
+
+@pytest.mark.parametrize("text", ["no figure here", "19.2 % more ID per um, and 19 % more ID per um"],
+                         ids=["missing", "twice"])
+def test_figure_missing_or_given_twice_fails(text):
+    with pytest.raises(pytest.fail.Exception, match="figures matching"):
+        written_figure(text, r"{} % more ID per um", "case")
 
 
 @pytest.mark.spice

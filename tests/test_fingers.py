@@ -140,27 +140,31 @@ def figures(name, folder, constants_path=CONSTANTS):
             "slopes": found.tolist()}
 
 
-@pytest.fixture(scope="module")
-def xn1(tmp_path_factory):
-    return figures("XN1", tmp_path_factory.mktemp("fingers"))
+# the output stage of sg13g2_buf_8, eight fingers on each side
+OUTPUT_DEVICES = {"XN1": ("sg13_lv_nmos", "w5p92_l0p13_ng8"), "XP1": ("sg13_lv_pmos", "w8p96_l0p13_ng8")}
 
 
-def test_xn1_is_the_kit_multi_finger_device():
+@pytest.fixture(scope="module", params=sorted(OUTPUT_DEVICES))
+def output_device(request, tmp_path_factory):
+    return figures(request.param, tmp_path_factory.mktemp(f"fingers_{request.param}"))
+
+
+@pytest.mark.parametrize("name", sorted(OUTPUT_DEVICES))
+def test_output_device_is_the_kit_multi_finger_device(name):
     cell = kit_cell()
-    transistor = cell.transistors[position(cell, "XN1")]
-    assert geometry(transistor).name == "w5p92_l0p13_ng8"
-    assert transistor.device == "sg13_lv_nmos"
+    transistor = cell.transistors[position(cell, name)]
+    assert (transistor.device, geometry(transistor).name) == OUTPUT_DEVICES[name]
 
 
 @pytest.mark.spice
-def test_copies_of_xn1_follow_the_prediction_at_total_width(xn1):
-    assert agrees(xn1["monte_carlo"], xn1["total_width"]), xn1
+def test_copies_follow_the_prediction_at_total_width(output_device):
+    assert agrees(output_device["monte_carlo"], output_device["total_width"]), output_device
 
 
 @pytest.mark.spice
-def test_prediction_at_finger_width_lies_far_outside(xn1):
-    assert not agrees(xn1["monte_carlo"], xn1["finger_width"], APART), xn1
-    assert not agrees(xn1["finger_width"], xn1["total_width"], APART), xn1
+def test_prediction_at_finger_width_lies_far_outside(output_device):
+    assert not agrees(output_device["monte_carlo"], output_device["finger_width"], APART), output_device
+    assert not agrees(output_device["finger_width"], output_device["total_width"], APART), output_device
 
 
 def test_missing_constants_file_fails(tmp_path):

@@ -10,10 +10,12 @@ All simulation goes through one runner, `jetty_sigma.spice`. It gives each worke
 
 | Command | What it does |
 |---|---|
-| `make lib` | builds the full device tables and writes `reports/devices.md`, builds the mismatch constants with `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md`, characterises every state of the built cells with `jetty-sigma cells --cells ... --out build/cells --report reports/cells.md`, runs the tests that read the whole build of the cell step, checks the committed `lvf_*` and power benches and the start indexes against that build, prints the pending list and signs off `signoff/sg13g2_sigma.toml` |
-| `make check` | prints the pending list, builds the CI tables, builds the mismatch constants, characterises the states that the CI configuration's `lvf_*` rows judge from the indexes of `make lib` in `benches/cell_indexes.json`, runs the tests and signs off `signoff/sg13g2_sigma_ci.toml` |
+| `make lib` | builds the full device tables and writes `reports/devices.md`, builds the mismatch constants with `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md`, characterises every state of the built cells with `jetty-sigma cells --cells ... --out build/cells --report reports/cells.md`, runs the build checks of the whole build, runs the tests that read the whole build of the cell step, checks the committed `lvf_*` and power benches and the start indexes against that build, prints the pending list and signs off `signoff/sg13g2_sigma.toml` |
+| `make check` | prints the pending list, builds the CI tables, builds the mismatch constants, characterises the states that the CI configuration's `lvf_*` rows judge from the indexes of `make lib` in `benches/cell_indexes.json`, checks the netlist copies of the CI cells against the kit, runs the build checks of the CI configuration, runs the tests but those marked `whole` and signs off `signoff/sg13g2_sigma_ci.toml` |
 
-Both create `.venv` on first use and install the pinned Python packages of `pyproject.toml` and `constraints.txt` into it. `.ci/run` calls `make check`. A single step can be run alone, for example `.venv/bin/jetty-sigma devices --grid ci --out build/ci/devices`, `.venv/bin/jetty-sigma mismatch --out build/mismatch` or `.venv/bin/jetty-sigma cells --cells sg13g2_inv_1 --out build/cells`.
+Both create `.venv` on first use and install the pinned Python packages of `pyproject.toml` and `constraints.txt` into it. `.ci/run` calls `make check`. A single step can be run alone, for example `.venv/bin/jetty-sigma devices --grid ci --out build/ci/devices`, `.venv/bin/jetty-sigma mismatch --out build/mismatch` or `.venv/bin/jetty-sigma cells --cells sg13g2_inv_1 --out build/cells`. A step given `--report` writes its report into `reports/` only from a tree with no change outside `reports/`, so that each report names the commit that wrote it.
+
+The build checks, `python -m jetty_sigma.build_checks`, fail a build whose cell step missed one of its own checks: a second simulation, a window check, the check of the kept transistors against the whole netlist or a power check, tables from a netlist copy that differs from the kit's text, or a cell left out of the tables without a `missed:` row of `signoff/pending` that names it. They also hold the `lvf_*` rows of a configuration to the tables of its build. Each point must lie off every index that the step ran, the rows together must reach the first and the last interval of both axes of each Liberty index, and every state that the build holds must be judged. With `--whole`, as `make lib` runs them, the build must hold every arc state, each cell's rows must reach its first load interval and its last slew interval, its other ends must stand in `signoff/pending`, and the CI configuration must hold the `sg13g2_mux2_2` row whose rise and fall sigmas lie furthest apart, or its pending row must name it. `python -m jetty_sigma.netlists --check CELL ...` compares each netlist copy under `build/netlists` with the cell's subcircuit in the kit.
 
 ## Tools
 
@@ -30,4 +32,4 @@ Both create `.venv` on first use and install the pinned Python packages of `pypr
 
 ## Documents
 
-The reference manual is in `doc/`. `devices.rst` describes the device step and its tables, `mismatch.rst` the mismatch step and its constants, and `cells.rst` the cell step, its input edge, settled edges, sensitivity netlists, sigma and the refinement of its two kinds of index. `design_review.rst` lists the known faults of the design with the tests that cover them, and `budget.rst` records measured run times. Short reports of real runs are in `reports/`: `devices.md`, `mismatch.md` and `cells.md`, all written by `make lib`. `cells.md` holds every check of the refinement, the transistors left out of the sensitivity netlists of each state with their screened shares, the time of each group of runs and, for every arc state at one middle point, each transistor's share of the delay variance for each parameter. The `capacitance_*`, `energy_*` and `leakage_*` rows of both configurations judge the power figures of the cell step against fresh runs at points that the step never ran, with benches written by `benches/make_power_benches.py`. `lvf_rows.md` is written by `benches/make_lvf_benches.py` with the `lvf_*` benches. It gives the point of each row, the intervals of the Liberty index that hold it and the model sigmas there, and names the `sg13g2_mux2_2` arc whose rise and fall sigmas lie furthest apart.
+The reference manual is in `doc/`. `devices.rst` describes the device step and its tables, `mismatch.rst` the mismatch step and its constants, and `cells.rst` the cell step, its input edge, settled edges, sensitivity netlists, sigma and the refinement of its two kinds of index. `design_review.rst` lists the known faults of the design with the tests that cover them, and `budget.rst` records measured run times. Test inputs that the project writes are kept in `tests/cases/`, and excerpts of the kit in `tests/fixtures/`, each with the kit file and version it comes from. Short reports of real runs are in `reports/`: `devices.md`, `mismatch.md` and `cells.md`, all written by `make lib`. `cells.md` holds every check of the refinement, the transistors left out of the sensitivity netlists of each state with their screened shares, the time of each group of runs and, for every arc state at one middle point, each transistor's share of the delay variance for each parameter. The `capacitance_*`, `energy_*` and `leakage_*` rows of both configurations judge the power figures of the cell step against fresh runs at points that the step never ran, with benches written by `benches/make_power_benches.py`. `lvf_rows.md` is written by `benches/make_lvf_benches.py` with the `lvf_*` benches. It gives the point of each row, the intervals of the Liberty index that hold it and the model sigmas there, and names the `sg13g2_mux2_2` arc whose rise and fall sigmas lie furthest apart.
