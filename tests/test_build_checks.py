@@ -376,27 +376,34 @@ def test_planted_patch_says_it_is_a_test_bug():
 
 # The cell step of make check runs again from its cache in a copy of the package with the planted
 # patch, so that no deck runs twice; the build checks of that copy must then fail on the second
-# simulations of every CI cell and on nothing else.
+# simulations of every CI cell and on nothing else. Both commands run in the copy's folder, because
+# python -m puts the working folder ahead of PYTHONPATH and the project's .venv holds the package too.
 @pytest.mark.built
 def test_build_checks_fail_on_a_planted_second_simulation_miss(tmp_path):
     if not (ROOT / "build" / "cells" / "summary.json").is_file():
         pytest.fail("no cell step in build/cells: run make check's cell step first")
-    shutil.copytree(ROOT / "jetty_sigma", tmp_path / "copy" / "jetty_sigma",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["git", "apply", str(PLANTED)], cwd=tmp_path / "copy", check=True, timeout=60)
-    environment = {**os.environ, "PYTHONPATH": str(tmp_path / "copy")}
-    states = makefile_variable("CI_STATES").split()
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "jetty_sigma", copy / "jetty_sigma", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(PLANTED)], cwd=copy, check=True, timeout=60)
+    environment = {**os.environ, "PYTHONPATH": str(copy)}
+    probe = subprocess.run([sys.executable, "-c", "import jetty_sigma; print(jetty_sigma.__file__)"], cwd=copy,
+                           env=environment, capture_output=True, text=True, timeout=60)
+    assert Path(probe.stdout.strip()).parent == copy / "jetty_sigma", probe.stdout + probe.stderr
+
     cells_command = [sys.executable, "-m", "jetty_sigma.cli", "cells", "--cells", *makefile_variable("CI_CELLS").split(),
-                     "--states", *states, "--start-indexes", str(ROOT / makefile_variable("START_INDEXES")),
+                     "--states", *makefile_variable("CI_STATES").split(),
+                     "--start-indexes", str(ROOT / makefile_variable("START_INDEXES")),
                      "--out", str(tmp_path / "cells"), "--build", str(ROOT / "build"),
                      "--constants", str(ROOT / "build" / "mismatch")]
-    done = subprocess.run(cells_command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=1800)
+    done = subprocess.run(cells_command, cwd=copy, env=environment, capture_output=True, text=True, timeout=1800)
     assert done.returncode == 0, done.stderr
     summary = json.loads((tmp_path / "cells" / "summary.json").read_text())
     assert summary["run"]["simulated"] == 0, "the copy's cell step ran decks that make check had not run"
 
     done = subprocess.run([sys.executable, "-m", "jetty_sigma.build_checks", "--cells", str(tmp_path / "cells"),
-                           "--configuration", "signoff/sg13g2_sigma_ci.toml"], cwd=ROOT, env=environment,
+                           "--configuration", str(ROOT / "signoff" / "sg13g2_sigma_ci.toml"),
+                           "--points", str(ROOT / "benches" / "lvf_points.csv"),
+                           "--pending", str(ROOT / "signoff" / "pending")], cwd=copy, env=environment,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 1, done.stdout + done.stderr
     failed = [line for line in done.stdout.splitlines() if line.startswith("build_checks: FAILED: ")]
