@@ -1107,18 +1107,24 @@ def test_bench_equals_the_generator(built_cells, point):
     assert generator().bench_text(point, built_cells) == committed
 
 
-@pytest.mark.built
-def test_generator_check_refuses_a_stale_bench(built_cells, tmp_path, monkeypatch):
+def generator_of_one_point(tmp_path, monkeypatch):
+    """The generator, writing to a folder of its own that holds the point list of the first CI row."""
     folder = tmp_path / "benches"
     folder.mkdir()
     points = ci_points()[:1]
     (folder / "lvf_points.csv").write_text("bench,cell,state,slew_ns,load_pf\n" + "".join(
         f"{point.bench},{point.cell},{point.state},{point.slew_ns:g},{point.load_pf:g}\n" for point in points))
-    (folder / f"{points[0].bench}.sp").write_text("* a bench of another build\n")
     module = generator()
     monkeypatch.setattr(module, "HERE", folder)
     monkeypatch.setattr(module, "POINTS", folder / "lvf_points.csv")
     monkeypatch.setattr(module, "REPORT", folder / "lvf_rows.md")
+    return module, folder, points
+
+
+@pytest.mark.built
+def test_generator_check_refuses_a_stale_bench(built_cells, tmp_path, monkeypatch):
+    module, folder, points = generator_of_one_point(tmp_path, monkeypatch)
+    (folder / f"{points[0].bench}.sp").write_text("* a bench of another build\n")
     (folder / "lvf_rows.md").write_text(module.report_text(points, {points[0].cell: module.cell_tables(
         built_cells, points[0].cell)}))
     with pytest.raises(lvf.LvfError, match=f"^{points[0].bench}.sp differs from what the tables"):
@@ -1128,16 +1134,8 @@ def test_generator_check_refuses_a_stale_bench(built_cells, tmp_path, monkeypatc
 # make lib's make_lvf_benches.py --check compares the committed report with the whole build
 @pytest.mark.built
 def test_generator_check_refuses_a_missing_report(built_cells, tmp_path, monkeypatch):
-    folder = tmp_path / "benches"
-    folder.mkdir()
-    points = ci_points()[:1]
-    (folder / "lvf_points.csv").write_text("bench,cell,state,slew_ns,load_pf\n" + "".join(
-        f"{point.bench},{point.cell},{point.state},{point.slew_ns:g},{point.load_pf:g}\n" for point in points))
-    module = generator()
+    module, folder, points = generator_of_one_point(tmp_path, monkeypatch)
     (folder / f"{points[0].bench}.sp").write_text(module.bench_text(points[0], built_cells))
-    monkeypatch.setattr(module, "HERE", folder)
-    monkeypatch.setattr(module, "POINTS", folder / "lvf_points.csv")
-    monkeypatch.setattr(module, "REPORT", folder / "lvf_rows.md")
     with pytest.raises(lvf.LvfError, match="^lvf_rows.md differs from what the tables"):
         module.main(["--check", str(built_cells)])
     (folder / "lvf_rows.md").write_text(module.report_text(points, {points[0].cell: module.cell_tables(
