@@ -421,7 +421,10 @@ report also lists every check, its missed centres and the points it added.
      - 0.99
      - 0.94
 
-.. figure pending: worst centres of all seven cells from reports/cells.md of the next make lib
+On the kit's 7 × 7 index, at the first check of each index in ``reports/cells.md``, the worst Liberty
+centre of the seven cells stood at 3.8 to 20.4 allowances and the worst sensitivity centre at 2.6 to
+10.6. The worst Liberty centres after the last check all lie on sigma tables, at 0.74 % to 3.57 % of the
+sigma, each within 1 % of it or within 0.05 ps.
 
 Of the 15 loads added to the rising-output index of sg13g2_inv_1 in ``reports/cells.md``, 9 lie below
 0.05 pF.

@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -203,7 +204,7 @@ def swap_check(main_points, ci_points, tables, rows, swap_cell=SWAP_CELL):
     row = {item.key: item for item in rows}.get(f"unbuilt:ci:{swap_cell}")
     if row is None:
         return [f"the CI configuration has no row of {swap_cell}, and signoff/pending has no row unbuilt:ci:{swap_cell}"]
-    if chosen.bench not in row.reason.split():
+    if not re.search(rf"(?<!\w){re.escape(chosen.bench)}(?!\w)", row.reason):
         return [f"the pending row unbuilt:ci:{swap_cell} does not name the swap arc {chosen.bench}"]
     return []
 

@@ -274,6 +274,15 @@ def test_ci_without_the_cell_needs_a_pending_row_naming_the_swap_arc(tmp_path):
     assert failures(project(tmp_path, text, ci=ci), build(tmp_path)) == []
 
 
+@pytest.mark.parametrize("named, passed", [("lvf_sg13g2_nand2_1_B_A_1;", True), ("(lvf_sg13g2_nand2_1_B_A_1)", True),
+                                           ("lvf_sg13g2_nand2_1_B_A_1_light_mid", False),
+                                           ("xlvf_sg13g2_nand2_1_B_A_1", False)])
+def test_pending_row_names_the_swap_arc_as_a_whole_word(tmp_path, named, passed):
+    text = (CASES / "pending").read_text() + f"unbuilt:ci:{CELL}  its row {named} joins later\n"
+    found = failures(project(tmp_path, text, ci="include = []\n"), build(tmp_path))
+    assert (found == []) is passed, found
+
+
 def test_swap_arc_is_the_widest_gap_whichever_row_comes_first(tmp_path):
     folder = build(tmp_path)
     tables = {CELL: lvf.CellTables.load(folder, CELL)}

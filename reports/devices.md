@@ -1,6 +1,6 @@
 # Device tables
 
-This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 6dbdbd5f8e18, with 8 workers on 8 cores.
+This report was written by `jetty-sigma devices` (jetty_sigma/devices.py) for the run `jetty-sigma devices --grid full --out build/devices --report reports/devices.md` at commit 0e21bde5c28f, with 6 workers on 6 cores.
 
 ## Grid
 
@@ -19,8 +19,9 @@ Each device is simulated at typ_1p20V_25C (mos_tt, 25 °C) with a finger width o
 |---|---|
 | Decks simulated | 570 |
 | Decks taken from the cache | 0 |
-| Wall time of the step | 102 s |
-| ngspice time, summed over workers | 418 s |
+| Wall time of the step | 89 s |
+| ngspice time of the decks simulated, summed over workers | 317 s |
+| ngspice time of the cached decks when they were simulated | 0 s |
 
 ## Three-way agreement
 

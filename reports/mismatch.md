@@ -1,6 +1,6 @@
 # Mismatch constants
 
-This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md` at commit 6dbdbd5f8e18, with 8 workers on 8 cores.
+This report was written by `jetty-sigma mismatch` (jetty_sigma/mismatch.py) for the run `jetty-sigma mismatch --out build/mismatch --report reports/mismatch.md` at commit 0e21bde5c28f, with 6 workers on 6 cores.
 
 ## Method
 
@@ -17,7 +17,8 @@ The shape set (0.5 × 4, 4 × 0.5 µm) is the project's addition to the design's
 | Decks simulated | 58 |
 | Decks taken from the cache | 0 |
 | Wall time of the step | 54 s |
-| ngspice time, summed over workers | 359 s |
+| ngspice time of the decks simulated, summed over workers | 298 s |
+| ngspice time of the cached decks when they were simulated | 0 s |
 
 ## Constants
 
