@@ -1,6 +1,6 @@
 # Cell arcs and sigma
 
-This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_a221oi_1 --out build/cells --report reports/cells.md` at commit a06236378d81, with 6 workers on 6 cores.
+This report was written by `jetty-sigma cells` (jetty_sigma/cells.py) for the run `jetty-sigma cells --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 sg13g2_mux2_2 sg13g2_xnor2_1 sg13g2_a221oi_1 --out build/cells --report reports/cells.md` at commit 5dafa4fc23ba, with 2 workers on 2 cores.
 
 ## Method
 
@@ -9,6 +9,20 @@ Each arc state is one input pin with one assignment of the side inputs under whi
 Each input edge starts after 10 maximum steps, and the window ends 1.25 times the delay plus output slew after the input's 50 % point. The delay and slew come from a nominal probe on the kit's index and from the nominal copies of earlier runs elsewhere. The maximum step is the 20–80 % time of the output over 25. Crossings are read on a cubic through the four nearest time points.
 
 The sensitivities of each state and input edge are run on their own index and read between its points by the monotone cubic in the logarithm of slew and load. At the geometric centre of every interval pair the sigma from the interpolated derivatives is compared with the sigma of a direct run, and it must stay within 2% of it or 0.1 ps. The delay and transition tables of each output edge come from one-copy runs on that edge's Liberty index, and its sigma tables from the interpolated sensitivities. At the centre of every interval pair of a Liberty index, bilinear interpolation must meet a one-copy run within 5% or 2 ps, and the sigma from the sensitivities within 1% or 0.05 ps, for every state and every default arc. Where a centre misses, the midpoints of its four sides decide which axis gains the midpoint of its interval, or both where no side misses, and the centres of the new index are checked again. A sensitivity index is refined at most 6 times to at most 20 points on an axis, and a Liberty index at most 6 times to at most 48 points.
+
+## Netlist copies
+
+Every deck of a cell includes its netlist copy, which the step writes from the cell's subcircuit in /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice where the copy is missing or older than that file. A newer copy is used as it stands. Below its title comment, each copy is held line by line against the cell's subcircuit text in the kit file, trailing blanks aside.
+
+| Cell | Copy | Equals the kit's text | First difference |
+|---|---|---|---|
+| sg13g2_inv_1 | build/netlists/sg13g2_inv_1.spice | yes |  |
+| sg13g2_nand2_1 | build/netlists/sg13g2_nand2_1.spice | yes |  |
+| sg13g2_nor3_1 | build/netlists/sg13g2_nor3_1.spice | yes |  |
+| sg13g2_buf_8 | build/netlists/sg13g2_buf_8.spice | yes |  |
+| sg13g2_mux2_2 | build/netlists/sg13g2_mux2_2.spice | yes |  |
+| sg13g2_xnor2_1 | build/netlists/sg13g2_xnor2_1.spice | yes |  |
+| sg13g2_a221oi_1 | build/netlists/sg13g2_a221oi_1.spice | yes |  |
 
 ## Cells
 
@@ -1446,58 +1460,58 @@ At 0.3294 ns and 0.0648 pF, cell_rise is 779.01 ± 10.827 ps and cell_fall 339.0
 
 ## Run
 
-| Group of runs | Decks | Copies | Simulated | From the cache | Wall time (s) | ngspice time (s) |
-|---|---|---|---|---|---|---|
-| functions | 7 | 0 | 0 | 7 | 0 | 0 |
-| probes, whole netlists | 38 | 380 | 0 | 38 | 0 | 0 |
-| screen, whole netlists | 76 | 14540 | 0 | 76 | 2 | 0 |
-| probes, batch 1 | 76 | 6080 | 0 | 76 | 0 | 0 |
-| sensitivity, batch 1 | 1140 | 158100 | 0 | 1140 | 26 | 0 |
-| sensitivity, batch 2 | 314 | 39333 | 0 | 314 | 6 | 0 |
-| sensitivity, batch 3 | 559 | 73020 | 0 | 559 | 12 | 0 |
-| sensitivity, batch 4 | 134 | 14423 | 0 | 134 | 3 | 0 |
-| sensitivity, batch 5 | 470 | 59714 | 0 | 470 | 10 | 0 |
-| sensitivity, batch 6 | 17 | 784 | 0 | 17 | 0 | 0 |
-| sensitivity, batch 7 | 106 | 12611 | 0 | 106 | 2 | 0 |
-| nominal, batch 1 | 1140 | 6460 | 0 | 1140 | 9 | 0 |
-| nominal, batch 2 | 753 | 4351 | 0 | 753 | 6 | 0 |
-| nominal, batch 3 | 1809 | 10663 | 0 | 1809 | 14 | 0 |
-| nominal, batch 4 | 1196 | 7014 | 0 | 1196 | 9 | 0 |
-| nominal, batch 5 | 4666 | 27815 | 0 | 4666 | 36 | 0 |
-| nominal, batch 6 | 907 | 5267 | 0 | 907 | 7 | 0 |
-| nominal, batch 7 | 6096 | 36489 | 0 | 6096 | 54 | 0 |
-| nominal, batch 8 | 263 | 1453 | 0 | 263 | 2 | 0 |
-| nominal, batch 9 | 2470 | 14543 | 0 | 2470 | 18 | 0 |
-| nominal, batch 10 | 59 | 228 | 0 | 59 | 0 | 0 |
-| nominal, batch 11 | 1046 | 6226 | 0 | 1046 | 8 | 0 |
-| nominal, batch 12 | 4 | 8 | 0 | 4 | 0 | 0 |
-| nominal, batch 13 | 160 | 944 | 0 | 160 | 1 | 0 |
-| second simulations, sg13g2_inv_1 | 11 | 0 | 0 | 11 | 0 | 0 |
-| second simulations, sg13g2_nand2_1 | 17 | 0 | 0 | 17 | 0 | 0 |
-| second simulations, sg13g2_nor3_1 | 23 | 0 | 0 | 23 | 0 | 0 |
-| second simulations, sg13g2_buf_8 | 11 | 0 | 0 | 11 | 0 | 0 |
-| second simulations, sg13g2_mux2_2 | 41 | 0 | 0 | 41 | 0 | 0 |
-| second simulations, sg13g2_xnor2_1 | 29 | 0 | 0 | 29 | 0 | 0 |
-| second simulations, sg13g2_a221oi_1 | 131 | 0 | 0 | 131 | 1 | 0 |
-| leakage | 7 | 60 | 0 | 7 | 0 | 0 |
-| energy, batch 1 | 1140 | 6460 | 0 | 1140 | 11 | 0 |
-| energy, batch 2 | 2 | 8 | 0 | 2 | 0 | 0 |
-| energy, batch 3 | 6 | 34 | 0 | 6 | 0 | 0 |
-| passive, batch 1 | 456 | 1976 | 0 | 456 | 4 | 0 |
-| energy, tighter, sg13g2_inv_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, longer, sg13g2_inv_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| hand checks, sg13g2_inv_1 | 2 | 0 | 0 | 2 | 0 | 0 |
-| energy, tighter, sg13g2_nand2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, longer, sg13g2_nand2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, tighter, sg13g2_nor3_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, longer, sg13g2_nor3_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, tighter, sg13g2_buf_8 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, longer, sg13g2_buf_8 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, tighter, sg13g2_mux2_2 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, longer, sg13g2_mux2_2 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, tighter, sg13g2_xnor2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, longer, sg13g2_xnor2_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, tighter, sg13g2_a221oi_1 | 2 | 6 | 0 | 2 | 0 | 0 |
-| energy, longer, sg13g2_a221oi_1 | 2 | 6 | 0 | 2 | 0 | 0 |
+| Group of runs | Decks | Copies | Simulated | From the cache | Wall time (s) | ngspice time (s) | ngspice time, cached (s) |
+|---|---|---|---|---|---|---|---|
+| functions | 7 | 0 | 7 | 0 | 2 | 2 | 0 s |
+| probes, whole netlists | 38 | 380 | 0 | 38 | 0 | 0 | 26 s |
+| screen, whole netlists | 76 | 14540 | 0 | 76 | 2 | 0 | 917 s |
+| probes, batch 1 | 76 | 6080 | 0 | 76 | 1 | 0 | 318 s |
+| sensitivity, batch 1 | 1140 | 158100 | 0 | 1140 | 35 | 0 | 7829 s |
+| sensitivity, batch 2 | 314 | 39333 | 0 | 314 | 8 | 0 | 2252 s |
+| sensitivity, batch 3 | 559 | 73020 | 0 | 559 | 19 | 0 | 3675 s |
+| sensitivity, batch 4 | 134 | 14423 | 0 | 134 | 3 | 0 | 785 s |
+| sensitivity, batch 5 | 470 | 59714 | 0 | 470 | 12 | 0 | 2959 s |
+| sensitivity, batch 6 | 17 | 784 | 0 | 17 | 0 | 0 | 35 s |
+| sensitivity, batch 7 | 106 | 12611 | 0 | 106 | 3 | 0 | 565 s |
+| nominal, batch 1 | 1140 | 6460 | 0 | 1140 | 13 | 0 | 409 s |
+| nominal, batch 2 | 753 | 4351 | 0 | 753 | 7 | 0 | 296 s |
+| nominal, batch 3 | 1809 | 10663 | 0 | 1809 | 18 | 0 | 700 s |
+| nominal, batch 4 | 1196 | 7014 | 0 | 1196 | 11 | 0 | 424 s |
+| nominal, batch 5 | 4666 | 27815 | 0 | 4666 | 39 | 0 | 1742 s |
+| nominal, batch 6 | 907 | 5267 | 0 | 907 | 7 | 0 | 337 s |
+| nominal, batch 7 | 6096 | 36489 | 0 | 6096 | 60 | 0 | 2328 s |
+| nominal, batch 8 | 263 | 1453 | 0 | 263 | 2 | 0 | 118 s |
+| nominal, batch 9 | 2470 | 14543 | 0 | 2470 | 20 | 0 | 1035 s |
+| nominal, batch 10 | 59 | 228 | 0 | 59 | 1 | 0 | 25 s |
+| nominal, batch 11 | 1046 | 6226 | 0 | 1046 | 9 | 0 | 431 s |
+| nominal, batch 12 | 4 | 8 | 0 | 4 | 0 | 0 | 1 s |
+| nominal, batch 13 | 160 | 944 | 0 | 160 | 1 | 0 | 59 s |
+| second simulations, sg13g2_inv_1 | 11 | 0 | 0 | 11 | 0 | 0 | 3 s |
+| second simulations, sg13g2_nand2_1 | 17 | 0 | 0 | 17 | 0 | 0 | 9 s |
+| second simulations, sg13g2_nor3_1 | 23 | 0 | 0 | 23 | 0 | 0 | 20 s |
+| second simulations, sg13g2_buf_8 | 11 | 0 | 0 | 11 | 0 | 0 | 6 s |
+| second simulations, sg13g2_mux2_2 | 41 | 0 | 0 | 41 | 0 | 0 | 170 s |
+| second simulations, sg13g2_xnor2_1 | 29 | 0 | 0 | 29 | 0 | 0 | 71 s |
+| second simulations, sg13g2_a221oi_1 | 131 | 0 | 0 | 131 | 1 | 0 | 267 s |
+| leakage | 7 | 60 | 0 | 7 | 0 | 0 | 2 s |
+| energy, batch 1 | 1140 | 6460 | 0 | 1140 | 12 | 0 | 789 s |
+| energy, batch 2 | 2 | 8 | 0 | 2 | 0 | 0 | 1 s |
+| energy, batch 3 | 6 | 34 | 0 | 6 | 0 | 0 | 3 s |
+| passive, batch 1 | 456 | 1976 | 0 | 456 | 4 | 0 | 347 s |
+| energy, tighter, sg13g2_inv_1 | 2 | 6 | 0 | 2 | 0 | 0 | 1 s |
+| energy, longer, sg13g2_inv_1 | 2 | 6 | 0 | 2 | 0 | 0 | 2 s |
+| hand checks, sg13g2_inv_1 | 2 | 0 | 0 | 2 | 0 | 0 | 0 s |
+| energy, tighter, sg13g2_nand2_1 | 2 | 6 | 0 | 2 | 0 | 0 | 1 s |
+| energy, longer, sg13g2_nand2_1 | 2 | 6 | 0 | 2 | 0 | 0 | 2 s |
+| energy, tighter, sg13g2_nor3_1 | 2 | 6 | 0 | 2 | 0 | 0 | 1 s |
+| energy, longer, sg13g2_nor3_1 | 2 | 6 | 0 | 2 | 0 | 0 | 2 s |
+| energy, tighter, sg13g2_buf_8 | 2 | 6 | 0 | 2 | 0 | 0 | 1 s |
+| energy, longer, sg13g2_buf_8 | 2 | 6 | 0 | 2 | 0 | 0 | 3 s |
+| energy, tighter, sg13g2_mux2_2 | 2 | 6 | 0 | 2 | 0 | 0 | 2 s |
+| energy, longer, sg13g2_mux2_2 | 2 | 6 | 0 | 2 | 0 | 0 | 5 s |
+| energy, tighter, sg13g2_xnor2_1 | 2 | 6 | 0 | 2 | 0 | 0 | 2 s |
+| energy, longer, sg13g2_xnor2_1 | 2 | 6 | 0 | 2 | 0 | 0 | 3 s |
+| energy, tighter, sg13g2_a221oi_1 | 2 | 6 | 0 | 2 | 0 | 0 | 2 s |
+| energy, longer, sg13g2_a221oi_1 | 2 | 6 | 0 | 2 | 0 | 0 | 3 s |
 
-The step took 749 s of wall time and 0 s of ngspice time summed over workers.
+The step took 890 s of wall time and 2 s of ngspice time summed over workers. The results taken from the cache had cost 28984 s of ngspice time when they were simulated.
