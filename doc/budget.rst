@@ -29,6 +29,31 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit 52814d8, beside the last 12 minutes of the spec check of ``make lib`` at
+       commit 0e21bde and then alone on the machine
+     - 2
+     - 1525 s
+     - 12 s for the CI device step, 156 s for the mismatch step, 453 s for the cell step with its power
+       part, 221 s for the tests, 545 s for sign-off's spec check of 16 rows and 110 s for its faults check
+   * - ``make lib`` at commit 0e21bde in a new clone from a cold cache, under ``taskset -c 2-7``; the
+       other two cores ran ``.ci/run`` at commit 46b38ed during its cell step, and the cell step of
+       commit 5dafa4f from its cache and ``.ci/run`` at commit 52814d8 during its spec check
+     - 6
+     - 9905 s
+     - 89 s for the device step, 54 s for the mismatch step, 5594 s for the cell step, 12 s for the tests
+       of the whole build and 4148 s for sign-off's spec check of 78 rows; 2.97 GB of memory at most
+   * - the cell step of ``make lib`` at commit 5dafa4f, in a new clone under ``taskset -c 0,1``, with
+       every run taken from the cache of ``make lib`` at commit 0e21bde, beside its spec check; the
+       build checks of the whole build, its tests and the three bench checks followed
+     - 2
+     - 891 s
+     - 890 s for the cell step, which wrote ``reports/cells.md``, 8 s for the tests of the whole build
+   * - ``.ci/run`` at commit 46b38ed, beside the cell step of that ``make lib``. It failed in its tests
+       on the planted second-simulation test, which commit 6fc3871 mended
+     - 2
+     - 1137 s to the failure
+     - 13 s for the CI device step, 363 s for the mismatch step, 520 s for the cell step with its power
+       part and 197 s for the tests
    * - ``.ci/run`` at commit cb9c7f3, while ``make lib`` ran on the other six cores
      - 2
      - 1432 s
