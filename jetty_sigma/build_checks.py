@@ -79,28 +79,26 @@ def cell_verdicts(summary, rows):
                 failures.append(f"{name} is left out of the tables ({cell.get('left_out') or 'no reason recorded'}) "
                                 "and no missed: row of signoff/pending names it with its measured error")
             continue
+        # The step has judged each comparison already; its verdicts are read here and never judged again.
         second = cell.get("second_simulations")
         if second is None:
             failures.append(f"{name} has no second simulations: a build around one point is no whole build")
-        else:
-            for figure, found in sorted(second.get("figures", {}).items()):
-                if found["error"] > second["bound"]:
-                    failures.append(f"{name} second simulation {figure}: {found['error']:.2%} on {found['quantity']}, "
-                                    f"past {second['bound']:.0%}")
-            if not second.get("delvto_same_sense", False):
-                failures.append(f"{name} second simulation gate source against delvto: the two senses differ")
+        elif not second.get("met", False):
+            figures = ", ".join(f"{figure} {found['error']:.2%} on {found['quantity']}"
+                                for figure, found in sorted(second.get("figures", {}).items()))
+            sense = "the same" if second.get("delvto_same_sense") else "opposite"
+            failures.append(f"{name} second simulations not met: {figures or 'no figures recorded'}, against "
+                            f"{second.get('bound', 0):.0%}; gate source and delvto of {sense} sense")
             for item in second.get("settled", []):
                 if not item["met"]:
                     failures.append(f"{name} window check of {item['state']} at {item['slew_ns']:g} ns and "
-                                    f"{item['load_pf']:g} pF: nominal {item['nominal']['error']:.3%}, sigma "
+                                    f"{item['load_pf']:g} pF not met: nominal {item['nominal']['error']:.3%}, sigma "
                                     f"{item['sigma']['error']:.3%}, bounds {item['bound'][0]:.1%} and "
                                     f"{item['bound'][1]:.1%}")
             for item in second.get("cut", []):
                 if not item["met"]:
-                    failures.append(f"{name} kept transistors against the whole netlist in {item['state']}: "
-                                    f"{item['sigma']['error']:.2%} past {item['bound']:.0%}")
-            if not second.get("met", False) and not any(failure.startswith(f"{name} ") for failure in failures):
-                failures.append(f"{name} second simulations are recorded as not met")
+                    failures.append(f"{name} kept transistors against the whole netlist in {item['state']} not met: "
+                                    f"{item['sigma']['error']:.2%} against {item['bound']:.0%}")
         found = cell.get("power")
         if found is None:
             failures.append(f"{name} has no power record")
@@ -108,13 +106,16 @@ def cell_verdicts(summary, rows):
         if not found.get("met", False):
             failures.append(f"{name} power tables: {found.get('missed') or 'not met'}")
         checks = found.get("second_simulations") or {}
-        for part in ("noise", "window", "hand"):
-            item = checks.get(part)
-            if item is not None and not item.get("met", False):
-                failures.append(f"{name} power second simulation {part} is not met")
-        if not checks.get("met", False) and not any(failure.startswith(f"{name} power second") for failure in failures):
-            failures.append(f"{name} power second simulations are recorded as not met")
+        if not checks.get("met", False):
+            parts = [part for part in ("noise", "window", "hand")
+                     if checks.get(part) is not None and not checks[part].get("met", False)]
+            failures.append(f"{name} power second simulations not met: {', '.join(parts) or 'no part recorded'}")
     return failures
+
+
+def names(text, word):
+    """Whether text names word as a whole word, so that a longer name does not stand for it."""
+    return re.search(rf"(?<!\w){re.escape(word)}(?!\w)", text) is not None
 
 
 def end_gaps(points, tables, ends):
@@ -164,8 +165,9 @@ def row_checks(points, tables, whole, rows):
         for cell in sorted(tables):
             mine = [point for point in points if point.cell == cell]
             failures += [f"{cell}: no row reaches {gap}" for gap in end_gaps(mine, tables, CELL_ENDS)]
-            if end_gaps(mine, tables, others):
-                gaps[cell] = end_gaps(mine, tables, others)
+            found = end_gaps(mine, tables, others)
+            if found:
+                gaps[cell] = found
         failures += listed_gaps(gaps, rows)
     return failures
 
@@ -181,7 +183,7 @@ def listed_gaps(gaps, rows):
         return [f"{cell}: no row reaches {', '.join(found)}, and signoff/pending has no row {END_ROW}"
                 for cell, found in sorted(gaps.items())]
     return [f"{cell}: no row reaches {', '.join(found)}, and the pending row {END_ROW} does not name {cell}"
-            for cell, found in sorted(gaps.items()) if cell not in row.reason]
+            for cell, found in sorted(gaps.items()) if not names(row.reason, cell)]
 
 
 def swap_check(main_points, ci_points, tables, rows, swap_cell=SWAP_CELL):
@@ -204,7 +206,7 @@ def swap_check(main_points, ci_points, tables, rows, swap_cell=SWAP_CELL):
     row = {item.key: item for item in rows}.get(f"unbuilt:ci:{swap_cell}")
     if row is None:
         return [f"the CI configuration has no row of {swap_cell}, and signoff/pending has no row unbuilt:ci:{swap_cell}"]
-    if not re.search(rf"(?<!\w){re.escape(chosen.bench)}(?!\w)", row.reason):
+    if not names(row.reason, chosen.bench):
         return [f"the pending row unbuilt:ci:{swap_cell} does not name the swap arc {chosen.bench}"]
     return []
 

@@ -1,6 +1,7 @@
 import copy
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -86,36 +87,53 @@ def test_met_cell_passes(tmp_path):
     assert build_checks.cell_verdicts(SUMMARY, rows(project(tmp_path))) == []
 
 
-@pytest.mark.parametrize("error, failed", [(0.0100, False), (0.0101, True)])
-def test_second_simulation_at_and_just_past_its_bound(tmp_path, error, failed):
+# The bounds of the second simulations are those of cells.compare_second, compare_settled and
+# compare_cut, whose cases just inside and just past them are in tests/test_limits.py; the build
+# checks read the step's verdicts.
+SECOND_LINE = (f"{CELL} second simulations not met: gate_source_vs_delvto 0.41% on cell_fall, "
+               "many_copies_vs_single {many} on rise_transition, one_sided_vs_central 0.62% on cell_rise, "
+               "against 1%; gate source and delvto of {sense} sense")
+
+
+def test_second_simulations_not_met_name_their_figures(tmp_path):
     def change(cell):
-        cell["second_simulations"]["figures"]["many_copies_vs_single"]["error"] = error
-        cell["second_simulations"]["met"] = not failed
-    found = build_checks.cell_verdicts(edited(change), rows(project(tmp_path)))
-    assert bool(found) is failed
-    if failed:
-        assert found == [f"{CELL} second simulation many_copies_vs_single: 1.01% on rise_transition, past 1%"]
+        cell["second_simulations"]["figures"]["many_copies_vs_single"]["error"] = 0.0101
+        cell["second_simulations"]["met"] = False
+    assert build_checks.cell_verdicts(edited(change), rows(project(tmp_path))) == [
+        SECOND_LINE.format(many="1.01%", sense="the same")]
 
 
 def test_delvto_of_the_other_sense_fails(tmp_path):
     def change(cell):
-        cell["second_simulations"]["delvto_same_sense"] = False
+        cell["second_simulations"].update(delvto_same_sense=False, met=False)
     assert build_checks.cell_verdicts(edited(change), rows(project(tmp_path))) == [
-        f"{CELL} second simulation gate source against delvto: the two senses differ"]
+        SECOND_LINE.format(many="0.07%", sense="opposite")]
 
 
 def test_missed_window_check_fails(tmp_path):
     def change(cell):
         cell["second_simulations"]["settled"][0].update(met=False, nominal={"error": 0.0021, "quantity": "cell_rise"})
+        cell["second_simulations"]["met"] = False
     found = build_checks.cell_verdicts(edited(change), rows(project(tmp_path)))
-    assert len(found) == 1 and found[0].startswith(f"{CELL} window check of A.B=1 at 0.0186 ns")
+    assert found[0] == SECOND_LINE.format(many="0.07%", sense="the same")
+    assert len(found) == 2 and found[1] == (f"{CELL} window check of A.B=1 at 0.0186 ns and 0.001 pF not met: "
+                                            "nominal 0.210%, sigma 0.210%, bounds 0.2% and 1.0%")
 
 
 def test_missed_cut_check_fails(tmp_path):
     def change(cell):
         cell["second_simulations"]["cut"][0].update(met=False, sigma={"error": 0.0102, "quantity": "cell_fall"})
+        cell["second_simulations"]["met"] = False
+    found = build_checks.cell_verdicts(edited(change), rows(project(tmp_path)))
+    assert found[1:] == [f"{CELL} kept transistors against the whole netlist in A.B=1 not met: 1.02% against 1%"]
+
+
+def test_record_without_its_figures_still_fails(tmp_path):
+    def change(cell):
+        cell["second_simulations"].update(met=False, figures={})
     assert build_checks.cell_verdicts(edited(change), rows(project(tmp_path))) == [
-        f"{CELL} kept transistors against the whole netlist in A.B=1: 1.02% past 1%"]
+        f"{CELL} second simulations not met: no figures recorded, against 1%; gate source and delvto of the same "
+        "sense"]
 
 
 def test_missed_power_tables_fail(tmp_path):
@@ -125,20 +143,20 @@ def test_missed_power_tables_fail(tmp_path):
         f"{CELL} power tables: power index: 3 centres still miss on the load axis"]
 
 
-def test_record_of_not_met_without_a_figure_still_fails(tmp_path):
-    def change(cell):
-        cell["second_simulations"]["met"] = False
-    assert build_checks.cell_verdicts(edited(change), rows(project(tmp_path))) == [
-        f"{CELL} second simulations are recorded as not met"]
-
-
 @pytest.mark.parametrize("part", ["noise", "window"])
 def test_missed_power_second_simulation_fails(tmp_path, part):
     def change(cell):
         cell["power"]["second_simulations"][part]["met"] = False
         cell["power"]["second_simulations"]["met"] = False
     assert build_checks.cell_verdicts(edited(change), rows(project(tmp_path))) == [
-        f"{CELL} power second simulation {part} is not met"]
+        f"{CELL} power second simulations not met: {part}"]
+
+
+def test_power_record_of_not_met_without_a_part_still_fails(tmp_path):
+    def change(cell):
+        cell["power"]["second_simulations"]["met"] = False
+    assert build_checks.cell_verdicts(edited(change), rows(project(tmp_path))) == [
+        f"{CELL} power second simulations not met: no part recorded"]
 
 
 def test_build_around_one_point_fails(tmp_path):
@@ -418,4 +436,14 @@ def test_build_checks_fail_on_a_planted_second_simulation_miss(tmp_path):
     failed = [line for line in done.stdout.splitlines() if line.startswith("build_checks: FAILED: ")]
     cells_failed = sorted(line.split()[2] for line in failed)
     assert cells_failed == sorted(makefile_variable("CI_CELLS").split()), done.stdout
-    assert all(" second simulation many_copies_vs_single: " in line for line in failed), done.stdout
+    for line in failed:
+        assert " second simulations not met: " in line, done.stdout
+        many = re.search(r"many_copies_vs_single (\d+\.\d+)% ", line)
+        assert many and float(many.group(1)) > 1, line
+
+
+def test_end_row_naming_a_longer_cell_name_does_not_stand_for_the_cell(tmp_path):
+    points = (CASES / "points.csv").read_text().replace("0.03,0.085", "0.03,0.027")
+    text = (CASES / "pending").read_text() + f"{build_checks.END_ROW}  {CELL}x lacks the last load interval\n"
+    found = failures(project(tmp_path, text, points=points), build(tmp_path))
+    assert any(failure.endswith(f"the pending row {build_checks.END_ROW} does not name {CELL}") for failure in found)
