@@ -1,7 +1,7 @@
 Run-time budget
 ===============
 
-The budgets are those of the architecture. The CI run, ``.ci/run``, must end within 60 minutes on the
+The CI run, ``.ci/run``, must end within 60 minutes on the
 machine where CI runs, 8 cores now, and should end within 45. Its time on 2 cores, the smallest machine
 of its kind, is measured under ``taskset -c 0,1`` at every change of its content and recorded on this
 page. A run past 60 minutes there stands in ``signoff/pending`` as ``missed:budget:ci_two_cores`` with

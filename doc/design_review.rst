@@ -666,12 +666,12 @@ Faults found while building the power part of the cell step
        both single-device currents, which then agree with the cell within 0.01 %.
      - The hand checks of sg13g2_inv_1 in ``reports/cells.md``.
 
-Findings of the review of the landed cell and power steps
----------------------------------------------------------
+Findings on the landed cell step
+--------------------------------
 
-The cell step of the seven cells and its power part were reviewed once they had landed. G1 to G7 are the
-findings of that review. R9 to R13 are the further cases that the design review of the architecture
-records for the cell step as built. A row whose part comes later names the step that will carry it, and
+G1 to G7 were found by reading the cell step as it had landed for the seven cells, before its power
+part. R9 to R13 are further cases raised against the cell step as built, on the CI budget, the library
+that CI can time, the projection of the main job and the windows of the energy runs. A row whose part comes later names the step that will carry it, and
 the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -725,8 +725,9 @@ the part stands in ``signoff/pending``.
      - The cache keeps the ngspice time of each result (``spice.cost``, ``report.cached_time``), and
        the reports give the time of cached results beside that of fresh runs. A step refuses
        ``--report`` from a tree with changes outside ``reports/`` (``cli._clean_tree``). Every figure of
-       ``doc/``, ``reports/`` and ``signoff/pending`` names the report or test that holds it, and the
-       budget is restated as the architecture's Budgets give it.
+       ``doc/`` and ``signoff/pending`` that no report or test held was removed or tied to one, and run
+       times stand on the budget page, which gives 60 minutes for CI where it runs and records the
+       two-core time at every change.
      - ``test_cache_keeps_the_ngspice_time`` and
        ``test_result_cached_without_its_time_counts_as_unrecorded`` in ``tests/test_spice.py``,
        ``tests/test_report.py``, ``test_finger_figures_are_those_measured`` in ``tests/test_devices.py``,
