@@ -29,6 +29,12 @@ ran as ``taskset -c 2-7 make lib``, in a new clone where the table says so.
      - Cores
      - Wall time
      - Steps
+   * - ``.ci/run`` at commit 6e7eb4d, alone on the machine, in a clone outside the project's folder,
+       where sign-off found no lock to compare
+     - 2
+     - 1643 s
+     - 17 s for the CI device step, 172 s for the mismatch step, 484 s for the cell step with its power
+       part, 229 s for the tests, 583 s for sign-off's spec check of 16 rows and 124 s for its faults check
    * - ``.ci/run`` at commit 52814d8, beside the last 12 minutes of the spec check of ``make lib`` at
        commit 0e21bde and then alone on the machine
      - 2
